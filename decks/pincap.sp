@@ -1,0 +1,21 @@
+applysigma pin capacitance @CELL@ @PIN@, input @EDGE@
+.include "@OPTIONS@"
+.include "@MODELS@"
+.include "@NETLIST@"
+.temp @TEMP@
+
+vdd vdd 0 @VDD@
+vss vss 0 0
+@SOURCES@
+xdut @PORTS@ @CELL@
+@LOADS@
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+tran @STEP@ @STOP@ 0 @MAXSTEP@
+meas tran charge integ i(vin_@PIN@) from=0 to=@STOP@
+meas tran settled find v(@PIN@) at=@STOP@
+quit
+.endc
+.end

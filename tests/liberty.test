@@ -1,0 +1,128 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace path ::applysigma::liberty
+
+set case [file join $::testdir cases every_node.lib]
+
+proc kinds_in {nodes} {
+    set kinds {}
+    foreach node $nodes {
+        lappend kinds [kind $node]
+        if {[kind $node] eq "group"} {
+            lappend kinds {*}[kinds_in [children $node]]
+        }
+    }
+    lsort -unique $kinds
+}
+
+proc scratch_file {suffix {content ""}} {
+    set channel [file tempfile path $suffix]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel $content
+    close $channel
+    return $path
+}
+
+# round trip
+
+test liberty-1.1 {every node kind survives parse, write and parse} -body {
+    set tree [parse_file $case]
+    set text [write $tree]
+    set again [parse_text $text]
+    list [kinds_in $tree] [expr {$again eq $tree}] [expr {[write $again] eq $text}]
+} -result {{comment complex define group simple} 1 1}
+
+test liberty-1.2 {nodes keep the text as read} -body {
+    set tree [parse_file $case]
+    set lib [library $tree]
+    set cell [find $lib cell INVx8_ASAP7_75t_R]
+    set rise [find [find [find $cell pin Y] timing ""] cell_rise delay_template_2x3]
+    list [lindex $tree 0] [args $lib] \
+        [lsearch -inline -index 1 [children $lib] comment] \
+        [lsearch -inline -index 1 [children $lib] capacitive_load_unit] \
+        [lsearch -inline -index 0 [children $lib] define] \
+        [lsearch -inline -index 1 [children $cell] area] \
+        [args [lindex [groups $cell leakage_power] 0]] \
+        [args [lindex [groups $cell vendor_extension] 0]] \
+        [lsearch -inline -index 1 [children $rise] index_1] \
+        [complex_values $rise values]
+} -result [list \
+    {comment {/* every node kind the Liberty reader keeps */}} \
+    {{"every_node"}} \
+    {simple comment {say \"hi\"} 1} \
+    {complex capacitive_load_unit {1 ff} {0 0}} \
+    {define {drive_class cell string}} \
+    {simple area 0.1458 0} \
+    {} \
+    {x1 {"y 2"}} \
+    {complex index_1 {{5, 10}} 1} \
+    {{10.5, 12.25, 15} {11, 13.125, 16.0625}}]
+
+test liberty-1.3 {write_file replaces a gzipped file and leaves no temporary} -setup {
+    set path [scratch_file .lib.gz]
+} -body {
+    set tree [parse_file $case]
+    write_file $tree $path
+    list [expr {[parse_file $path] eq $tree}] \
+        [glob -nocomplain -directory [file dirname $path] .[file tail $path].*]
+} -cleanup {
+    file delete $path
+} -result {1 {}}
+
+# tables
+
+test liberty-2.1 {table_group and table round trip a 2x3 table} -body {
+    set node [table_group cell_rise delay_template_2x3 {5 10} {0.72 1.44 2.88} \
+        {{10.5 12.25 15} {11 13.125 16.0625}}]
+    table [lindex [parse_text [write [list $node]]] 0]
+} -result {index_1 {5.0 10.0} index_2 {0.72 1.44 2.88} values {{10.5 12.25 15.0} {11.0 13.125 16.0625}}}
+
+test liberty-2.2 {numbers names the text it cannot read} -body {
+    numbers "1, 2x, 3"
+} -returnCodes error -result {applysigma::liberty::numbers TEXT: '2x' is not a number in "1, 2x, 3"}
+
+# queries
+
+test liberty-3.1 {set_attr replaces in place and appends when absent} -body {
+    set cell [find [library [parse_file $case]] cell INVx8_ASAP7_75t_R]
+    set cell [set_attr $cell area 0.2]
+    set cell [set_attr $cell cell_footprint "inv x8"]
+    list [attr $cell area] [lindex [children $cell] 0] [lindex [children $cell] end] \
+        [attr_or $cell dont_use false]
+} -result {0.2 {simple area 0.2 0} {simple cell_footprint {inv x8} 1} false}
+
+test liberty-3.2 {find names the group that was missing} -body {
+    find [library [parse_file $case]] cell nokit_INV
+} -returnCodes error -result {applysigma::liberty::find NODE TYPE NAME: no cell (nokit_INV) in library ("every_node")}
+
+# errors
+
+test liberty-4.1 {an unclosed brace is reported at its group} -body {
+    parse_text "library (x) \{\n  cell (a) \{\n    area : 1;\n\}\n" broken.lib
+} -returnCodes error -match regexp -result {^broken\.lib:1:1: unbalanced '\{'}
+
+test liberty-4.2 {a stray closing brace is reported where it stands} -body {
+    parse_text "library (x) \{\n  area : 1;\n\}\n  \}\n" broken.lib
+} -returnCodes error -match regexp -result {^broken\.lib:4:3: unbalanced '\}'}
+
+test liberty-4.3 {an unterminated string is reported at its quote} -body {
+    parse_text "library (x) \{\n  function : \"A;\n\}\n" broken.lib
+} -returnCodes error -match regexp -result {^broken\.lib:2:14: unterminated string}
+
+test liberty-4.4 {an empty file is an error naming the file} -setup {
+    set path [scratch_file .lib "  \n"]
+} -body {
+    parse_file $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*.lib: empty Liberty file}
+
+test liberty-4.5 {a binary file is an error naming the file} -setup {
+    set path [scratch_file .lib "library (x) \{\0\}"]
+} -body {
+    parse_file $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*.lib: binary input*}
+
+cleanupTests

@@ -1,0 +1,145 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+namespace import applysigma::nominal::*
+
+set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p50v_25c]
+set cells [applysigma::kit::spec_cells [file join $::root spec cells.tcl]]
+set build [makeDirectory ngspice-build]
+set fields [applysigma::kit::header $cells tt]
+set context [dict create corner $corner fields $fields build $build \
+    thresholds [thresholds $fields] \
+    waveform [dict create rise [waveform $fields rise] fall [waveform $fields fall]]]
+set applysigma::pool::jobs 2
+
+proc first_arc {info} {
+    set arc [lindex [dict get $info arcs] 0]
+    return [list $arc [lindex [edges $arc] 0]]
+}
+
+# the window that characterisation gives a point, from a probe at the
+# arc's slowest kit point
+proc window_for {info arc edge slew} {
+    global context
+    set output [dict get $arc output]
+    set last [lindex [dict get $info pins $output slews] end]
+    set load [lindex [dict get $info pins $output loads] end]
+    set probe [simulate $context probe [dict create p [list $info $arc $edge \
+        [list [list $last $load [expr {10 + [ramp_ps [dict get $context waveform rise] $last] + 20000}]]]]]]
+    return [window $context $slew [lindex [dict get $probe p] 0]]
+}
+
+# the same point with the maximum step cut to 0.05 ps
+proc fine_step {context info arc edge point} {
+    set text [arc_deck $context $info $arc $edge [list $point]]
+    regsub -line {^tran .*$} $text [format "tran 0.05p %.6gp 0 0.05p" [lindex $point 2]] text
+    set dir [file join [dict get $context build] runs fine [dict get $info cell]]
+    set job [dict create name fine dir $dir deck [applysigma::deck::write $dir arc.sp $text] \
+        points 1 reader [list applysigma::nominal::arc_reader 1]]
+    return [lindex [dict get [applysigma::pool::run fine [list $job]] fine] 0]
+}
+
+foreach cell $cells {
+    test step-$cell "R2: light load, long slew within 1% of a fine fixed step ($cell)" -body {
+        set info [cell_info $cell $corner $build]
+        lassign [first_arc $info] arc edge
+        set output [dict get $arc output]
+        set slew [lindex [dict get $info pins $output slews] end]
+        set load [lindex [dict get $info pins $output loads] 0]
+        set point [list $slew $load [window_for $info $arc $edge $slew]]
+        set normal [lindex [dict get [simulate $context step [dict create p [list $info $arc $edge [list $point]]]] p] 0]
+        set fine [fine_step $context $info $arc $edge $point]
+        set result {}
+        foreach name {delay transition} a $normal b $fine {
+            set pct [expr {100.0 * abs($a - $b) / abs($b)}]
+            if {$pct > 1.0} {
+                lappend result [format "%s %.4g ps against %.4g ps (%.2f%%)" $name $a $b $pct]
+            }
+        }
+        set result
+    } -result {}
+}
+
+test threads-1 {R11: two decks at once, neither above 1.2 CPU-seconds a second} -body {
+    set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
+    lassign [first_arc $info] arc edge
+    set points {}
+    foreach slew {5 20 80 320} {
+        foreach load {0.72 5.76 46.08} {
+            lappend points [list $slew $load 8000]
+        }
+    }
+    set work [dict create a [list $info $arc $edge $points] b [list $info $arc $edge $points]]
+    simulate $context threads $work
+    set result {}
+    dict for {name pair} $applysigma::pool::times {
+        lassign $pair cpu wall
+        if {![string is double -strict $cpu] || $wall <= 0 || $cpu / $wall > 1.2} {
+            lappend result "$name: $cpu cpu-s in $wall s"
+        }
+    }
+    list [dict size $applysigma::pool::times] $result
+} -result {2 {}}
+
+test window-1 {a crossing outside the window fails the job, with no value} -body {
+    set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
+    lassign [first_arc $info] arc edge
+    set work [dict create short [list $info $arc $edge [list [list 320 46.08 60]]]]
+    list [catch {simulate $context short $work} message] \
+        [string match "*measurement d0 missing*" $message] \
+        [file exists [file join $build runs short short result.tcl]]
+} -result {1 1 0}
+
+# charge over swing against the integral of the AC input capacitance over
+# the DC bias, which is the same charge reached along another path
+test pincap-1 {input capacitance by charge over swing within 10% of an AC sweep} -body {
+    set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
+    set vdd [dict get $corner vdd]
+    set caps [pincaps $context [list $info]]
+    set transient [dict get $caps NAND2xp33_ASAP7_75t_R-A-rise]
+
+    set steps 20
+    set runs {}
+    set names {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set bias [expr {$vdd * $k / double($steps)}]
+        lappend names c$k
+        lappend runs "alter vin_A dc = $bias" "ac lin 1 1e6 1e6" \
+            "let c$k = imag(i(vin_A)) / (2 * pi * 1e6)" "print c$k"
+    }
+    set text [applysigma::deck::fill [applysigma::deck::template ../tests/cases/pincap_ac.sp] [dict create \
+        CELL NAND2xp33_ASAP7_75t_R PIN A OPTIONS [file join $::root decks options.sp] \
+        MODELS [applysigma::kit::models tt] NETLIST [dict get $info netlist] TEMP 25 VDD $vdd \
+        SOURCES "vin_A A 0 dc 0 ac 1\nvin_B B 0 $vdd" LOADS "cload_Y Y 0 0.72f" \
+        PORTS [dict get $info ports] OSDI [applysigma::kit::osdi] RUNS [join $runs \n]]]
+    set dir [file join $build runs pincap-ac]
+    set job [dict create name ac dir $dir deck [applysigma::deck::write $dir ac.sp $text] points 1 \
+        reader [list apply {{names dir} {applysigma::deck::results $dir $names}} $names]]
+    set values [dict get [applysigma::pool::run ac [list $job]] ac]
+
+    set charge 0
+    for {set k 0} {$k < $steps} {incr k} {
+        set a [expr {abs([dict get $values c$k])}]
+        set b [expr {abs([dict get $values c[expr {$k + 1}]])}]
+        set charge [expr {$charge + 0.5 * ($a + $b) * $vdd / $steps}]
+    }
+    set ac [expr {$charge / $vdd * 1e15}]
+    set pct [expr {100.0 * abs($transient - $ac) / $ac}]
+    if {$pct > 10} {
+        return "charge over swing [format %.4g $transient] fF, AC [format %.4g $ac] fF"
+    }
+    format ok
+} -result ok
+
+test kit-1 {a wrong kit name fails with a clear error} -body {
+    applysigma::kit::check nokit
+} -returnCodes error -result {kit-1: unknown kit 'nokit': applysigma characterises asap7 only}
+
+test kit-2 {the command line refuses a wrong kit} -body {
+    list [catch {exec tclsh [file join $::root bin applysigma] characterise -kit nokit \
+        -corner tt_0p50v_25c 2>@1} message] $message
+} -result {1 {applysigma: kit-1: unknown kit 'nokit': applysigma characterises asap7 only}}
+
+test kit-3 {a cell of no asap7 flavour is refused} -body {
+    applysigma::kit::flavour INVx8_nokit
+} -returnCodes error -match glob -result {kit-8:*}
+
+cleanupTests

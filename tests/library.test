@@ -10,10 +10,17 @@ proc cell_files {corner} {
     return [lsort [lsearch -all -inline -not $files */header.lib]]
 }
 
+proc cells_of {path} {
+    lmap node [parse_file $path] {
+        if {[kind $node] ne "group"} continue
+        set node
+    }
+}
+
 # every table of a cell file, as {pin table-type index_1 index_2}
 proc tables_of {path} {
     set result {}
-    foreach cell [parse_file $path] {
+    foreach cell [cells_of $path] {
         foreach pin [groups $cell pin] {
             foreach timing [groups $pin timing] {
                 foreach node [children $timing] {
@@ -56,7 +63,7 @@ foreach corner $corners {
             if {[llength $slew] != 1 || $slew != $default} {
                 lappend wrong "[file tail $path]: last slews $slew, default_max_transition $default"
             }
-            foreach cell [parse_file $path] {
+            foreach cell [cells_of $path] {
                 foreach pin [groups $cell pin] {
                     if {[attr $pin max_transition] != $default} {
                         lappend wrong "[file tail $path] [args $pin]: max_transition [attr $pin max_transition]"

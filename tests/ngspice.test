@@ -84,7 +84,7 @@ test window-1 {a crossing outside the window fails the job, with no value} -body
     lassign [first_arc $info] arc edge
     set work [dict create short [list $info $arc $edge [list [list 320 46.08 60]]]]
     list [catch {simulate $context short $work} message] \
-        [string match "*measurement d0 missing*" $message] \
+        [string match "pool-1: 1 of 1 short jobs failed*short*d0*" $message] \
         [file exists [file join $build runs short short result.tcl]]
 } -result {1 1 0}
 
@@ -136,7 +136,7 @@ test kit-1 {a wrong kit name fails with a clear error} -body {
 test kit-2 {the command line refuses a wrong kit} -body {
     list [catch {exec tclsh [file join $::root bin applysigma] characterise -kit nokit \
         -corner tt_0p50v_25c 2>@1} message] $message
-} -result {1 {applysigma: kit-1: unknown kit 'nokit': applysigma characterises asap7 only}}
+} -match glob -result {1 {applysigma: kit-1: unknown kit 'nokit': applysigma characterises asap7 only*}}
 
 test kit-3 {a cell of no asap7 flavour is refused} -body {
     applysigma::kit::flavour INVx8_nokit

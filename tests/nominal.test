@@ -76,6 +76,24 @@ test refine-6 {a missing check point fails} -body {
     refine {10 20} {1 2} $results
 } -returnCodes error -match glob -result {*15.0 1.5*}
 
+# two misses of unequal size, in both orders
+proc two_misses {first second} {
+    set results {}
+    foreach point [concat [check_points {10 20 30} {1 2}] \
+            {{10 1} {10 2} {20 1} {20 2} {30 1} {30 2}}] {
+        dict set results $point {100.0 100.0}
+    }
+    dict set results {15.0 1} [list $first 100.0]
+    dict set results {25.0 1} [list $second 100.0]
+    return $results
+}
+
+test refine-7 {the worst miss is the larger of two, in either order} -body {
+    set a [lindex [dict get [refine {10 20 30} {1 2} [two_misses 106.0 108.0]] worst] 3]
+    set b [lindex [dict get [refine {10 20 30} {1 2} [two_misses 108.0 106.0]] worst] 3]
+    list $a $b
+} -result {25.0 15.0}
+
 test greatest-1 {the largest transition in either order} -body {
     list [greatest {320.5 1640.2 12.0}] [greatest {1640.2 12.0 320.5}]
 } -result {1640.2 1640.2}

@@ -5,7 +5,7 @@ namespace eval applysigma {
     variable version 0.1
 }
 
-foreach file {liberty kit deck pool arcs nominal edit} {
+foreach file {liberty kit deck pool arcs nominal edit report} {
     source [file join [file dirname [info script]] $file.tcl]
 }
 

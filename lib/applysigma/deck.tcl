@@ -41,7 +41,7 @@ proc applysigma::deck::results {dir expected} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    foreach pattern {{^Error[: ].*$} {^.*measure.*failed.*$} {^.*simulation\(s\) aborted.*$} {^.*doAnalyses:.*$}} {
+    foreach pattern {{^Error[: ].*$} {^\s*meas\s.*failed.*$} {^.*simulation\(s\) aborted.*$} {^.*doAnalyses:.*$}} {
         if {[regexp -line -nocase $pattern $text line]} {
             error "deck-2: ngspice: [string trim $line]"
         }
@@ -56,7 +56,8 @@ proc applysigma::deck::results {dir expected} {
             error "deck-3: measurement $name missing from $path"
         }
         set value [dict get $values $name]
-        if {![string is double -strict $value]} {
+        # ngspice prints nan and inf, which Tcl takes as doubles
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
             error "deck-4: measurement $name is '$value' in $path"
         }
         dict set result $name $value

@@ -10,6 +10,7 @@ proc applysigma::edit::join_cells {dir out} {
     foreach path [lsort [glob -nocomplain -directory $dir *.lib]] {
         if {$path eq $header} continue
         foreach node [liberty::parse_file $path] {
+            if {[liberty::kind $node] eq "comment"} continue
             if {[liberty::kind $node] ne "group" || [liberty::type $node] ne "cell"} {
                 error "edit-1: $path holds a [liberty::type $node], not only cell groups"
             }

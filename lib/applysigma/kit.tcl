@@ -4,6 +4,7 @@ namespace eval applysigma::kit {
     variable kits {asap7}
     variable flavours {R RVT L LVT SL SLVT}
     variable families {INVBUF SIMPLE AO OA SEQ}
+    variable minimum_ohm 0.05
     variable models {tt 7nm_TT.pm ss 7nm_SS.pm ff 7nm_FF.pm}
     variable texts
     variable netlists
@@ -230,8 +231,12 @@ proc applysigma::kit::subckts {path} {
 }
 
 # the cell and its parasitic subcircuits, with every transistor renamed to N...
-# (an OSDI instance in ngspice) and W dropped, since BSIM-CMG takes nfin
+# (an OSDI instance in ngspice) and W dropped, since BSIM-CMG takes nfin.
+# Resistors under 0.05 ohm (down to 1e-5 in BUFx4) are raised to it, as the
+# sign-off's own netlist has them: below it Newton needed a million
+# iterations for one BUFx4 transient under KLU.
 proc applysigma::kit::prepare_netlist {cell dir} {
+    variable minimum_ohm
     set index [subckts [netlist_file $cell]]
     if {![dict exists $index $cell]} {
         error "kit-16: $cell is not in [netlist_file $cell]"
@@ -249,6 +254,9 @@ proc applysigma::kit::prepare_netlist {cell dir} {
         if {[regexp {^[Mm]} $line]} {
             regsub {\s[Ww]=\S+} $line "" line
             set line N$line
+        } elseif {[regexp {^([Rr]\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head value tail]
+                && [string is double -strict $value] && $value < $minimum_ohm} {
+            set line $head$minimum_ohm$tail
         }
         lappend lines $line
     }
@@ -257,7 +265,8 @@ proc applysigma::kit::prepare_netlist {cell dir} {
     set path [file join $dir $cell.sp]
     set temporary $path.[pid].tmp
     set channel [open $temporary w]
-    puts $channel "* $cell from [file tail [netlist_file $cell]], transistors renamed N* for OSDI, W dropped"
+    puts $channel "* $cell from [file tail [netlist_file $cell]], transistors renamed N* for OSDI,\
+        W dropped, resistors of less than $minimum_ohm ohm raised to it"
     puts -nonewline $channel [join $lines \n]
     close $channel
     file rename -force $temporary $path

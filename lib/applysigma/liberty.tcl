@@ -7,13 +7,13 @@ namespace eval applysigma::liberty {
     # blanks around tokens, with the backslash of a line continuation
     variable blank " \t\r\n\\"
 
-    # Every regexp match costs a few microseconds in Tcl, and a 22 MB library
-    # holds some 250000 statements but over a million small tokens.  So a
-    # well formed statement is matched as one token (a simple attribute, a
-    # complex attribute, or a group header with its open brace), and anything
-    # else falls back to small tokens that the parser reports as errors.  The
-    # text inside parentheses is matched loosely to keep the pattern small,
-    # which keeps it fast, and is checked by Items.
+    # every regexp match costs a few microseconds in Tcl, and the 22 MB AO
+    # library holds some 260000 statements but well over a million small
+    # tokens.  So a well formed statement is matched as one token (a simple
+    # attribute, a complex attribute, or a group header with its open brace),
+    # and anything else falls back to small tokens that the parser reports as
+    # errors.  Text inside parentheses is matched loosely, because a smaller
+    # pattern runs faster, and Items checks it instead.
     variable grammar {
         TOKEN       {COMMENT|STATEMENT|\}|WORD|STRING|CONTINUATION|/\*|"|\S}
         STATEMENT   {WORD(?:SP:SP(?:ITEM)SP(?:;|\n)|SP\(INNER\)(?:SP(?:;|\n)|WS\{))}
@@ -54,10 +54,9 @@ proc applysigma::liberty::Fail {usage message} {
 
 # parsing
 
-# The token loop uses if rather than switch on purpose.  A switch with
-# backslashed patterns is not compiled inline, and in a proc loaded by
-# source its bodies were then recompiled for every token, which made the
-# whole parse twice as slow.
+# the token loop tests with if and not switch.  A switch with backslashed
+# patterns is not compiled inline, and in a proc loaded by source its bodies
+# were then compiled again for every token, which doubled the parse time.
 proc applysigma::liberty::parse_text {text {file <text>}} {
     variable pattern
     variable blank
@@ -202,8 +201,8 @@ proc applysigma::liberty::Items {inner} {
     return [Parts $inner]
 }
 
-# Comments inside a value list have no place in the tree, so they are
-# dropped here and will be missing from the written file.
+# comments inside a value list have no place in the tree, so they are
+# dropped here and will be missing from the written file
 proc applysigma::liberty::Parts {inner} {
     variable part_pattern
     variable plain_value
@@ -215,14 +214,15 @@ proc applysigma::liberty::Parts {inner} {
         set part [string range $inner {*}$span]
         set first [string index $part 0]
         set problem ""
-        if {$part eq "\n" || ($first in {/ \\} && [string length $part] > 2)} {
+        set size [string length $part]
+        if {$part eq "\n" || ($first eq "\\" && $size > 1) || ($first eq "/" && $size > 2)} {
             continue
         } elseif {$part eq ","} {
             if {$expect eq "value"} {
                 set problem "unexpected ','"
             }
             set expect value
-        } elseif {$first eq "\"" && [string length $part] > 1} {
+        } elseif {$first eq "\"" && $size > 1} {
             if {$expect ne "value"} {
                 set problem "missing ',' before $part"
             }
@@ -383,8 +383,8 @@ proc applysigma::liberty::parse_file {path} {
         error "$path: cannot gunzip: $data"
     }
 
-    # Decode as Latin-1 so that every byte, ASCII or not, is written back
-    # unchanged by write_file.
+    # decoded as Latin-1 so that write_file gives back every byte unchanged,
+    # ASCII or not
     set text [encoding convertfrom iso8859-1 $data]
     unset data
     if {[string first \0 $text] >= 0} {

@@ -1,0 +1,94 @@
+package require json
+
+namespace eval applysigma::report {
+    namespace export arc_errors worst median summary
+}
+
+# the delay and slew items of signoff's arcs check, each with its error
+# against ngspice; a missing or unreadable report fails
+proc applysigma::report::arc_errors {path} {
+    if {![file readable $path]} {
+        error "report-1: no signoff report at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} report]} {
+        error "report-2: $path is not JSON: [lindex [split $report \n] 0]"
+    }
+    if {![dict exists $report checks arcs items]} {
+        error "report-3: $path has no arcs items"
+    }
+    set result {}
+    foreach item [dict get $report checks arcs items] {
+        if {![dict exists $item table_ps]} continue
+        set name [dict get $item name]
+        if {![regexp {^([^/]+)/([^/]+)/(delay|slew)/([^/]+)/(rise|fall)(/between)?$} $name \
+                -> cell corner kind arc edge between]} {
+            error "report-4: unreadable arcs item name '$name' in $path"
+        }
+        set table [dict get $item table_ps]
+        set simulated [lindex [dict get $item ngspice_ps] 0]
+        if {![string is double -strict $table] || ![string is double -strict $simulated] || $simulated == 0} {
+            error "report-5: item $name has table $table ps and ngspice '$simulated' ps"
+        }
+        set errorPs [expr {abs($table - $simulated)}]
+        lappend result [dict create cell $cell corner $corner kind $kind arc $arc edge $edge \
+            between [expr {$between ne ""}] table_ps $table ngspice_ps $simulated \
+            error_ps $errorPs error_pct [expr {100.0 * $errorPs / abs($simulated)}]]
+    }
+    if {![llength $result]} {
+        error "report-6: $path has no delay or slew item with a table value"
+    }
+    return $result
+}
+
+# the item of largest error_pct among ITEMS
+proc applysigma::report::worst {items} {
+    set best {}
+    foreach item $items {
+        if {$best eq "" || [dict get $item error_pct] > [dict get $best error_pct]} {
+            set best $item
+        }
+    }
+    if {$best eq ""} {
+        error "report-7: no items to take the worst of"
+    }
+    return $best
+}
+
+proc applysigma::report::median {values} {
+    if {![llength $values]} {
+        error "report-8: no values to take the median of"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# worst on-grid and between-grid error of each corner, as text lines
+proc applysigma::report::summary {path} {
+    set items [arc_errors $path]
+    set lines {}
+    foreach corner [lsort -unique [lmap item $items {dict get $item corner}]] {
+        foreach between {0 1} label {"on grid" "between points"} {
+            set chosen [lmap item $items {
+                if {[dict get $item corner] ne $corner || [dict get $item between] != $between} continue
+                set item
+            }]
+            if {![llength $chosen]} {
+                error "report-9: no $label items for $corner in $path"
+            }
+            set item [worst $chosen]
+            lappend lines [format "%-14s %-15s worst %.2f%% (%.2f ps): %s %s %s %s, table %.4g ps, ngspice %.4g ps, %d items" \
+                $corner $label [dict get $item error_pct] [dict get $item error_ps] [dict get $item cell] \
+                [dict get $item kind] [dict get $item arc] [dict get $item edge] \
+                [dict get $item table_ps] [dict get $item ngspice_ps] [llength $chosen]]
+        }
+    }
+    return $lines
+}

@@ -36,9 +36,9 @@ The header of each corner takes a named list of fields from the shipped TT libra
 |---|---|
 | decks/arc.sp | delay and output transition of one arc edge at many slew and load points, in one `.control` loop |
 | decks/pincap.sp | input capacitance, as charge over swing |
-| decks/options.sp | the one numerical setup: gear, `reltol=1e-3`, `chgtol=1e-16`, `trtol=0.15`, KLU, a maximum step of a twentieth of the window |
+| decks/options.sp | the one numerical setup: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.15`, KLU, a maximum step of a twentieth of the window |
 
-KLU finds the extracted BUFx4 singular at its operating point, so the setup adds `rshunt=1e12`, which moves a NAND2xp33 delay by about 1e-5 of itself. ngspice always runs with `-n` and one thread (`set num_threads=1` in each deck).
+The extracted netlists hold resistors down to 1e-5 ohm. Preparation raises every resistor below 0.05 ohm to 0.05 ohm, as the netlist that signoff simulates has them, because with the original values KLU found BUFx4 singular at its operating point and one BUFx4 transient took a million Newton iterations. ngspice always runs with `-n` and one thread (`set num_threads=1` in each deck).
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points. Each arc is characterised at its sensitising side state, found from the Liberty function and recorded in build/CORNER/states.tcl. The slew index of each corner is the kit's, doubled until it covers the largest output transition of any cell at that corner, with matching driver-waveform rows. The stop time of every transient follows from a probe of its arc's slowest point, and a crossing outside the window fails the job.
 

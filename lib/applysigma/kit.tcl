@@ -211,9 +211,7 @@ proc applysigma::kit::netlist_file {cell} {
 proc applysigma::kit::subckts {path} {
     variable netlists
     if {![info exists netlists($path)]} {
-        set channel [open $path r]
-        set data [read $channel]
-        close $channel
+        set data [text $path]
         set starts [regexp -all -indices -inline -line {^\.subckt\s+(\S+)} $data]
         set index [dict create]
         foreach {whole name} $starts {
@@ -296,7 +294,7 @@ proc applysigma::kit::corners {path} {
     set current {}
     set section {}
     set number 0
-    foreach line [split [read [set channel [open $path]]][close $channel] \n] {
+    foreach line [split [text $path] \n] {
         incr number
         set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
         if {$line eq ""} continue

@@ -11,8 +11,10 @@ namespace eval applysigma::nominal {
     # probe window past the input ramp, and the grid-extension limit
     variable probe_ps 20000.0
     variable doublings 6
-    # pin capacitance: input slew, the output at its first load
+    # pin capacitance: input slew, and a delay and transition whose window
+    # (2 ns past the ramp) lets the output settle at its first load
     variable pincap_slew_ps 40.0
+    variable pincap_settle {500.0 500.0}
 }
 
 # thresholds and the normalized input edge from the header fields
@@ -486,8 +488,6 @@ proc applysigma::nominal::tables {context infos grid} {
 # input capacitance as charge over swing, each edge, side inputs in the
 # state of the pin's first arc and every output at its first load
 proc applysigma::nominal::pincaps {context infos} {
-    variable pincap_slew_ps
-    variable start_ps
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
     set jobs {}
@@ -519,6 +519,7 @@ proc applysigma::nominal::pincaps {context infos} {
 
 proc applysigma::nominal::pincap_deck {context info pin side edge} {
     variable pincap_slew_ps
+    variable pincap_settle
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
     set sources {}
@@ -533,7 +534,7 @@ proc applysigma::nominal::pincap_deck {context info pin side edge} {
             lappend sources "vin_$name $name 0 [expr {[dict get $side $name] ? $vdd : 0}]"
         }
     }
-    set stop [window $context $pincap_slew_ps {500 500}]
+    set stop [window $context $pincap_slew_ps $pincap_settle]
     return [deck::fill [deck::template pincap.sp] [dict create \
         CELL [dict get $info cell] PIN $pin EDGE $edge \
         OPTIONS [file join $::applysigma::root decks options.sp] \

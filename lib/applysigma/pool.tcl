@@ -122,8 +122,13 @@ proc applysigma::pool::cpu_seconds {dir} {
     return $total
 }
 
+# one line rewritten in place on a terminal, the final count elsewhere
 proc applysigma::pool::progress {last} {
     variable state
+    set terminal [expr {![catch {fconfigure stderr -mode}]}]
+    if {!$terminal && !$last} {
+        return
+    }
     puts -nonewline stderr [format "\r%s: %d done, %d failed, %d left " \
         $state(stage) $state(done) $state(failed) $state(left)]
     if {$last} {

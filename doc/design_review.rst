@@ -1,11 +1,11 @@
 Design review
 =============
 
-The second review of the plan worked four cases through the specification and
-the architecture. The table keeps each case that held, its severity, the fix
-and what covers it. Only case 2 was simulated here; the others rest on the
-arithmetic of the case and on reading the plan, because the parts they concern
-(sigma tables, Monte Carlo, timed paths) are not built yet.
+A second review worked four cases through the specification and the
+architecture. The table keeps each case that held, its severity, the fix and
+what covers it. Only the second case was simulated. The others rest on the
+arithmetic of the case and on reading the architecture, because the parts they
+concern (sigma tables, Monte Carlo, timed paths) are not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ namespace import applysigma::report::*
 
 set three [file join $::testdir cases report_three.json]
 
-test errors-1 {errors of three items against a hand calculation} -body {
+test errors-1 {errors of three items against 2/98, 1/51 and 0.5/10.5} -body {
     lmap item [arc_errors $three] {format %.4f [dict get $item error_pct]}
 } -result {2.0408 1.9608 4.7619}
 
@@ -11,7 +11,7 @@ test errors-2 {the between flag and the corner are read from the name} -body {
     lmap item [arc_errors $three] {list [dict get $item corner] [dict get $item between]}
 } -result {{tt_0p70v_25c 0} {tt_0p70v_25c 1} {tt_0p70v_25c 0}}
 
-test median-1 {median of the three errors, as by hand} -body {
+test median-1 {median of the three errors, 2.0408% from 100/98, 50/51 and 10/10.5} -body {
     format %.4f [median [lmap item [arc_errors $three] {dict get $item error_pct}]]
 } -result 2.0408
 

@@ -703,7 +703,7 @@ proc applysigma::nominal::characterise {options} {
     }
 
     set grid [grid $context $infos]
-    puts "$name: slew index [dict get $grid slews] ps, largest output transition\
+    puts "$name: slew index [lmap slew [dict get $grid slews] {format %.6g $slew}] ps, largest output transition\
         [format %.4g [dict get $grid largest]] ps"
 
     set records {}

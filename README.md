@@ -46,4 +46,4 @@ After a table is built, the interval centres along each axis and the centres of 
 
 ## Sign-off and open items
 
-signoff/asap7.toml includes the locked signoff/asap7.limits.toml (a copy of the specification's lock, never edited here), names all 21 cells of the plan and compares the committed cell files with a fresh characterisation through `[[rebuilt]]`. signoff/pending lists every figure not met and every part of the requirements not built yet. `.ci/run` installs what it uses, runs the tests, characterises the sample afresh, maps the design, runs signoff whole and prints signoff/pending.
+signoff/asap7.toml includes the locked signoff/asap7.limits.toml (a copy of the specification's lock, never edited here), names all 21 cells of the library (seven functions in R, L and SL) and compares the committed cell files with a fresh characterisation through `[[rebuilt]]`. signoff/pending lists every figure not met and every part of the requirements not built yet. `.ci/run` installs what it uses, runs the tests, characterises the sample afresh, maps the design, runs signoff whole and prints signoff/pending.

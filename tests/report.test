@@ -11,14 +11,6 @@ test errors-2 {the between flag and the corner are read from the name} -body {
     lmap item [arc_errors $three] {list [dict get $item corner] [dict get $item between]}
 } -result {{tt_0p70v_25c 0} {tt_0p70v_25c 1} {tt_0p70v_25c 0}}
 
-test median-1 {median of the three errors, 2.0408% from 100/98, 50/51 and 10/10.5} -body {
-    format %.4f [median [lmap item [arc_errors $three] {dict get $item error_pct}]]
-} -result 2.0408
-
-test median-2 {median of an even count is the mean of the middle two} -body {
-    median {4 1 3 2}
-} -result 2.5
-
 test worst-1 {the worst of unequal errors, in both orders} -body {
     set items [arc_errors $three]
     list [dict get [worst $items] error_pct] [dict get [worst [lreverse $items]] error_pct]
@@ -40,8 +32,25 @@ test garbled-2 {an arcs item whose name cannot be read fails} -body {
     arc_errors [file join $::testdir cases report_badname.json]
 } -returnCodes error -match glob -result {report-4:*}
 
-test empty-1 {no values to take a median of fails} -body {
-    median {}
-} -returnCodes error -match glob -result {report-8:*}
+test farthest-1 {of two ngspice values the error is taken against the farther, in either order} -body {
+    set dir [makeDirectory report-two]
+    set result {}
+    foreach values {{98.0, 102.5} {102.5, 98.0}} {
+        set path [file join $dir two.json]
+        set channel [open $path w]
+        puts $channel "{\"checks\": {\"arcs\": {\"items\": \[{\"name\": \"INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall\", \"table_ps\": 100.0, \"ngspice_ps\": \[$values\]}\]}}}"
+        close $channel
+        lappend result [dict get [lindex [arc_errors $path] 0] ngspice_ps]
+    }
+    set result
+} -result {102.5 102.5}
+
+test empty-1 {an item with no ngspice value fails} -body {
+    set path [file join [makeDirectory report-none] none.json]
+    set channel [open $path w]
+    puts $channel {{"checks": {"arcs": {"items": [{"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall", "table_ps": 1.0, "ngspice_ps": []}]}}}}
+    close $channel
+    arc_errors $path
+} -returnCodes error -match glob -result {report-5:*no ngspice value*}
 
 cleanupTests

@@ -1,7 +1,7 @@
 package require json
 
 namespace eval applysigma::report {
-    namespace export arc_errors worst median summary
+    namespace export arc_errors worst summary
 }
 
 # the delay and slew items of signoff's arcs check, each with its error
@@ -27,12 +27,22 @@ proc applysigma::report::arc_errors {path} {
                 -> cell corner kind arc edge between]} {
             error "report-4: unreadable arcs item name '$name' in $path"
         }
+        # signoff gives ngspice_ps as a list; the error is taken against the farthest value
         set table [dict get $item table_ps]
-        set simulated [lindex [dict get $item ngspice_ps] 0]
-        if {![string is double -strict $table] || ![string is double -strict $simulated] || $simulated == 0} {
-            error "report-5: item $name has table $table ps and ngspice '$simulated' ps"
+        set simulated {}
+        set errorPs -1
+        foreach value [dict get $item ngspice_ps] {
+            if {![string is double -strict $table] || ![string is double -strict $value] || $value == 0} {
+                error "report-5: item $name has table $table ps and ngspice '$value' ps"
+            }
+            if {abs($table - $value) > $errorPs} {
+                set errorPs [expr {abs($table - $value)}]
+                set simulated $value
+            }
         }
-        set errorPs [expr {abs($table - $simulated)}]
+        if {$simulated eq ""} {
+            error "report-5: item $name has no ngspice value"
+        }
         lappend result [dict create cell $cell corner $corner kind $kind arc $arc edge $edge \
             between [expr {$between ne ""}] table_ps $table ngspice_ps $simulated \
             error_ps $errorPs error_pct [expr {100.0 * $errorPs / abs($simulated)}]]
@@ -55,19 +65,6 @@ proc applysigma::report::worst {items} {
         error "report-7: no items to take the worst of"
     }
     return $best
-}
-
-proc applysigma::report::median {values} {
-    if {![llength $values]} {
-        error "report-8: no values to take the median of"
-    }
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
 # worst on-grid and between-grid error of each corner, as text lines

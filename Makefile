@@ -10,19 +10,37 @@ JOBS ?= 2
 export TMPDIR := /tmp
 APPLYSIGMA := tclsh bin/applysigma
 
-.PHONY: lib sample merge map test check clean
+.PHONY: help deps lib sample merge map test check clean
 
-lib:
+# a bare make only prints the targets, because lib rewrites committed files
+help:
+	@echo "make test     the tcltest suite"
+	@echo "make lib      characterise every cell of spec/cells.tcl into liberty/ (rewrites committed files)"
+	@echo "make sample   characterise the CI sample into build/liberty/"
+	@echo "make merge    join each corner's files into build/lib/CORNER/"
+	@echo "make map      map designs/cmp4.v onto each joined library"
+	@echo "make check    merge, map and signoff run signoff/asap7.toml"
+	@echo "JOBS=N sets the ngspice runs at once (default $(JOBS))"
+
+# Tcl and tcllib from Debian where missing; the kit, ngspice, Yosys, OpenSTA
+# and signoff come with the machine's image
+deps:
+	@if ! echo 'package require cmdline; package require json; package require tcltest' | tclsh >/dev/null 2>&1; then \
+	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl8.6 tcllib; \
+	fi
+
+lib: deps
 	for corner in $(CORNERS); do \
-	    $(APPLYSIGMA) characterise -corner $$corner -out liberty -jobs $(JOBS); \
+	    $(APPLYSIGMA) characterise -corner $$corner -out liberty -build build/runs/lib -jobs $(JOBS); \
 	done
 
-sample:
+sample: deps
 	for corner in $(CORNERS); do \
-	    $(APPLYSIGMA) characterise -corner $$corner -cells "$(SAMPLE)" -out build/liberty -jobs $(JOBS); \
+	    $(APPLYSIGMA) characterise -corner $$corner -cells "$(SAMPLE)" -out build/liberty \
+	        -build build/runs/sample -jobs $(JOBS); \
 	done
 
-merge:
+merge: deps
 	for corner in $(CORNERS); do \
 	    $(APPLYSIGMA) join -dir liberty/$$corner -out build/lib/$$corner/applysigma_asap7_$$corner.lib; \
 	done
@@ -38,7 +56,7 @@ map: merge
 	    grep -q 'ASAP7_75t' build/map/cmp4_$$corner.v || { echo "map: $$corner: no cell mapped"; exit 1; }; \
 	done
 
-test:
+test: deps
 	tclsh tests/all.tcl
 
 check: merge map

@@ -13,9 +13,9 @@ xdut @PORTS@ @CELL@
 .control
 pre_osdi @OSDI@
 set num_threads=1
-tran @STEP@ @STOP@ 0 @MAXSTEP@
+tran 0.1p @STOP@ 0 @MAXSTEP@
 meas tran charge integ i(vin_@PIN@) from=0 to=@STOP@
-meas tran settled find v(@PIN@) at=@STOP@
+@SETTLED@
 quit
 .endc
 .end

@@ -69,6 +69,18 @@ test liberty-1.3 {write_file replaces a gzipped file and leaves no temporary} -s
     file delete $path
 } -result {1 {}}
 
+test liberty-1.4 {write_file keeps a Latin-1 byte as one byte} -setup {
+    set path [scratch_file .lib]
+} -body {
+    write_file [list [group library x [list [simple comment "1 \u00b5m"]]]] $path
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    list [string match "*\"1 \xb5m\"*" $data] [expr {[parse_file $path] eq [list [group library x [list [simple comment "1 \u00b5m"]]]]}]
+} -cleanup {
+    file delete $path
+} -result {1 1}
+
 # tables
 
 test liberty-2.1 {table_group and table round trip a 2x3 table} -body {
@@ -79,7 +91,25 @@ test liberty-2.1 {table_group and table round trip a 2x3 table} -body {
 
 test liberty-2.2 {numbers names the text it cannot read} -body {
     numbers "1, 2x, 3"
-} -returnCodes error -result {applysigma::liberty::numbers TEXT: '2x' is not a number in "1, 2x, 3"}
+} -returnCodes error -result {liberty-11: applysigma::liberty::numbers TEXT: '2x' is not a decimal number in "1, 2x, 3"}
+
+test liberty-2.5 {numbers reads signed, leading-zero and exponent values} -body {
+    numbers "-122.6, 010, +5, 1e-3, .5"
+} -result {-122.6 10.0 5.0 0.001 0.5}
+
+test liberty-2.3 {numbers refuses hex, binary, octal and non-finite values} -body {
+    lmap text {0x10 0b11 0o7 1e400 -1e309} {
+        catch {numbers "1, $text"} message options
+        list $message [dict get $options -errorcode]
+    }
+} -result [lmap text {0x10 0b11 0o7 1e400 -1e309} {
+    list "liberty-11: applysigma::liberty::numbers TEXT: '$text' is not a decimal number in \"1, $text\"" \
+        {APPLYSIGMA LIBERTY 11}
+}]
+
+test liberty-2.4 {numbers reads decimals up to the largest double, and 010 as ten} -body {
+    numbers "010, .5, -2e-3, 1.7e308"
+} -result {10.0 0.5 -0.002 1.7e+308}
 
 # queries
 
@@ -93,21 +123,21 @@ test liberty-3.1 {set_attr replaces in place and appends when absent} -body {
 
 test liberty-3.2 {find names the group that was missing} -body {
     find [library [parse_file $case]] cell nokit_INV
-} -returnCodes error -result {applysigma::liberty::find NODE TYPE NAME: no cell (nokit_INV) in library ("every_node")}
+} -returnCodes error -result {liberty-7: applysigma::liberty::find NODE TYPE NAME: no cell (nokit_INV) in library ("every_node")}
 
 # errors
 
 test liberty-4.1 {an unclosed brace is reported at its group} -body {
     parse_text "library (x) \{\n  cell (a) \{\n    area : 1;\n\}\n" broken.lib
-} -returnCodes error -match regexp -result {^broken\.lib:1:1: unbalanced '\{'}
+} -returnCodes error -match regexp -result {^liberty-19: broken\.lib:1:1: unbalanced '\{'}
 
 test liberty-4.2 {a stray closing brace is reported where it stands} -body {
     parse_text "library (x) \{\n  area : 1;\n\}\n  \}\n" broken.lib
-} -returnCodes error -match regexp -result {^broken\.lib:4:3: unbalanced '\}'}
+} -returnCodes error -match regexp -result {^liberty-18: broken\.lib:4:3: unbalanced '\}'}
 
 test liberty-4.3 {an unterminated string is reported at its quote} -body {
     parse_text "library (x) \{\n  function : \"A;\n\}\n" broken.lib
-} -returnCodes error -match regexp -result {^broken\.lib:2:14: unterminated string}
+} -returnCodes error -match regexp -result {^liberty-24: broken\.lib:2:14: unterminated string}
 
 test liberty-4.4 {an empty file is an error naming the file} -setup {
     set path [scratch_file .lib "  \n"]
@@ -115,7 +145,7 @@ test liberty-4.4 {an empty file is an error naming the file} -setup {
     parse_file $path
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {*.lib: empty Liberty file}
+} -returnCodes error -match glob -result {liberty-15: *.lib: empty Liberty file}
 
 test liberty-4.5 {a binary file is an error naming the file} -setup {
     set path [scratch_file .lib "library (x) \{\0\}"]
@@ -123,6 +153,20 @@ test liberty-4.5 {a binary file is an error naming the file} -setup {
     parse_file $path
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {*.lib: binary input*}
+} -returnCodes error -match glob -result {liberty-14: *.lib: binary input*}
+
+test liberty-4.6 {a syntax error carries its id, file, line and column in the errorcode} -body {
+    catch {parse_text "library (x) \{\n  area : 1;\n\}\n  \}\n" broken.lib} message options
+    dict get $options -errorcode
+} -result {APPLYSIGMA LIBERTY 18 broken.lib 4 3}
+
+test liberty-4.7 {an error inside a value list is reported where it stands} -body {
+    catch {parse_text "library (x) \{\n  index_1 (1, , 2);\n\}\n" broken.lib} message options
+    list $message [dict get $options -errorcode]
+} -result {{liberty-33: broken.lib:2:15: unexpected ','} {APPLYSIGMA LIBERTY 33 broken.lib 2 15}}
+
+test liberty-4.8 {a missing file is an error naming the file} -body {
+    parse_file [file join $::testdir cases no_such.lib]
+} -returnCodes error -match glob -result {liberty-12: cannot read *no_such.lib*}
 
 cleanupTests

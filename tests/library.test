@@ -80,6 +80,67 @@ foreach corner $corners {
         set wrong
     } -result {}
 
+    test reach-$corner "every table reaches down to the least input capacitance and output transition ($corner)" -body {
+        set caps {}
+        set transitions {}
+        set firsts {}
+        foreach path [cell_files $corner] {
+            foreach cell [cells_of $path] {
+                foreach pin [groups $cell pin] {
+                    if {[attr $pin direction] eq "input"} {
+                        lappend caps [attr $pin rise_capacitance] [attr $pin fall_capacitance]
+                    }
+                    foreach timing [groups $pin timing] {
+                        foreach node [children $timing] {
+                            if {[kind $node] ne "group"} continue
+                            set data [table $node]
+                            lappend firsts [list [file tail $path] [type $node] \
+                                [lindex [dict get $data index_1] 0] [lindex [dict get $data index_2] 0]]
+                            if {[string match *_transition [type $node]]} {
+                                lappend transitions {*}[concat {*}[dict get $data values]]
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        set least [tcl::mathfunc::min {*}$caps]
+        set fastest [tcl::mathfunc::min {*}$transitions]
+        set wrong {}
+        foreach entry $firsts {
+            lassign $entry file type slew load
+            if {$load > $least} {
+                lappend wrong "$file $type: first load $load fF above $least fF"
+            }
+            if {$slew > $fastest} {
+                lappend wrong "$file $type: first slew $slew ps above $fastest ps"
+            }
+        }
+        list [expr {[llength $firsts] > 0}] $wrong
+    } -result {1 {}}
+
+    test templates-$corner "the header defines every template its cell files use ($corner)" -body {
+        set header [library [parse_file [file join $::root liberty $corner header.lib]]]
+        set defined [lmap node [groups $header lu_table_template] {unquote [lindex [args $node] 0]}]
+        set missing {}
+        foreach path [cell_files $corner] {
+            foreach cell [cells_of $path] {
+                foreach pin [groups $cell pin] {
+                    foreach timing [groups $pin timing] {
+                        foreach node [children $timing] {
+                            if {[kind $node] ne "group"} continue
+                            set name [unquote [lindex [args $node] 0]]
+                            if {$name ni $defined && $name ni $missing} {
+                                lappend missing $name
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        set missing
+    } -result {}
+
     test header-$corner "the header states the corner's own operating point ($corner)" -body {
         set spec [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] $corner]
         set header [library [parse_file [file join $::root liberty $corner header.lib]]]

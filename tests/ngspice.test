@@ -6,13 +6,19 @@ set cells [applysigma::kit::spec_cells [file join $::root spec cells.tcl]]
 set build [makeDirectory ngspice-build]
 set fields [applysigma::kit::header $cells tt]
 set context [dict create corner $corner fields $fields build $build \
-    thresholds [thresholds $fields] \
-    waveform [dict create rise [waveform $fields rise] fall [waveform $fields fall]]]
+    thresholds [applysigma::deck::thresholds $fields] \
+    waveform [dict create rise [applysigma::deck::waveform $fields rise] \
+        fall [applysigma::deck::waveform $fields fall]]]
 set applysigma::pool::jobs 2
 
+proc states_of {info} {
+    state_index [state_records [list $info]]
+}
+
+# the first arc edge of a cell: {arc edge}
 proc first_arc {info} {
-    set arc [lindex [dict get $info arcs] 0]
-    return [list $arc [lindex [edges $arc] 0]]
+    set item [lindex [dict values [arc_edges [list $info] [states_of $info]]] 0]
+    return [lrange $item 1 2]
 }
 
 # the window that characterisation gives a point, from a probe at the
@@ -22,18 +28,19 @@ proc window_for {info arc edge slew} {
     set output [dict get $arc output]
     set last [lindex [dict get $info pins $output slews] end]
     set load [lindex [dict get $info pins $output loads] end]
+    set ramp [applysigma::deck::ramp_ps [dict get $context waveform rise] $last]
     set probe [simulate $context probe [dict create p [list $info $arc $edge \
-        [list [list $last $load [expr {10 + [ramp_ps [dict get $context waveform rise] $last] + 20000}]]]]]]
+        [list [list $last $load [expr {10 + $ramp + 20000}]]]]]]
     return [window $context $slew [lindex [dict get $probe p] 0]]
 }
 
 # the same point with the maximum step cut to 0.05 ps
 proc fine_step {context info arc edge point} {
-    set text [arc_deck $context $info $arc $edge [list $point]]
+    set text [applysigma::deck::arc $context $info $arc $edge [list $point]]
     regsub -line {^tran .*$} $text [format "tran 0.05p %.6gp 0 0.05p" [lindex $point 2]] text
     set dir [file join [dict get $context build] runs fine [dict get $info cell]]
     set job [dict create name fine dir $dir deck [applysigma::deck::write $dir arc.sp $text] \
-        points 1 reader [list applysigma::nominal::arc_reader 1]]
+        points 1 reader [list applysigma::deck::arc_reader 1]]
     return [lindex [dict get [applysigma::pool::run fine [list $job]] fine] 0]
 }
 
@@ -84,7 +91,7 @@ test window-1 {a crossing outside the window fails the job, with no value} -body
     lassign [first_arc $info] arc edge
     set work [dict create short [list $info $arc $edge [list [list 320 46.08 60]]]]
     list [catch {simulate $context short $work} message] \
-        [string match "pool-1: 1 of 1 short jobs failed*short*d0*" $message] \
+        [string match "pool-1: 1 of 1 tt_0p50v_25c short jobs failed*short*d0*" $message] \
         [file exists [file join $build runs short short result.tcl]]
 } -result {1 1 0}
 
@@ -93,7 +100,7 @@ test window-1 {a crossing outside the window fails the job, with no value} -body
 test pincap-1 {input capacitance by charge over swing within 10% of an AC sweep} -body {
     set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
     set vdd [dict get $corner vdd]
-    set caps [pincaps $context [list $info]]
+    set caps [pincaps $context [list $info] [states_of $info]]
     set transient [dict get $caps NAND2xp33_ASAP7_75t_R-A-rise]
 
     set steps 20

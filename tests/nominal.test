@@ -1,121 +1,130 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace import applysigma::nominal::*
 
-# a table whose four corners all differ
-set slews {10 20 40}
-set loads {1 2 4}
-set rows {{1 2 4} {3 5 9} {6 11 20}}
+set dir [makeDirectory nominal-stage]
 
-test bilinear-1 {off the grid in both axes, first interval} -body {
-    bilinear $slews $loads $rows 15 1.5
-} -result 2.75
-
-test bilinear-2 {off the grid in both axes, last interval} -body {
-    bilinear $slews $loads $rows 30 3
-} -result 11.25
-
-test bilinear-3 {one point beyond the last interval extends it} -body {
-    bilinear $slews $loads $rows 50 5
-} -result 31.25
-
-test bilinear-4 {unequal weights in the last interval} -body {
-    # u = 0.25 along 20..40, v = 0.75 along 2..4
-    bilinear $slews $loads $rows 25 3.5
-} -result [expr {0.75*0.25*5 + 0.75*0.75*9 + 0.25*0.25*11 + 0.25*0.75*20}]
-
-test bilinear-5 {a table of one point an axis is refused} -body {
-    bilinear {10} {1 2} {{1 2}} 10 1
-} -returnCodes error -match glob -result {nominal-5:*}
-
-# results for refine: every point flat at LEVEL but the slew midpoint 15
-proc flat {slews loads level middle} {
-    set results {}
-    foreach slew $slews {
-        foreach load $loads {
-            dict set results [list $slew $load] [list $level $level]
-        }
-    }
-    foreach point [check_points $slews $loads] {
-        dict set results $point [list $level $level]
-    }
-    foreach load $loads {
-        dict set results [list 15.0 $load] [list $middle $level]
-    }
-    return $results
+proc written {name text} {
+    set path [file join $::dir $name]
+    applysigma::write_atomic $path $text
+    return $path
 }
 
-test refine-1 {a midpoint 5.1% off the simulated value gains a point} -body {
-    set outcome [refine {10 20} {1 2} [flat {10 20} {1 2} 100.0 105.4]]
-    list [dict get $outcome refined] [dict get $outcome slews] [dict get $outcome loads]
-} -result {1 {10 15.0 20} {1 2}}
+set table [dict create slews {5 10} loads {0.36 0.72 1.44} \
+    delay {{1 2 3} {4 5 6}} transition {{7 8 9} {10 11 12}} \
+    worst {0.42 0.5 1.1 delay 7.5 0.54} missed 0]
 
-test refine-2 {a midpoint 4.9% off the simulated value gains none} -body {
-    set outcome [refine {10 20} {1 2} [flat {10 20} {1 2} 100.0 105.2]]
-    list [dict get $outcome refined] [dict get $outcome slews]
-} -result {0 {10 20}}
+test tables-1 {nominal tables round trip through their stage file} -body {
+    set path [file join $dir nominal.tcl]
+    write_tables $path [dict create INV-A-Y-rise $table]
+    expr {[read_tables $path] eq [dict create INV-A-Y-rise $table]}
+} -result 1
 
-test refine-3 {where 2 ps is the larger bound, 2.1 ps off gains a point} -body {
-    set outcome [refine {10 20} {1 2} [flat {10 20} {1 2} 10.0 12.1]]
-    list [dict get $outcome refined] [dict get $outcome slews]
-} -result {1 {10 15.0 20}}
+test tables-2 {a table of the wrong size fails} -body {
+    read_tables [written short.tcl "table INV-A-Y-rise {5 10} {0.36 0.72 1.44} {{1 2 3} {4 5}} {{7 8 9} {10 11 12}} {0.42 0.5 1.1 delay 7.5 0.54} 0\n"]
+} -returnCodes error -match glob -result {nominal-14:*INV-A-Y-rise*}
 
-test refine-4 {where 2 ps is the larger bound, 1.9 ps off gains none} -body {
-    set outcome [refine {10 20} {1 2} [flat {10 20} {1 2} 10.0 11.9]]
-    dict get $outcome refined
+test tables-3 {a hex or non-finite value fails} -body {
+    list [catch {read_tables [written hex.tcl "table T {5 0x10} {1 2} {{1 2} {3 4}} {{1 2} {3 4}} {0 0 0 delay 5 1} 0\n"]} a] \
+        [catch {read_tables [written inf.tcl "table T {5 10} {1 2} {{1 2} {3 1e400}} {{1 2} {3 4}} {0 0 0 delay 5 1} 0\n"]} b] \
+        [lindex [split $a :] 0] [lindex [split $b :] 0]
+} -result {1 1 nominal-11 nominal-11}
+
+test tables-4 {a missing, empty or garbled stage file fails} -body {
+    list [catch {read_tables [file join $dir none.tcl]} a] \
+        [catch {read_tables [written empty.tcl "# nothing\n"]} b] \
+        [catch {read_tables [written garbled.tcl "table T \{5 10\n"]} c] \
+        [catch {read_tables [written extra.tcl "table T 1 2 3 4 5 6 7 8\n"]} d] \
+        [lmap m [list $a $b $c $d] {lindex [split $m :] 0}]
+} -result {1 1 1 1 {nominal-9 nominal-16 nominal-10 nominal-10}}
+
+test tables-5 {a stage file is read, never evaluated} -body {
+    set path [written eval.tcl "table \[exec touch [file join $dir ran]\] 1 2 3 4 5 6\n"]
+    catch {read_tables $path}
+    file exists [file join $dir ran]
 } -result 0
 
-test refine-5 {the worst miss is reported with its point} -body {
-    set outcome [refine {10 20} {1 2} [flat {10 20} {1 2} 100.0 105.4]]
-    lassign [dict get $outcome worst] error pct table slew
-    list [format %.2f $error] $table $slew
-} -result {5.40 delay 15.0}
+test grid-1 {the grid round trips through its stage file} -body {
+    set grid [dict create slews {2.5 5 10} loads {INV {Y {0.18 0.36}}} \
+        probes {INV-A-Y-rise {12.5 30.25}} largest 30.25 least 2.1 capacitance 0.27]
+    set path [file join $dir grid.tcl]
+    write_grid $path $grid
+    set back [read_grid $path]
+    list [dict get $back slews] [dict get $back loads INV Y] [dict get $back probes INV-A-Y-rise] \
+        [dict get $back least] [dict get $back capacitance]
+} -result {{2.5 5 10} {0.18 0.36} {12.5 30.25} 2.1 0.27}
 
-test refine-6 {a missing check point fails} -body {
-    set results [flat {10 20} {1 2} 100.0 100.0]
-    dict unset results {15.0 1.5}
-    refine {10 20} {1 2} $results
-} -returnCodes error -match glob -result {*15.0 1.5*}
+test grid-2 {a grid file without its slew index fails} -body {
+    read_grid [written noslews.tcl "largest 1\nleast 1\ncapacitance 1\n"]
+} -returnCodes error -match glob -result {nominal-13:*slews*}
 
-# two misses of unequal size, in both orders
-proc two_misses {first second} {
-    set results {}
-    foreach point [concat [check_points {10 20 30} {1 2}] \
-            {{10 1} {10 2} {20 1} {20 2} {30 1} {30 2}}] {
-        dict set results $point {100.0 100.0}
+test capacitance-1 {capacitances round trip and a garbled one fails} -body {
+    set path [file join $dir caps.tcl]
+    write_capacitances $path {INV-A-rise 0.3078 INV-A-fall 0.3017}
+    list [read_capacitances $path] \
+        [catch {read_capacitances [written badcap.tcl "capacitance INV-A-rise nan\n"]} m] \
+        [lindex [split $m :] 0]
+} -result {{INV-A-rise 0.3078 INV-A-fall 0.3017} 1 nominal-11}
+
+test states-1 {arc edges take their side state and input edge from the states read back} -body {
+    set info [dict create cell NAND2 pins {A {direction input} B {direction input} Y {direction output}} \
+        arcs [list [dict create related A output Y sense negative_unate \
+            states [list [dict create side {B 1} sense negative_unate]]]]]
+    set path [file join $dir states.tcl]
+    applysigma::arcs::write_states $path [state_records [list $info]]
+    set edges [arc_edges [list $info] [state_index [applysigma::arcs::read_states $path]]]
+    dict for {name item} $edges {
+        lappend result $name [dict get [lindex $item 1] side] [lindex $item 2]
     }
-    dict set results {15.0 1} [list $first 100.0]
-    dict set results {25.0 1} [list $second 100.0]
-    return $results
+    set result
+} -result {NAND2-A-Y-rise {B 1} {rise fall} NAND2-A-Y-fall {B 1} {fall rise}}
+
+test states-2 {an arc edge missing from the states fails} -body {
+    set info [dict create cell NAND2 pins {} \
+        arcs [list [dict create related A output Y sense negative_unate states {}]]]
+    arc_edges [list $info] [dict create NAND2-A-Y-rise {sense negative_unate side {B 1}}]
+} -returnCodes error -match glob -result {nominal-3:*NAND2-A-Y-fall*}
+
+# grid search with the probe replaced: every arc edge's transition is
+# TRANSITION {slew load} in ps, the delay 1 ps
+proc fake_grid {transition} {
+    set info [dict create cell INV_TEST arcs [list [dict create related A output Y]] \
+        pins {A {direction input} Y {direction output slews {5 10 20} loads {0.72 1.44}}}]
+    set states {INV_TEST-A-Y-rise {sense negative_unate side {}} INV_TEST-A-Y-fall {sense negative_unate side {}}}
+    rename ::applysigma::nominal::probe ::applysigma::nominal::probe.saved
+    proc ::applysigma::nominal::probe {context edges slews loads end stage} [string map [list @T@ $transition] {
+        set result {}
+        foreach name [dict keys $edges] {
+            set load [lindex [dict get $loads INV_TEST Y] $end]
+            dict set result $name [list 1.0 [apply {{slew load} {@T@}} [lindex $slews $end] $load]]
+        }
+        return $result
+    }]
+    try {
+        grid {} [list $info] $states {INV_TEST-A-rise 0.3285 INV_TEST-A-fall 0.5}
+    } finally {
+        rename ::applysigma::nominal::probe {}
+        rename ::applysigma::nominal::probe.saved ::applysigma::nominal::probe
+    }
 }
 
-test refine-7 {the worst miss is the larger of two, in either order} -body {
-    set a [lindex [dict get [refine {10 20 30} {1 2} [two_misses 106.0 108.0]] worst] 3]
-    set b [lindex [dict get [refine {10 20 30} {1 2} [two_misses 108.0 106.0]] worst] 3]
-    list $a $b
-} -result {25.0 15.0}
+test search-1 {the slew index doubles up to the largest transition, loads reach the least capacitance} -body {
+    # 158.4 ps at 160 ps and 1.44 fF
+    set grid [fake_grid {expr {0.9 * $slew + 10 * $load}}]
+    list [dict get $grid slews] [dict get $grid loads INV_TEST Y] [dict get $grid capacitance]
+} -result {{5 10 20 40 80 160} {0.32 0.72 1.44} 0.3285}
 
-test greatest-1 {the largest transition in either order} -body {
-    list [greatest {320.5 1640.2 12.0}] [greatest {1640.2 12.0 320.5}]
-} -result {1640.2 1640.2}
+test search-2 {a first point whose own transition falls below it is probed again} -body {
+    # 4.5 ps at 5 ps, 4.4 ps at 4.5 ps, 4.38 ps at 4.4 ps, 4.36 ps at 4.3 ps
+    set grid [fake_grid {expr {0.2 * $slew + 3.5 + 0 * $load}}]
+    list [dict get $grid slews] [format %.4g [dict get $grid least]]
+} -result {{4.3 5 10 20} 4.36}
 
-test extend-1 {the slew index doubles until it covers the largest transition} -body {
-    extend {5 10 20 40 80 160 320} [greatest {1640.2 12.0 320.5}]
-} -result {5 10 20 40 80 160 320 640 1280 2560}
-
-test extend-2 {an index that covers already is kept} -body {
-    extend {5 10 320} 320
-} -result {5 10 320}
-
-test extend-3 {just past the last point adds one doubling} -body {
-    extend {5 10 320} 320.01
-} -result {5 10 320 640}
-
-test extend-4 {a transition past six doublings fails} -body {
-    extend {5 10 320} 1e6
+test search-3 {a transition that keeps falling fails after the last round} -body {
+    fake_grid {expr {0.5 * $slew + 0 * $load}}
 } -returnCodes error -match glob -result {nominal-6:*}
 
-test midpoints-1 {interval centres} -body {
-    midpoints {5 10 20}
-} -result {7.5 15.0}
+test search-4 {a transition past six doublings fails} -body {
+    fake_grid {expr {$slew > 10 ? 1e6 : 10 + 0 * $load}}
+} -returnCodes error -match glob -result {grid-5:*}
 
 cleanupTests

@@ -51,6 +51,39 @@ test empty-1 {an item with no ngspice value fails} -body {
     puts $channel {{"checks": {"arcs": {"items": [{"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall", "table_ps": 1.0, "ngspice_ps": []}]}}}}
     close $channel
     arc_errors $path
-} -returnCodes error -match glob -result {report-5:*no ngspice value*}
+} -returnCodes error -match glob -result {report-9:*no ngspice value*}
+
+proc one_item {item} {
+    set path [file join [makeDirectory report-one] one.json]
+    set channel [open $path w]
+    puts $channel "{\"checks\": {\"arcs\": {\"items\": \[$item\]}}}"
+    close $channel
+    return $path
+}
+
+test missing-2 {a delay item without a table value fails, failed or passed} -body {
+    lmap status {fail pass} {
+        catch {arc_errors [one_item "{\"name\": \"INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall\", \"status\": \"$status\", \"text\": \"no run\"}"]} message
+        string match "report-7:*($status) has no table_ps*" $message
+    }
+} -result {1 1}
+
+test missing-3 {an item without a name fails} -body {
+    arc_errors [one_item {{"status": "pass"}}]
+} -returnCodes error -match glob -result {report-5:*}
+
+test garbled-3 {a hex table value fails} -body {
+    arc_errors [one_item {{"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall", "table_ps": "0x10", "ngspice_ps": [16.0]}}]
+} -returnCodes error -match glob -result {report-8:*}
+
+test skipped-1 {a capacitance item is not read as a timing item} -body {
+    llength [arc_errors $three]
+} -result 3
+
+test summary-2 {the summary counts items that did not pass} -body {
+    set path [one_item {{"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall", "status": "fail", "table_ps": 100.0, "ngspice_ps": [90.0]},
+        {"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/rise/between", "status": "pass", "table_ps": 100.0, "ngspice_ps": [99.0]}}]
+    lmap line [summary $path] {regexp -inline {\d+ items, \d+ not passed} $line}
+} -result {{{1 items, 1 not passed}} {{1 items, 0 not passed}}}
 
 cleanupTests

@@ -20,6 +20,9 @@ proc applysigma::fail {id message} {
 # meets half a file. TRANSLATION is auto, binary or iso8859-1.
 proc applysigma::write_atomic {path data {translation auto}} {
     variable written
+    if {[file isdirectory $path]} {
+        fail applysigma-3 "write_atomic: $path is a folder"
+    }
     set dir [file dirname $path]
     file mkdir $dir
     set temporary [file join $dir [format ".%s.%s.%d.%d.tmp" [file tail $path] \
@@ -43,7 +46,7 @@ proc applysigma::write_atomic {path data {translation auto}} {
     return $path
 }
 
-foreach file {liberty kit deck pool arcs nominal edit report} {
+foreach file {liberty kit deck pool arcs grid cell nominal edit report} {
     source [file join [file dirname [info script]] $file.tcl]
 }
 

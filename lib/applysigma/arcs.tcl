@@ -1,17 +1,19 @@
 namespace eval applysigma::arcs {
-    namespace export expression evaluate inputs enumerate write_states
+    namespace export expression evaluate inputs enumerate write_states read_states
 }
 
-# Liberty function to a Tcl expression over $value(PIN); precedence from
-# high to low: ! and postfix ', then ^, then * & or juxtaposition, then + |
+# a Liberty function as a tree of {or X Y}, {and X Y}, {xor X Y}, {not X},
+# {pin NAME} and {const 0|1}.  Precedence from high to low: ! and postfix ',
+# then ^, then * & or juxtaposition, then + |.  A pin is a name such as A or
+# A[0], or any text between \" and \" as OpenSTA takes it.
 proc applysigma::arcs::expression {function} {
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[()!'^*&+|]|\S} $function]
+    set tokens [regexp -all -inline {\\"(?:[^\\]|\\[^"])*\\"|[A-Za-z_][A-Za-z0-9_.\[\]]*|[01]|[()!'^*&+|]|\S} $function]
     set position 0
-    set result [parse_or $tokens position]
+    set tree [parse_or $tokens position]
     if {$position < [llength $tokens]} {
-        error "arcs-1: unexpected '[lindex $tokens $position]' in function \"$function\""
+        fail arcs-1 "unexpected '[lindex $tokens $position]' in function \"$function\""
     }
-    return $result
+    return $tree
 }
 
 proc applysigma::arcs::parse_or {tokens positionName} {
@@ -19,7 +21,7 @@ proc applysigma::arcs::parse_or {tokens positionName} {
     set left [parse_and $tokens position]
     while {[lindex $tokens $position] in {+ |}} {
         incr position
-        set left "($left || [parse_and $tokens position])"
+        set left [list or $left [parse_and $tokens position]]
     }
     return $left
 }
@@ -34,7 +36,7 @@ proc applysigma::arcs::parse_and {tokens positionName} {
         } elseif {$token eq "" || $token in {+ | )}} {
             break
         }
-        set left "($left && [parse_xor $tokens position])"
+        set left [list and $left [parse_xor $tokens position]]
     }
     return $left
 }
@@ -44,7 +46,7 @@ proc applysigma::arcs::parse_xor {tokens positionName} {
     set left [parse_unary $tokens position]
     while {[lindex $tokens $position] eq "^"} {
         incr position
-        set left "($left != [parse_unary $tokens position])"
+        set left [list xor $left [parse_unary $tokens position]]
     }
     return $left
 }
@@ -54,34 +56,46 @@ proc applysigma::arcs::parse_unary {tokens positionName} {
     set token [lindex $tokens $position]
     if {$token eq "!"} {
         incr position
-        return "(![parse_unary $tokens position])"
+        return [list not [parse_unary $tokens position]]
     }
     incr position
     if {$token eq "("} {
         set inner [parse_or $tokens position]
         if {[lindex $tokens $position] ne ")"} {
-            error "arcs-2: missing ')' in function"
+            fail arcs-2 "missing ')' in function"
         }
         incr position
     } elseif {$token in {0 1}} {
-        set inner $token
+        set inner [list const $token]
+    } elseif {[string match {\\"*} $token]} {
+        set inner [list pin [string range $token 2 end-2]]
     } elseif {[regexp {^[A-Za-z_]} $token]} {
-        set inner "\$value($token)"
+        set inner [list pin $token]
     } else {
-        error "arcs-3: unexpected '$token' in function"
+        fail arcs-3 "unexpected '$token' in function"
     }
     while {[lindex $tokens $position] eq "'"} {
         incr position
-        set inner "(!$inner)"
+        set inner [list not $inner]
     }
     return $inner
 }
 
 proc applysigma::arcs::inputs {function} {
-    set pins {}
-    foreach {- pin} [regexp -all -inline {\$value\(([^)]+)\)} [expression $function]] {
-        if {$pin ni $pins} {
-            lappend pins $pin
+    Pins [expression $function] {}
+}
+
+proc applysigma::arcs::Pins {tree pins} {
+    switch -exact -- [lindex $tree 0] {
+        pin {
+            if {[lindex $tree 1] ni $pins} {
+                lappend pins [lindex $tree 1]
+            }
+        }
+        not - and - or - xor {
+            foreach operand [lrange $tree 1 end] {
+                set pins [Pins $operand $pins]
+            }
         }
     }
     return $pins
@@ -89,14 +103,36 @@ proc applysigma::arcs::inputs {function} {
 
 # STATE is a dict of pin -> 0/1
 proc applysigma::arcs::evaluate {function state} {
-    array set value $state
-    return [expr [expression $function]]
+    Value [expression $function] $state
+}
+
+proc applysigma::arcs::Value {tree state} {
+    lassign $tree operator first second
+    switch -exact -- $operator {
+        pin {
+            if {![dict exists $state $first]} {
+                fail arcs-4 "no value for pin $first in state {$state}"
+            }
+            set value [dict get $state $first]
+            if {$value ni {0 1}} {
+                fail arcs-5 "pin $first is '$value' in state {$state}, not 0 or 1"
+            }
+            return $value
+        }
+        const {return $first}
+        not {return [expr {![Value $first $state]}]}
+        and {return [expr {[Value $first $state] && [Value $second $state]}]}
+        or {return [expr {[Value $first $state] || [Value $second $state]}]}
+        xor {return [expr {[Value $first $state] != [Value $second $state]}]}
+    }
+    fail arcs-6 "not a function tree: $tree"
 }
 
 # every arc of one output: the related pin, its sense and the side states
 # that sensitise it, each with the sense it has in that state
 proc applysigma::arcs::enumerate {output function} {
-    set pins [inputs $function]
+    set tree [expression $function]
+    set pins [Pins $tree {}]
     set arcs {}
     foreach related $pins {
         set sides [lsearch -all -inline -exact -not $pins $related]
@@ -107,8 +143,8 @@ proc applysigma::arcs::enumerate {output function} {
             foreach pin $sides bit [bits $code [llength $sides]] {
                 dict set state $pin $bit
             }
-            set low [evaluate $function [dict merge $state [list $related 0]]]
-            set high [evaluate $function [dict merge $state [list $related 1]]]
+            set low [Value $tree [dict merge $state [list $related 0]]]
+            set high [Value $tree [dict merge $state [list $related 1]]]
             if {$low == $high} continue
             set sense [expr {$high ? "positive_unate" : "negative_unate"}]
             lappend states [dict create side $state sense $sense]
@@ -134,12 +170,56 @@ proc applysigma::arcs::bits {code width} {
 
 # the chosen state of every arc, for the timed-path benches
 proc applysigma::arcs::write_states {path records} {
-    file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
-    puts $channel "# cell related output edge sense side-state"
+    set text "# cell related output edge sense side-state\n"
     foreach record $records {
-        puts $channel [list state {*}$record]
+        append text [list state {*}$record] \n
     }
-    close $channel
-    file rename -force $path.tmp $path
+    write_atomic $path $text
+}
+
+# states.tcl as write_states leaves it, read as data and never sourced
+proc applysigma::arcs::read_states {path} {
+    if {[catch {open $path} channel]} {
+        fail arcs-7 "cannot read $path: $channel"
+    }
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} continue
+        if {![string is list $line] || [llength $line] != 7 || [lindex $line 0] ne "state"} {
+            fail arcs-8 "$path:$number: not a line 'state CELL RELATED OUTPUT EDGE SENSE SIDE': $line"
+        }
+        lassign $line - cell related output edge sense side
+        if {$edge ni {rise fall}} {
+            fail arcs-9 "$path:$number: edge '$edge' is not rise or fall"
+        }
+        if {$sense ni {positive_unate negative_unate}} {
+            fail arcs-10 "$path:$number: sense '$sense' is not positive_unate or negative_unate"
+        }
+        if {![Side $side]} {
+            fail arcs-11 "$path:$number: side state '$side' is not a dict of pins to 0 or 1"
+        }
+        lappend records [list $cell $related $output $edge $sense $side]
+    }
+    return $records
+}
+
+proc applysigma::arcs::Side {side} {
+    if {![string is list $side] || [llength $side] % 2} {
+        return 0
+    }
+    set pins {}
+    foreach {pin value} $side {
+        if {$pin in $pins || $value ni {0 1}} {
+            return 0
+        }
+        lappend pins $pin
+    }
+    return 1
 }

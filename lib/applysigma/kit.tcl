@@ -28,17 +28,17 @@ namespace eval applysigma::kit {
 proc applysigma::kit::check {kit} {
     variable kits
     if {$kit ni $kits} {
-        error "kit-1: unknown kit '$kit': applysigma characterises [join $kits {, }] only"
+        fail kit-1 "unknown kit '$kit': applysigma characterises [join $kits {, }] only"
     }
     return $kit
 }
 
 proc applysigma::kit::env_dir {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "kit-2: $name is not set; it must name the folder of the installed flow or PDK"
+        fail kit-2 "$name is not set; it must name the folder of the installed flow or PDK"
     }
     if {![file isdirectory $::env($name)]} {
-        error "kit-3: $name is $::env($name), which is not a folder"
+        fail kit-3 "$name is $::env($name), which is not a folder"
     }
     return $::env($name)
 }
@@ -46,7 +46,7 @@ proc applysigma::kit::env_dir {name} {
 proc applysigma::kit::platform {} {
     set dir [file join [env_dir FLOW_HOME] platforms asap7]
     if {![file isdirectory $dir]} {
-        error "kit-4: no asap7 platform under FLOW_HOME ($dir)"
+        fail kit-4 "no asap7 platform under FLOW_HOME ($dir)"
     }
     return $dir
 }
@@ -54,7 +54,7 @@ proc applysigma::kit::platform {} {
 proc applysigma::kit::pdk {} {
     set dir [file join [env_dir PDK_ROOT] asap7]
     if {![file isdirectory $dir]} {
-        error "kit-5: no asap7 kit under PDK_ROOT ($dir)"
+        fail kit-5 "no asap7 kit under PDK_ROOT ($dir)"
     }
     return $dir
 }
@@ -62,7 +62,7 @@ proc applysigma::kit::pdk {} {
 proc applysigma::kit::models {process} {
     variable models
     if {![dict exists $models $process]} {
-        error "kit-6: no asap7 model file for process '$process'"
+        fail kit-6 "no asap7 model file for process '$process'"
     }
     return [existing [file join [pdk] models ngspice [dict get $models $process]]]
 }
@@ -73,7 +73,7 @@ proc applysigma::kit::osdi {} {
 
 proc applysigma::kit::existing {path} {
     if {![file readable $path]} {
-        error "kit-7: missing kit file $path"
+        fail kit-7 "missing kit file $path"
     }
     return $path
 }
@@ -81,7 +81,7 @@ proc applysigma::kit::existing {path} {
 # flavour and threshold class from the cell name
 proc applysigma::kit::flavour {cell} {
     if {![regexp {_ASAP7_75t_(R|L|SL)$} $cell -> flavour]} {
-        error "kit-8: '$cell' is not an asap7 7.5-track cell name (suffix _ASAP7_75t_R, _L or _SL)"
+        fail kit-8 "'$cell' is not an asap7 7.5-track cell name (suffix _ASAP7_75t_R, _L or _SL)"
     }
     return $flavour
 }
@@ -97,23 +97,33 @@ proc applysigma::kit::liberty_file {family vt process} {
     set pattern asap7sc7p5t_${family}_${vt}_[string toupper $process]_nldm_*.lib*
     set files [lsort [glob -nocomplain -directory [file join [platform] lib NLDM] $pattern]]
     if {[llength $files] != 1} {
-        error "kit-9: expected one shipped file $pattern, found [llength $files]"
+        fail kit-9 "expected one shipped file $pattern, found [llength $files]"
     }
     return [lindex $files 0]
 }
 
+# kit files are large and read many times, so they are kept
 proc applysigma::kit::text {path} {
     variable texts
     if {![info exists texts($path)]} {
-        set channel [open $path rb]
-        set data [read $channel]
-        close $channel
-        if {[file extension $path] eq ".gz"} {
-            set data [zlib gunzip $data]
-        }
-        set texts($path) [encoding convertfrom utf-8 $data]
+        set texts($path) [read_text $path]
     }
     return $texts($path)
+}
+
+proc applysigma::kit::read_text {path} {
+    if {[catch {open $path rb} channel]} {
+        fail kit-24 "cannot read $path: $channel"
+    }
+    try {
+        set data [read $channel]
+    } finally {
+        close $channel
+    }
+    if {[file extension $path] eq ".gz" && [catch {zlib gunzip $data} data]} {
+        fail kit-25 "$path: cannot gunzip: $data"
+    }
+    return [encoding convertfrom utf-8 $data]
 }
 
 proc applysigma::kit::family {cell process} {
@@ -124,7 +134,7 @@ proc applysigma::kit::family {cell process} {
             return $family
         }
     }
-    error "kit-10: $cell is in none of the shipped [join $families {, }] libraries"
+    fail kit-10 "$cell is in none of the shipped [join $families {, }] libraries"
 }
 
 # the shipped cell group, cut out by brace count and parsed alone
@@ -143,7 +153,7 @@ proc applysigma::kit::shipped_cell {cell process} {
             return [lindex $tree 0]
         }
     }
-    error "kit-11: unbalanced cell group $cell in $path"
+    fail kit-11 "unbalanced cell group $cell in $path"
 }
 
 # header fields of one shipped library, as the text of each field's nodes
@@ -153,7 +163,7 @@ proc applysigma::kit::shipped_header {family vt process} {
     set data [text $path]
     set end [regexp -inline -indices -line {^\s*cell\s*\(} $data]
     if {$end eq ""} {
-        error "kit-12: no cell group in $path"
+        fail kit-12 "no cell group in $path"
     }
     set head [string range $data 0 [expr {[lindex $end 0 0] - 1}]]
     set library [liberty::library [liberty::parse_text "$head\n\}\n" $path]]
@@ -170,7 +180,7 @@ proc applysigma::kit::shipped_header {family vt process} {
     }
     dict for {name nodes} $fields {
         if {![llength $nodes]} {
-            error "kit-13: header field $name missing from $path"
+            fail kit-13 "header field $name missing from $path"
         }
     }
     return [dict create file $path fields $fields]
@@ -194,7 +204,7 @@ proc applysigma::kit::header {cells process} {
         }
         dict for {name nodes} [dict get $header fields] {
             if {$nodes ne [dict get $first fields $name]} {
-                error "kit-14: header field $name differs between\
+                fail kit-14 "header field $name differs between\
                     [dict get $first file] and [dict get $header file]"
             }
         }
@@ -218,7 +228,7 @@ proc applysigma::kit::subckts {path} {
             set from [lindex $whole 0]
             set to [string first "\n.ends" $data $from]
             if {$to < 0} {
-                error "kit-15: unterminated .subckt at offset $from of $path"
+                fail kit-15 "unterminated .subckt at offset $from of $path"
             }
             set to [string first "\n" $data [expr {$to + 1}]]
             dict set index [string range $data {*}$name] [string range $data $from $to]
@@ -233,11 +243,14 @@ proc applysigma::kit::subckts {path} {
 # Resistors under 0.05 ohm (down to 1e-5 in BUFx4) are raised to it, as the
 # sign-off's own netlist has them: below it Newton needed a million
 # iterations for one BUFx4 transient under KLU.
-proc applysigma::kit::prepare_netlist {cell dir} {
+proc applysigma::kit::prepare_netlist {cell dir {netlist ""}} {
     variable minimum_ohm
-    set index [subckts [netlist_file $cell]]
+    if {$netlist eq ""} {
+        set netlist [netlist_file $cell]
+    }
+    set index [subckts $netlist]
     if {![dict exists $index $cell]} {
-        error "kit-16: $cell is not in [netlist_file $cell]"
+        fail kit-16 "$cell is not in $netlist"
     }
     set parts {}
     dict for {name body} $index {
@@ -252,23 +265,61 @@ proc applysigma::kit::prepare_netlist {cell dir} {
         if {[regexp {^[Mm]} $line]} {
             regsub {\s[Ww]=\S+} $line "" line
             set line N$line
-        } elseif {[regexp {^([Rr]\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head value tail]
-                && [string is double -strict $value] && $value < $minimum_ohm} {
-            set line $head$minimum_ohm$tail
+        } elseif {[regexp {^([Rr]\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head value tail]} {
+            if {[catch {spice_number $value} ohm options]} {
+                return -options $options "$ohm, in $netlist: $line"
+            }
+            if {$ohm < $minimum_ohm} {
+                set line $head$minimum_ohm$tail
+            }
         }
         lappend lines $line
     }
 
-    file mkdir $dir
-    set path [file join $dir $cell.sp]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel "* $cell from [file tail [netlist_file $cell]], transistors renamed N* for OSDI,\
-        W dropped, resistors of less than $minimum_ohm ohm raised to it"
-    puts -nonewline $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $path
-    return $path
+    set text "* $cell from [file tail $netlist], transistors renamed N* for OSDI,\
+        W dropped, resistors of less than $minimum_ohm ohm raised to it\n"
+    return [write_atomic [file join $dir $cell.sp] $text[join $lines \n]]
+}
+
+# a value as SPICE reads it in a netlist: scale factors t g meg k m u n p f
+# and mil in any case, and letters after them ignored as units (1m is a
+# milliohm, 1meg a megohm, 10ohm ten ohms)
+proc applysigma::kit::spice_number {text} {
+    if {[regexp {^[-+]?0([xX][0-9a-fA-F]|[bB][01]|[oO][0-7])} $text -> base]} {
+        switch -exact -- [string tolower [string index $base 0]] {
+            x {fail kit-26 "'$text' is hexadecimal, which SPICE reads as 0"}
+            b {fail kit-27 "'$text' is binary, which SPICE reads as 0"}
+            o {fail kit-28 "'$text' is octal, which SPICE reads as 0"}
+        }
+    }
+    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+))(?:[eE]([-+]?\d+))?([A-Za-z]*)$} $text \
+            -> significand exponent unit]} {
+        fail kit-29 "'$text' is not a SPICE number"
+    }
+
+    # the scale goes into the exponent, so 50m is exactly the 0.05 floor
+    set factor 1
+    switch -glob -- [string tolower $unit] {
+        t* {set shift 12}
+        g* {set shift 9}
+        meg* {set shift 6}
+        k* {set shift 3}
+        mil* {set shift -6; set factor 25.4}
+        m* {set shift -3}
+        u* {set shift -6}
+        n* {set shift -9}
+        p* {set shift -12}
+        f* {set shift -15}
+        default {set shift 0}
+    }
+    if {$exponent ne ""} {
+        incr shift [scan $exponent %d]
+    }
+    set value [expr {[scan ${significand}e$shift %g] * $factor}]
+    if {abs($value) > 1.7976931348623157e308} {
+        fail kit-30 "'$text' is not finite"
+    }
+    return $value
 }
 
 # ports in subcircuit order
@@ -283,55 +334,84 @@ proc applysigma::kit::area {cell} {
     set data [text $lef]
     set at [string first "MACRO $cell\n" $data]
     if {$at < 0 || ![regexp -start $at {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $data -> width height]} {
-        error "kit-17: no SIZE for $cell in $lef"
+        fail kit-17 "no SIZE for $cell in $lef"
     }
     return [expr {$width * $height}]
+}
+
+# the tables of a TOML file as a list of {NAME FIELDS}, where FIELDS maps
+# each key to its line number and value text; the file's top table has no
+# name, and [[corner]] tables repeat
+proc applysigma::kit::toml_tables {path} {
+    set tables {}
+    set name ""
+    set fields {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> section] || [regexp {^\[(\w+)\]$} $line -> section]} {
+            lappend tables [list $name $fields]
+            set name $section
+            set fields {}
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            fail kit-18 "$path:$number: unreadable line '$line'"
+        }
+        if {[dict exists $fields $key]} {
+            fail kit-31 "$path:$number: $key is given twice in one table"
+        }
+        dict set fields $key [list $number $value]
+    }
+    lappend tables [list $name $fields]
+    return $tables
 }
 
 # corners of the locked limits file, read as [[corner]] tables
 proc applysigma::kit::corners {path} {
     set corners {}
-    set current {}
-    set section {}
-    set number 0
-    foreach line [split [text $path] \n] {
-        incr number
-        set line [string trim [regsub {\s#.*$|^#.*$} $line ""]]
-        if {$line eq ""} continue
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> section] || [regexp {^\[(\w+)\]$} $line -> section]} {
-            if {$current ne ""} {
-                lappend corners $current
-                set current {}
+    foreach table [toml_tables $path] {
+        lassign $table name fields
+        if {$name ne "corner"} continue
+        set corner [dict create]
+        dict for {key field} $fields {
+            lassign $field number value
+            if {[regexp {^"(.*)"$} $value -> text]} {
+                set value $text
+            } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
+                set value [lmap item [split $items ,] {string trim [string trim $item] \"}]
+            } elseif {![liberty::decimal $value]} {
+                fail kit-23 "$path:$number: unreadable value '$value'"
             }
-            if {$section eq "corner"} {
-                set current [dict create]
-            }
-            continue
+            dict set corner $key $value
         }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "kit-18: $path:$number: unreadable line '$line'"
-        }
-        if {$section ne "corner"} continue
-        if {[regexp {^"(.*)"$} $value -> text]} {
-            set value $text
-        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
-            set value [lmap item [split $items ,] {string trim [string trim $item] \"}]
-        } elseif {![string is double -strict $value]} {
-            error "kit-18: $path:$number: unreadable value '$value'"
-        }
-        dict set current $key $value
-    }
-    if {$current ne ""} {
-        lappend corners $current
-    }
-    foreach corner $corners {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} {
-                error "kit-19: a corner of $path has no $key"
+                fail kit-19 "a corner of $path has no $key"
             }
         }
+        lappend corners $corner
     }
     return $corners
+}
+
+# the [limits] table of the locked limits file, every value a decimal number
+proc applysigma::kit::limits {path} {
+    set found [lsearch -all -inline -exact -index 0 [toml_tables $path] limits]
+    if {[llength $found] != 1} {
+        fail kit-32 "$path holds [llength $found] \[limits\] tables, not one"
+    }
+    set limits [dict create]
+    dict for {key field} [lindex $found 0 1] {
+        lassign $field number value
+        if {![liberty::decimal $value]} {
+            fail kit-33 "$path:$number: limit $key is '$value', not a decimal number"
+        }
+        dict set limits $key $value
+    }
+    return $limits
 }
 
 proc applysigma::kit::corner {path name} {
@@ -340,20 +420,18 @@ proc applysigma::kit::corner {path name} {
             return $corner
         }
     }
-    error "kit-20: no corner $name in $path"
+    fail kit-20 "no corner $name in $path"
 }
 
 # spec/cells.tcl, read in a safe interpreter: one "cell NAME" a line
 proc applysigma::kit::spec_cells {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set interp [interp create -safe]
     $interp eval {set ::cells {}}
     $interp eval {proc cell {name} {lappend ::cells $name}}
     if {[catch {$interp eval $text} message]} {
         interp delete $interp
-        error "kit-21: $path: $message"
+        fail kit-21 "$path: $message"
     }
     set cells [$interp eval {set ::cells}]
     interp delete $interp
@@ -361,7 +439,7 @@ proc applysigma::kit::spec_cells {path} {
         flavour $cell
     }
     if {![llength $cells]} {
-        error "kit-22: $path names no cell"
+        fail kit-22 "$path names no cell"
     }
     return $cells
 }

@@ -2,7 +2,7 @@ namespace eval applysigma::liberty {
     namespace export parse_text parse_file write write_file \
         kind type args children with_children group simple complex unquote \
         groups find attr attr_or complex_values set_attr library \
-        numbers table table_group
+        numbers decimal table table_group
 
     # blanks around tokens, with the backslash of a line continuation
     variable blank " \t\r\n\\"
@@ -47,9 +47,10 @@ namespace eval applysigma::liberty {
     variable plain_list "^(?:[Rule VALUE])(?:\\s*,\\s*(?:[Rule VALUE]))*\$"
 }
 
-proc applysigma::liberty::Fail {usage message} {
-    return -code error -level 2 -errorcode {APPLYSIGMA LIBERTY} \
-        "applysigma::liberty::$usage: $message"
+proc applysigma::liberty::Fail {id usage message} {
+    catch {fail $id "applysigma::liberty::$usage: $message"} message options
+    dict set options -level 2
+    return -options $options $message
 }
 
 # parsing
@@ -74,12 +75,12 @@ proc applysigma::liberty::parse_text {text {file <text>}} {
                     continue
                 }
                 if {$token eq ";"} {
-                    SyntaxError $text $file $index "unexpected ';'"
+                    SyntaxError $text $file $index liberty-16 "unexpected ';'"
                 }
                 lappend kids($depth) [Statement $token]
             } elseif {$last eq "\{"} {
                 if {$token eq "\{"} {
-                    SyntaxError $text $file $index "'\{' without a group header"
+                    SyntaxError $text $file $index liberty-17 "'\{' without a group header"
                 }
                 set open [string first ( $token]
                 set type [string trimright [string range $token 0 $open-1] $blank]
@@ -89,7 +90,7 @@ proc applysigma::liberty::parse_text {text {file <text>}} {
                 set head($depth) [list $type [Arguments $inner] $index]
             } elseif {$last eq "\}"} {
                 if {$depth == 0} {
-                    SyntaxError $text $file $index "unbalanced '\}'"
+                    SyntaxError $text $file $index liberty-18 "unbalanced '\}'"
                 }
                 lassign $head($depth) type arguments
                 set node [list group $type $arguments $kids($depth)]
@@ -103,14 +104,14 @@ proc applysigma::liberty::parse_text {text {file <text>}} {
             }
         }
     } trap {APPLYSIGMA LIBERTY LIST} {message options} {
-        set offset [expr {[string first ( $token] + 1
-            + [lindex [dict get $options -errorcode] end]}]
-        SyntaxError $text $file $index $message $offset
+        lassign [lrange [dict get $options -errorcode] 3 4] at id
+        SyntaxError $text $file $index $id $message \
+            [expr {[string first ( $token] + 1 + $at}]
     }
 
     if {$depth > 0} {
         lassign $head($depth) type arguments index
-        SyntaxError $text $file $index \
+        SyntaxError $text $file $index liberty-19 \
             "unbalanced '\{': group $type ([join $arguments {, }]) is not closed"
     }
     return $kids(0)
@@ -135,8 +136,7 @@ proc applysigma::liberty::Statement {token} {
     if {$name eq "define"} {
         set arguments [Arguments $inner]
         if {[llength $arguments] != 3} {
-            return -code error -errorcode {APPLYSIGMA LIBERTY LIST 0} \
-                "define takes three arguments, not [llength $arguments]"
+            ListProblem liberty-37 0 "define takes three arguments, not [llength $arguments]"
         }
         return [list define $arguments]
     }
@@ -213,18 +213,18 @@ proc applysigma::liberty::Parts {inner} {
     foreach span [regexp -all -inline -indices -- $part_pattern $inner] {
         set part [string range $inner {*}$span]
         set first [string index $part 0]
-        set problem ""
+        set problem {}
         set size [string length $part]
         if {$part eq "\n" || ($first eq "\\" && $size > 1) || ($first eq "/" && $size > 2)} {
             continue
         } elseif {$part eq ","} {
             if {$expect eq "value"} {
-                set problem "unexpected ','"
+                set problem {liberty-33 "unexpected ','"}
             }
             set expect value
         } elseif {$first eq "\"" && $size > 1} {
             if {$expect ne "value"} {
-                set problem "missing ',' before $part"
+                set problem [list liberty-34 "missing ',' before $part"]
             }
             lappend values [string range $part 1 end-1]
             lappend quoted 1
@@ -232,40 +232,43 @@ proc applysigma::liberty::Parts {inner} {
         } elseif {![regexp -- $plain_value $part]} {
             set problem [Problem $part]
         } elseif {$expect ne "value"} {
-            set problem "missing ',' before '$part'"
+            set problem [list liberty-35 "missing ',' before '$part'"]
         } else {
             lappend values $part
             lappend quoted 0
             set expect comma
         }
-        if {$problem ne ""} {
-            return -code error -errorcode [list APPLYSIGMA LIBERTY LIST \
-                [lindex $span 0]] $problem
+        if {[llength $problem]} {
+            ListProblem [lindex $problem 0] [lindex $span 0] [lindex $problem 1]
         }
     }
     if {$expect eq "value" && [llength $values]} {
-        return -code error -errorcode [list APPLYSIGMA LIBERTY LIST \
-            [string length $inner]] "value list ends with ','"
+        ListProblem liberty-36 [string length $inner] "value list ends with ','"
     }
     return [list $values $quoted]
 }
 
 # errors
 
+# a problem inside a value list, thrown up to parse_text, which reports it at
+# its line and column
+proc applysigma::liberty::ListProblem {id offset message} {
+    return -code error -level 2 -errorcode [list APPLYSIGMA LIBERTY LIST $offset $id] $message
+}
+
+# id and message for a token that cannot start or continue a statement
 proc applysigma::liberty::Problem {token} {
     if {$token eq "/*"} {
-        return "unterminated comment"
+        return {liberty-26 "unterminated comment"}
     }
     if {$token eq "\""} {
-        return "unterminated string"
+        return {liberty-27 "unterminated string"}
     }
-    if {[string length $token] == 1 && ![string is alnum $token]} {
-        if {$token in {( ) , : ; \{ \}}} {
-            return "unexpected '$token'"
-        }
-        return "stray character '$token'"
+    if {[string length $token] == 1 && ![string is alnum $token]
+            && $token ni {( ) , : ; \{ \}}} {
+        return [list liberty-29 "stray character '$token'"]
     }
-    return "unexpected '$token'"
+    return [list liberty-28 "unexpected '$token'"]
 }
 
 # find what stops a statement from matching, by walking its small tokens
@@ -310,77 +313,82 @@ proc applysigma::liberty::Diagnose {text offset} {
                 } elseif {$class eq "("} {
                     set state list
                 } else {
-                    return [list $at "expected ':' or '(' after '$name'"]
+                    return [list $at liberty-21 "expected ':' or '(' after '$name'"]
                 }
             }
             value {
                 if {$class in {string value}} {
                     set state end
                 } elseif {$class eq "comment"} {
-                    return [list $at "comment inside attribute '$name'"]
+                    return [list $at liberty-22 "comment inside attribute '$name'"]
                 } elseif {$class in {; "\n"}} {
-                    return [list $at "missing value for '$name'"]
+                    return [list $at liberty-23 "missing value for '$name'"]
                 } else {
-                    return [list $at "[Problem $part] in attribute '$name'"]
+                    return [list $at liberty-24 "[lindex [Problem $part] 1] in attribute '$name'"]
                 }
             }
             end {
                 if {$class in {\" /*}} {
-                    return [list $at [Problem $part]]
+                    return [list $at {*}[Problem $part]]
                 }
-                return [list $at "expected ';' or a line end after the value of '$name', found '$part'"]
+                return [list $at liberty-25 "expected ';' or a line end after the value of '$name', found '$part'"]
             }
             list {
                 if {$class eq ")"} {
                     set state after_list
                 } elseif {$class ni {string value comment , "\n"}} {
-                    return [list $at "[Problem $part] in value list of '$name'"]
+                    return [list $at liberty-30 "[lindex [Problem $part] 1] in value list of '$name'"]
                 }
             }
             after_list {
                 if {$class in {\" /*}} {
-                    return [list $at [Problem $part]]
+                    return [list $at {*}[Problem $part]]
                 }
-                return [list $at "expected ';', '\{' or a line end after '$name (...)', found '$part'"]
+                return [list $at liberty-31 "expected ';', '\{' or a line end after '$name (...)', found '$part'"]
             }
         }
     }
-    return [list $offset "statement is cut off at the end of the text"]
+    return [list $offset liberty-32 "statement is cut off at the end of the text"]
 }
 
-proc applysigma::liberty::SyntaxError {text file index {message ""} {extra 0}} {
+# without an id the problem is found from the token at INDEX
+proc applysigma::liberty::SyntaxError {text file index {id ""} {message ""} {extra 0}} {
     variable pattern
     variable plain_value
 
     set span [lindex [regexp -all -inline -indices -- $pattern $text] $index]
     set offset [expr {[lindex $span 0] + $extra}]
-    if {$message eq ""} {
+    if {$id eq ""} {
         set token [string range $text {*}$span]
         if {[string index $token 0] eq "\"" && [string length $token] > 1} {
+            set id liberty-20
             set message "unexpected string $token"
         } elseif {[regexp -- $plain_value $token]} {
-            lassign [Diagnose $text $offset] offset message
+            lassign [Diagnose $text $offset] offset id message
         } else {
-            set message [Problem $token]
+            lassign [Problem $token] id message
         }
     }
     set before [string range $text 0 $offset-1]
     set line [expr {[regexp -all \n $before] + 1}]
     set column [expr {$offset - [string last \n $before]}]
-    return -code error -level 2 \
-        -errorcode [list APPLYSIGMA LIBERTY SYNTAX $file $line $column] \
-        "$file:$line:$column: $message"
+    catch {fail $id "$file:$line:$column: $message"} message options
+    dict lappend options -errorcode $file $line $column
+    dict set options -level 2
+    return -options $options $message
 }
 
 proc applysigma::liberty::parse_file {path} {
-    set channel [open $path rb]
+    if {[catch {open $path rb} channel]} {
+        fail liberty-12 "cannot read $path: $channel"
+    }
     try {
         set data [read $channel]
     } finally {
         close $channel
     }
     if {[string match *.gz $path] && [catch {zlib gunzip $data} data]} {
-        error "$path: cannot gunzip: $data"
+        fail liberty-13 "$path: cannot gunzip: $data"
     }
 
     # decoded as Latin-1 so that write_file gives back every byte unchanged,
@@ -388,11 +396,11 @@ proc applysigma::liberty::parse_file {path} {
     set text [encoding convertfrom iso8859-1 $data]
     unset data
     if {[string first \0 $text] >= 0} {
-        error "$path: binary input (NUL byte), not Liberty"
+        fail liberty-14 "$path: binary input (NUL byte), not Liberty"
     }
     set tree [parse_text $text $path]
     if {[llength $tree] == 0} {
-        error "$path: empty Liberty file"
+        fail liberty-15 "$path: empty Liberty file"
     }
     return $tree
 }
@@ -444,7 +452,7 @@ proc applysigma::liberty::Emit {nodes pad textVar} {
                 append text $pad [lindex $node 1] "\n"
             }
             default {
-                Fail "write TREE" "not a Liberty node: [string range $node 0 80]"
+                Fail liberty-1 "write TREE" "not a Liberty node: [string range $node 0 80]"
             }
         }
     }
@@ -452,23 +460,10 @@ proc applysigma::liberty::Emit {nodes pad textVar} {
 
 proc applysigma::liberty::write_file {tree path} {
     set text [write $tree]
-    set temporary [file join [file dirname $path] ".[file tail $path].[pid].tmp"]
-    try {
-        set channel [open $temporary wb]
-        if {[string match *.gz $path]} {
-            puts -nonewline $channel [zlib gzip [encoding convertto iso8859-1 $text]]
-        } else {
-            fconfigure $channel -encoding iso8859-1
-            puts -nonewline $channel $text
-        }
-        close $channel
-        file rename -force -- $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        file delete -- $temporary
-        return -options $options $message
+    if {[string match *.gz $path]} {
+        return [write_atomic $path [zlib gzip [encoding convertto iso8859-1 $text]] binary]
     }
-    return $path
+    return [write_atomic $path $text iso8859-1]
 }
 
 # nodes
@@ -476,7 +471,7 @@ proc applysigma::liberty::write_file {tree path} {
 proc applysigma::liberty::Kind {node usage} {
     set kind [lindex $node 0]
     if {$kind ni {group simple complex define comment}} {
-        Fail $usage "not a Liberty node: [string range $node 0 80]"
+        Fail liberty-2 $usage "not a Liberty node: [string range $node 0 80]"
     }
     return $kind
 }
@@ -484,7 +479,7 @@ proc applysigma::liberty::Kind {node usage} {
 proc applysigma::liberty::Group {node usage} {
     set kind [Kind $node $usage]
     if {$kind ne "group"} {
-        Fail $usage "expected a group, got a $kind node"
+        Fail liberty-3 $usage "expected a group, got a $kind node"
     }
     return [lindex $node 3]
 }
@@ -513,7 +508,7 @@ proc applysigma::liberty::args {node} {
         group {return [lindex $node 2]}
         define {return [lindex $node 1]}
     }
-    Fail "args NODE" "a [lindex $node 0] node has no arguments"
+    Fail liberty-4 "args NODE" "a [lindex $node 0] node has no arguments"
 }
 
 proc applysigma::liberty::children {node} {
@@ -536,7 +531,7 @@ proc applysigma::liberty::simple {name value {quoted auto}} {
     if {$quoted eq "auto"} {
         set quoted [expr {![regexp -- $plain_value $value]}]
     } elseif {![string is boolean -strict $quoted]} {
-        Fail "simple NAME VALUE ?QUOTED?" "QUOTED must be 0, 1 or auto, not '$quoted'"
+        Fail liberty-5 "simple NAME VALUE ?QUOTED?" "QUOTED must be 0, 1 or auto, not '$quoted'"
     }
     list simple $name $value [expr {$quoted ? 1 : 0}]
 }
@@ -545,7 +540,7 @@ proc applysigma::liberty::complex {name values {quoted {}}} {
     if {[llength $quoted] == 0} {
         set quoted [lrepeat [llength $values] 1]
     } elseif {[llength $quoted] != [llength $values]} {
-        Fail "complex NAME VALUES ?QUOTED?" \
+        Fail liberty-6 "complex NAME VALUES ?QUOTED?" \
             "[llength $values] values but [llength $quoted] quote flags"
     }
     list complex $name $values $quoted
@@ -579,7 +574,7 @@ proc applysigma::liberty::find {node type name} {
             return $child
         }
     }
-    Fail "find NODE TYPE NAME" "no $type ($name) in [Describe $node]"
+    Fail liberty-7 "find NODE TYPE NAME" "no $type ($name) in [Describe $node]"
 }
 
 proc applysigma::liberty::attr {node name} {
@@ -588,7 +583,7 @@ proc applysigma::liberty::attr {node name} {
             return [lindex $child 2]
         }
     }
-    Fail "attr NODE NAME" "no attribute $name in [Describe $node]"
+    Fail liberty-8 "attr NODE NAME" "no attribute $name in [Describe $node]"
 }
 
 proc applysigma::liberty::attr_or {node name default} {
@@ -606,7 +601,7 @@ proc applysigma::liberty::complex_values {node name} {
             return [lindex $child 2]
         }
     }
-    Fail "complex_values NODE NAME" "no complex attribute $name in [Describe $node]"
+    Fail liberty-9 "complex_values NODE NAME" "no complex attribute $name in [Describe $node]"
 }
 
 # without QUOTED a replaced attribute keeps its quoting
@@ -636,22 +631,30 @@ proc applysigma::liberty::library {tree} {
         }
     }
     if {[llength $found] != 1} {
-        Fail "library TREE" "expected one library group, found [llength $found]"
+        Fail liberty-10 "library TREE" "expected one library group, found [llength $found]"
     }
     return [lindex $found 0]
 }
 
 # tables
 
+# a plain decimal such as -1.5e-3 that is finite as a double.  string is
+# double also takes 0x10, 0b11, 0o7 and 1e400 (Inf), and expr reads 010 as
+# octal 8, so the value is read with scan.
+proc applysigma::liberty::decimal {text} {
+    expr {[regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $text]
+        && abs([scan $text %g]) <= 1.7976931348623157e308}
+}
+
 proc applysigma::liberty::numbers {text} {
     variable blank
     set result {}
     foreach item [split $text ,] {
         set item [string trim $item $blank]
-        if {![string is double -strict $item] || [catch {expr {double($item)}} number]} {
-            Fail "numbers TEXT" "'$item' is not a number in \"$text\""
+        if {![decimal $item]} {
+            Fail liberty-11 "numbers TEXT" "'$item' is not a decimal number in \"$text\""
         }
-        lappend result $number
+        lappend result [scan $item %g]
     }
     return $result
 }

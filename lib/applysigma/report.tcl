@@ -8,32 +8,47 @@ namespace eval applysigma::report {
 # against ngspice; a missing or unreadable report fails
 proc applysigma::report::arc_errors {path} {
     if {![file readable $path]} {
-        error "report-1: no signoff report at $path"
+        fail report-1 "no signoff report at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
     if {[catch {json::json2dict $text} report]} {
-        error "report-2: $path is not JSON: [lindex [split $report \n] 0]"
+        fail report-2 "$path is not JSON: [lindex [split $report \n] 0]"
     }
     if {![dict exists $report checks arcs items]} {
-        error "report-3: $path has no arcs items"
+        fail report-3 "$path has no arcs items"
     }
     set result {}
     foreach item [dict get $report checks arcs items] {
-        if {![dict exists $item table_ps]} continue
+        if {![dict exists $item name]} {
+            fail report-5 "an arcs item of $path has no name"
+        }
         set name [dict get $item name]
+        if {![regexp {^[^/]+/[^/]+/([a-z_]+)/} $name -> kind]} {
+            fail report-4 "unreadable arcs item name '$name' in $path"
+        }
+
+        # capacitance, leakage and energy items carry no table value
+        if {$kind ni {delay slew}} continue
         if {![regexp {^([^/]+)/([^/]+)/(delay|slew)/([^/]+)/(rise|fall)(/between)?$} $name \
                 -> cell corner kind arc edge between]} {
-            error "report-4: unreadable arcs item name '$name' in $path"
+            fail report-6 "unreadable arcs item name '$name' in $path"
         }
+        set status [expr {[dict exists $item status] ? [dict get $item status] : "no status"}]
+        foreach key {table_ps ngspice_ps} {
+            if {![dict exists $item $key]} {
+                fail report-7 "item $name ($status) has no $key in $path"
+            }
+        }
+
         # signoff gives ngspice_ps as a list; the error is taken against the farthest value
         set table [dict get $item table_ps]
         set simulated {}
         set errorPs -1
         foreach value [dict get $item ngspice_ps] {
-            if {![string is double -strict $table] || ![string is double -strict $value] || $value == 0} {
-                error "report-5: item $name has table $table ps and ngspice '$value' ps"
+            if {![Number $table] || ![Number $value] || $value == 0} {
+                fail report-8 "item $name has table $table ps and ngspice '$value' ps"
             }
             if {abs($table - $value) > $errorPs} {
                 set errorPs [expr {abs($table - $value)}]
@@ -41,16 +56,20 @@ proc applysigma::report::arc_errors {path} {
             }
         }
         if {$simulated eq ""} {
-            error "report-5: item $name has no ngspice value"
+            fail report-9 "item $name has no ngspice value"
         }
         lappend result [dict create cell $cell corner $corner kind $kind arc $arc edge $edge \
-            between [expr {$between ne ""}] table_ps $table ngspice_ps $simulated \
+            between [expr {$between ne ""}] table_ps $table ngspice_ps $simulated status $status \
             error_ps $errorPs error_pct [expr {100.0 * $errorPs / abs($simulated)}]]
     }
     if {![llength $result]} {
-        error "report-6: $path has no delay or slew item with a table value"
+        fail report-10 "$path has no delay or slew item"
     }
     return $result
+}
+
+proc applysigma::report::Number {text} {
+    expr {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text] && abs(double($text)) < 1e300}
 }
 
 # the item of largest error_pct among ITEMS
@@ -62,7 +81,7 @@ proc applysigma::report::worst {items} {
         }
     }
     if {$best eq ""} {
-        error "report-7: no items to take the worst of"
+        fail report-11 "no items to take the worst of"
     }
     return $best
 }
@@ -78,13 +97,17 @@ proc applysigma::report::summary {path} {
                 set item
             }]
             if {![llength $chosen]} {
-                error "report-9: no $label items for $corner in $path"
+                fail report-12 "no $label items for $corner in $path"
             }
             set item [worst $chosen]
-            lappend lines [format "%-14s %-15s worst %.2f%% (%.2f ps): %s %s %s %s, table %.4g ps, ngspice %.4g ps, %d items" \
+            set open [llength [lmap each $chosen {
+                if {[dict get $each status] eq "pass"} continue
+                set each
+            }]]
+            lappend lines [format "%-14s %-15s worst %.2f%% (%.2f ps): %s %s %s %s, table %.4g ps, ngspice %.4g ps, %d items, %d not passed" \
                 $corner $label [dict get $item error_pct] [dict get $item error_ps] [dict get $item cell] \
                 [dict get $item kind] [dict get $item arc] [dict get $item edge] \
-                [dict get $item table_ps] [dict get $item ngspice_ps] [llength $chosen]]
+                [dict get $item table_ps] [dict get $item ngspice_ps] [llength $chosen] $open]
         }
     }
     return $lines

@@ -1,0 +1,200 @@
+namespace eval applysigma::cell {
+    namespace export table cell timing header templates generated
+}
+
+proc applysigma::cell::Row {values format} {
+    join [lmap value $values {format $format $value}] ", "
+}
+
+# indices at six digits, values at four
+proc applysigma::cell::table {type template slews loads rows} {
+    set values [lmap row $rows {Row $row %.4g}]
+    liberty::group $type [list $template] [list \
+        [liberty::complex index_1 [list [Row $slews %.6g]]] \
+        [liberty::complex index_2 [list [Row $loads %.6g]]] \
+        [liberty::complex values $values]]
+}
+
+proc applysigma::cell::template_name {slews loads} {
+    return delay_template_[llength $slews]x[llength $loads]
+}
+
+# TABLES maps arc edge names to {slews loads delay transition ...};
+# CAPS maps CELL-PIN-EDGE to fF
+proc applysigma::cell::cell {info states tables caps slews} {
+    set name [dict get $info cell]
+    set last [format %.6g [lindex $slews end]]
+    set children [list [liberty::simple area [format %.6g [dict get $info area]] 0]]
+    foreach {supply kind} {VDD primary_power VSS primary_ground} {
+        lappend children [liberty::group pg_pin [list $supply] [list \
+            [liberty::simple voltage_name $supply 0] [liberty::simple pg_type $kind 0]]]
+    }
+
+    foreach {pin data} [dict get $info pins] {
+        set body [list [liberty::simple direction [dict get $data direction] 0] \
+            [liberty::simple related_power_pin VDD 0] [liberty::simple related_ground_pin VSS 0]]
+        if {[dict get $data direction] eq "input"} {
+            foreach edge {rise fall} {
+                if {![dict exists $caps $name-$pin-$edge]} {
+                    fail cell-1 "no $edge capacitance of $name $pin"
+                }
+            }
+            set rise [dict get $caps $name-$pin-rise]
+            set fall [dict get $caps $name-$pin-fall]
+            lappend body [liberty::simple capacitance [format %.4g [grid::greatest [list $rise $fall]]] 0] \
+                [liberty::simple rise_capacitance [format %.4g $rise] 0] \
+                [liberty::simple fall_capacitance [format %.4g $fall] 0] \
+                [liberty::simple max_transition $last 0]
+        } else {
+            lappend body [liberty::simple function [dict get $data function] 1] \
+                [liberty::simple max_capacitance [format %.6g [lindex [dict get $data loads] end]] 0] \
+                [liberty::simple max_transition $last 0]
+            foreach arc [dict get $info arcs] {
+                if {[dict get $arc output] ne $pin} continue
+                lappend body [timing $name $arc $states $tables]
+            }
+        }
+        lappend children [liberty::group pin [list $pin] $body]
+    }
+    return [liberty::group cell [list $name] $children]
+}
+
+# one timing group of an arc; STATES maps arc edge names to the chosen state
+proc applysigma::cell::timing {name arc states tables} {
+    set edges {}
+    set senses {}
+    foreach outEdge {rise fall} {
+        set key $name-[dict get $arc related]-[dict get $arc output]-$outEdge
+        if {![dict exists $states $key] || ![dict exists $tables $key]} {
+            fail cell-2 "arc edge $key has no chosen state or no table"
+        }
+        lappend edges $outEdge $key
+        set sense [dict get $states $key sense]
+        if {$sense ni $senses} {
+            lappend senses $sense
+        }
+    }
+    if {[llength $senses] != 1} {
+        fail cell-3 "$name [dict get $arc related] to [dict get $arc output] has senses\
+            [join $senses { and }] on its two edges; one timing group cannot hold both"
+    }
+
+    set body [list [liberty::simple related_pin [dict get $arc related] 1] \
+        [liberty::simple timing_sense [lindex $senses 0] 0] \
+        [liberty::simple timing_type combinational 0]]
+    foreach {outEdge key} $edges {
+        set data [dict get $tables $key]
+        set slews [dict get $data slews]
+        set loads [dict get $data loads]
+        set template [template_name $slews $loads]
+        lappend body [table cell_$outEdge $template $slews $loads [dict get $data delay]] \
+            [table ${outEdge}_transition $template $slews $loads [dict get $data transition]]
+    }
+    return [liberty::group timing {} $body]
+}
+
+# a template for every delay_template_NxM that CELLS name and the kit's
+# fields lack, with the index of the first table using it
+proc applysigma::cell::templates {cells known} {
+    set added {}
+    foreach cell $cells {
+        foreach table [tables $cell] {
+            set name [liberty::unquote [lindex [liberty::args $table] 0]]
+            if {$name in $known} continue
+            if {![regexp {^delay_template_(\d+)x(\d+)$} $name]} {
+                fail cell-4 "table template $name of [liberty::args $cell] is neither the kit's nor delay_template_NxM"
+            }
+            lappend known $name
+            set indices [lmap child [liberty::children $table] {
+                if {[liberty::type $child] ni {index_1 index_2}} continue
+                set child
+            }]
+            lappend added [liberty::group lu_table_template [list $name] [list \
+                [liberty::simple variable_1 input_net_transition 0] \
+                [liberty::simple variable_2 total_output_net_capacitance 0] {*}$indices]]
+        }
+    }
+    return $added
+}
+
+proc applysigma::cell::tables {node} {
+    set result {}
+    foreach child [liberty::children $node] {
+        if {[liberty::kind $child] ne "group"} continue
+        if {[llength [lsearch -all -exact -index 1 [liberty::children $child] values]]} {
+            lappend result $child
+        }
+        lappend result {*}[tables $child]
+    }
+    return $result
+}
+
+# the corner's header: the kit's named fields, the corner's own operating
+# point, the driver waveform carried to the corner's slew index, and a
+# template for every table size that CELLS use
+proc applysigma::cell::header {corner fields slews cells} {
+    set name [dict get $corner name]
+    set vdd [format %.6g [dict get $corner vdd]]
+    set temp [format %.6g [dict get $corner temp]]
+    if {![dict exists {tt 1 ss 1 ff 1} [dict get $corner process]]} {
+        fail cell-5 "process [dict get $corner process] of corner $name has no nom_process"
+    }
+    set process 1
+    set children [list [liberty::simple delay_model [lindex [dict get $fields delay_model] 0 2] 0]]
+    foreach field {capacitive_load_unit current_unit leakage_power_unit pulling_resistance_unit
+            time_unit voltage_unit} {
+        lappend children {*}[dict get $fields $field]
+    }
+    lappend children [liberty::complex voltage_map [list VDD $vdd] {0 0}] \
+        [liberty::complex voltage_map {VSS 0} {0 0}] \
+        [liberty::simple default_max_transition [format %.6g [lindex $slews end]] 0] \
+        [liberty::simple nom_process $process 0] \
+        [liberty::simple nom_temperature $temp 0] \
+        [liberty::simple nom_voltage $vdd 0]
+    foreach field {input_threshold_pct_fall input_threshold_pct_rise
+            output_threshold_pct_fall output_threshold_pct_rise slew_derate_from_library
+            slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+            slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise} {
+        lappend children {*}[dict get $fields $field]
+    }
+    lappend children [liberty::group operating_conditions [list $name] [list \
+            [liberty::simple process $process 0] [liberty::simple temperature $temp 0] \
+            [liberty::simple voltage $vdd 0] [liberty::simple tree_type balanced_tree 0]]] \
+        [liberty::simple default_operating_conditions $name 0]
+
+    set kit [concat [dict get $fields lu_table_template] [dict get $fields power_lut_template]]
+    set known [lmap node $kit {liberty::unquote [lindex [liberty::args $node] 0]}]
+    lappend children {*}$kit {*}[templates $cells $known]
+    foreach node [dict get $fields normalized_driver_waveform] {
+        lappend children [waveform $node $slews]
+    }
+    return [liberty::group library [list applysigma_asap7_$name] $children]
+}
+
+proc applysigma::cell::waveform {node slews} {
+    set table [liberty::table $node]
+    set first [lindex [dict get $table index_1] 0]
+    set shape [lindex [dict get $table values] 0]
+    set rows [lmap slew $slews {
+        Row [lmap time $shape {expr {$time * $slew / $first}}] %.6g
+    }]
+    set children {}
+    foreach child [liberty::children $node] {
+        switch -- [liberty::type $child] {
+            index_1 {
+                lappend children [liberty::complex index_1 [list [Row $slews %.6g]]]
+            }
+            values {
+                lappend children [liberty::complex values $rows]
+            }
+            default {
+                lappend children $child
+            }
+        }
+    }
+    return [liberty::with_children $node $children]
+}
+
+proc applysigma::cell::generated {corner} {
+    return [list comment "/* generated by bin/applysigma characterise -corner $corner from ngspice runs; not to be edited */"]
+}

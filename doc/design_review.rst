@@ -49,8 +49,9 @@ as it stands. A part that is not built yet names its row of signoff/pending.
      - Every deck includes decks/options.sp, and tests/deck.test
        ``templates-1`` checks each template for the include.
        tests/ngspice.test ``step-CELL`` holds the delay and transition at the
-       last slew of the kit index and the first load of each cell of
-       spec/cells.tcl at 0.50 V within 1% of a 0.05 ps fixed step.
+       last slew and the first load of the committed 0.50 V table of each
+       cell of spec/cells.tcl (2560 ps and 0.3 fF) within 1% of a 0.05 ps
+       fixed step.
    * - R3. Timed paths met other side states than the tables. AOI222xp33_R,
        A1 falling, 5.76 fF, 0.50 V took 187 ps at the slowest side state and
        122 ps with every side input low. One such stage in a 500 ps path

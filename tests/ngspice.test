@@ -21,13 +21,26 @@ proc first_arc {info} {
     return [lrange $item 1 2]
 }
 
+# the axes of the cell's first committed table at 0.50 V
+proc committed_axes {cell} {
+    set path [file join $::root liberty tt_0p50v_25c $cell.lib]
+    set tree [applysigma::liberty::parse_file $path]
+    set node [lindex [lsearch -all -inline -index 0 $tree group] 0]
+    foreach pin [applysigma::liberty::groups $node pin] {
+        foreach timing [applysigma::liberty::groups $pin timing] {
+            set table [applysigma::liberty::table [lindex [applysigma::liberty::groups $timing cell_rise] 0]]
+            return [list [dict get $table index_1] [dict get $table index_2]]
+        }
+    }
+    error "no timing table in $path"
+}
+
 # the window that characterisation gives a point, from a probe at the
-# arc's slowest kit point
-proc window_for {info arc edge slew} {
+# arc's slowest point
+proc window_for {info arc edge slew axes} {
     global context
-    set output [dict get $arc output]
-    set last [lindex [dict get $info pins $output slews] end]
-    set load [lindex [dict get $info pins $output loads] end]
+    set last [lindex $axes 0 end]
+    set load [lindex $axes 1 end]
     set ramp [applysigma::deck::ramp_ps [dict get $context waveform rise] $last]
     set probe [simulate $context probe [dict create p [list $info $arc $edge \
         [list [list $last $load [expr {10 + $ramp + 20000}]]]]]]
@@ -45,13 +58,13 @@ proc fine_step {context info arc edge point} {
 }
 
 foreach cell $cells {
-    test step-$cell "R2: light load, long slew within 1% of a fine fixed step ($cell)" -body {
+    test step-$cell "R2: lightest load, longest slew of the committed table within 1% of a fine fixed step ($cell)" -body {
         set info [cell_info $cell $corner $build]
         lassign [first_arc $info] arc edge
-        set output [dict get $arc output]
-        set slew [lindex [dict get $info pins $output slews] end]
-        set load [lindex [dict get $info pins $output loads] 0]
-        set point [list $slew $load [window_for $info $arc $edge $slew]]
+        set axes [committed_axes $cell]
+        set slew [lindex $axes 0 end]
+        set load [lindex $axes 1 0]
+        set point [list $slew $load [window_for $info $arc $edge $slew $axes]]
         set normal [lindex [dict get [simulate $context step [dict create p [list $info $arc $edge [list $point]]]] p] 0]
         set fine [fine_step $context $info $arc $edge $point]
         set result {}

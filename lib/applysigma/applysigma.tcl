@@ -6,8 +6,7 @@ namespace eval applysigma {
     variable written 0
 }
 
-# every error of the package goes through here, with an id used once in the
-# sources (prefix-number) and that id as its errorcode
+# error with its id as errorcode
 proc applysigma::fail {id message} {
     if {![regexp {^([a-z]+)-(\d+)$} $id -> prefix number]} {
         return -code error -errorcode {APPLYSIGMA FAIL 0} "applysigma-1: '$id' is not an error id"
@@ -15,9 +14,9 @@ proc applysigma::fail {id message} {
     return -code error -errorcode [list APPLYSIGMA [string toupper $prefix] $number] "$id: $message"
 }
 
-# every file that a run writes goes through here: written under a name that
-# no other host or process uses, then renamed over PATH, so a reader never
-# meets half a file. TRANSLATION is auto, binary or iso8859-1.
+# atomic write
+# The temporary name holds the host, the process and a count, so writers on
+# several hosts sharing a build folder never meet.
 proc applysigma::write_atomic {path data {translation auto}} {
     variable written
     if {[file isdirectory $path]} {

@@ -19,8 +19,7 @@ proc applysigma::cell::template_name {slews loads} {
     return delay_template_[llength $slews]x[llength $loads]
 }
 
-# TABLES maps arc edge names to {slews loads delay transition ...};
-# CAPS maps CELL-PIN-EDGE to fF
+# cell group
 proc applysigma::cell::cell {info states tables caps slews} {
     set name [dict get $info cell]
     set last [format %.6g [lindex $slews end]]
@@ -59,7 +58,7 @@ proc applysigma::cell::cell {info states tables caps slews} {
     return [liberty::group cell [list $name] $children]
 }
 
-# one timing group of an arc; STATES maps arc edge names to the chosen state
+# timing group of one arc
 proc applysigma::cell::timing {name arc states tables} {
     set edges {}
     set senses {}
@@ -93,8 +92,7 @@ proc applysigma::cell::timing {name arc states tables} {
     return [liberty::group timing {} $body]
 }
 
-# a template for every delay_template_NxM that CELLS name and the kit's
-# fields lack, with the index of the first table using it
+# templates the kit lacks
 proc applysigma::cell::templates {cells known} {
     set added {}
     foreach cell $cells {
@@ -129,9 +127,7 @@ proc applysigma::cell::tables {node} {
     return $result
 }
 
-# the corner's header: the kit's named fields, the corner's own operating
-# point, the driver waveform carried to the corner's slew index, and a
-# template for every table size that CELLS use
+# corner header
 proc applysigma::cell::header {corner fields slews cells} {
     set name [dict get $corner name]
     set vdd [format %.6g [dict get $corner vdd]]

@@ -2,10 +2,9 @@ namespace eval applysigma::deck {
     namespace export fill write results template thresholds waveform pwl ramp_ps \
         arc arc_reader pincap pincap_reader
 
-    # the input edge starts here in every transient
+    # start of every input edge
     variable start_ps 10.0
-    # input slew of the pin-capacitance bench, and how far from its rail an
-    # output may be at the end of that bench's window
+    # pin-capacitance bench
     variable pincap_slew_ps 40.0
     variable settle_pct 1.0
 }
@@ -74,7 +73,7 @@ proc applysigma::deck::results {dir expected} {
 
 # benches
 
-# thresholds from the header fields; the tables are written in ps and fF
+# thresholds and units
 proc applysigma::deck::thresholds {fields} {
     set result [dict create]
     foreach name {input_threshold_pct_rise input_threshold_pct_fall
@@ -102,7 +101,7 @@ proc applysigma::deck::thresholds {fields} {
     return $result
 }
 
-# the driver waveform of one edge as times per ps of slew and shares of the swing
+# driver waveform of one edge
 proc applysigma::deck::waveform {fields edge} {
     set chosen {}
     foreach node [dict get $fields normalized_driver_waveform] {
@@ -145,8 +144,7 @@ proc applysigma::deck::ramp_ps {waveform slew} {
     return [expr {[lindex [dict get $waveform times] end] * $slew}]
 }
 
-# side inputs held at their state, the related pin driven by SOURCE or,
-# where SOURCE is empty, left to the template
+# input sources
 proc applysigma::deck::sources {info related source side vdd} {
     set lines {}
     foreach {pin data} [dict get $info pins] {
@@ -164,8 +162,7 @@ proc applysigma::deck::sources {info related source side vdd} {
     return [join $lines \n]
 }
 
-# one deck for an arc edge at POINTS {slew load window}; the measurements
-# are d<k> and t<k> in point order
+# arc bench, d<k> and t<k> a point
 proc applysigma::deck::arc {context info arc edge points} {
     lassign $edge outEdge inEdge
     set corner [dict get $context corner]
@@ -219,8 +216,7 @@ proc applysigma::deck::arc_reader {count dir} {
     return $result
 }
 
-# input capacitance as charge over swing; every output at LOADS and settled
-# at the level of its function, checked by the reader
+# pin-capacitance bench
 proc applysigma::deck::pincap {context info pin side edge loads stop} {
     variable pincap_slew_ps
     set corner [dict get $context corner]
@@ -245,9 +241,8 @@ proc applysigma::deck::pincap {context info pin side edge loads stop} {
         SETTLED [join $measures \n]]]
 }
 
-# LEVELS maps each output to the 0 or 1 its function gives at the end;
-# an output more than settle_pct of VDD away from it means the charge was
-# taken before the cell had settled
+# An output away from the rail that its function gives means the charge
+# was taken before the cell settled, so the job fails.
 proc applysigma::deck::pincap_reader {vdd levels dir} {
     variable settle_pct
     set names [list charge {*}[lmap name [dict keys $levels] {string cat settled_ $name}]]

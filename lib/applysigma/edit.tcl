@@ -2,7 +2,7 @@ namespace eval applysigma::edit {
     namespace export join_cells
 }
 
-# header.lib and every CELL.lib of DIR into one library, cells by name
+# join of a corner
 proc applysigma::edit::join_cells {dir out} {
     set header [file join $dir header.lib]
     set library [liberty::library [liberty::parse_file $header]]
@@ -65,7 +65,7 @@ proc applysigma::edit::cell_of {path header templates} {
     return $cell
 }
 
-# every group under NODE that holds values, each after the groups above it
+# tables with their paths
 proc applysigma::edit::tables {node {where {}}} {
     set result {}
     foreach child [liberty::children $node] {

@@ -6,7 +6,7 @@ namespace eval applysigma::grid {
     variable steps 6
 }
 
-# bilinear lookup; outside the grid the first or last interval is extended
+# bilinear lookup, extrapolating the end intervals
 proc applysigma::grid::interval {index value} {
     set last [expr {[llength $index] - 2}]
     for {set i 0} {$i < $last} {incr i} {
@@ -37,8 +37,7 @@ proc applysigma::grid::bilinear {index1 index2 rows x y} {
         + $u * (1 - $v) * $f10 + $u * $v * $f11}]
 }
 
-# error over its bound, the larger of BOUND's pct of the simulated value and
-# its ps; above 1 is a miss
+# error over bound, above 1 a miss
 proc applysigma::grid::ratio {bound simulated interpolated} {
     set limit [expr {max([dict get $bound pct] / 100.0 * abs($simulated), [dict get $bound ps])}]
     if {!($limit > 0)} {
@@ -59,8 +58,7 @@ proc applysigma::grid::midpoints {index} {
     return $result
 }
 
-# the points that the check of one grid simulates: interval centres along
-# each axis at the grid's points, and the centres of the cells
+# interval and cell centres
 proc applysigma::grid::check_points {slews loads} {
     set points {}
     foreach slew [midpoints $slews] {
@@ -81,9 +79,9 @@ proc applysigma::grid::check_points {slews loads} {
     return $points
 }
 
-# RESULTS maps "slew load" to {delay transition}; returns the refined axes,
-# the grid's rows and the worst point as {ratio error_ps error_pct table slew load},
-# ranked by error over its bound so that the point named is the one that missed
+# midpoints where a centre misses
+# The worst point is ranked by error over its bound, not in ps, so that the
+# point reported is the one that missed.
 proc applysigma::grid::refine {bound slews loads results} {
     set rows(delay) {}
     set rows(transition) {}
@@ -136,7 +134,7 @@ proc applysigma::grid::refine {bound slews loads results} {
         worst $worst rows [array get rows]]
 }
 
-# double the last point until the index covers VALUE
+# doubling up to VALUE
 proc applysigma::grid::extend {index value} {
     variable steps
     set count 0
@@ -149,7 +147,7 @@ proc applysigma::grid::extend {index value} {
     return $index
 }
 
-# VALUE rounded down to two significant digits
+# two digits, rounded down
 proc applysigma::grid::floor2 {value} {
     if {!($value > 0)} {
         fail grid-6 "cannot reach down to $value, which is not positive"
@@ -159,11 +157,9 @@ proc applysigma::grid::floor2 {value} {
     return [format %.6g $result]
 }
 
-# the index reaching down to VALUE: where VALUE lies below the first of the
-# points BASE, one point at VALUE rounded down to two digits goes first.
-# One point and not halvings, because bilinear interpolation between
-# 0.3 fF and INVx8's 5.76 fF was within 0.2 ps and each halving costs a
-# column of every table.
+# one point down to VALUE
+# A single point is added rather than halvings, because interpolation between
+# 0.3 fF and INVx8's 5.76 fF was within 0.2 ps and each point costs a column.
 proc applysigma::grid::reach {base value} {
     if {$value >= [lindex $base 0]} {
         return $base

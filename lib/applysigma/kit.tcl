@@ -369,7 +369,7 @@ proc applysigma::kit::toml_tables {path} {
     return $tables
 }
 
-# corners of the locked limits file, read as [[corner]] tables
+# corners of the limits file
 proc applysigma::kit::corners {path} {
     set corners {}
     foreach table [toml_tables $path] {
@@ -397,7 +397,7 @@ proc applysigma::kit::corners {path} {
     return $corners
 }
 
-# the [limits] table of the locked limits file, every value a decimal number
+# limits of the limits file
 proc applysigma::kit::limits {path} {
     set found [lsearch -all -inline -exact -index 0 [toml_tables $path] limits]
     if {[llength $found] != 1} {

@@ -2,10 +2,9 @@ namespace eval applysigma::nominal {
     namespace export *
 
     variable passes 3
-    # probe window past the input ramp
+    # probe window past the ramp
     variable probe_ps 20000.0
-    # delay and transition that size the pin-capacitance window (2 ns past
-    # the ramp), long enough for the output to settle at the kit's first load
+    # pin-capacitance window, 2 ns past the ramp
     variable pincap_settle {500.0 500.0}
 }
 
@@ -49,7 +48,7 @@ proc applysigma::nominal::arc_name {cell related output outEdge} {
     return $cell-$related-$output-$outEdge
 }
 
-# states of every arc edge of the cells given, as records for states.tcl
+# records for states.tcl
 proc applysigma::nominal::state_records {infos} {
     set records {}
     foreach info $infos {
@@ -64,7 +63,7 @@ proc applysigma::nominal::state_records {infos} {
     return $records
 }
 
-# records read back from states.tcl, as arc edge name -> {sense side}
+# states by arc edge
 proc applysigma::nominal::state_index {records} {
     set result [dict create]
     foreach record $records {
@@ -74,8 +73,7 @@ proc applysigma::nominal::state_index {records} {
     return $result
 }
 
-# every arc edge of the cells given, as name -> {info arc edge}, with the
-# arc's side state and the edge {output input} from STATES
+# arc edges with their states
 proc applysigma::nominal::arc_edges {infos states} {
     set result [dict create]
     foreach info $infos {
@@ -98,8 +96,7 @@ proc applysigma::nominal::arc_edges {infos states} {
     return $result
 }
 
-# run every arc edge's POINTS in one pool stage; returns name -> list of
-# {delay transition} in ps
+# one pool stage of arc benches
 proc applysigma::nominal::simulate {context stage work} {
     set jobs {}
     set derate [dict get $context thresholds slew_derate_from_library]
@@ -140,8 +137,7 @@ proc applysigma::nominal::kit_slews {infos} {
     return $slews
 }
 
-# one probe of every arc edge at the first or last slew, at LOADS' first or
-# last point for each output; returns name -> {delay transition}
+# probe at the first or last grid point
 proc applysigma::nominal::probe {context edges slews loads end stage} {
     variable probe_ps
     set slew [lindex $slews $end]
@@ -159,11 +155,9 @@ proc applysigma::nominal::probe {context edges slews loads end stage} {
     return $probes
 }
 
-# the corner's index grid. Each output's load index reaches down to the
-# smallest input capacitance of any cell, and the slew index down to the
-# smallest output transition at the first point and up to the largest at
-# the last, because OpenSTA extrapolates outside the grid and a mapped
-# design drives INVx8 with 0.3 fF, far below the kit's first load of 5.76 fF.
+# index grid of the corner
+# Both axes reach down as well as up, because OpenSTA extrapolates outside a
+# table and a mapped design drives INVx8 with 0.3 fF against the kit's 5.76 fF.
 proc applysigma::nominal::grid {context infos states caps} {
     set smallest [grid::least [dict values $caps]]
     set loads [dict create]
@@ -263,9 +257,7 @@ proc applysigma::nominal::tables {context edges grid bound} {
     return $done
 }
 
-# input capacitance as charge over swing, each edge, side inputs in the
-# state of the pin's first arc and every output at the kit's first load;
-# returns CELL-PIN-EDGE -> fF
+# input capacitance by pin and edge
 proc applysigma::nominal::pincaps {context infos states} {
     variable pincap_settle
     set vdd [dict get $context corner vdd]
@@ -315,7 +307,7 @@ proc applysigma::nominal::pincaps {context infos states} {
     return [pool::run "[dict get $context corner name] pincap" $jobs]
 }
 
-# stage files: one Tcl list a line, KEYWORD first, read back without eval
+# stage files, read back without eval
 
 proc applysigma::nominal::write_records {path comment records} {
     set lines [list "# $comment"]
@@ -325,7 +317,6 @@ proc applysigma::nominal::write_records {path comment records} {
     write_atomic $path [join $lines \n]\n
 }
 
-# ARITY maps each keyword to its number of fields after it
 proc applysigma::nominal::read_records {path arity} {
     if {![file readable $path]} {
         fail nominal-9 "stage file $path is missing"
@@ -404,7 +395,7 @@ proc applysigma::nominal::read_grid {path} {
     return $grid
 }
 
-# the nominal axes and tables of every arc edge, which later stages start from
+# nominal tables for later stages
 proc applysigma::nominal::write_tables {path tables} {
     set records {}
     dict for {name data} $tables {
@@ -440,10 +431,9 @@ proc applysigma::nominal::read_tables {path} {
     return $tables
 }
 
-# one corner: states, pin capacitance, grid, tables, then the cell files
-# and header, each stage reading the files of the one before
+# one corner
 proc applysigma::nominal::characterise {options} {
-    # decks run in their own folders and include the prepared netlists by path
+    # decks include the netlists by path
     dict set options build [file normalize [dict get $options build]]
     set corner [kit::corner [dict get $options limits] [dict get $options corner]]
     set limits [kit::limits [dict get $options limits]]
@@ -477,7 +467,7 @@ proc applysigma::nominal::characterise {options} {
     arcs::write_states $statesFile [state_records $infos]
     set states [state_index [arcs::read_states $statesFile]]
 
-    # pin capacitance of every cell, which the load index reaches down to
+    # pin capacitance of every cell
     set capsFile [file join $build capacitance.tcl]
     write_capacitances $capsFile [pincaps $context $infos $states]
     set caps [read_capacitances $capsFile]
@@ -519,7 +509,7 @@ proc applysigma::nominal::characterise {options} {
             [cell::cell $info $states $tables $caps [dict get $grid slews]]] [file join $out $cell.lib]
     }
 
-    # the header defines every template of the cell files beside it
+    # header with every template used
     set written {}
     foreach path [lsort [glob -nocomplain -directory $out *.lib]] {
         if {[file tail $path] eq "header.lib"} continue

@@ -69,7 +69,7 @@ proc applysigma::pool::run {stage joblist} {
     return $state(results)
 }
 
-# a job that cannot be started is failed and the pool goes on
+# one job started
 proc applysigma::pool::start {} {
     variable state
     variable script
@@ -120,7 +120,7 @@ proc applysigma::pool::failed {job message trace} {
     incr state(left) -1
 }
 
-# an ended job: exit status, CPU time, then its reader and result.tcl
+# ended job
 proc applysigma::pool::collect {channel job} {
     variable state
     variable times

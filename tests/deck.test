@@ -11,7 +11,11 @@ set logs 0
 
 test results-1 {every expected measurement is read} -body {
     applysigma::deck::results [log_dir "d0                  =  1.233995e-09 targ= 1 trig= 0\nt0 = 2.5e-11"] {d0 t0}
-} -result {d0 1.233995e-09 t0 2.5e-11}
+} -result {d0 1.233995e-9 t0 2.5e-11}
+
+test results-8 {a value with a leading zero is read as decimal, not octal} -body {
+    applysigma::deck::results [log_dir "d0 = 010"] {d0}
+} -result {d0 10.0}
 
 test results-2 {a missing measurement fails} -body {
     applysigma::deck::results [log_dir "d0 = 1e-9"] {d0 t0}

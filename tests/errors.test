@@ -1,5 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# ids also travel as data through the Liberty parser's reporting, so every
+# id of a package prefix is collected, not only those after fail
+set prefixes [list cli applysigma {*}[lmap file [glob -tails -directory \
+    [file join $::root lib applysigma] *.tcl] {file rootname $file}]]
+set pattern "\\m(?:[join $prefixes |])-\\d+\\M"
+
 # every error of the package and the command line, as {file id}
 proc error_sites {} {
     set sites {}
@@ -9,7 +15,7 @@ proc error_sites {} {
         set channel [open $path]
         set text [read $channel]
         close $channel
-        foreach {- id} [regexp -all -inline {(?:\m|::)[Ff]ail\s+([a-z]+-\d+)\M} $text] {
+        foreach id [regexp -all -inline $::pattern $text] {
             lappend sites [list [file tail $path] $id]
         }
         foreach line [split $text \n] {

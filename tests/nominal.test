@@ -43,6 +43,14 @@ test tables-5 {a stage file is read, never evaluated} -body {
     file exists [file join $dir ran]
 } -result 0
 
+test tables-6 {a stage file written twice in one process is read afresh} -body {
+    set path [file join $dir again.tcl]
+    write_tables $path [dict create A $table]
+    read_tables $path
+    write_tables $path [dict create B $table]
+    dict keys [read_tables $path]
+} -result B
+
 test grid-1 {the grid round trips through its stage file} -body {
     set grid [dict create slews {2.5 5 10} loads {INV {Y {0.18 0.36}}} \
         probes {INV-A-Y-rise {12.5 30.25}} largest 30.25 least 2.1 capacitance 0.27]

@@ -62,11 +62,10 @@ proc applysigma::deck::results {dir expected} {
         }
         set value [dict get $values [string tolower $name]]
         # ngspice prints nan and inf, which Tcl takes as doubles
-        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]
-                || abs(double($value)) > 1e300} {
+        if {![liberty::decimal $value]} {
             fail deck-4 "measurement $name is '$value' in $path"
         }
-        dict set result $name $value
+        dict set result $name [scan $value %g]
     }
     return $result
 }
@@ -85,7 +84,7 @@ proc applysigma::deck::thresholds {fields} {
             fail deck-5 "header field $name is missing"
         }
         set value [lindex [dict get $fields $name] 0 2]
-        if {![regexp {^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] || !($value > 0) || $value > 100} {
+        if {![liberty::decimal $value] || !([scan $value %g] > 0) || [scan $value %g] > 100} {
             fail deck-6 "header field $name is '$value', not a share between 0 and 100"
         }
         dict set result $name $value

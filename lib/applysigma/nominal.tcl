@@ -323,7 +323,7 @@ proc applysigma::nominal::read_records {path arity} {
     }
     set records {}
     set number 0
-    foreach line [split [kit::text $path] \n] {
+    foreach line [split [kit::read_text $path] \n] {
         incr number
         if {[string trim $line] eq "" || [string match #* $line]} continue
         if {![string is list $line] || ![dict exists $arity [lindex $line 0]]
@@ -337,7 +337,7 @@ proc applysigma::nominal::read_records {path arity} {
 
 proc applysigma::nominal::numbers {path values} {
     foreach value $values {
-        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] || abs(double($value)) > 1e300} {
+        if {![liberty::decimal $value]} {
             fail nominal-11 "$path: '$value' is not a number"
         }
     }

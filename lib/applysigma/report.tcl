@@ -47,7 +47,7 @@ proc applysigma::report::arc_errors {path} {
         set simulated {}
         set errorPs -1
         foreach value [dict get $item ngspice_ps] {
-            if {![Number $table] || ![Number $value] || $value == 0} {
+            if {![liberty::decimal $table] || ![liberty::decimal $value] || $value == 0} {
                 fail report-8 "item $name has table $table ps and ngspice '$value' ps"
             }
             if {abs($table - $value) > $errorPs} {
@@ -66,10 +66,6 @@ proc applysigma::report::arc_errors {path} {
         fail report-10 "$path has no delay or slew item"
     }
     return $result
-}
-
-proc applysigma::report::Number {text} {
-    expr {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text] && abs(double($text)) < 1e300}
 }
 
 # the item of largest error_pct among ITEMS

@@ -10,7 +10,10 @@ JOBS ?= 2
 export TMPDIR := /tmp
 APPLYSIGMA := tclsh bin/applysigma
 
-.PHONY: help deps lib sample merge map test check clean
+# the Python liberty-parser, the peer that the round-trip tests compare with
+PEER := build/peer/bin/python
+
+.PHONY: help deps peer lib sample merge map test check roundtrip-all dcalc bench-parse clean
 
 # a bare make only prints the targets, because lib rewrites committed files
 help:
@@ -20,6 +23,9 @@ help:
 	@echo "make merge    join each corner's files into build/lib/CORNER/"
 	@echo "make map      map designs/cmp4.v onto each joined library"
 	@echo "make check    merge, map and signoff run signoff/asap7.toml"
+	@echo "make roundtrip-all  round trip of every shipped ASAP7 Liberty file, report in reports/"
+	@echo "make dcalc    report_dcalc on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies"
+	@echo "make bench-parse    parse times of applysigma, the peer and OpenSTA on the shipped RVT TT set"
 	@echo "JOBS=N sets the ngspice runs at once (default $(JOBS))"
 
 # Tcl and tcllib from Debian where missing; the kit, ngspice, Yosys, OpenSTA
@@ -28,6 +34,12 @@ deps:
 	@if ! echo 'package require cmdline; package require json; package require tcltest' | tclsh >/dev/null 2>&1; then \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl8.6 tcllib; \
 	fi
+
+peer: $(PEER)
+
+$(PEER):
+	python3 -m venv build/peer
+	build/peer/bin/pip install -q liberty-parser==0.0.29
 
 lib: deps
 	for corner in $(CORNERS); do \
@@ -56,8 +68,17 @@ map: merge
 	    grep -q 'ASAP7_75t' build/map/cmp4_$$corner.v || { echo "map: $$corner: no cell mapped"; exit 1; }; \
 	done
 
-test: deps
+test: deps peer
 	tclsh tests/all.tcl
+
+roundtrip-all: deps
+	tclsh tests/roundtrip_all.tcl -jobs $(JOBS)
+
+dcalc: deps
+	tclsh sta/dcalc_run.tcl
+
+bench-parse: deps peer
+	tclsh bench/parse.tcl
 
 check: merge map
 	signoff run signoff/asap7.toml

@@ -452,3 +452,102 @@ the design before it was built.
        one NAND2xp33 input: 2.40 ps at 0.70 V, 2.93 ps at 0.50 V, from
        OpenSTA on the merged libraries of this step).
      - The one OpenSTA run named in the fix, not a test.
+
+Review of the Liberty core
+--------------------------
+
+The Liberty core added comment nodes for comments that stand inside a
+statement, a strict rule for escapes, and the edit commands (subset, merge,
+scale and split) with their rules for header fields. A reader given only the
+requirements, the architecture and these choices worked cases through them on
+the 106 shipped Liberty names, with OpenSTA 3.1, Yosys 0.69 and
+liberty-parser 0.0.29. Every fix below was made before the step landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. Merge could drop header groups of the same name. 88 of the 106
+       files hold three ``normalized_driver_waveform (waveform_template_name)``
+       groups and three ``voltage_map`` attributes, and every INVBUF cell
+       names two of the waveforms. Deleting them changed no report_dcalc
+       text, so no planned test would have seen the loss.
+     - high
+     - Header nodes are keyed by kind and name, a complex attribute also by
+       its first value and a repeated group by its place among its
+       namesakes, and every node of a named field is compared.
+     - tests/edit.test ``merge-18`` (the kit's INVBUF in R and SL: three
+       waveform groups, three ``voltage_map``, 74 cells read by OpenSTA
+       without a warning) and ``merge-12``.
+   * - L2. Both the identity test and the peer compare against applysigma's
+       own first parse, so a fault there is on both sides. report_dcalc sees
+       only the 2 x 2 window that the design interpolates in: INVx1
+       cell_rise row 7 changed from 305.864 to 999 left its text identical.
+     - medium
+     - The peer also reads every shipped file of the fixed list and must
+       agree with applysigma's tree of it. The dcalc run also writes both
+       libraries back with OpenSTA's ``sta::write_liberty``, from the
+       shipped files and from the copies, and the texts must be identical.
+     - tests/roundtrip.test ``peer-shipped-*``, tests/dcalc.test ``dcalc-9``
+       (the 999 edit fails through write_liberty while report_dcalc stays
+       identical).
+   * - L3. OpenSTA prints its read warnings with the path and line number
+       (ten ``Warning 1212`` lines on SIMPLE RVT TT), and three decimals hid
+       a change from 11.5932 to 11.5934.
+     - medium
+     - report_dcalc text is taken with ``sta::redirect_string_begin`` and
+       printed with ``-digits 6``. Warnings are compared by number and
+       count, and a report with no arc fails.
+     - tests/dcalc.test ``dcalc-1`` and ``dcalc-2``.
+   * - L4. A ``-set`` value written bare is unreadable: ``date : $Date: Mon
+       Dec  7 13:53:54 2020 $;`` stops OpenSTA with error 164. The kit's FF
+       set cannot be merged at all, because its R file (a link to the 250407
+       file) has ``operating_conditions (FF_0.77_0)`` and no
+       ``input_voltage`` group.
+     - medium
+     - A set value stays quoted where the field was quoted and is quoted
+       where it is more than one bare word. Units and thresholds cannot be
+       set. The FF set is refused with the differing field named, which is
+       the intended result for headers that differ; a way to take the other
+       header nodes from one chosen file is not built, because the project's
+       own corners never need it.
+     - tests/edit.test ``merge-18`` (a date with spaces, read by OpenSTA)
+       and ``merge-15``.
+   * - L5. A tokenizer made of one ``regexp -all`` skips what no branch
+       matches, so ``area : 1\x;`` would lose its backslash, and an
+       unterminated string would be reported at a later line.
+     - medium
+     - Found sound in this design: the token pattern ends in ``\S``, so
+       every character that is not a blank is a token, and a string cannot
+       run past its line end unless a backslash continues it.
+     - tests/liberty.test ``liberty-4.12`` and ``liberty-4.16``.
+   * - L6. A CRLF file keeps its carriage returns when read through gzip and
+       loses them when read in text mode, so a continuation rule without
+       ``\r`` treats the two differently.
+     - low
+     - Every file is read in binary, and blanks, continuations and
+       continued strings take an optional carriage return.
+     - tests/liberty.test ``liberty-4.17``.
+   * - L7. A split header that holds only the library's children loses the
+       licence comment that 88 files carry outside the library group, and
+       a dictionary sort would put BUFx10 after BUFx2 where every shipped
+       file has it before.
+     - low
+     - header.lib keeps the comments outside the library group and join
+       keeps them. Join orders cells by name in byte order, as every
+       shipped file does.
+     - tests/edit.test ``split-1`` and ``split-5`` (the kit's INVBUF
+       survives split and join).
+   * - L8. Written with %.6g, 2585 of the 10780 cell_rise values of SIMPLE
+       RVT TT do not double exactly (64.2117 gives 128.423), and a scale by
+       1 rewrites -0.036930 as -0.03693.
+     - low
+     - A scaled value is written in the shortest form that reads back as
+       the same double, and a value that the factor leaves unchanged keeps
+       its text.
+     - tests/edit.test ``scale-1`` (64.2117 doubles to 128.4234) and
+       ``scale-8``.

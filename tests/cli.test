@@ -50,4 +50,119 @@ test build-1 {every -out has its own run folders} -body {
 } -result [list [file join $::root build runs liberty] [file join $::root build runs build_liberty] \
     [file join $::root build runs _tmp_applysigma_lib]]
 
+test usage-2 {the usage names every subcommand} -body {
+    lmap command {characterise join subset merge scale split roundtrip report} {
+        string match "*\napplysigma $command *" "\n[lindex [cli] 1]"
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+# edit commands
+
+set cases [file join $::testdir cases]
+set bad [file join $cases edit_unbalanced.lib]
+
+# files left in DIR, hidden ones included
+proc leftovers {dir} {
+    lsort [glob -nocomplain -tails -directory $dir -types f * .*]
+}
+
+test edit-1 {every edit command on an unbalanced file fails and writes nothing} -body {
+    set dir [makeDirectory cli-bad]
+    set out [file join $dir out.lib]
+    set results [lmap arguments [list \
+        [list subset -in $bad -cells INVx1_ASAP7_75t_R -out $out] \
+        [list merge -out $out -name x [file join $cases edit_R.lib] $bad] \
+        [list scale -in $bad -out $out -factor 2 -tables cell_rise] \
+        [list split -in $bad -dir [file join $dir split]] \
+    ] {
+        lassign [cli {*}$arguments] code output
+        list $code [string match "applysigma: liberty-19: $bad:2:1: unbalanced '\{'*" $output]
+    }]
+    list $results [leftovers $dir] [file exists [file join $dir split]]
+} -result {{{1 1} {1 1} {1 1} {1 1}} {} 0}
+
+test edit-2 {a failed edit check writes no output} -body {
+    set dir [makeDirectory cli-check]
+    set out [file join $dir out.lib]
+    set results [lmap arguments [list \
+        [list subset -in [file join $cases edit_cells.lib] -cells NOR2xp33_ASAP7_75t_R -out $out] \
+        [list merge -out $out [file join $cases edit_R.lib] [file join $cases edit_SL.lib]] \
+        [list scale -in [file join $cases edit_cells.lib] -out $out -factor 2x -tables cell_rise] \
+    ] {
+        lassign [cli {*}$arguments] code output
+        list $code [lindex [regexp -inline {edit-\d+} $output] 0]
+    }]
+    list $results [leftovers $dir]
+} -result {{{1 edit-7} {1 edit-16} {1 edit-20}} {}}
+
+test edit-3 {missing options and too few files are usage errors} -body {
+    set out [file join [temporaryDirectory] cli-usage.lib]
+    set in [file join $cases edit_cells.lib]
+    lmap arguments [list \
+        [list subset -in $in -out $out] \
+        [list merge [file join $cases edit_R.lib] [file join $cases edit_SL.lib]] \
+        [list merge -out $out [file join $cases edit_R.lib]] \
+        [list scale -in $in -out $out -tables cell_rise] \
+        [list split -in $in] \
+        [list roundtrip $in] \
+        [list roundtrip -dir [temporaryDirectory]] \
+    ] {
+        lassign [cli {*}$arguments] code output
+        list $code [lindex [::split $output \n] 0]
+    }
+} -result {{1 {applysigma: cli-7: subset needs -in, -cells and -out}} {1 {applysigma: cli-7: merge needs -out}} {1 {applysigma: cli-8: merge needs two or more files}} {1 {applysigma: cli-7: scale needs -in, -out, -factor and -tables}} {1 {applysigma: cli-7: split needs -in and -dir}} {1 {applysigma: cli-7: roundtrip needs -dir}} {1 {applysigma: cli-9: roundtrip needs one or more files}}} -match glob
+
+test edit-4 {subset, merge, scale and split write libraries that parse} -body {
+    set dir [makeDirectory cli-good]
+    set results {}
+    lappend results [cli subset -in [file join $cases edit_cells.lib] -cells INVx1_ASAP7_75t_R \
+        -out [file join $dir subset.lib]]
+    lappend results [cli merge -out [file join $dir merge.lib] -name edit_case -set {date x} \
+        [file join $cases edit_R.lib] [file join $cases edit_SL.lib]]
+    lappend results [cli scale -in [file join $cases edit_cells.lib] -out [file join $dir scale.lib] \
+        -factor 0.5 -tables {cell_rise cell_fall}]
+    lappend results [cli split -in [file join $cases edit_cells.lib] -dir [file join $dir split]]
+    foreach name {subset merge scale} {
+        lappend results [llength [applysigma::liberty::groups [applysigma::liberty::library \
+            [applysigma::liberty::parse_file [file join $dir $name.lib]]] cell]]
+    }
+    list $results [leftovers $dir] [leftovers [file join $dir split]]
+} -result {{{0 {}} {0 {}} {0 {}} {0 {}} 1 2 3} {merge.lib scale.lib subset.lib} {BUFx2_ASAP7_75t_R.lib INVx1_ASAP7_75t_R.lib NAND2xp33_ASAP7_75t_R.lib header.lib}}
+
+# roundtrip, wired to a stub in place of applysigma::liberty::roundtrip
+proc stub_roundtrip {} {
+    if {[info commands ::applysigma::liberty::roundtrip] ne ""} {
+        rename ::applysigma::liberty::roundtrip ::saved_roundtrip
+    }
+    proc ::applysigma::liberty::roundtrip {path copy} {
+        switch -exact -- [file tail $path] {
+            a.lib {dict create file $path bytes 1200 groups 9 seconds 0.01 identical 1}
+            b.lib {dict create file $path bytes 300 groups 2 seconds 0.5 identical 0}
+            default {return -code error "stub: cannot read $path"}
+        }
+    }
+}
+
+proc restore_roundtrip {} {
+    rename ::applysigma::liberty::roundtrip {}
+    if {[info commands ::saved_roundtrip] ne ""} {
+        rename ::saved_roundtrip ::applysigma::liberty::roundtrip
+    }
+}
+
+test roundtrip-1 {roundtrip prints a line a file} -setup stub_roundtrip -body {
+    main [list roundtrip -dir /tmp/applysigma-copies /x/a.lib /y/a.lib]
+} -cleanup restore_roundtrip -output "a.lib 1200 bytes 9 groups 0.01 s identical\na.lib 1200 bytes 9 groups 0.01 s identical\n"
+
+test roundtrip-2 {a file that differs or fails makes roundtrip fail after every file} -setup stub_roundtrip -body {
+    main [list roundtrip -dir /tmp/applysigma-copies /x/b.lib /x/c.lib /x/a.lib]
+} -cleanup restore_roundtrip -returnCodes error \
+    -result {cli-11: roundtrip: 2 of 3 files differ or failed} \
+    -output "b.lib 300 bytes 2 groups 0.50 s DIFFERS\nc.lib failed: stub: cannot read /x/c.lib\na.lib 1200 bytes 9 groups 0.01 s identical\n"
+
+test roundtrip-3 {a copy over its own file is refused before any file is read} -setup stub_roundtrip -body {
+    main [list roundtrip -dir /x /y/a.lib /x/b.lib]
+} -cleanup restore_roundtrip -returnCodes error -output {} \
+    -result {cli-10: roundtrip: the copy of /x/b.lib would overwrite it; give another -dir}
+
 cleanupTests

@@ -1,11 +1,59 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-namespace import applysigma::edit::*
+# split is imported by name, never over Tcl's own split
+namespace import applysigma::edit::join_cells applysigma::edit::subset \
+    applysigma::edit::merge applysigma::edit::scale
 
 proc case_text {name} {
     set channel [open [file join $::testdir cases $name]]
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc case_tree {name {map {}}} {
+    applysigma::liberty::parse_text [string map $map [case_text $name]] $name
+}
+
+# R and SL cases, each changed by a string map, in this order or -reverse
+proc merge_cases {r_map sl_map args} {
+    set sources [list [list edit_R.lib [case_tree edit_R.lib $r_map]] \
+        [list edit_SL.lib [case_tree edit_SL.lib $sl_map]]]
+    set position [lsearch -exact $args -reverse]
+    if {$position >= 0} {
+        set sources [lreverse $sources]
+        set args [lreplace $args $position $position]
+    }
+    merge $sources {*}$args
+}
+
+proc cells_of {tree} {
+    applysigma::liberty::groups [applysigma::liberty::library $tree] cell
+}
+
+proc cell_names {tree} {
+    lmap cell [cells_of $tree] {applysigma::liberty::args $cell}
+}
+
+proc header_of {tree} {
+    lmap node [applysigma::liberty::children [applysigma::liberty::library $tree]] {
+        if {[applysigma::edit::IsCell $node]} continue
+        set node
+    }
+}
+
+proc tables_of {tree} {
+    applysigma::edit::tables [applysigma::liberty::library $tree]
+}
+
+proc text {node} {
+    applysigma::liberty::write [list $node]
+}
+
+proc without_values {node} {
+    applysigma::liberty::with_children $node [lmap child [applysigma::liberty::children $node] {
+        if {[lindex $child 1] eq "values"} continue
+        set child
+    }]
 }
 
 # a corner folder from the two small case files, each changed by a string map
@@ -66,5 +114,264 @@ test join-9 {an attribute outside the cell group of a cell file fails} -body {
     makeFile "area : 1 ;\n[case_text join_cell.lib]" INVx1_ASAP7_75t_R.lib $dir
     join_cells $dir [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob -result {edit-1: */INVx1_ASAP7_75t_R.lib holds a simple area, not only cell groups}
+
+test join-10 {cells follow in name order and the header's own comments are kept} -body {
+    set dir [corner_dir order]
+    makeFile [string map {INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R-B} [case_text join_cell.lib]] \
+        INVx1_ASAP7_75t_R-B.lib $dir
+    makeFile "/* header comment */\n[case_text join_header.lib]" header.lib $dir
+    set tree [applysigma::liberty::parse_file [join_cells $dir [file join [makeDirectory join-out] order.lib]]]
+    list [lindex $tree 0] [cell_names $tree]
+} -result {{comment {/* header comment */}} {INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R-B}}
+
+# subset
+
+test subset-1 {subset keeps the named cells in library order and the whole header} -body {
+    set tree [case_tree edit_cells.lib]
+    set one [subset $tree {NAND2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R}]
+    set other [subset $tree {BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}]
+    list [cell_names $one] [expr {$one eq $other}] [expr {[header_of $one] eq [header_of $tree]}] \
+        [lindex $one 0]
+} -result {{BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R} 1 1 {comment {/* edit case with three cells in name order */}}}
+
+test subset-2 {a cell missing from the library fails and is named} -body {
+    subset [case_tree edit_cells.lib] {INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R}
+} -returnCodes error -result {edit-7: subset: no cell NOR2xp33_ASAP7_75t_R in library edit_cells}
+
+# merge
+
+test merge-1 {R and SL merge with every cell and table as read} -body {
+    set r [case_tree edit_R.lib]
+    set sl [case_tree edit_SL.lib]
+    set tree [merge [list [list edit_R.lib $r] [list edit_SL.lib $sl]] -name edit_case]
+    set library [applysigma::liberty::library $tree]
+    list [applysigma::liberty::args $library] [cell_names $tree] \
+        [expr {[lrange [cells_of $tree] 0 0] eq [cells_of $r]}] \
+        [expr {[lrange [cells_of $tree] 1 1] eq [cells_of $sl]}] \
+        [expr {[header_of $tree] eq [header_of $r]}] \
+        [lmap node $tree {applysigma::liberty::kind $node}]
+} -result {edit_case {NAND2xp33_ASAP7_75t_R NAND2xp33_ASAP7_75t_SL} 1 1 1 {comment comment group}}
+
+test merge-2 {differing library names need -name} -body {
+    merge_cases {} {}
+} -returnCodes error -result {edit-16: merge: the library is named edit_case_R in edit_R.lib and edit_case_SL in edit_SL.lib; give the name with -name}
+
+test merge-3 {-name wins even where the files agree} -body {
+    set tree [merge_cases {} {edit_case_SL edit_case_R} -name {edit case}]
+    applysigma::liberty::args [applysigma::liberty::library $tree]
+} -result {{"edit case"}}
+
+test merge-4 {a template of the same name that differs fails and names both files} -body {
+    merge_cases {} {{variable_1 : input_net_transition} {variable_1 : total_output_net_capacitance}} -name x
+} -returnCodes error -result {edit-13: merge: lu_table_template (delay_template_2x2) differs between edit_R.lib and edit_SL.lib}
+
+test merge-5 {a template of one file only is joined where it stands} -body {
+    set extra "power_lut_template (power_template_2x2) \{\n variable_1 : input_transition_time ;\n\}\n"
+    set tree [merge_cases {} [list "input_threshold_pct_rise" "${extra}input_threshold_pct_rise"] -name x]
+    lmap node [header_of $tree] {
+        if {[applysigma::liberty::kind $node] ne "group"} continue
+        applysigma::edit::Describe $node
+    }
+} -result {{lu_table_template (delay_template_2x2)} {power_lut_template (power_template_2x2)}}
+
+test merge-6 {a time_unit that differs fails and names the field} -body {
+    merge_cases {} {{"1ps"} {"1ns"}} -name x
+} -returnCodes error -result {edit-12: merge: time_unit differs between edit_R.lib (1ps) and edit_SL.lib (1ns)}
+
+test merge-7 {an input threshold that differs fails and names the field} -body {
+    merge_cases {} {{input_threshold_pct_rise : 50} {input_threshold_pct_rise : 40}} -name x
+} -returnCodes error -result {edit-12: merge: input_threshold_pct_rise differs between edit_R.lib (50) and edit_SL.lib (40)}
+
+test merge-8 {a unit that one file lacks fails} -body {
+    merge_cases {} {{voltage_unit : "1V" ;} {}} -name x
+} -returnCodes error -result {edit-12: merge: voltage_unit differs between edit_R.lib (1V) and edit_SL.lib (none)}
+
+test merge-9 {default_max_transition that differs fails in both file orders} -body {
+    list [catch {merge_cases {} {320 4000} -name x} one] $one \
+        [catch {merge_cases {} {320 4000} -name x -reverse} other] $other
+} -result {1 {edit-15: merge: default_max_transition differs between edit_R.lib (320) and edit_SL.lib (4000); give its value with -set} 1 {edit-15: merge: default_max_transition differs between edit_SL.lib (4000) and edit_R.lib (320); give its value with -set}}
+
+test merge-10 {-set gives default_max_transition in place in both file orders} -body {
+    lmap order {{} -reverse} {
+        set tree [merge_cases {} {320 4000} -name x {*}$order -set {default_max_transition 1000}]
+        set header [header_of $tree]
+        list [applysigma::liberty::attr [applysigma::liberty::library $tree] default_max_transition] \
+            [expr {[lsearch -exact -index 1 $header default_max_transition]
+                == [lsearch -exact -index 1 [header_of [case_tree edit_R.lib]] default_max_transition]}]
+    }
+} -result {{1000 1} {1000 1}}
+
+test merge-11 {a field of one file only fails, and -set gives it} -body {
+    set lacking {{default_max_transition : 320 ;} {}}
+    list [catch {merge_cases {} $lacking -name x} message] $message \
+        [applysigma::liberty::attr [applysigma::liberty::library \
+            [merge_cases {} $lacking -name x -set {default_max_transition 500}]] default_max_transition]
+} -result {1 {edit-14: merge: default_max_transition is in edit_R.lib but not in edit_SL.lib; give its value with -set} 500}
+
+test merge-17 {-set of a field that no file holds adds it before the first cell} -body {
+    lrange [header_of [merge_cases {} {} -name x -set {default_fanout_load 1}]] end end
+} -result {{simple default_fanout_load 1 0}}
+
+test merge-12 {voltage_map entries are told apart by their first value} -body {
+    merge_cases {} {{voltage_map (VDD, 0.7)} {voltage_map (VDD, 0.5)}} -name x
+} -returnCodes error -result {edit-15: merge: voltage_map (VDD, ...) differs between edit_R.lib (VDD, 0.7) and edit_SL.lib (VDD, 0.5)}
+
+test merge-13 {a cell in two files fails and names both} -body {
+    set r [case_tree edit_R.lib]
+    merge [list [list edit_R.lib $r] [list copy/edit_R.lib $r]]
+} -returnCodes error -result {edit-11: merge: cell NAND2xp33_ASAP7_75t_R is in edit_R.lib and in copy/edit_R.lib}
+
+test merge-14 {header comments are kept once each} -body {
+    set tree [merge_cases {} {{units and} {the units and}} -name x]
+    lmap node [header_of $tree] {
+        if {[applysigma::liberty::kind $node] ne "comment"} continue
+        lindex $node 1
+    }
+} -result {{/* units and thresholds as in the kit */} {/* the units and thresholds as in the kit */}}
+
+test merge-15 {-set of a unit, a garbled -set, a bad option, a quoted name and no file all fail} -body {
+    set sources [list [list edit_R.lib [case_tree edit_R.lib]]]
+    lmap arguments [list {-set {time_unit 1ns}} {-set {default_max_transition}} {-set {{max tran} 1}} \
+            {-set {date {a"b}}} {-nmae x} {-name} {-name {a"b}}] {
+        catch {merge $sources {*}$arguments} message
+        set message
+    }
+} -result {{edit-19: merge: time_unit cannot be set, because the cells' values depend on it; the files must agree on it} {edit-17: merge: -set 'default_max_transition' is not a list of field and value pairs} {edit-18: merge: -set field 'max tran' is not an attribute name} {edit-30: merge: -set value 'a"b' of date holds a quote or a line break} {edit-9: merge: options '-nmae x' are not -name NAME and -set {FIELD VALUE ...}} {edit-9: merge: options '-name' are not -name NAME and -set {FIELD VALUE ...}} {edit-10: merge: -name 'a"b' holds a quote or a line break}}
+
+test merge-18 {the kit's INVBUF in R and SL merge with every header group, and OpenSTA reads the result} -setup {
+    set kit [file join [applysigma::kit::platform] lib NLDM]
+    set dir [makeDirectory merge-kit]
+} -body {
+    set sources [lmap vt {RVT SLVT} {
+        set path [file join $kit asap7sc7p5t_INVBUF_${vt}_TT_nldm_220122.lib.gz]
+        list $path [applysigma::liberty::parse_file $path]
+    }]
+    set merged [merge $sources -name invbuf_r_sl -set {date {$Date: merged $}}]
+    set out [file join $dir invbuf.lib]
+    applysigma::liberty::write_file $merged $out
+    set library [applysigma::liberty::library $merged]
+    set kinds {}
+    foreach node [applysigma::liberty::children $library] {
+        dict incr kinds [applysigma::liberty::type $node]
+    }
+    set script [makeFile "read_liberty $out\nputs \"cells \[llength \[get_lib_cells */*\]\]\"\nexit\n" merge-kit.tcl $dir]
+    set read [exec sta -no_init -no_splash $script 2>@1]
+    list [dict get $kinds normalized_driver_waveform] [dict get $kinds voltage_map] \
+        [applysigma::liberty::attr $library date] [llength [cells_of $merged]] \
+        [regexp -inline {cells \d+} $read] [regexp -nocase {warning|error} $read]
+} -cleanup {
+    removeDirectory merge-kit
+} -result {3 3 {$Date: merged $} 74 {{cells 74}} 0}
+
+test merge-16 {a merge of no library fails} -body {
+    merge {}
+} -returnCodes error -result {edit-8: merge: no library given}
+
+# scale
+
+test scale-1 {scale by 2 doubles the named tables exactly and leaves every other one} -body {
+    set tree [case_tree edit_cells.lib]
+    set scaled [scale $tree 2 {cell_rise fall_transition}]
+    set counts {doubled 0 same 0 wrong 0}
+    foreach {- old} [tables_of $tree] {- new} [tables_of $scaled] {
+        if {[applysigma::liberty::type $old] ni {cell_rise fall_transition}} {
+            dict incr counts [expr {[text $old] eq [text $new] ? "same" : "wrong"}]
+            continue
+        }
+        set expected [lmap row [applysigma::liberty::complex_values $old values] {
+            join [lmap number [applysigma::liberty::numbers $row] {expr {2 * $number}}] ", "
+        }]
+        set doubled [lmap row [applysigma::liberty::complex_values $old values] {
+            lmap number [applysigma::liberty::numbers $row] {expr {2 * $number}}
+        }]
+        set rows [applysigma::liberty::complex_values $new values]
+        set exact [expr {$rows eq $expected && [lmap row $rows {applysigma::liberty::numbers $row}] == $doubled
+            && [without_values $old] eq [without_values $new]}]
+        dict incr counts [expr {$exact ? "doubled" : "wrong"}]
+    }
+    list $counts [expr {[header_of $tree] eq [header_of $scaled]}]
+} -result {{doubled 6 same 3 wrong 0} 1}
+
+test scale-8 {a scale by 1 leaves the text of every value as read} -body {
+    set tree [case_tree edit_cells.lib {{"3, 4"} {"3.0, 0.050"}}]
+    expr {[scale $tree 1 {cell_rise cell_fall}] eq $tree}
+} -result 1
+
+test scale-2 {a factor that is not a finite decimal fails} -body {
+    lmap factor {two 0x2 1e400 {} 2,0} {
+        catch {scale [case_tree edit_cells.lib] $factor cell_rise} message
+        set message
+    }
+} -match glob -result {{edit-20: scale: factor 'two' is not a decimal number} {edit-20: *'0x2'*} {edit-20: *'1e400'*} {edit-20: *''*} {edit-20: *'2,0'*}}
+
+test scale-3 {a table type that matches no group fails and is named} -body {
+    scale [case_tree edit_cells.lib] 2 {cell_rise cell_rize}
+} -returnCodes error -result {edit-22: scale: no cell_rize table in the library}
+
+test scale-4 {no table type fails} -body {
+    scale [case_tree edit_cells.lib] 2 {}
+} -returnCodes error -result {edit-21: scale: no table type given}
+
+test scale-5 {a product just past the double range fails} -body {
+    set tree [case_tree edit_cells.lib]
+    llength [scale $tree 2.79e306 cell_rise]
+    scale $tree 2.8e306 cell_rise
+} -returnCodes error -result {edit-24: scale: 64.2117 times 2.8e+306 in cell_rise (delay_template_2x2) is out of range}
+
+test scale-6 {a named group without values fails} -body {
+    lmap text [list "cell_rise (t) \{\n index_1 (\"1\");\n\}\n" "cell_rise (t) \{\n\}\n"] {
+        catch {scale [applysigma::liberty::parse_text "library (x) \{\n$text\}\n"] 2 cell_rise} message
+        set message
+    }
+} -result {{edit-23: scale: cell_rise (t) has no values} {edit-23: scale: cell_rise (t) has no values}}
+
+test scale-7 {a garbled number in a named table fails} -body {
+    scale [case_tree edit_cells.lib {{"3, 4"} {"3, x4"}}] 2 cell_rise
+} -returnCodes error -match glob -result {liberty-11: *'x4' is not a decimal number*}
+
+# split
+
+test split-1 {split writes a header and a file a cell, and join gives the tree back} -body {
+    set tree [case_tree edit_cells.lib]
+    set dir [file join [makeDirectory split-good] corner]
+    set paths [applysigma::edit::split $tree $dir]
+    set alone [lmap path $paths {
+        llength [lsearch -all -index 1 [applysigma::liberty::parse_file $path] cell]
+    }]
+    set back [applysigma::liberty::parse_file [join_cells $dir [file join [makeDirectory split-out] back.lib]]]
+    list [lmap path $paths {file tail $path}] $alone [expr {$back eq $tree}]
+} -result {{header.lib BUFx2_ASAP7_75t_R.lib INVx1_ASAP7_75t_R.lib NAND2xp33_ASAP7_75t_R.lib} {0 1 1 1} 1}
+
+test split-2 {split into a folder holding a .lib fails and writes nothing} -body {
+    set dir [makeDirectory split-taken]
+    makeFile "" old.lib $dir
+    list [catch {applysigma::edit::split [case_tree edit_cells.lib] $dir} message] $message \
+        [lsort [glob -nocomplain -tails -directory $dir * .*]]
+} -result {1 {edit-26: split: */split-taken already holds 1 .lib files, such as old.lib} {. .. old.lib}} -match glob
+
+test split-3 {cell names that cannot be files fail before any write} -body {
+    set dir [file join [makeDirectory split-names] corner]
+    set results [lmap map {
+        {INVx1_ASAP7_75t_R header} {INVx1_ASAP7_75t_R a/b} {(INVx1_ASAP7_75t_R) ("")}
+        {INVx1_ASAP7_75t_R ~INVx1} {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R}
+    } {
+        catch {applysigma::edit::split [case_tree edit_cells.lib $map] $dir} message
+        set message
+    }]
+    list $results [file exists $dir]
+} -result {{{edit-28: split: a cell named header would take the place of header.lib} {edit-27: split: cell name 'a/b' cannot be a file name} {edit-27: split: cell name '' cannot be a file name} {edit-27: split: cell name '~INVx1' cannot be a file name} {edit-29: split: cell BUFx2_ASAP7_75t_R is in the library twice}} 0}
+
+test split-4 {split into a plain file fails} -body {
+    applysigma::edit::split [case_tree edit_cells.lib] [makeFile "" split-file]
+} -returnCodes error -match glob -result {edit-25: split: */split-file is not a folder}
+
+test split-5 {the kit's INVBUF library survives split and join} -body {
+    set path [file join $::env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz]
+    set tree [applysigma::liberty::parse_file $path]
+    set dir [file join [makeDirectory split-kit] corner]
+    set count [llength [applysigma::edit::split $tree $dir]]
+    set back [applysigma::liberty::parse_file [join_cells $dir [file join [makeDirectory split-out] kit.lib]]]
+    list [expr {$count > 30}] [expr {$back eq $tree}]
+} -result {1 1}
 
 cleanupTests

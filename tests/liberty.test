@@ -147,13 +147,13 @@ test liberty-4.4 {an empty file is an error naming the file} -setup {
     file delete $path
 } -returnCodes error -match glob -result {liberty-15: *.lib: empty Liberty file}
 
-test liberty-4.5 {a binary file is an error naming the file} -setup {
-    set path [scratch_file .lib "library (x) \{\0\}"]
+test liberty-4.5 {a binary file is an error at its first NUL byte} -setup {
+    set path [scratch_file .lib "library (x) \{\n  a : 1;\0\}"]
 } -body {
     parse_file $path
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {liberty-14: *.lib: binary input*}
+} -returnCodes error -match glob -result {liberty-14: *.lib:2:9: binary input*}
 
 test liberty-4.6 {a syntax error carries its id, file, line and column in the errorcode} -body {
     catch {parse_text "library (x) \{\n  area : 1;\n\}\n  \}\n" broken.lib} message options
@@ -168,5 +168,105 @@ test liberty-4.7 {an error inside a value list is reported where it stands} -bod
 test liberty-4.8 {a missing file is an error naming the file} -body {
     parse_file [file join $::testdir cases no_such.lib]
 } -returnCodes error -match glob -result {liberty-12: cannot read *no_such.lib*}
+
+test liberty-4.9 {a file cut off inside a table is reported at the open string} -setup {
+    set channel [open $case]
+    set text [read $channel]
+    close $channel
+    set path [scratch_file .lib [string range $text 0 [string first "11, 13.125" $text]]]
+} -body {
+    parse_file $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {liberty-30: *.lib:41:13: unterminated string in value list of 'values'}
+
+test liberty-4.10 {a file cut off after a statement names the innermost open group} -body {
+    parse_text "library (x) \{\n  cell (a) \{\n    area : 1;\n" cut.lib
+} -returnCodes error -result "liberty-19: cut.lib:2:3: unbalanced '\{': group cell (a) is not closed"
+
+test liberty-4.11 {a bad escape in a string is reported at its backslash} -body {
+    parse_text "library (x) \{\n  function : \"A \\q B\";\n\}\n" broken.lib
+} -returnCodes error -result {liberty-41: broken.lib:2:17: bad escape '\q' in a string}
+
+test liberty-4.12 {a backslash that does not end its line is a bad escape} -body {
+    parse_text "library (x) \{\n  area : 1 \\ 2;\n\}\n" broken.lib
+} -returnCodes error -result {liberty-38: broken.lib:2:12: bad escape: a backslash outside a string must end its line}
+
+test liberty-4.13 {an escaped quote and a continuation inside a string are kept} -body {
+    parse_text "library (x) \{\n  a : \"say \\\"hi\\\" \\\n  twice\";\n\}\n"
+} -result [list [list group library x [list [list simple a "say \\\"hi\\\" \\\n  twice" 1]]]]
+
+test liberty-4.14 {an unterminated comment is reported where it opens} -body {
+    parse_text "library (x) \{\n  area : 1;\n  /* no end\n\}\n" broken.lib
+} -returnCodes error -result {liberty-26: broken.lib:3:3: unterminated comment}
+
+test liberty-4.15 {a gzipped file that is not gzip fails and names the file} -setup {
+    set path [scratch_file .lib.gz "library (x) \{\}"]
+} -body {
+    parse_file $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {liberty-13: *.gz: cannot gunzip*}
+
+test liberty-4.16 {an unterminated string mid-file is reported at its own quote} -body {
+    parse_text "library (x) \{\n  revision : \"1.0;\n  date : \"today\";\n  area : 1;\n\}\n" broken.lib
+} -returnCodes error -result {liberty-24: broken.lib:2:14: unterminated string in attribute 'revision'}
+
+test liberty-4.17 {CRLF line ends read to the same tree as LF, plain and gzipped} -setup {
+    set channel [open $case rb]
+    set text [read $channel]
+    close $channel
+    set crlf [string map [list \n \r\n] $text]
+    set plain [scratch_file .lib $crlf]
+    set zipped [scratch_file .lib.gz [zlib gzip $crlf]]
+} -body {
+    set tree [parse_file $case]
+    list [expr {[parse_file $plain] eq $tree}] [expr {[parse_file $zipped] eq $tree}]
+} -cleanup {
+    file delete $plain $zipped
+} -result {1 1}
+
+# comments inside statements
+
+test liberty-5.1 {comments inside statements come before the statement and survive a round trip} -body {
+    set tree [parse_text [join {
+        "library (/* name */ x) /* header */ \{"
+        "  a : /* after colon */ 1 ;"
+        "  b : 2 /* before end */"
+        "  values (\"1, 2\", /* (row) \"two\" */ \\"
+        "    \"3, 4\");"
+        "  define (c, /* in define */ cell, string);"
+        "  cell (y) /* before brace */ \{ \}"
+        "\}"
+    } \n]]
+    list $tree [expr {[parse_text [write $tree]] eq $tree}]
+} -result {{{comment {/* name */}} {comment {/* header */}} {group library x {{comment {/* after colon */}} {simple a 1 0} {comment {/* before end */}} {simple b 2 0} {comment {/* (row) "two" */}} {complex values {{1, 2} {3, 4}} {1 1}} {comment {/* in define */}} {define {c cell string}} {comment {/* before brace */}} {group cell y {}}}}} 1}
+
+test liberty-5.2 {a comment where a value must stand is still a missing value} -body {
+    parse_text "library (x) \{\n  a : /* none */ ;\n\}\n" broken.lib
+} -returnCodes error -result {liberty-23: broken.lib:2:18: missing value for 'a'}
+
+# round trip of one file
+
+test liberty-6.1 {roundtrip writes the copy and reports bytes, groups and identity} -setup {
+    set dir [makeDirectory roundtrip-case]
+} -body {
+    set result [roundtrip $case [file join $dir every_node.lib.gz]]
+    list [dict get $result bytes] [dict get $result groups] [dict get $result identical] \
+        [expr {[parse_file [file join $dir every_node.lib.gz]] eq [parse_file $case]}]
+} -cleanup {
+    removeDirectory roundtrip-case
+} -result {1122 9 1 1}
+
+test liberty-6.2 {roundtrip of a broken file fails and writes no copy} -setup {
+    set dir [makeDirectory roundtrip-broken]
+    set path [scratch_file .lib "library (x) \{\n  area : 1;\n"]
+} -body {
+    list [catch {roundtrip $path [file join $dir copy.lib]} message] \
+        [string range $message 0 10] [glob -nocomplain -types f -directory $dir * .*]
+} -cleanup {
+    file delete $path
+    removeDirectory roundtrip-broken
+} -result {1 liberty-19: {}}
 
 cleanupTests

@@ -2,7 +2,7 @@ namespace eval applysigma::liberty {
     namespace export parse_text parse_file write write_file \
         kind type args children with_children group simple complex unquote \
         groups find attr attr_or complex_values set_attr library \
-        numbers decimal table table_group
+        numbers decimal table table_group read_file roundtrip count_groups
 
     # blanks around tokens, with the backslash of a line continuation
     variable blank " \t\r\n\\"
@@ -22,7 +22,7 @@ namespace eval applysigma::liberty {
         PART        {COMMENT|STRING|VALUE|CONTINUATION|/\*|\n|\S}
         VALUE       {[CHARS-][CHARS/:-]*}
         WORD        {[CHARS-][CHARS/-]*}
-        STRING      {"(?:[^"\\\n]|\\\r\n|\\.)*"}
+        STRING      {"(?:[^"\\\n]|\\(?:[ \t\r]*\n|["\\]))*"}
         COMMENT     {/\*(?:[^*]|\*+[^*/])*\*+/}
         WS          {(?:\s|CONTINUATION)*}
         SP          {(?:[ \t\r]|CONTINUATION)*}
@@ -43,6 +43,7 @@ proc applysigma::liberty::Rule {name} {
 namespace eval applysigma::liberty {
     variable pattern [Rule TOKEN]
     variable part_pattern [Rule PART]
+    variable whole_statement ^(?:[Rule STATEMENT])\$
     variable plain_value ^(?:[Rule VALUE])\$
     variable plain_list "^(?:[Rule VALUE])(?:\\s*,\\s*(?:[Rule VALUE]))*\$"
 }
@@ -61,14 +62,29 @@ proc applysigma::liberty::Fail {id usage message} {
 proc applysigma::liberty::parse_text {text {file <text>}} {
     variable pattern
     variable blank
+    variable plain_value
 
     set tokens [regexp -all -inline -- $pattern $text]
     set depth 0
     set kids(0) {}
     set index -1
+    set resume 0
     try {
         foreach token $tokens {
             incr index
+
+            # tokens inside a statement that Recover has read
+            if {$resume} {
+                lassign [lindex $spans $index] from to
+                if {$from < $resume} {
+                    if {$to >= $resume} {
+                        SyntaxError $text $file $index liberty-39 "statement ends inside '$token'"
+                    }
+                    continue
+                }
+                set resume 0
+            }
+
             set last [string index $token end]
             if {$last eq ";" || $last eq "\n"} {
                 if {[string index $token 0] eq "\\"} {
@@ -84,10 +100,12 @@ proc applysigma::liberty::parse_text {text {file <text>}} {
                 }
                 set open [string first ( $token]
                 set type [string trimright [string range $token 0 $open-1] $blank]
-                set inner [string range $token $open+1 [string last ) $token]-1]
+                lassign [Arguments [string range $token $open+1 [string last ) $token]-1]] \
+                    arguments comments
+                lappend kids($depth) {*}$comments
                 incr depth
                 set kids($depth) {}
-                set head($depth) [list $type [Arguments $inner] $index]
+                set head($depth) [list $type $arguments $index]
             } elseif {$last eq "\}"} {
                 if {$depth == 0} {
                     SyntaxError $text $file $index liberty-18 "unbalanced '\}'"
@@ -99,6 +117,27 @@ proc applysigma::liberty::parse_text {text {file <text>}} {
                 lappend kids($depth) $node
             } elseif {$last eq "/" && $token ne "/"} {
                 lappend kids($depth) [list comment $token]
+            } elseif {[regexp -- $plain_value $token]} {
+
+                # a statement that a comment breaks up
+                if {![info exists spans]} {
+                    set spans [regexp -all -inline -indices -- $pattern $text]
+                }
+                set recovered [Recover $text [lindex $spans $index 0]]
+                if {![llength $recovered]} {
+                    SyntaxError $text $file $index
+                }
+                lassign $recovered resume token comments
+                lappend kids($depth) {*}$comments
+                if {[string index $token end] eq "\{"} {
+                    lassign [Header $token] type arguments comments
+                    lappend kids($depth) {*}$comments
+                    incr depth
+                    set kids($depth) {}
+                    set head($depth) [list $type $arguments $index]
+                } else {
+                    lappend kids($depth) [Statement $token]
+                }
             } else {
                 SyntaxError $text $file $index
             }
@@ -117,6 +156,65 @@ proc applysigma::liberty::parse_text {text {file <text>}} {
     return $kids(0)
 }
 
+proc applysigma::liberty::Header {token} {
+    variable blank
+    set open [string first ( $token]
+    set type [string trimright [string range $token 0 $open-1] $blank]
+    set inner [string range $token $open+1 [string last ) $token]-1]
+    return [list $type {*}[Arguments $inner]]
+}
+
+# Comments after a colon, between ')' and '{', or holding a quote or a
+# parenthesis stop a statement from matching as one token.  The statement
+# from OFFSET is read again with its comments blanked out, keeping every
+# offset, and must then match.  Returns {END TEXT COMMENTS} or nothing.
+proc applysigma::liberty::Recover {text offset} {
+    variable part_pattern
+    variable whole_statement
+
+    set clean ""
+    set comments {}
+    set depth 0
+    set previous ""
+    set count 0
+    set position $offset
+    set closed 0
+    while {[regexp -start $position -indices -- $part_pattern $text span]} {
+        lassign $span from to
+        set part [string range $text $from $to]
+        append clean [string range $text $position $from-1]
+        set position [expr {$to + 1}]
+        if {[string index $part 0] eq "/" && [string length $part] > 2} {
+            lappend comments [list comment $part]
+            append clean [string repeat " " [string length $part]]
+            continue
+        }
+        append clean $part
+        if {$part eq "("} {
+            incr depth
+        } elseif {$part eq ")"} {
+            incr depth -1
+        } elseif {$depth == 0 && $part in {; \{ \}}} {
+            set closed [expr {$part ne "\}"}]
+            break
+        } elseif {$depth == 0 && $part eq "\n" && $count >= 2 && $previous ne ":"} {
+            set closed 1
+            break
+        }
+        if {$depth == 0 && $part ne "\n"} {
+            incr count
+            set previous $part
+        }
+    }
+    if {!$closed || ![llength $comments] || ![regexp -- $whole_statement $clean]} {
+        return {}
+    }
+    return [list $position $clean $comments]
+}
+
+# Comments that stood inside the statement go straight into the caller's
+# kids($depth) ahead of the node, which keeps a list and an expansion out of
+# the path that nearly every statement takes.
 proc applysigma::liberty::Statement {token} {
     variable blank
 
@@ -134,13 +232,21 @@ proc applysigma::liberty::Statement {token} {
     set name [string trimright [string range $token 0 $open-1] $blank]
     set inner [string range $token $open+1 [string last ) $token]-1]
     if {$name eq "define"} {
-        set arguments [Arguments $inner]
+        lassign [Arguments $inner] arguments comments
         if {[llength $arguments] != 3} {
             ListProblem liberty-37 0 "define takes three arguments, not [llength $arguments]"
         }
+    } else {
+        lassign [Items $inner] values quoted comments
+    }
+    if {[llength $comments]} {
+        upvar 1 kids kids depth depth
+        lappend kids($depth) {*}$comments
+    }
+    if {$name eq "define"} {
         return [list define $arguments]
     }
-    return [list complex $name {*}[Items $inner]]
+    return [list complex $name $values $quoted]
 }
 
 # group and define arguments keep their quotes
@@ -149,30 +255,31 @@ proc applysigma::liberty::Arguments {inner} {
 
     set trimmed [string trim $inner " \t\r\n"]
     if {$trimmed eq ""} {
-        return {}
+        return {{} {}}
     }
     if {[regexp -- $plain_value $trimmed]} {
-        return [list $trimmed]
+        return [list [list $trimmed] {}]
     }
-    lassign [Items $inner] values quoted
-    return [lmap value $values flag $quoted {
+    lassign [Items $inner] values quoted comments
+    set arguments [lmap value $values flag $quoted {
         if {$flag} {string cat \" $value \"} else {set value}
     }]
+    return [list $arguments $comments]
 }
 
-# split a value list into texts and quote flags
+# split a value list into texts, quote flags and the comments among them
 proc applysigma::liberty::Items {inner} {
     variable plain_list
 
     set trimmed [string trim $inner " \t\r\n"]
     if {$trimmed eq ""} {
-        return {{} {}}
+        return {{} {} {}}
     }
 
     # one quoted value
     set last [expr {[string length $trimmed] - 1}]
     if {[string index $trimmed 0] eq "\"" && [string first \" $trimmed 1] == $last} {
-        return [list [list [string range $trimmed 1 end-1]] 1]
+        return [list [list [string range $trimmed 1 end-1]] 1 {}]
     }
 
     # unquoted values
@@ -180,7 +287,7 @@ proc applysigma::liberty::Items {inner} {
     if {$quote < 0} {
         if {[regexp -- $plain_list $trimmed]} {
             set values [lmap value [split $trimmed ,] {string trim $value}]
-            return [list $values [lrepeat [llength $values] 0]]
+            return [list $values [lrepeat [llength $values] 0] {}]
         }
         return [Parts $inner]
     }
@@ -195,28 +302,31 @@ proc applysigma::liberty::Items {inner} {
         }]
         set rest [string map {" " "" \t "" \r "" \n "" "\\\n" "" "\\\r\n" ""} $rest]
         if {$rest eq [string repeat , [expr {[llength $values] - 1}]]} {
-            return [list $values [lrepeat [llength $values] 1]]
+            return [list $values [lrepeat [llength $values] 1] {}]
         }
     }
     return [Parts $inner]
 }
 
-# comments inside a value list have no place in the tree, so they are
-# dropped here and will be missing from the written file
+# a comment inside a value list has no place of its own in the tree, so it
+# becomes a comment node ahead of the statement
 proc applysigma::liberty::Parts {inner} {
     variable part_pattern
     variable plain_value
 
     set values {}
     set quoted {}
+    set comments {}
     set expect value
     foreach span [regexp -all -inline -indices -- $part_pattern $inner] {
         set part [string range $inner {*}$span]
         set first [string index $part 0]
         set problem {}
         set size [string length $part]
-        if {$part eq "\n" || ($first eq "\\" && $size > 1) || ($first eq "/" && $size > 2)} {
+        if {$part eq "\n" || ($first eq "\\" && $size > 1)} {
             continue
+        } elseif {$first eq "/" && $size > 2} {
+            lappend comments [list comment $part]
         } elseif {$part eq ","} {
             if {$expect eq "value"} {
                 set problem {liberty-33 "unexpected ','"}
@@ -245,7 +355,7 @@ proc applysigma::liberty::Parts {inner} {
     if {$expect eq "value" && [llength $values]} {
         ListProblem liberty-36 [string length $inner] "value list ends with ','"
     }
-    return [list $values $quoted]
+    return [list $values $quoted $comments]
 }
 
 # errors
@@ -263,6 +373,9 @@ proc applysigma::liberty::Problem {token} {
     }
     if {$token eq "\""} {
         return {liberty-27 "unterminated string"}
+    }
+    if {$token eq "\\"} {
+        return {liberty-38 "bad escape: a backslash outside a string must end its line"}
     }
     if {[string length $token] == 1 && ![string is alnum $token]
             && $token ni {( ) , : ; \{ \}}} {
@@ -283,12 +396,16 @@ proc applysigma::liberty::Diagnose {text offset} {
         set at [expr {$offset + [lindex $span 0]}]
         set first [string index $part 0]
         set size [string length $part]
-        if {$first eq "\\" && $size > 1} {
+        if {($first eq "\\" && $size > 1) || ($first eq "/" && $size > 2)} {
             continue
         }
-        if {$first eq "/" && $size > 2} {
-            set class comment
-        } elseif {$first eq "\"" && $size > 1} {
+        if {$part eq "\\"} {
+            return [list $at {*}[Problem $part]]
+        }
+        if {$part eq "\"" && [llength [set escape [BadEscape $text $at]]]} {
+            return $escape
+        }
+        if {$first eq "\"" && $size > 1} {
             set class string
         } elseif {[regexp -- $plain_value $part]} {
             set class value
@@ -319,8 +436,6 @@ proc applysigma::liberty::Diagnose {text offset} {
             value {
                 if {$class in {string value}} {
                     set state end
-                } elseif {$class eq "comment"} {
-                    return [list $at liberty-22 "comment inside attribute '$name'"]
                 } elseif {$class in {; "\n"}} {
                     return [list $at liberty-23 "missing value for '$name'"]
                 } else {
@@ -336,7 +451,7 @@ proc applysigma::liberty::Diagnose {text offset} {
             list {
                 if {$class eq ")"} {
                     set state after_list
-                } elseif {$class ni {string value comment , "\n"}} {
+                } elseif {$class ni {string value , "\n"}} {
                     return [list $at liberty-30 "[lindex [Problem $part] 1] in value list of '$name'"]
                 }
             }
@@ -351,6 +466,22 @@ proc applysigma::liberty::Diagnose {text offset} {
     return [list $offset liberty-32 "statement is cut off at the end of the text"]
 }
 
+# where a string that did not match fails on a bad escape
+proc applysigma::liberty::BadEscape {text at} {
+    set chunk [string range $text $at [expr {$at + 100000}]]
+    if {[regexp -indices {^"(?:[^"\\\n]|\\(?:[ \t\r]*\n|["\\]))*(\\)(?![ \t\r]*\n|["\\])} $chunk -> slash]} {
+        set slash [lindex $slash 0]
+        return [list [expr {$at + $slash}] liberty-41 \
+            "bad escape '[string range $chunk $slash $slash+1]' in a string"]
+    }
+    return {}
+}
+
+proc applysigma::liberty::Position {text offset} {
+    set before [string range $text 0 $offset-1]
+    list [expr {[regexp -all \n $before] + 1}] [expr {$offset - [string last \n $before]}]
+}
+
 # without an id the problem is found from the token at INDEX
 proc applysigma::liberty::SyntaxError {text file index {id ""} {message ""} {extra 0}} {
     variable pattern
@@ -363,15 +494,15 @@ proc applysigma::liberty::SyntaxError {text file index {id ""} {message ""} {ext
         if {[string index $token 0] eq "\"" && [string length $token] > 1} {
             set id liberty-20
             set message "unexpected string $token"
+        } elseif {$token eq "\"" && [llength [set escape [BadEscape $text $offset]]]} {
+            lassign $escape offset id message
         } elseif {[regexp -- $plain_value $token]} {
             lassign [Diagnose $text $offset] offset id message
         } else {
             lassign [Problem $token] id message
         }
     }
-    set before [string range $text 0 $offset-1]
-    set line [expr {[regexp -all \n $before] + 1}]
-    set column [expr {$offset - [string last \n $before]}]
+    lassign [Position $text $offset] line column
     catch {fail $id "$file:$line:$column: $message"} message options
     dict lappend options -errorcode $file $line $column
     dict set options -level 2
@@ -379,6 +510,15 @@ proc applysigma::liberty::SyntaxError {text file index {id ""} {message ""} {ext
 }
 
 proc applysigma::liberty::parse_file {path} {
+    set tree [parse_text [read_file $path] $path]
+    if {[llength $tree] == 0} {
+        fail liberty-15 "$path: empty Liberty file"
+    }
+    return $tree
+}
+
+# the text of a Liberty file, gunzipped where its name ends in .gz
+proc applysigma::liberty::read_file {path} {
     if {[catch {open $path rb} channel]} {
         fail liberty-12 "cannot read $path: $channel"
     }
@@ -395,14 +535,40 @@ proc applysigma::liberty::parse_file {path} {
     # ASCII or not
     set text [encoding convertfrom iso8859-1 $data]
     unset data
-    if {[string first \0 $text] >= 0} {
-        fail liberty-14 "$path: binary input (NUL byte), not Liberty"
+    set nul [string first \0 $text]
+    if {$nul >= 0} {
+        lassign [Position $text $nul] line column
+        catch {fail liberty-14 "$path:$line:$column: binary input (NUL byte), not Liberty"} message options
+        dict lappend options -errorcode $path $line $column
+        return -options $options $message
     }
+    return $text
+}
+
+# parse, write to COPY and parse again
+proc applysigma::liberty::roundtrip {path copy} {
+    set start [clock microseconds]
+    set text [read_file $path]
     set tree [parse_text $text $path]
     if {[llength $tree] == 0} {
-        fail liberty-15 "$path: empty Liberty file"
+        fail liberty-40 "$path: empty Liberty file"
     }
-    return $tree
+    write_file $tree $copy
+    set again [parse_file $copy]
+    set seconds [expr {([clock microseconds] - $start) * 1e-6}]
+    dict create file $path copy $copy bytes [string length $text] \
+        groups [count_groups $tree] seconds [format %.2f $seconds] \
+        identical [expr {$again eq $tree}]
+}
+
+proc applysigma::liberty::count_groups {nodes} {
+    set count 0
+    foreach node $nodes {
+        if {[lindex $node 0] eq "group"} {
+            incr count [expr {1 + [count_groups [lindex $node 3]]}]
+        }
+    }
+    return $count
 }
 
 # writing

@@ -1,10 +1,10 @@
 # applysigma
 
-applysigma characterises ASAP7 standard cells at reduced supply with ngspice and writes Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with a command line. Every table in a written library comes from the project's own ngspice runs on the kit's extracted transistor netlists, and shipped tables are never copied. Sigma data (LVF `ocv_sigma_*` tables) from propagation of variances follows in later steps.
+applysigma reads, edits and writes Liberty with nothing lost, and characterises ASAP7 standard cells at reduced supply with ngspice into Liberty that OpenSTA and Yosys read. It is a Tcl 8.6 package with a command line. Every table in a library that it characterises comes from the project's own ngspice runs on the kit's extracted transistor netlists, and shipped tables are never copied. Sigma data (LVF `ocv_sigma_*` tables) from propagation of variances follows in later steps.
 
 ## Set-up
 
-The project runs on a machine of the `chip` kind: Debian 13 with Tcl 8.6 and tcllib (cmdline, json, tcltest), ngspice 45, Yosys, OpenSTA (`sta`), the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`. Tcl and tcllib are Debian packages (`tcl8.6`, `tcllib`), and every make target that runs Tcl installs them with apt-get where they are missing. Two commands do all the work on a fresh machine:
+The project runs on a machine of the `chip` kind: Debian 13 with Tcl 8.6 and tcllib (cmdline, json, tcltest), ngspice 45, Yosys, OpenSTA (`sta`), the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`. Tcl and tcllib are Debian packages (`tcl8.6`, `tcllib`), and every make target that runs Tcl installs them with apt-get where they are missing. The tests also need Python 3 with its `venv` module (Debian's `python3-venv`), which `.ci/run` installs where it is missing, for the peer parser that `make test` fetches from PyPI. Two commands do all the work on a fresh machine:
 
 ```
 make sample   # characterise the CI sample at both corners into build/liberty/
@@ -15,6 +15,36 @@ The last line of `make test` is `N passed, N failed, N skipped`, and the command
 
 The project needs `signoff`, the sign-off command of the machine, to judge the written libraries. Its last line decides, and only `SIGNOFF PASS` is signed off. `make check` joins the committed cell files, maps designs/cmp4.v onto each library and runs `signoff run signoff/asap7.toml`.
 
+## Liberty editing
+
+A Liberty file is read into a tree that keeps every group, attribute, define and comment in the order of the file, known to the reader or not, with every value as the text that was read and its quoting. The writer indents by two spaces and writes one statement a line and one table row a line. A comment that stands inside a statement (after a colon, inside a value list or before a group's brace) is written on its own line ahead of that statement. Files ending in `.gz` are read and written through zlib. A syntax error stops the command with an id, the file, the line and the column (`liberty-41: x.lib:2:17: bad escape '\q' in a string`). Truncated files, unbalanced braces, backslashes that neither end a line nor escape a quote or a backslash, unterminated strings and comments, binary files (at their first NUL byte) and empty files are all refused this way. Output is written to a temporary name and renamed, only after every check has passed, so a failing command leaves no output file.
+
+```
+applysigma subset -in FILE -cells LIST -out FILE
+applysigma merge -out FILE ?-name NAME? ?-set {FIELD VALUE ...}? FILE FILE...
+applysigma scale -in FILE -out FILE -factor F -tables LIST
+applysigma split -in FILE -dir DIR
+applysigma join -dir DIR -out FILE
+applysigma roundtrip -dir DIR FILE...
+```
+
+| Command | Effect |
+|---|---|
+| subset | keeps the whole header and exactly the named cells, in the file's order; a cell that is not there fails |
+| merge | joins libraries such as the R, L and SL files of one corner (rules below) |
+| scale | multiplies the `values` of every table group of the named types (`cell_rise fall_transition ...`), wherever it stands; indices stay as read |
+| split | writes header.lib (the library group without its cells, with any comments outside it) and one CELL.lib a cell, into a folder that holds no .lib file yet |
+| join | joins header.lib and the cell files of a folder, cells sorted by name in byte order, as `make merge` does for each corner |
+| roundtrip | parses each file, writes it to DIR under the same name and parses it again, and prints its bytes, groups, seconds and whether the two trees are identical |
+
+The header fields that units and thresholds come from (`delay_model`, the six units, the four input and output thresholds, `slew_derate_from_library` and the four slew thresholds) and the normalized driver waveforms must be identical in every file given to merge, or the merge fails and names the field and both files. Templates are joined, and two templates of the same name with different contents fail. Every other header node, such as `date`, `voltage_map` or `default_max_transition` (320 in the kit's INVBUF files and 4000 in SIMPLE and AO), is kept only where every file holds it identically. Otherwise the merge fails and names it, unless the caller gives its value with `-set`. Nothing is taken from whichever file came first. A set value is quoted where the field was quoted or where it is more than one bare word, and units and thresholds cannot be set. `-name` names the merged library, and is needed where the files' library names differ. A cell found in two files fails. The kit's TT files of one family merge with `-set {date ...}`, but its FF R, L and SL files cannot be merged, because the R file (a link to the 250407 file) has another `operating_conditions` group than L and SL.
+
+Scaled values are written in the shortest form that reads back as the same double, so a scale by 2 doubles every value exactly (64.2117 gives 128.4234), and a value that the factor leaves unchanged keeps its text. Tables that applysigma characterises are written with four significant digits.
+
+The round trip holds on every Liberty file shipped with the kit under `$FLOW_HOME/platforms/asap7/lib`. `make roundtrip-all` runs all of them and writes reports/roundtrip-all.md, and tests/roundtrip.test runs a fixed list on every test run: one RVT TT file each of INVBUF, SIMPLE, AO, OA and SEQ, the three FAKE DFF files, fakeram7_64x25 and fakeregfile_32x46. On each of these the Python liberty-parser reads both the shipped file and the written one, and must agree with applysigma's tree on every group, attribute, define and table value (comments are not in its tree). `make dcalc` maps designs/cmp4.v onto the shipped RVT TT SIMPLE and INVBUF files and runs OpenSTA's `report_dcalc` on every cell arc, once on the shipped files and once on applysigma's copies, and the texts must be identical. The same run writes both libraries back with OpenSTA's `sta::write_liberty` from each source and compares those texts too, because report_dcalc sees only the part of a table that the design interpolates in. `make bench-parse` times applysigma, the peer and OpenSTA's `read_liberty` on the shipped RVT TT AO, OA, SIMPLE and INVBUF files, with results in reports/bench-parse.md.
+
+The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (part of `make test`) installs it with its dependencies into a virtual environment at build/peer with `python3 -m venv` and pip.
+
 ## Flow
 
 | Target | What it does |
@@ -24,15 +54,17 @@ The project needs `signoff`, the sign-off command of the machine, to judge the w
 | `make merge` | joins liberty/CORNER/header.lib and the cell files into build/lib/CORNER/applysigma_asap7_CORNER.lib |
 | `make map` | maps designs/cmp4.v with `abc -liberty` onto each joined library; any Yosys or ABC error fails |
 | `make check` | merge, map and `signoff run signoff/asap7.toml` |
-| `make test` | tests/all.tcl |
+| `make test` | tests/all.tcl, after `make peer` |
+| `make roundtrip-all` | round trip of every shipped ASAP7 Liberty file, JOBS at once, report in reports/roundtrip-all.md |
+| `make dcalc` | report_dcalc and write_liberty on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies |
+| `make bench-parse` | parse times and peak memory of applysigma, the peer and OpenSTA, report in reports/bench-parse.md |
 
 `JOBS=N` sets the number of ngspice runs at once (default 2). `make lib JOBS=8` took 2 min 37 s of wall time and 9 min 42 s of CPU time for the three cells at both corners on an 8-core machine, in the run that reports/nominal-first-cells.md names. It was not timed on two cores, where that CPU time puts it near 5 minutes.
 
-The command line is
+The characterisation commands are
 
 ```
 applysigma characterise -corner NAME ?-cells LIST? ?-out DIR? ?-build DIR? ?-jobs N?
-applysigma join -dir DIR -out FILE
 applysigma report ?-signoff FILE?
 ```
 

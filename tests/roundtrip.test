@@ -30,12 +30,14 @@ foreach name $fixed {
 
     test peer-$name "the peer parser agrees with the tree written to $name" -body {
         set result [peer::compare [file join $copies $name] $::written($name)]
+        puts "written $name: [dict get $result summary]"
         list [dict get $result status] [dict get $result summary]
     } -match glob -result {agree {peer: agree *}}
 
     # a fault of the first parse is written out faithfully and agrees above
     test peer-shipped-$name "the peer parser reads the shipped $name as applysigma does" -body {
         set result [peer::compare [file join $kit $name] $::written($name)]
+        puts "shipped $name: [dict get $result summary]"
         unset ::written($name)
         list [dict get $result status] [dict get $result summary]
     } -match glob -result {agree {peer: agree *}}

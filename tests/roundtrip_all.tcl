@@ -1,6 +1,4 @@
 # tclsh tests/roundtrip_all.tcl ?-jobs N? ?-report FILE?
-# round trip of every Liberty file below $FLOW_HOME/platforms/asap7/lib,
-# each file in a tclsh of its own, with a summary by family
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root lib]]

@@ -430,11 +430,9 @@ proc applysigma::edit::Scale {node factor tables foundVar} {
     }
     lassign $child - - rows quoted
 
-    # Products are written in the shortest form that reads back as the same
-    # double, not %.6g, so that a scale by 2 doubles every value exactly
-    # (64.2117 gives 128.4234).  A value that the factor leaves unchanged
-    # keeps its text, so a scale by 1 changes nothing.  A product past the
-    # double range is Inf, looked for once a row.
+    # Products go out in the shortest form that reads back as the same
+    # double, not %.6g, so that 2 x 64.2117 stays exact (128.4234).  A
+    # product past the double range is Inf, looked for once a row.
     set rows [lmap row $rows {
         set numbers [liberty::numbers $row]
         set items [lmap item [::split $row ,] {string trim $item " \t\r\n\\"}]

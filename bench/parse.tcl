@@ -33,6 +33,10 @@ proc stop {message} {
     exit 1
 }
 
+if {[llength $argv]} {
+    stop "takes no arguments: tclsh bench/parse.tcl"
+}
+
 proc load_average {} {
     set channel [open /proc/loadavg]
     set text [read $channel]
@@ -40,8 +44,7 @@ proc load_average {} {
     join [lrange $text 0 2] " "
 }
 
-# one reader in its own process over every file, with its per-file times,
-# cell counts and peak memory
+# one reader, one process
 proc run_reader {label command paths} {
     set start [clock microseconds]
     if {[catch {exec {*}$command 2>@1} output]} {
@@ -150,7 +153,7 @@ try {
 }
 set load_after [load_average]
 
-# cell counts must agree between the readers
+# cell counts agree
 foreach path $paths {
     set counts [lmap reader {applysigma peer sta} {
         lindex [dict get $results $reader times $path] 1

@@ -15,7 +15,7 @@ if {[info commands ::sta::write_liberty] eq ""} {
     error "dcalc.tcl: sta::write_liberty is missing"
 }
 
-# libraries, each written back as read
+# libraries, written back
 foreach path $::env(DCALC_LIBERTY) target $::env(DCALC_WRITTEN) {
     set loaded [get_libs -quiet *]
     puts "reading $path"
@@ -41,8 +41,7 @@ link_design $::env(DCALC_TOP)
 set_input_transition 20 [all_inputs]
 set_load 2 [all_outputs]
 
-# every from and to port pair of a cell's own arcs, in library order, with
-# the number of arc sets (timing groups) it has
+# arc pairs and their arc sets
 proc arc_pairs {libcell} {
     set pairs {}
     foreach arcs [$libcell timing_arc_sets] {
@@ -51,7 +50,7 @@ proc arc_pairs {libcell} {
     return $pairs
 }
 
-# edges of the timing graph, as from and to pin names
+# timing graph edges
 proc edge_pairs {instance} {
     set pairs {}
     foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {

@@ -17,7 +17,7 @@ proc slurp {path} {
     }
 }
 
-# the last lines of a log, for a failure message
+# log tail
 proc tail {path {count 20}} {
     if {![file exists $path]} {
         return "(no $path)"

@@ -61,7 +61,7 @@ test usage-2 {the usage names every subcommand} -body {
 set cases [file join $::testdir cases]
 set bad [file join $cases edit_unbalanced.lib]
 
-# files left in DIR, hidden ones included
+# files left in DIR
 proc leftovers {dir} {
     lsort [glob -nocomplain -tails -directory $dir -types f * .*]
 }
@@ -129,7 +129,7 @@ test edit-4 {subset, merge, scale and split write libraries that parse} -body {
     list $results [leftovers $dir] [leftovers [file join $dir split]]
 } -result {{{0 {}} {0 {}} {0 {}} {0 {}} 1 2 3} {merge.lib scale.lib subset.lib} {BUFx2_ASAP7_75t_R.lib INVx1_ASAP7_75t_R.lib NAND2xp33_ASAP7_75t_R.lib header.lib}}
 
-# roundtrip, wired to a stub in place of applysigma::liberty::roundtrip
+# roundtrip on a stub
 proc stub_roundtrip {} {
     if {[info commands ::applysigma::liberty::roundtrip] ne ""} {
         rename ::applysigma::liberty::roundtrip ::saved_roundtrip

@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set ::auto_path [linsert $::auto_path 0 [file join $root lib]]
 package require applysigma
 
-# child: one file, its result dict on stdout
+# child mode
 if {[lindex $argv 0] eq "-child"} {
     lassign $argv - path copy
     puts [applysigma::liberty::roundtrip $path $copy]
@@ -36,7 +36,7 @@ set copies [file join $root build roundtrip]
 file delete -force $copies
 file mkdir $copies
 
-# a few tclsh at once, never more than -jobs
+# worker pool
 proc start {path} {
     global copies running root
     set copy [file join $copies [file tail $path]]

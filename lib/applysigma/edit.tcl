@@ -160,7 +160,7 @@ proc applysigma::edit::merge {sources args} {
     set name [dict get $options -name]
     set settings [dict get $options -set]
 
-    # units and thresholds must agree, the templates are joined
+    # named fields
     set named [lsearch -all -inline -not -glob $::applysigma::kit::header_fields *_template]
     CheckSettings $settings $named
     if {[regexp {["\n]} $name]} {
@@ -207,7 +207,7 @@ proc applysigma::edit::merge {sources args} {
         }
     }
 
-    # every node in order of first appearance, with the files that hold it
+    # header nodes and their files
     set repeated [Repeated $headers]
     set holders {}
     foreach path $paths header $headers {
@@ -271,7 +271,7 @@ proc applysigma::edit::merge {sources args} {
         lappend children [liberty::simple $field $value]
     }
 
-    # the library name, then the cells
+    # library name and cells
     if {$name ne ""} {
         set arguments [list [expr {[lindex [liberty::simple name $name] 3] ? "\"$name\"" : $name}]]
     } else {
@@ -285,7 +285,7 @@ proc applysigma::edit::merge {sources args} {
     }
     set library [liberty::group library $arguments [concat $children $cells]]
 
-    # comments outside the library, each once, on their own side of it
+    # comments outside the library
     set before {}
     set after {}
     foreach tree $tops {

@@ -98,10 +98,7 @@ proc applysigma::liberty::parse_text {text {file <text>}} {
                 if {$token eq "\{"} {
                     SyntaxError $text $file $index liberty-17 "'\{' without a group header"
                 }
-                set open [string first ( $token]
-                set type [string trimright [string range $token 0 $open-1] $blank]
-                lassign [Arguments [string range $token $open+1 [string last ) $token]-1]] \
-                    arguments comments
+                lassign [Header $token] type arguments comments
                 lappend kids($depth) {*}$comments
                 incr depth
                 set kids($depth) {}
@@ -510,7 +507,11 @@ proc applysigma::liberty::SyntaxError {text file index {id ""} {message ""} {ext
 }
 
 proc applysigma::liberty::parse_file {path} {
-    set tree [parse_text [read_file $path] $path]
+    Tree [read_file $path] $path
+}
+
+proc applysigma::liberty::Tree {text path} {
+    set tree [parse_text $text $path]
     if {[llength $tree] == 0} {
         fail liberty-15 "$path: empty Liberty file"
     }
@@ -549,10 +550,7 @@ proc applysigma::liberty::read_file {path} {
 proc applysigma::liberty::roundtrip {path copy} {
     set start [clock microseconds]
     set text [read_file $path]
-    set tree [parse_text $text $path]
-    if {[llength $tree] == 0} {
-        fail liberty-40 "$path: empty Liberty file"
-    }
+    set tree [Tree $text $path]
     write_file $tree $copy
     set again [parse_file $copy]
     set seconds [expr {([clock microseconds] - $start) * 1e-6}]

@@ -2,8 +2,10 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
 CORNERS := tt_0p70v_25c tt_0p50v_25c
-# the cells that CI characterises afresh and compares with the committed files
-SAMPLE := INVx8_ASAP7_75t_R BUFx4_ASAP7_75t_R NAND2xp33_ASAP7_75t_R
+# CI sample, as signoff/asap7.toml's [[rebuilt]] entries name it
+SAMPLE := INVx8_ASAP7_75t_R INVx8_ASAP7_75t_SL NAND2xp33_ASAP7_75t_R NAND3xp33_ASAP7_75t_SL
+# transients of the sample over both corners
+BUDGET := pincap 28 grid 0 sides 112 tables 12000
 JOBS ?= 2
 
 # abc hangs where TMPDIR is long
@@ -13,16 +15,18 @@ APPLYSIGMA := tclsh bin/applysigma
 # the Python liberty-parser, the peer that the round-trip tests compare with
 PEER := build/peer/bin/python
 
-.PHONY: help deps peer lib sample merge map test check roundtrip-all dcalc bench-parse clean
+.PHONY: help deps peer lib sample budget merge map test check histograms roundtrip-all dcalc bench-parse clean
 
 # a bare make only prints the targets, because lib rewrites committed files
 help:
 	@echo "make test     the tcltest suite"
 	@echo "make lib      characterise every cell of spec/cells.tcl into liberty/ (rewrites committed files)"
-	@echo "make sample   characterise the CI sample into build/liberty/"
+	@echo "make sample   characterise the CI sample into build/liberty/ on the committed grid"
+	@echo "make budget   the sample's simulation counts against BUDGET"
 	@echo "make merge    join each corner's files into build/lib/CORNER/"
 	@echo "make map      map designs/cmp4.v onto each joined library"
 	@echo "make check    merge, map and signoff run signoff/asap7.toml"
+	@echo "make histograms  per-flavour error histograms from signoff's last run, into build/histograms/"
 	@echo "make roundtrip-all  round trip of every shipped ASAP7 Liberty file, report in reports/"
 	@echo "make dcalc    report_dcalc on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies"
 	@echo "make bench-parse    parse times of applysigma, the peer and OpenSTA on the shipped RVT TT set"
@@ -43,14 +47,17 @@ $(PEER):
 
 lib: deps
 	for corner in $(CORNERS); do \
-	    $(APPLYSIGMA) characterise -corner $$corner -out liberty -build build/runs/lib -jobs $(JOBS); \
+	    $(APPLYSIGMA) characterise -corner $$corner -out liberty -build build -jobs $(JOBS); \
 	done
 
 sample: deps
 	for corner in $(CORNERS); do \
 	    $(APPLYSIGMA) characterise -corner $$corner -cells "$(SAMPLE)" -out build/liberty \
-	        -build build/runs/sample -jobs $(JOBS); \
+	        -grid liberty/$$corner/grid.tcl -build build/runs/sample -jobs $(JOBS); \
 	done
+
+budget: deps
+	$(APPLYSIGMA) budget -budget "$(BUDGET)" $(foreach corner,$(CORNERS),build/runs/sample/$(corner)/stats.tcl)
 
 merge: deps
 	for corner in $(CORNERS); do \
@@ -82,6 +89,9 @@ bench-parse: deps peer
 
 check: merge map
 	signoff run signoff/asap7.toml
+
+histograms: deps
+	$(APPLYSIGMA) histograms -signoff build/signoff/asap7 -out build/histograms
 
 clean:
 	rm -rf build

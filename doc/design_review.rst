@@ -551,3 +551,151 @@ liberty-parser 0.0.29. Every fix below was made before the step landed.
        its text.
      - tests/edit.test ``scale-1`` (64.2117 doubles to 128.4234) and
        ``scale-8``.
+
+Review of the side-state search, the grid file and the cache
+------------------------------------------------------------
+
+The third step characterises every first cell in R, L and SL. It chooses the
+slowest side state of each arc at the grid's four corners, writes non-unate
+arcs, commits each corner's grid so that the CI sample starts from it, and
+keeps ngspice results in a cache. A reader given only the requirements and
+the architecture, with the step's choices, worked cases through them with
+ngspice runs of its own on the R, L and SL netlists at 0.70 V and 0.50 V
+(runs kept outside the repository). T1, T2, T4, T5, T6 and T7 changed the
+design before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1. One non-unate timing group with no ``when`` holds both senses, and
+       the senses cross by far more than the bound. XOR2xp5_R at 0.70 V, A to
+       Y rising, 640 ps and 23.04 fF: 266.2 ps with B = 0 (A rising) and
+       358.8 ps with B = 1 (A falling), 35% apart; at 0.50 V 50% apart. FAx1
+       A to SN differs by 62% (R, 0.70 V, 5 ps, 0.72 fF). The crossing gate
+       would have left XOR2xp5 and FAx1 out of every library.
+     - high
+     - A non-unate arc is written as one group a sense, each with a
+       ``when`` that holds in exactly that sense's states, and each edge of
+       a group from its slowest state. Within a sense the widest gap at the
+       four corners was 1.72% (FAx1_L, 0.50 V) in the reader's runs.
+     - tests/arcs.test ``groups-1`` to ``groups-3``, tests/cell.test
+       ``cell-5``, tests/nominal.test ``choose-6``.
+   * - T2. The corner's slew index is longer than planned. FAx1_R's SN
+       transition at 46.08 fF reaches 1323 ps at 0.70 V and 3156 ps at
+       5120 ps at 0.50 V, so the doubling ends at 2560 ps at 0.70 V and
+       5120 ps at 0.50 V, and every cell's tables gain a row. Scaled from the
+       architecture's 38.7 KB at 7 x 7, AOI222xp33 would reach 60 to 64 KB.
+     - high
+     - The size limit is checked on the written text of each cell (under
+       50,000 bytes), and a cell past it is left out and listed with its
+       size. With this writer's four-digit rows the largest file is
+       FAx1_ASAP7_75t_SL at 0.50 V, 42,437 bytes, and AOI222xp33 stays under
+       28.2 KB, so every cell fits until the fastest-state groups come
+       (``applysigma:cell_split``).
+     - tests/library.test ``size-*`` on every committed file; the
+       characterise run's refinement.txt gives each cell's size.
+   * - T3. The transition is taken at the delay's slowest state, and no gate
+       looks at the transitions of the other states. FAx1_SL at 0.70 V, A to
+       SN rising, 640 ps and 0.72 fF: the delay's slowest state gives
+       31.37 ps and another state 33.62 ps (7.2%, 2.25 ps).
+     - medium
+     - Not changed. A timing group stands for one state, so delay and
+       transition are taken from that one state. The spread of the other
+       states' transitions over the chosen one's is computed from the corner
+       runs and reported for every arc edge; the widest was 2.97 of the
+       bound (AOI222xp33_L C1 to Y falling, 0.70 V), and signoff passed
+       every slew item.
+     - tests/nominal.test ``choose-7``; refinement.txt of each run;
+       reports/nominal-first-cells.md.
+   * - T4. FAx1_R at 0.50 V with A, B and CI high found no operating point
+       (gmin and source stepping failed), so the state search could not run
+       that state.
+     - medium
+     - decks/options.sp sets ``gmin=1e-11``, ten times the default. A
+       1e15 ohm ``rshunt`` from every node was tried first and also found
+       the operating point, but it made one INVx8_L transient at 0.70 V take
+       92 CPU-seconds instead of 0.55 and stalled the first full run.
+     - ``make lib`` runs every state of every arc at both corners.
+   * - T5. The first line of ``ngspice -v`` is a row of asterisks, so a key
+       holding it would not change with the ngspice release, and ngspice
+       reads spinit and seven code models that no deck line names.
+     - medium
+     - The key holds the line that names ``ngspice-N`` and the digests of the
+       ngspice program, its spinit and every code model that spinit loads.
+     - tests/cache.test ``program-1`` and ``version-1``.
+   * - T6. A digest kept for a whole process misses a byte changed in an
+       included netlist within one process, so the stale-key test could not
+       pass.
+     - low
+     - Digests are kept for one pool run.
+     - tests/cache.test ``miss-1`` and ``miss-3`` (one changed byte in an
+       included and in a nested netlist, in one process).
+   * - T7. A lock judged by a local pid fails with jobs on several hosts,
+       and a wait for a live lock has no end.
+     - low
+     - A lock holds its host and pid, and only a lock of this host whose
+       process is gone is taken over, by renaming it aside first. A wait
+       for any other lock ends after a fixed count of polls, and the job
+       fails naming the lock and its holder.
+     - tests/cache.test ``lock-1`` to ``lock-5``.
+   * - T8. The state gap and the refinement error add. FAx1_L at 0.50 V, A
+       to SN falling: another state is 3.7 ps slower at 2560 ps and 0.72 fF
+       (218.77 against 215.08 ps), on top of an interpolation error that
+       refinement passed up to 5% against the chosen state.
+     - medium
+     - Not changed. The gap is gated at the bound and reported for every
+       arc edge beside its refinement error. signoff's ``arcs`` check judges
+       each table against the slowest state at its own points.
+     - signoff ``arcs``; refinement.txt and reports/ give every gap.
+   * - T9. Every arc of the CI sample (INVx8, NAND2xp33, NAND3xp33) has one
+       sensitising state, so CI never runs the state choice on a real arc
+       with several states.
+     - low
+     - Not changed. The sample is the one that the requirements name. The
+       choice is tested on cases with unequal delays in both orders, and
+       every committed state was chosen by ``make lib``.
+     - tests/arcs.test ``slowest-*``, tests/nominal.test ``choose-*``.
+   * - T10. Relative errors plotted with no floor make a 2 ps error on a
+       3.5 ps delay (INVx8_R, 0.70 V, 5 ps, 0.30 fF) look like 57%.
+     - low
+     - Not changed. The histograms show relative error as asked, and the
+       report states the 2 ps floor of the bound.
+     - reports/histograms.md.
+   * - T11. The architecture gives ``default_max_transition`` as 4000 in the
+       AO family, where the shipped AO TT files hold 320, and names another
+       CI sample than the requirements.
+     - low
+     - The README gives the shipped values and the requirements' sample.
+       The architecture is the specification's and is not edited here.
+     - README.md.
+   * - T12. Found in the first full run, not by the reader. At a fast input
+       edge the coupling from the input lifts the output of XOR2xp5 and of
+       FAx1's SN past 10% of the supply before its own edge: XOR2xp5_R at
+       0.50 V, B rising with A low, 1.7 ps and 0.3 fF, reached 0.049 V at
+       12 ps. Measured at the first crossing, the transition jumped from
+       51.6 ps at a 1.7 ps input slew to 29.4 ps at 2.5 ps, three passes of
+       refinement could not follow the step, and XOR2xp5 and FAx1 were left
+       out of the 0.50 V library in every flavour.
+     - high
+     - The output is measured at its last crossing of each threshold
+       (``rise=LAST``, ``fall=LAST``), which gives 29.3 ps at 1.7 ps, the
+       edge itself.
+     - ``make lib`` at both corners; the step stands in the first run's
+       log, which is not committed.
+   * - T13. Found in signoff's spans, not by the reader. signoff loads both
+       outputs of FAx1, and SN, whose gate is driven from the carry node,
+       slows with a load on CON: B to SN falling with A high or CI high, at
+       0.50 V, 20 ps and 11.52 fF, spans 205.6 to 588 ps in signoff's runs.
+       The tables of SN are taken with CON unloaded, which is the fast end
+       of that span, so a max path through a loaded CON and then SN is
+       optimistic. The kit carries this with a CON to SN arc, which OpenSTA
+       warns on and the requirements leave out.
+     - medium
+     - Not changed in this step. Every item passed signoff's ``arcs``
+       check. The README states the limitation.
+     - signoff ``arcs``; README.md.

@@ -61,7 +61,7 @@ test expression-7 {a pin missing from the state, a level not 0 or 1 and a foreig
 
 test states-1 {states are written one a line and read back} -body {
     set path [file join [makeDirectory arcs-states] states.tcl]
-    write_states $path {{NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1}}}
+    write_states $path {{NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1} {}}}
     set lines {}
     foreach line [split [string trim [read [set channel [open $path]]]] \n] {
         if {[string match #* $line]} continue
@@ -69,12 +69,13 @@ test states-1 {states are written one a line and read back} -body {
     }
     close $channel
     set lines
-} -result {{state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1}}}
+} -result {{state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1} {}}}
 
 set records {
-    {NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1}}
-    {NAND2xp33_ASAP7_75t_R A Y fall negative_unate {B 1}}
-    {INVx8_ASAP7_75t_R A Y rise negative_unate {}}
+    {NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1} {}}
+    {NAND2xp33_ASAP7_75t_R A Y fall negative_unate {B 1} {}}
+    {INVx8_ASAP7_75t_R A Y rise negative_unate {} {}}
+    {XOR2xp5_ASAP7_75t_R A Y rise positive_unate {B 0} (!B)}
 }
 
 test states-2 {read_states gives back what write_states wrote} -body {
@@ -97,19 +98,136 @@ test states-4 {a missing states file fails} -body {
 
 test states-5 {a bad edge, sense or side state fails with its own id} -body {
     lmap {name line} {
-        edge {state NAND2xp33_ASAP7_75t_R A Y up negative_unate {B 1}}
-        sense {state NAND2xp33_ASAP7_75t_R A Y rise non_unate {B 1}}
-        odd {state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B}}
-        level {state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 2}}
-        twice {state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1 B 0}}
+        edge {state NAND2xp33_ASAP7_75t_R A Y up negative_unate {B 1} {}}
+        sense {state NAND2xp33_ASAP7_75t_R A Y rise non_unate {B 1} {}}
+        odd {state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B} {}}
+        level {state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 2} {}}
+        twice {state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1 B 0} {}}
+        condition {state XOR2xp5_ASAP7_75t_R A Y rise positive_unate {B 0} {(!B}}
+        short {state NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1}}
     } {
         catch {read_states [states_file side-$name $line]} message
         lindex [split $message :] 0
     }
-} -result {arcs-9 arcs-10 arcs-11 arcs-11 arcs-11}
+} -result {arcs-9 arcs-10 arcs-11 arcs-11 arcs-11 arcs-16 arcs-8}
 
 test states-6 {a states file is read, never run} -body {
     read_states [states_file unsafe {exec touch unsafe}]
 } -returnCodes error -match glob -result {arcs-8: *unsafe.tcl:2: *}
+
+test groups-1 {a unate arc is one group with no condition} -body {
+    lmap group [groups [lindex [enumerate Y {(!A) + (!B)}] 0]] {
+        list [dict get $group sense] [dict get $group when] [llength [dict get $group states]]
+    }
+} -result {{negative_unate {} 1}}
+
+test groups-2 {each sense of FAx1's A to SN is a group allowing exactly its states} -body {
+    set arc [lindex [enumerate SN {(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)}] 0]
+    lmap group [groups $arc] {
+        list [dict get $group sense] [dict get $group when]
+    }
+} -result {{positive_unate {(!B * CI) + (B * !CI)}} {negative_unate {(!B * !CI) + (B * CI)}}}
+
+test groups-3 {a condition holds in its states and in no state of the other sense} -body {
+    set arc [lindex [enumerate SN {(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)}] 0]
+    set wrong {}
+    foreach group [groups $arc] {
+        foreach state [dict get $arc states] {
+            set holds [evaluate [dict get $group when] [dict get $state side]]
+            if {$holds != ([dict get $state sense] eq [dict get $group sense])} {
+                lappend wrong "[dict get $group sense] [dict get $state side]"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test condition-1 {no state, or a state with no side input, makes no condition} -body {
+    list [catch {condition {}} a] [lindex [split $a :] 0] \
+        [catch {condition [list [dict create side {} sense negative_unate]]} b] [lindex [split $b :] 0]
+} -result {1 arcs-15 1 arcs-14}
+
+# the first cells' functions against tests/cases/arcs_first_cells.txt
+proc first_cells {} {
+    set channel [open [file join $::testdir cases arcs_first_cells.txt]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set functions {}
+    set expected {}
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string match #* $line]} continue
+        switch -- [lindex $line 0] {
+            function {dict set functions [lindex $line 1]/[lindex $line 2] [lindex $line 3]}
+            arc - count {lappend expected $line}
+            default {error "unreadable case line: $line"}
+        }
+    }
+    return [list $functions $expected]
+}
+
+test enumerate-4 {NAND3, AOI222, XOR2 and both FAx1 outputs give the arcs listed in the case file} -body {
+    lassign [first_cells] functions expected
+    set wrong {}
+    set seen {}
+    dict for {key function} $functions {
+        lassign [split $key /] cell output
+        foreach arc [enumerate $output $function] {
+            dict set seen $cell/$output/[dict get $arc related] $arc
+        }
+    }
+    foreach line $expected {
+        lassign $line kind cell output related sense states
+        set key $cell/$output/$related
+        if {![dict exists $seen $key]} {
+            lappend wrong "$key: no arc"
+            continue
+        }
+        set arc [dict get $seen $key]
+        set got [lmap state [dict get $arc states] {list [dict get $state side] [dict get $state sense]}]
+        if {[dict get $arc sense] ne $sense} {
+            lappend wrong "$key: sense [dict get $arc sense], not $sense"
+        }
+        if {$kind eq "arc" && $got ne $states} {
+            lappend wrong "$key: states $got"
+        }
+        if {$kind eq "count" && [llength $got] != $states} {
+            lappend wrong "$key: [llength $got] states, not $states"
+        }
+        dict unset seen $key
+    }
+    list [llength $expected] $wrong [dict keys $seen]
+} -result {17 {} {}}
+
+set bound {pct 5.0 ps 2.0}
+
+test slowest-1 {of two states with unequal delays the slower is chosen, in either order} -body {
+    set slow {40.0 120.0 300.0 400.0}
+    set fast {30.0 100.0 280.0 350.0}
+    list [lindex [slowest $bound [list $slow $fast]] 0] [lindex [slowest $bound [list $fast $slow]] 0]
+} -result {0 1}
+
+test slowest-2 {the gap is the farthest another state runs ahead, over the bound} -body {
+    # at the last point 400 against 380: 20 ps over 5% of 400 ps, 1.0; at
+    # the first 40 against 43: 3 ps over 5% of 43 ps, 1.395
+    set a {40.0 120.0 300.0 400.0}
+    set b {43.0 110.0 290.0 380.0}
+    lassign [slowest $bound [list $a $b]] index gap
+    list $index [format %.3f $gap]
+} -result {0 1.395}
+
+test slowest-3 {a negative delay at a long slew and light load scores like any other} -body {
+    set a {-5.0 120.0 300.0 400.0}
+    set b {-9.0 119.0 299.0 399.0}
+    list [lindex [slowest $bound [list $b $a]] 0] [lindex [slowest $bound [list $a $b]] 0]
+} -result {1 0}
+
+test slowest-4 {no state, or states with unequal point counts, fail} -body {
+    list [catch {slowest $bound {}} a] [lindex [split $a :] 0] \
+        [catch {slowest $bound {{1 2 3 4} {1 2 3}}} b] [lindex [split $b :] 0]
+} -result {1 arcs-12 1 arcs-13}
+
+test slowest-5 {equal states keep the first} -body {
+    lindex [slowest $bound {{1 2 3 4} {1 2 3 4}}] 0
+} -result 0
 
 cleanupTests

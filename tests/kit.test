@@ -102,9 +102,10 @@ test spec-1 {the cell list is read in a safe interpreter} -body {
     spec_cells $path
 } -returnCodes error -match glob -result {kit-21:*invalid command name "exec"*}
 
-test spec-2 {the project's cell list names the first cells} -body {
-    spec_cells [file join $::root spec cells.tcl]
-} -result {INVx8_ASAP7_75t_R BUFx4_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+test spec-2 {the project's cell list names the seven first functions in R, L and SL} -body {
+    set cells [spec_cells [file join $::root spec cells.tcl]]
+    list [llength $cells] [lrange $cells 0 6] [lsort -unique [lmap cell $cells {flavour $cell}]]
+} -result {21 {INVx8_ASAP7_75t_R BUFx4_ASAP7_75t_R NAND2xp33_ASAP7_75t_R NAND3xp33_ASAP7_75t_R AOI222xp33_ASAP7_75t_R XOR2xp5_ASAP7_75t_R FAx1_ASAP7_75t_R} {L R SL}}
 
 test netlist-1 {every transistor gains a leading N and loses W} -body {
     set path [prepare_netlist NAND2xp33_ASAP7_75t_R [makeDirectory kit]]

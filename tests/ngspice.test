@@ -11,8 +11,17 @@ set context [dict create corner $corner fields $fields build $build \
         fall [applysigma::deck::waveform $fields fall]]]
 set applysigma::pool::jobs 2
 
+# the first sensitising state of every arc edge
 proc states_of {info} {
-    state_index [state_records [list $info]]
+    set records {}
+    foreach arc [dict get $info arcs] {
+        set state [lindex [dict get $arc states] 0]
+        foreach edge {rise fall} {
+            lappend records [list [dict get $info cell] [dict get $arc related] [dict get $arc output] \
+                $edge [dict get $state sense] [dict get $state side] [dict get $arc when]]
+        }
+    }
+    state_index $records
 }
 
 # the first arc edge of a cell: {arc edge}
@@ -21,54 +30,60 @@ proc first_arc {info} {
     return [lrange $item 1 2]
 }
 
-# the axes of the cell's first committed table at 0.50 V
+# committed axes at 0.50 V
 proc committed_axes {cell} {
-    set path [file join $::root liberty tt_0p50v_25c $cell.lib]
-    set tree [applysigma::liberty::parse_file $path]
-    set node [lindex [lsearch -all -inline -index 0 $tree group] 0]
-    foreach pin [applysigma::liberty::groups $node pin] {
-        foreach timing [applysigma::liberty::groups $pin timing] {
-            set table [applysigma::liberty::table [lindex [applysigma::liberty::groups $timing cell_rise] 0]]
-            return [list [dict get $table index_1] [dict get $table index_2]]
-        }
+    set grid [read_grid [file join $::root liberty tt_0p50v_25c grid.tcl]]
+    if {![dict exists $grid loads $cell]} {
+        error "$cell has no loads in the committed grid"
     }
-    error "no timing table in $path"
+    return [list [dict get $grid slews] [lindex [dict get $grid loads $cell] 1]]
 }
 
-# the window that characterisation gives a point, from a probe at the
-# arc's slowest point
-proc window_for {info arc edge slew axes} {
-    global context
+# the same points with the step fixed at 0.5 ps, a job each; on FAx1_R A to
+# SN at 5120 ps and 0.3 fF, 0.5 ps and 0.25 ps agreed within 0.001%, and
+# 0.05 ps took over 20 CPU-minutes for that one point
+proc fine_steps {context work} {
+    set jobs {}
+    dict for {name item} $work {
+        lassign $item info arc edge points
+        set text [applysigma::deck::arc $context $info $arc $edge $points]
+        regsub -line {^tran .*$} $text [format "tran 0.5p %.6gp 0 0.5p" [lindex $points 0 2]] text
+        set dir [file join [dict get $context build] runs fine $name]
+        lappend jobs [dict create name $name dir $dir deck [applysigma::deck::write $dir arc.sp $text] \
+            points 1 reader [list applysigma::deck::arc_reader 1]]
+    }
+    return [applysigma::pool::run fine $jobs]
+}
+
+# lightest load and longest slew of every cell, normal and fine
+set applysigma::pool::jobs [exec nproc]
+set work {}
+set probes {}
+foreach cell $cells {
+    set info [cell_info $cell $corner $build]
+    lassign [first_arc $info] arc edge
+    set axes [committed_axes $cell]
     set last [lindex $axes 0 end]
-    set load [lindex $axes 1 end]
     set ramp [applysigma::deck::ramp_ps [dict get $context waveform rise] $last]
-    set probe [simulate $context probe [dict create p [list $info $arc $edge \
-        [list [list $last $load [expr {10 + $ramp + 20000}]]]]]]
-    return [window $context $slew [lindex [dict get $probe p] 0]]
+    dict set probes $cell [list $info $arc $edge [list [list $last [lindex $axes 1 end] [expr {10 + $ramp + 20000}]]]]
+    dict set work $cell [list $info $arc $edge $axes]
 }
-
-# the same point with the maximum step cut to 0.05 ps
-proc fine_step {context info arc edge point} {
-    set text [applysigma::deck::arc $context $info $arc $edge [list $point]]
-    regsub -line {^tran .*$} $text [format "tran 0.05p %.6gp 0 0.05p" [lindex $point 2]] text
-    set dir [file join [dict get $context build] runs fine [dict get $info cell]]
-    set job [dict create name fine dir $dir deck [applysigma::deck::write $dir arc.sp $text] \
-        points 1 reader [list applysigma::deck::arc_reader 1]]
-    return [lindex [dict get [applysigma::pool::run fine [list $job]] fine] 0]
+set probed [simulate $context probe $probes]
+set points {}
+dict for {cell item} $work {
+    lassign $item info arc edge axes
+    set slew [lindex $axes 0 end]
+    dict set points $cell [list $info $arc $edge \
+        [list [list $slew [lindex $axes 1 0] [window $context $slew [lindex [dict get $probed $cell] 0]]]]]
 }
+set normal [simulate $context step $points]
+set fine [fine_steps $context $points]
+set applysigma::pool::jobs 2
 
 foreach cell $cells {
-    test step-$cell "R2: lightest load, longest slew of the committed table within 1% of a fine fixed step ($cell)" -body {
-        set info [cell_info $cell $corner $build]
-        lassign [first_arc $info] arc edge
-        set axes [committed_axes $cell]
-        set slew [lindex $axes 0 end]
-        set load [lindex $axes 1 0]
-        set point [list $slew $load [window_for $info $arc $edge $slew $axes]]
-        set normal [lindex [dict get [simulate $context step [dict create p [list $info $arc $edge [list $point]]]] p] 0]
-        set fine [fine_step $context $info $arc $edge $point]
+    test step-$cell "R2: lightest load, longest slew of the committed grid within 1% of a fine fixed step ($cell)" -body {
         set result {}
-        foreach name {delay transition} a $normal b $fine {
+        foreach name {delay transition} a [lindex [dict get $normal $cell] 0] b [lindex [dict get $fine $cell] 0] {
             set pct [expr {100.0 * abs($a - $b) / abs($b)}]
             if {$pct > 1.0} {
                 lappend result [format "%s %.4g ps against %.4g ps (%.2f%%)" $name $a $b $pct]
@@ -113,7 +128,7 @@ test window-1 {a crossing outside the window fails the job, with no value} -body
 test pincap-1 {input capacitance by charge over swing within 10% of an AC sweep} -body {
     set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
     set vdd [dict get $corner vdd]
-    set caps [pincaps $context [list $info] [states_of $info]]
+    set caps [pincaps $context [list $info]]
     set transient [dict get $caps NAND2xp33_ASAP7_75t_R-A-rise]
 
     set steps 20

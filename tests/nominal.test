@@ -53,17 +53,21 @@ test tables-6 {a stage file written twice in one process is read afresh} -body {
 
 test grid-1 {the grid round trips through its stage file} -body {
     set grid [dict create slews {2.5 5 10} loads {INV {Y {0.18 0.36}}} \
-        probes {INV-A-Y-rise {12.5 30.25}} largest 30.25 least 2.1 capacitance 0.27]
+        largest 30.25 least 2.1 capacitance 0.27 templates {{delay_template_3x2 {2.5 5 10} {0.18 0.36}}}]
     set path [file join $dir grid.tcl]
     write_grid $path $grid
     set back [read_grid $path]
-    list [dict get $back slews] [dict get $back loads INV Y] [dict get $back probes INV-A-Y-rise] \
+    list [dict get $back slews] [dict get $back loads INV Y] [dict get $back templates] \
         [dict get $back least] [dict get $back capacitance]
-} -result {{2.5 5 10} {0.18 0.36} {12.5 30.25} 2.1 0.27}
+} -result {{2.5 5 10} {0.18 0.36} {{delay_template_3x2 {2.5 5 10} {0.18 0.36}}} 2.1 0.27}
 
 test grid-2 {a grid file without its slew index fails} -body {
     read_grid [written noslews.tcl "largest 1\nleast 1\ncapacitance 1\n"]
 } -returnCodes error -match glob -result {nominal-13:*slews*}
+
+test grid-3 {a template whose name does not match its indices fails} -body {
+    read_grid [written badtemplate.tcl "slews {5 10}\nlargest 1\nleast 1\ncapacitance 1\ntemplate delay_template_2x3 {5 10} {1 2}\n"]
+} -returnCodes error -match glob -result {nominal-20:*delay_template_2x3*}
 
 test capacitance-1 {capacitances round trip and a garbled one fails} -body {
     set path [file join $dir caps.tcl]
@@ -73,13 +77,14 @@ test capacitance-1 {capacitances round trip and a garbled one fails} -body {
         [lindex [split $m :] 0]
 } -result {{INV-A-rise 0.3078 INV-A-fall 0.3017} 1 nominal-11}
 
+set nand2 [dict create cell NAND2 pins {A {direction input} B {direction input} Y {direction output}} \
+    arcs [list [dict create related A output Y sense negative_unate when "" \
+        states [list [dict create side {B 1} sense negative_unate]]]]]
+
 test states-1 {arc edges take their side state and input edge from the states read back} -body {
-    set info [dict create cell NAND2 pins {A {direction input} B {direction input} Y {direction output}} \
-        arcs [list [dict create related A output Y sense negative_unate \
-            states [list [dict create side {B 1} sense negative_unate]]]]]
     set path [file join $dir states.tcl]
-    applysigma::arcs::write_states $path [state_records [list $info]]
-    set edges [arc_edges [list $info] [state_index [applysigma::arcs::read_states $path]]]
+    applysigma::arcs::write_states $path {{NAND2 A Y rise negative_unate {B 1} {}} {NAND2 A Y fall negative_unate {B 1} {}}}
+    set edges [arc_edges [list $nand2] [state_index [applysigma::arcs::read_states $path]]]
     dict for {name item} $edges {
         lappend result $name [dict get [lindex $item 1] side] [lindex $item 2]
     }
@@ -87,17 +92,103 @@ test states-1 {arc edges take their side state and input edge from the states re
 } -result {NAND2-A-Y-rise {B 1} {rise fall} NAND2-A-Y-fall {B 1} {fall rise}}
 
 test states-2 {an arc edge missing from the states fails} -body {
-    set info [dict create cell NAND2 pins {} \
-        arcs [list [dict create related A output Y sense negative_unate states {}]]]
-    arc_edges [list $info] [dict create NAND2-A-Y-rise {sense negative_unate side {B 1}}]
+    arc_edges [list $nand2] [dict create NAND2-A-Y-rise {sense negative_unate side {B 1} when {}}]
 } -returnCodes error -match glob -result {nominal-3:*NAND2-A-Y-fall*}
+
+# a carry with two states of one sense on its A arc, and an XOR whose A arc
+# is non-unate and split by sense
+set carry [dict create cell CARRY pins {A {direction input} B {direction input} C {direction input} Y {direction output}} \
+    arcs [list [dict create related A output Y sense negative_unate when "" \
+        states [list [dict create side {B 0 C 1} sense negative_unate] [dict create side {B 1 C 0} sense negative_unate]]]]]
+set xor [dict create cell XOR pins {A {direction input} B {direction input} Y {direction output}} \
+    arcs [applysigma::arcs::groups [dict create related A output Y sense non_unate \
+        states [list [dict create side {B 0} sense positive_unate] [dict create side {B 1} sense negative_unate]]]]]
+
+test states-3 {every state of an arc edge is a run, each with the input edge of its sense} -body {
+    dict map {name item} [state_edges [list $xor $carry]] {lindex $item 2}
+} -result {XOR-A-Y-positive-rise-s0 {rise rise} XOR-A-Y-positive-fall-s0 {fall fall} XOR-A-Y-negative-rise-s0 {rise fall} XOR-A-Y-negative-fall-s0 {fall rise} CARRY-A-Y-rise-s0 {rise fall} CARRY-A-Y-fall-s0 {fall rise} CARRY-A-Y-rise-s1 {rise fall} CARRY-A-Y-fall-s1 {fall rise}}
+
+# four corners {delay transition}, the last setting the window
+proc corners {delays} {
+    lmap delay $delays {list $delay [expr {$delay / 2.0}]}
+}
+
+test choose-1 {each edge is taken from its slowest state} -body {
+    set sides [dict create \
+        CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {12 24 36 48}] \
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+    set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
+    list [dict get $choice records] [dict get $choice probes]
+} -result {{{CARRY A Y rise negative_unate {B 1 C 0} {}} {CARRY A Y fall negative_unate {B 0 C 1} {}}} {CARRY-A-Y-rise {48 24.0} CARRY-A-Y-fall {45 22.5}}}
+
+test choose-6 {a non-unate arc writes both edges of each sense from that sense's state, with its condition} -body {
+    set sides [dict create \
+        XOR-A-Y-positive-rise-s0 [corners {10 20 30 40}] XOR-A-Y-positive-fall-s0 [corners {11 21 31 41}] \
+        XOR-A-Y-negative-rise-s0 [corners {12 24 36 48}] XOR-A-Y-negative-fall-s0 [corners {15 25 35 45}]]
+    dict get [choose [list $xor] $sides {pct 5.0 ps 2.0}] records
+} -result {{XOR A Y rise positive_unate {B 0} (!B)} {XOR A Y fall positive_unate {B 0} (!B)} {XOR A Y rise negative_unate {B 1} (B)} {XOR A Y fall negative_unate {B 1} (B)}}
+
+test choose-2 {a state slower at every corner leaves no gap} -body {
+    set sides [dict create \
+        CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {13 24 36 48}] \
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+    set gaps [dict get [choose [list $carry] $sides {pct 5.0 ps 2.0}] gaps]
+    list [format %.2f [dict get $gaps CARRY-A-Y-rise]] [format %.2f [dict get $gaps CARRY-A-Y-fall]]
+} -result {0.00 0.00}
+
+test choose-5 {a gap just inside and just past the bound} -body {
+    # s0 ahead of the chosen s1 at the first corner by 1.9 and 2.1 ps, over 2 ps
+    lmap first {11.9 12.1} {
+        set sides [dict create \
+            CARRY-A-Y-rise-s0 [corners [list $first 20 30 40]] CARRY-A-Y-rise-s1 [corners {10 24 36 48}] \
+            CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+        set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
+        list [lindex [dict get $choice records] 0 5] [format %.2f [dict get $choice gaps CARRY-A-Y-rise]]
+    }
+} -result {{{B 1 C 0} 0.95} {{B 1 C 0} 1.05}}
+
+test choose-3 {states that cross between corners: the gap says by how much} -body {
+    # s1 is slower at three corners, s0 at the first by 16 ps against 10 ps,
+    # 6 ps over 2 ps
+    set sides [dict create \
+        CARRY-A-Y-rise-s0 [corners {16 20 30 40}] CARRY-A-Y-rise-s1 [corners {10 24 36 48}] \
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+    set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
+    list [lindex [dict get $choice records] 0 5] [format %.2f [dict get $choice gaps CARRY-A-Y-rise]]
+} -result {{B 1 C 0} 3.00}
+
+test choose-4 {a state without its corner runs, or with three, fails} -body {
+    set sides [dict create CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {12 24 36}]]
+    list [catch {choose [list $carry] [dict remove $sides CARRY-A-Y-rise-s1] {pct 5.0 ps 2.0}} a] [lindex [split $a :] 0] \
+        [catch {choose [list $carry] $sides {pct 5.0 ps 2.0}} b] [lindex [split $b :] 0]
+} -result {1 nominal-18 1 nominal-19}
+
+test choose-7 {the transition spread is how far another state's transition runs past the chosen one's} -body {
+    # s1 is chosen on delay; at the third corner s0's transition is 20 ps
+    # against 18 ps, 2 ps over the 2 ps floor, 1.0
+    set sides [dict create \
+        CARRY-A-Y-rise-s0 {{10 5} {20 10} {30 20} {40 20}} CARRY-A-Y-rise-s1 {{12 5} {24 10} {36 18} {48 20}} \
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+    set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
+    list [lindex [dict get $choice records] 0 5] [format %.2f [dict get $choice spreads CARRY-A-Y-rise]] \
+        [format %.2f [dict get $choice spreads CARRY-A-Y-fall]]
+} -result {{B 1 C 0} 1.00 0.00}
+
+test sides-1 {corner runs round trip through their stage file, a garbled one fails} -body {
+    set path [file join $dir sides.tcl]
+    write_sides $path [dict create XOR-A-Y-rise-s0 [corners {10 20 30 40}]]
+    list [read_sides $path] \
+        [catch {read_sides [written badsides.tcl "side X {{1 2} {3}}\n"]} m] [lindex [split $m :] 0] \
+        [catch {read_sides [written nosides.tcl "# none\n"]} m] [lindex [split $m :] 0]
+} -result {{XOR-A-Y-rise-s0 {{10 5.0} {20 10.0} {30 15.0} {40 20.0}}} 1 nominal-21 1 nominal-22}
 
 # grid search with the probe replaced: every arc edge's transition is
 # TRANSITION {slew load} in ps, the delay 1 ps
 proc fake_grid {transition} {
-    set info [dict create cell INV_TEST arcs [list [dict create related A output Y]] \
+    set info [dict create cell INV_TEST \
+        arcs [list [dict create related A output Y sense negative_unate when "" \
+            states [list [dict create side {} sense negative_unate]]]] \
         pins {A {direction input} Y {direction output slews {5 10 20} loads {0.72 1.44}}}]
-    set states {INV_TEST-A-Y-rise {sense negative_unate side {}} INV_TEST-A-Y-fall {sense negative_unate side {}}}
     rename ::applysigma::nominal::probe ::applysigma::nominal::probe.saved
     proc ::applysigma::nominal::probe {context edges slews loads end stage} [string map [list @T@ $transition] {
         set result {}
@@ -108,7 +199,7 @@ proc fake_grid {transition} {
         return $result
     }]
     try {
-        grid {} [list $info] $states {INV_TEST-A-rise 0.3285 INV_TEST-A-fall 0.5}
+        grid {} [list $info] {INV_TEST-A-rise 0.3285 INV_TEST-A-fall 0.5}
     } finally {
         rename ::applysigma::nominal::probe {}
         rename ::applysigma::nominal::probe.saved ::applysigma::nominal::probe

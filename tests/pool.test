@@ -145,6 +145,6 @@ test jobs-1 {the pool refuses a job count of 0 or x, and takes 1} -body {
 
 test stats-1 {a stage name with spaces, slashes and a comma is printed whole} -body {
     pool {tt_0p70v_25c/pin cap A,B} {a b} : $measure {applysigma::pool::stats}
-} -match glob -result {{tt_0p70v_25c/pin cap A,B      2 decks       6 transients       *.* cpu-s}}
+} -match glob -result {{tt_0p70v_25c/pin cap A,B      2 decks       6 transients       *.* cpu-s      0 hits}}
 
 cleanupTests

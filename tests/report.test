@@ -16,9 +16,20 @@ test worst-1 {the worst of unequal errors, in both orders} -body {
     list [dict get [worst $items] error_pct] [dict get [worst [lreverse $items]] error_pct]
 } -match glob -result {4.76* 4.76*}
 
-test summary-1 {worst on grid and between points for each corner} -body {
-    lmap line [summary $three] {lrange [regexp -inline {^(\S+)\s+(on grid|between points)\s+worst (\S+)} $line] 1 end}
-} -result {{tt_0p70v_25c {on grid} 4.76%} {tt_0p70v_25c {between points} 1.96%}}
+test summary-1 {worst on grid and between points for each corner and flavour} -body {
+    lmap line [summary $three] {lrange [regexp -inline {^(\S+)\s+(\S+)\s+(on grid|between points)\s+worst (\S+)} $line] 1 end}
+} -result {{tt_0p70v_25c R {on grid} 4.76%} {tt_0p70v_25c R {between points} 1.96%}}
+
+test summary-2 {a flavour with no between-points item fails} -body {
+    set path [file join [makeDirectory report-flavour] flavour.json]
+    set channel [open $path w]
+    puts $channel {{"checks": {"arcs": {"items": [
+        {"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall", "table_ps": 100.0, "ngspice_ps": [98.0]},
+        {"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall/between", "table_ps": 100.0, "ngspice_ps": [98.0]},
+        {"name": "INVx8_ASAP7_75t_SL/tt_0p70v_25c/delay/A-Y/fall", "table_ps": 100.0, "ngspice_ps": [98.0]}]}}}}
+    close $channel
+    summary $path
+} -returnCodes error -match glob -result {report-12: no between points items for tt_0p70v_25c SL *}
 
 test missing-1 {a missing report fails} -body {
     arc_errors [file join $::testdir cases no_such_report.json]
@@ -32,18 +43,19 @@ test garbled-2 {an arcs item whose name cannot be read fails} -body {
     arc_errors [file join $::testdir cases report_badname.json]
 } -returnCodes error -match glob -result {report-4:*}
 
-test farthest-1 {of two ngspice values the error is taken against the farther, in either order} -body {
-    set dir [makeDirectory report-two]
-    set result {}
-    foreach values {{98.0, 102.5} {102.5, 98.0}} {
-        set path [file join $dir two.json]
-        set channel [open $path w]
-        puts $channel "{\"checks\": {\"arcs\": {\"items\": \[{\"name\": \"INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall\", \"table_ps\": 100.0, \"ngspice_ps\": \[$values\]}\]}}}"
-        close $channel
-        lappend result [dict get [lindex [arc_errors $path] 0] ngspice_ps]
+proc two_values {kind values} {
+    set path [file join [makeDirectory report-two] two.json]
+    set channel [open $path w]
+    puts $channel "{\"checks\": {\"arcs\": {\"items\": \[{\"name\": \"INVx8_ASAP7_75t_R/tt_0p70v_25c/$kind/A-Y/fall\", \"table_ps\": 100.0, \"ngspice_ps\": \[$values\]}\]}}}"
+    close $channel
+    return $path
+}
+
+test span-1 {a delay or slew is taken against the nearer end of the span, in either order} -body {
+    lmap kind {delay delay slew} values {{98.0, 102.5} {102.5, 98.0} {103.0, 99.5}} {
+        dict get [lindex [arc_errors [two_values $kind $values]] 0] ngspice_ps
     }
-    set result
-} -result {102.5 102.5}
+} -result {98.0 98.0 99.5}
 
 test empty-1 {an item with no ngspice value fails} -body {
     set path [file join [makeDirectory report-none] none.json]
@@ -80,10 +92,11 @@ test skipped-1 {a capacitance item is not read as a timing item} -body {
     llength [arc_errors $three]
 } -result 3
 
-test summary-2 {the summary counts items that did not pass} -body {
+test summary-3 {the summary counts items that did not pass and items with a span} -body {
     set path [one_item {{"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall", "status": "fail", "table_ps": 100.0, "ngspice_ps": [90.0]},
-        {"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/rise/between", "status": "pass", "table_ps": 100.0, "ngspice_ps": [99.0]}}]
-    lmap line [summary $path] {regexp -inline {\d+ items, \d+ not passed} $line}
-} -result {{{1 items, 1 not passed}} {{1 items, 0 not passed}}}
+        {"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/rise/between", "status": "pass", "table_ps": 100.0, "ngspice_ps": [99.0]},
+        {"name": "INVx8_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/fall/between", "status": "pass", "table_ps": 100.0, "ngspice_ps": [80.0, 99.5]}}]
+    lmap line [summary $path] {list [regexp -inline {worst \S+} $line] [regexp -inline {\d+ items, \d+ with a span of ngspice values, \d+ not passed} $line]}
+} -result {{{{worst 11.11%}} {{1 items, 0 with a span of ngspice values, 1 not passed}}} {{{worst 1.01%}} {{2 items, 1 with a span of ngspice values, 0 not passed}}}}
 
 cleanupTests

@@ -45,7 +45,7 @@ proc applysigma::write_atomic {path data {translation auto}} {
     return $path
 }
 
-foreach file {liberty kit deck pool arcs grid cell nominal edit report} {
+foreach file {liberty kit deck cache pool arcs grid cell nominal edit report budget} {
     source [file join [file dirname [info script]] $file.tcl]
 }
 

@@ -1,5 +1,5 @@
 namespace eval applysigma::cell {
-    namespace export table cell timing header templates generated
+    namespace export table cell timing header shapes template generated
 }
 
 proc applysigma::cell::Row {values format} {
@@ -58,29 +58,28 @@ proc applysigma::cell::cell {info states tables caps slews} {
     return [liberty::group cell [list $name] $children]
 }
 
-# timing group of one arc
+# timing group
 proc applysigma::cell::timing {name arc states tables} {
+    set sense [dict get $arc sense]
     set edges {}
-    set senses {}
     foreach outEdge {rise fall} {
-        set key $name-[dict get $arc related]-[dict get $arc output]-$outEdge
+        set key [arcs::edge_name $name [dict get $arc related] [dict get $arc output] $sense \
+            [dict get $arc when] $outEdge]
         if {![dict exists $states $key] || ![dict exists $tables $key]} {
             fail cell-2 "arc edge $key has no chosen state or no table"
         }
         lappend edges $outEdge $key
-        set sense [dict get $states $key sense]
-        if {$sense ni $senses} {
-            lappend senses $sense
+        if {[dict get $states $key sense] ne $sense} {
+            fail cell-3 "$key is $sense by its function and [dict get $states $key sense] in its chosen state"
         }
-    }
-    if {[llength $senses] != 1} {
-        fail cell-3 "$name [dict get $arc related] to [dict get $arc output] has senses\
-            [join $senses { and }] on its two edges; one timing group cannot hold both"
     }
 
     set body [list [liberty::simple related_pin [dict get $arc related] 1] \
-        [liberty::simple timing_sense [lindex $senses 0] 0] \
+        [liberty::simple timing_sense $sense 0] \
         [liberty::simple timing_type combinational 0]]
+    if {[dict get $arc when] ne ""} {
+        lappend body [liberty::simple when [dict get $arc when] 1]
+    }
     foreach {outEdge key} $edges {
         set data [dict get $tables $key]
         set slews [dict get $data slews]
@@ -92,8 +91,8 @@ proc applysigma::cell::timing {name arc states tables} {
     return [liberty::group timing {} $body]
 }
 
-# templates the kit lacks
-proc applysigma::cell::templates {cells known} {
+# added templates, each with its first table's indices
+proc applysigma::cell::shapes {cells known} {
     set added {}
     foreach cell $cells {
         foreach table [tables $cell] {
@@ -103,16 +102,19 @@ proc applysigma::cell::templates {cells known} {
                 fail cell-4 "table template $name of [liberty::args $cell] is neither the kit's nor delay_template_NxM"
             }
             lappend known $name
-            set indices [lmap child [liberty::children $table] {
-                if {[liberty::type $child] ni {index_1 index_2}} continue
-                set child
-            }]
-            lappend added [liberty::group lu_table_template [list $name] [list \
-                [liberty::simple variable_1 input_net_transition 0] \
-                [liberty::simple variable_2 total_output_net_capacitance 0] {*}$indices]]
+            set data [liberty::table $table]
+            lappend added [list $name [dict get $data index_1] [dict get $data index_2]]
         }
     }
     return $added
+}
+
+proc applysigma::cell::template {name slews loads} {
+    liberty::group lu_table_template [list $name] [list \
+        [liberty::simple variable_1 input_net_transition 0] \
+        [liberty::simple variable_2 total_output_net_capacitance 0] \
+        [liberty::complex index_1 [list [Row $slews %.6g]]] \
+        [liberty::complex index_2 [list [Row $loads %.6g]]]]
 }
 
 proc applysigma::cell::tables {node} {
@@ -128,7 +130,7 @@ proc applysigma::cell::tables {node} {
 }
 
 # corner header
-proc applysigma::cell::header {corner fields slews cells} {
+proc applysigma::cell::header {corner fields slews templates} {
     set name [dict get $corner name]
     set vdd [format %.6g [dict get $corner vdd]]
     set temp [format %.6g [dict get $corner temp]]
@@ -158,13 +160,22 @@ proc applysigma::cell::header {corner fields slews cells} {
             [liberty::simple voltage $vdd 0] [liberty::simple tree_type balanced_tree 0]]] \
         [liberty::simple default_operating_conditions $name 0]
 
-    set kit [concat [dict get $fields lu_table_template] [dict get $fields power_lut_template]]
-    set known [lmap node $kit {liberty::unquote [lindex [liberty::args $node] 0]}]
-    lappend children {*}$kit {*}[templates $cells $known]
+    lappend children {*}[kit_templates $fields]
+    foreach record $templates {
+        lappend children [template {*}$record]
+    }
     foreach node [dict get $fields normalized_driver_waveform] {
         lappend children [waveform $node $slews]
     }
     return [liberty::group library [list applysigma_asap7_$name] $children]
+}
+
+proc applysigma::cell::kit_templates {fields} {
+    concat [dict get $fields lu_table_template] [dict get $fields power_lut_template]
+}
+
+proc applysigma::cell::known {fields} {
+    lmap node [kit_templates $fields] {liberty::unquote [lindex [liberty::args $node] 0]}
 }
 
 proc applysigma::cell::waveform {node slews} {

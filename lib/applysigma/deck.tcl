@@ -162,6 +162,11 @@ proc applysigma::deck::sources {info related source side vdd} {
 }
 
 # arc bench, d<k> and t<k> a point
+# The output is measured at its last crossing of each threshold, because
+# at a fast input edge the coupling from the input lifts XOR2xp5's output
+# past 10% of the supply before its own edge (0.049 V of 0.50 V at 1.7 ps),
+# and the first crossing then gave a 51.6 ps transition where the edge takes
+# 29.3 ps.
 proc applysigma::deck::arc {context info arc edge points} {
     lassign $edge outEdge inEdge
     set corner [dict get $context corner]
@@ -185,8 +190,8 @@ proc applysigma::deck::arc {context info arc edge points} {
         lappend runs "alter cload [format %.6g $load]f" \
             "alter @vin_$related\[pwl\] = \[ [pwl $waveform $slew $vdd $rising] \]" \
             [format "tran 0.1p %.6gp 0 %.6gp" $window [expr {$window / 20.0}]] \
-            "meas tran d$k trig v($related) val=$inLevel $inEdge=1 targ v($output) val=$outLevel $outEdge=1" \
-            "meas tran t$k trig v($output) val=$first $outEdge=1 targ v($output) val=$second $outEdge=1" \
+            "meas tran d$k trig v($related) val=$inLevel $inEdge=1 targ v($output) val=$outLevel $outEdge=LAST" \
+            "meas tran t$k trig v($output) val=$first $outEdge=LAST targ v($output) val=$second $outEdge=LAST" \
             "destroy all"
         incr k
     }

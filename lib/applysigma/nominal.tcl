@@ -6,6 +6,8 @@ namespace eval applysigma::nominal {
     variable probe_ps 20000.0
     # pin-capacitance window, 2 ns past the ramp
     variable pincap_settle {500.0 500.0}
+    # largest cell file, bytes
+    variable file_limit 50000
 }
 
 # cells: pins, functions, kit grids and arcs
@@ -27,11 +29,7 @@ proc applysigma::nominal::cell_info {cell corner build} {
         dict set pins $name slews [dict get $table index_1]
         dict set pins $name loads [dict get $table index_2]
         foreach arc [arcs::enumerate $name $function] {
-            if {[llength [dict get $arc states]] != 1} {
-                fail nominal-1 "$cell [dict get $arc related] to $name has\
-                    [llength [dict get $arc states]] side states; the slowest-state search is not built yet"
-            }
-            lappend arcs $arc
+            lappend arcs {*}[arcs::groups $arc]
         }
     }
     set ports [kit::ports $cell]
@@ -44,31 +42,46 @@ proc applysigma::nominal::cell_info {cell corner build} {
         netlist [kit::prepare_netlist $cell [file join $build kit]] area [kit::area $cell]]
 }
 
-proc applysigma::nominal::arc_name {cell related output outEdge} {
-    return $cell-$related-$output-$outEdge
+proc applysigma::nominal::arc_name {cell arc outEdge} {
+    arcs::edge_name $cell [dict get $arc related] [dict get $arc output] [dict get $arc sense] \
+        [dict get $arc when] $outEdge
 }
 
-# records for states.tcl
-proc applysigma::nominal::state_records {infos} {
-    set records {}
+# state runs of every arc edge
+proc applysigma::nominal::state_edges {infos} {
+    set result [dict create]
     foreach info $infos {
         foreach arc [dict get $info arcs] {
-            set state [lindex [dict get $arc states] 0]
-            foreach outEdge {rise fall} {
-                lappend records [list [dict get $info cell] [dict get $arc related] \
-                    [dict get $arc output] $outEdge [dict get $state sense] [dict get $state side]]
+            set index 0
+            foreach state [dict get $arc states] {
+                foreach outEdge {rise fall} {
+                    set name [arc_name [dict get $info cell] $arc $outEdge]-s$index
+                    dict set result $name [list $info \
+                        [dict create related [dict get $arc related] output [dict get $arc output] \
+                            side [dict get $state side]] \
+                        [list $outEdge [input_edge [dict get $state sense] $outEdge]]]
+                }
+                incr index
             }
         }
     }
-    return $records
+    return $result
+}
+
+proc applysigma::nominal::input_edge {sense outEdge} {
+    if {$sense eq "positive_unate"} {
+        return $outEdge
+    }
+    return [expr {$outEdge eq "rise" ? "fall" : "rise"}]
 }
 
 # states by arc edge
 proc applysigma::nominal::state_index {records} {
     set result [dict create]
     foreach record $records {
-        lassign $record cell related output outEdge sense side
-        dict set result [arc_name $cell $related $output $outEdge] [dict create sense $sense side $side]
+        lassign $record cell related output outEdge sense side when
+        dict set result [arcs::edge_name $cell $related $output $sense $when $outEdge] \
+            [dict create sense $sense side $side when $when]
     }
     return $result
 }
@@ -79,13 +92,12 @@ proc applysigma::nominal::arc_edges {infos states} {
     foreach info $infos {
         foreach arc [dict get $info arcs] {
             foreach outEdge {rise fall} {
-                set name [arc_name [dict get $info cell] [dict get $arc related] [dict get $arc output] $outEdge]
+                set name [arc_name [dict get $info cell] $arc $outEdge]
                 if {![dict exists $states $name]} {
                     fail nominal-3 "arc edge $name has no chosen state"
                 }
                 set state [dict get $states $name]
-                set inEdge [expr {[dict get $state sense] eq "positive_unate" ? $outEdge
-                    : ($outEdge eq "rise" ? "fall" : "rise")}]
+                set inEdge [input_edge [dict get $state sense] $outEdge]
                 dict set result $name [list $info \
                     [dict create related [dict get $arc related] output [dict get $arc output] \
                         side [dict get $state side]] \
@@ -158,7 +170,7 @@ proc applysigma::nominal::probe {context edges slews loads end stage} {
 # index grid of the corner
 # Both axes reach down as well as up, because OpenSTA extrapolates outside a
 # table and a mapped design drives INVx8 with 0.3 fF against the kit's 5.76 fF.
-proc applysigma::nominal::grid {context infos states caps} {
+proc applysigma::nominal::grid {context infos caps} {
     set smallest [grid::least [dict values $caps]]
     set loads [dict create]
     foreach info $infos {
@@ -169,8 +181,9 @@ proc applysigma::nominal::grid {context infos states caps} {
         }
     }
 
+    # every state, as the slowest is chosen on this grid
     set slews [kit_slews $infos]
-    set edges [arc_edges $infos $states]
+    set edges [state_edges $infos]
     for {set round 0} {1} {incr round} {
         set high [probe $context $edges $slews $loads end probe-last-$round]
         set largest [grid::greatest [lmap {name values} $high {lindex $values 1}]]
@@ -194,13 +207,84 @@ proc applysigma::nominal::grid {context infos states caps} {
         }
         set slews [grid::reach $base $least]
     }
-    return [dict create slews $slews loads $loads probes $high largest $largest \
+    return [dict create slews $slews loads $loads largest $largest \
         least $least capacitance $smallest]
+}
+
+# four grid corners of every state
+# The order is first slew and first load, first and last, last and first,
+# last and last.
+proc applysigma::nominal::sides {context infos grid} {
+    variable probe_ps
+    set slews [dict get $grid slews]
+    set work {}
+    dict for {name item} [state_edges $infos] {
+        lassign $item info arc edge
+        set loads [dict get $grid loads [dict get $info cell] [dict get $arc output]]
+        set points {}
+        foreach slew [list [lindex $slews 0] [lindex $slews end]] {
+            set window [expr {$::applysigma::deck::start_ps
+                + [deck::ramp_ps [dict get $context waveform rise] $slew] + $probe_ps}]
+            foreach load [list [lindex $loads 0] [lindex $loads end]] {
+                lappend points [list $slew $load $window]
+            }
+        }
+        dict set work $name [list $info $arc $edge $points]
+    }
+    return [simulate $context sides $work]
+}
+
+# slowest state of every arc edge
+# The chosen state's run at the last corner sets each transient's window.
+# The spread is the gap of arcs::slowest taken on the transitions.
+proc applysigma::nominal::choose {infos sides bound} {
+    set records {}
+    set probes [dict create]
+    set gaps [dict create]
+    set spreads [dict create]
+    foreach info $infos {
+        set cell [dict get $info cell]
+        foreach arc [dict get $info arcs] {
+            set states [dict get $arc states]
+            foreach outEdge {rise fall} {
+                set name [arc_name $cell $arc $outEdge]
+                set delays {}
+                for {set index 0} {$index < [llength $states]} {incr index} {
+                    if {![dict exists $sides $name-s$index]} {
+                        fail nominal-18 "state $index of arc edge $name has no corner runs"
+                    }
+                    set corners [dict get $sides $name-s$index]
+                    if {[llength $corners] != 4} {
+                        fail nominal-19 "state $index of arc edge $name has [llength $corners] corner runs, not 4"
+                    }
+                    lappend delays [lmap pair $corners {lindex $pair 0}]
+                }
+                lassign [arcs::slowest $bound $delays] index gap
+                set state [lindex $states $index]
+
+                # transition spread
+                set spread 0.0
+                for {set point 0} {$point < 4} {incr point} {
+                    set transitions [lmap row [lsearch -all -inline -glob [dict keys $sides] $name-s*] {
+                        lindex [dict get $sides $row] $point 1
+                    }]
+                    set spread [expr {max($spread, [grid::ratio $bound [grid::greatest $transitions] \
+                        [lindex [dict get $sides $name-s$index] $point 1]])}]
+                }
+                dict set spreads $name $spread
+                lappend records [list $cell [dict get $arc related] [dict get $arc output] \
+                    $outEdge [dict get $state sense] [dict get $state side] [dict get $arc when]]
+                dict set probes $name [lindex [dict get $sides $name-s$index] 3]
+                dict set gaps $name $gap
+            }
+        }
+    }
+    return [dict create records $records probes $probes gaps $gaps spreads $spreads]
 }
 
 # nominal tables of every arc edge: simulate the grid and its check points,
 # refine, at most PASSES times
-proc applysigma::nominal::tables {context edges grid bound} {
+proc applysigma::nominal::tables {context edges grid probes bound} {
     variable passes
     set slews [dict get $grid slews]
     set open [dict create]
@@ -215,7 +299,7 @@ proc applysigma::nominal::tables {context edges grid bound} {
         set work {}
         dict for {name state} $open {
             set cache [dict get $state cache]
-            set probe [dict get $grid probes $name]
+            set probe [dict get $probes $name]
             set points {}
             set gridPoints {}
             foreach slew [dict get $state slews] {
@@ -258,7 +342,9 @@ proc applysigma::nominal::tables {context edges grid bound} {
 }
 
 # input capacitance by pin and edge
-proc applysigma::nominal::pincaps {context infos states} {
+# Each pin is taken at the first state of its first arc, because the grid
+# needs the capacitances before the slowest states are known.
+proc applysigma::nominal::pincaps {context infos} {
     variable pincap_settle
     set vdd [dict get $context corner vdd]
     set stop [window $context $::applysigma::deck::pincap_slew_ps $pincap_settle]
@@ -283,11 +369,7 @@ proc applysigma::nominal::pincaps {context infos states} {
             if {$arc eq ""} {
                 fail nominal-7 "input $pin of $cell reaches no output"
             }
-            set key [arc_name $cell $pin [dict get $arc output] rise]
-            if {![dict exists $states $key]} {
-                fail nominal-8 "arc edge $key has no chosen state"
-            }
-            set side [dict get $states $key side]
+            set side [dict get [lindex [dict get $arc states] 0] side]
             foreach edge {rise fall} {
                 set final [dict merge $side [list $pin [expr {$edge eq "rise"}]]]
                 set levels [dict create]
@@ -361,29 +443,42 @@ proc applysigma::nominal::read_capacitances {path} {
     return $caps
 }
 
-proc applysigma::nominal::write_grid {path grid} {
+proc applysigma::nominal::write_grid {path grid {comment ""}} {
     set records [list [list slews [dict get $grid slews]]]
     dict for {cell pins} [dict get $grid loads] {
         dict for {pin loads} $pins {
             lappend records [list loads $cell $pin $loads]
         }
     }
-    dict for {name values} [dict get $grid probes] {
-        lappend records [list probe $name {*}$values]
-    }
     foreach key {largest least capacitance} {
         lappend records [list $key [dict get $grid $key]]
     }
-    write_records $path "index grid of the corner and the probe of every arc edge at its last point" $records
+    if {[dict exists $grid templates]} {
+        foreach template [dict get $grid templates] {
+            lappend records [list template {*}$template]
+        }
+    }
+    if {$comment eq ""} {
+        set comment "index grid of the corner, loads a cell output, table templates"
+    }
+    write_records $path $comment $records
 }
 
 proc applysigma::nominal::read_grid {path} {
-    set grid [dict create loads {} probes {}]
-    foreach record [read_records $path {slews 1 loads 3 probe 3 largest 1 least 1 capacitance 1}] {
+    set grid [dict create loads {} templates {}]
+    foreach record [read_records $path {slews 1 loads 3 template 3 largest 1 least 1 capacitance 1}] {
         switch -- [lindex $record 0] {
             slews {dict set grid slews [numbers $path [lindex $record 1]]}
             loads {dict set grid loads [lindex $record 1] [lindex $record 2] [numbers $path [lindex $record 3]]}
-            probe {dict set grid probes [lindex $record 1] [numbers $path [lrange $record 2 3]]}
+            template {
+                lassign $record - name index1 index2
+                if {![regexp {^delay_template_(\d+)x(\d+)$} $name -> rows columns]
+                        || [llength [numbers $path $index1]] != $rows
+                        || [llength [numbers $path $index2]] != $columns} {
+                    fail nominal-20 "$path: template $name does not match its indices"
+                }
+                dict lappend grid templates [lrange $record 1 3]
+            }
             default {dict set grid [lindex $record 0] [numbers $path [lindex $record 1]]}
         }
     }
@@ -393,6 +488,29 @@ proc applysigma::nominal::read_grid {path} {
         }
     }
     return $grid
+}
+
+# corner runs
+proc applysigma::nominal::write_sides {path sides} {
+    write_records $path "every state of every arc edge at the grid's four corners, {delay transition} in ps" \
+        [lmap {name corners} $sides {list side $name $corners}]
+}
+
+proc applysigma::nominal::read_sides {path} {
+    set sides [dict create]
+    foreach record [read_records $path {side 2}] {
+        lassign $record - name corners
+        foreach pair $corners {
+            if {[llength [numbers $path $pair]] != 2} {
+                fail nominal-21 "$path: state $name has a corner run that is not {delay transition}"
+            }
+        }
+        dict set sides $name $corners
+    }
+    if {![dict size $sides]} {
+        fail nominal-22 "$path holds no state"
+    }
+    return $sides
 }
 
 # nominal tables for later stages
@@ -454,72 +572,122 @@ proc applysigma::nominal::characterise {options} {
 
     set infos {}
     set chosen {}
+    # prepared netlists in one place for every run, so that decks of make
+    # lib and make sample are the same text and share the cache
     foreach cell $all {
-        set info [cell_info $cell $corner [dict get $options build]]
+        set info [cell_info $cell $corner [file join $::applysigma::root build]]
         lappend infos $info
         if {$cell in $cells} {
             lappend chosen $info
         }
     }
+    set committed [dict get $options grid]
+    set out [file join [dict get $options out] $name]
 
-    # states, written and read back
-    set statesFile [file join $build states.tcl]
-    arcs::write_states $statesFile [state_records $infos]
-    set states [state_index [arcs::read_states $statesFile]]
-
-    # pin capacitance of every cell
+    # capacitances
     set capsFile [file join $build capacitance.tcl]
-    write_capacitances $capsFile [pincaps $context $infos $states]
+    write_capacitances $capsFile [pincaps $context [expr {$committed eq "" ? $infos : $chosen}]]
     set caps [read_capacitances $capsFile]
 
+    # grid
     set gridFile [file join $build grid.tcl]
-    write_grid $gridFile [grid $context $infos $states $caps]
+    if {$committed eq ""} {
+        write_grid $gridFile [grid $context $infos $caps]
+    } else {
+        write_grid $gridFile [read_grid $committed]
+    }
     set grid [read_grid $gridFile]
+    foreach info $chosen {
+        if {![dict exists $grid loads [dict get $info cell]]} {
+            fail nominal-23 "[dict get $info cell] has no load index in $gridFile"
+        }
+    }
     puts "$name: slew index [lmap slew [dict get $grid slews] {format %.6g $slew}] ps,\
         output transitions [format %.4g [dict get $grid least]] to [format %.4g [dict get $grid largest]] ps,\
         least input capacitance [format %.4g [dict get $grid capacitance]] fF"
 
+    # slowest states
+    set sidesFile [file join $build sides.tcl]
+    write_sides $sidesFile [sides $context $chosen $grid]
+    set choice [choose $chosen [read_sides $sidesFile] $bound]
+    set statesFile [file join $build states.tcl]
+    arcs::write_states $statesFile [dict get $choice records]
+    set states [state_index [arcs::read_states $statesFile]]
+
     set tablesFile [file join $build nominal.tcl]
-    write_tables $tablesFile [tables $context [arc_edges $chosen $states] $grid $bound]
+    write_tables $tablesFile [tables $context [arc_edges $chosen $states] $grid [dict get $choice probes] $bound]
     set tables [read_tables $tablesFile]
 
-    # a cell with a missed arc is left out and listed with its error
-    set out [file join [dict get $options out] $name]
+    # cells, or the reasons each is left out
+    variable file_limit
     file mkdir $out
     set report {}
     foreach info $chosen {
         set cell [dict get $info cell]
-        set missed {}
+        set reasons {}
         foreach arcName [lsort [dict keys $tables $cell-*]] {
             set data [dict get $tables $arcName]
+            set gap [dict get $choice gaps $arcName]
             lassign [dict get $data worst] ratio errorPs errorPct table slew load
-            lappend report [format "%-40s %3dx%-3d worst between points %.3g ps (%.3g%%, %.2f of the bound) %s at %.4g ps, %.4g fF%s" \
+            lappend report [format "%-40s %3dx%-3d worst between points %.3g ps (%.3g%%, %.2f of the bound) %s at %.4g ps, %.4g fF, state gap %.2f and transition spread %.2f of the bound%s" \
                 $arcName [llength [dict get $data slews]] [llength [dict get $data loads]] \
-                $errorPs $errorPct $ratio $table $slew $load [expr {[dict get $data missed] ? " MISSED" : ""}]]
+                $errorPs $errorPct $ratio $table $slew $load $gap [dict get $choice spreads $arcName] \
+                [expr {[dict get $data missed] ? " MISSED" : ""}][expr {$gap > 1.0 ? " CROSSED" : ""}]]
             if {[dict get $data missed]} {
-                lappend missed $arcName
+                lappend reasons "$arcName missed between points"
+            }
+            if {$gap > 1.0} {
+                lappend reasons "$arcName has another state slower by [format %.2f $gap] of the bound"
             }
         }
-        if {[llength $missed]} {
-            puts "$name: $cell left out, missed arcs: [join $missed {, }]"
-            file delete [file join $out $cell.lib]
+        set path [file join $out $cell.lib]
+        set text [liberty::write [list [cell::generated $name] \
+            [cell::cell $info $states $tables $caps [dict get $grid slews]]]]
+        set size [string length $text]
+        lappend report [format "%-40s file %d bytes" $cell $size]
+        if {$size >= $file_limit} {
+            lappend reasons "its file is $size bytes, the limit is $file_limit"
+        }
+        if {[llength $reasons]} {
+            puts "$name: $cell left out: [join $reasons {; }]"
+            file delete $path
             continue
         }
-        liberty::write_file [list [cell::generated $name] \
-            [cell::cell $info $states $tables $caps [dict get $grid slews]]] [file join $out $cell.lib]
+        write_atomic $path $text iso8859-1
     }
 
-    # header with every template used
-    set written {}
-    foreach path [lsort [glob -nocomplain -directory $out *.lib]] {
-        if {[file tail $path] eq "header.lib"} continue
-        lappend written {*}[lmap node [liberty::parse_file $path] {
-            if {[liberty::kind $node] ne "group"} continue
-            set node
-        }]
+    # header and committed grid
+    set known [cell::known $fields]
+    if {$committed eq ""} {
+        set written {}
+        foreach path [lsort [glob -nocomplain -directory $out *.lib]] {
+            if {[file tail $path] eq "header.lib"} continue
+            lappend written {*}[lmap node [liberty::parse_file $path] {
+                if {[liberty::kind $node] ne "group"} continue
+                set node
+            }]
+        }
+        dict set grid templates [cell::shapes $written $known]
+    } else {
+        set written {}
+        foreach info $chosen {
+            set path [file join $out [dict get $info cell].lib]
+            if {[file exists $path]} {
+                lappend written {*}[lmap node [liberty::parse_file $path] {
+                    if {[liberty::kind $node] ne "group"} continue
+                    set node
+                }]
+            }
+        }
+        set recorded [lmap template [dict get $grid templates] {lindex $template 0}]
+        dict lappend grid templates {*}[cell::shapes $written [concat $known $recorded]]
     }
     liberty::write_file [list [cell::generated $name] \
-        [cell::header $corner $fields [dict get $grid slews] $written]] [file join $out header.lib]
+        [cell::header $corner $fields [dict get $grid slews] [dict get $grid templates]]] [file join $out header.lib]
+    if {$committed eq ""} {
+        write_grid [file join $out grid.tcl] $grid \
+            "generated by bin/applysigma characterise -corner $name; index grid of the corner, loads a cell output, table templates"
+    }
 
     write_atomic [file join $build refinement.txt] [join $report \n]\n
     puts [join $report \n]

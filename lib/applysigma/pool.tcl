@@ -3,7 +3,9 @@ namespace eval applysigma::pool {
 
     variable jobs 2
     variable launcher {}
-    # stage -> dict of runs, points and cpu
+    # cache folder, empty when the cache is off
+    variable cache {}
+    # stage -> dict of runs, points, cpu and hits
     variable stats {}
     variable state
     array set state {}
@@ -26,6 +28,7 @@ proc applysigma::pool::run {stage joblist} {
     variable jobs
     variable state
     variable times
+    variable cache
     if {![regexp {^[1-9][0-9]*$} $jobs]} {
         fail pool-2 "jobs is '$jobs', not a positive integer"
     }
@@ -38,16 +41,20 @@ proc applysigma::pool::run {stage joblist} {
     }
 
     set times {}
+    if {$cache ne ""} {
+        cache::begin
+    }
     array unset state
-    array set state [list queue $joblist running 0 done 0 failed 0 \
-        left [llength $joblist] results {} errors {} stage $stage]
+    array set state [list queue $joblist running 0 waiting 0 done 0 failed 0 \
+        left [llength $joblist] results {} errors {} stage $stage \
+        leaders {} followers {} outcomes {}]
 
     # jobs are started here, never from the fileevent handler
-    while {$state(running) > 0 || [llength $state(queue)]} {
+    while {$state(running) > 0 || $state(waiting) > 0 || [llength $state(queue)]} {
         while {$state(running) < $jobs && [llength $state(queue)]} {
             start
         }
-        if {$state(running) > 0} {
+        if {$state(running) > 0 || $state(waiting) > 0} {
             vwait [namespace current]::state(running)
             progress 0
         }
@@ -74,11 +81,18 @@ proc applysigma::pool::start {} {
     variable state
     variable script
     variable launcher
+    variable cache
     set job [lindex $state(queue) 0]
     set state(queue) [lrange $state(queue) 1 end]
+    if {$cache ne ""} {
+        set job [admit $job]
+        if {$job eq ""} {
+            return
+        }
+    }
     try {
         set dir [dict get $job dir]
-        file delete -force {*}[glob -nocomplain -directory $dir ngspice.log* times.* result.tcl*]
+        clear $dir
         set command [list {*}$launcher sh -c $script run $dir [dict get $job deck]]
         set channel [open |[concat $command [list 2>@1]] r]
         fconfigure $channel -blocking 0
@@ -109,6 +123,9 @@ proc applysigma::pool::finish {channel job} {
         dict set state(results) [dict get $job name] $value
         incr state(done)
         incr state(left) -1
+        if {[leads $job]} {
+            settle [lindex [dict get $job key] 0] [list ok $value]
+        }
     }
     incr state(running) -1
 }
@@ -118,6 +135,147 @@ proc applysigma::pool::failed {job message trace} {
     lappend state(errors) [dict get $job name] [dict get $job dir] $message $trace
     incr state(failed)
     incr state(left) -1
+    if {[leads $job]} {
+        settle [lindex [dict get $job key] 0] [list error $message]
+    }
+}
+
+proc applysigma::pool::clear {dir} {
+    file delete -force {*}[glob -nocomplain -directory $dir ngspice.log* times.* result.tcl*]
+}
+
+# cache
+
+# the job to run now, or {} when it was served, failed, follows a job of
+# the same key or waits for another process's lock
+proc applysigma::pool::admit {job} {
+    variable state
+    variable cache
+    if {![dict exists $job key]} {
+        try {
+            dict set job key [cache::key $job]
+        } on error {message options} {
+            failed $job $message [dict get $options -errorinfo]
+            return {}
+        }
+        set sum [lindex [dict get $job key] 0]
+        if {[dict exists $state(outcomes) $sum]} {
+            take $job [dict get $state(outcomes) $sum]
+            return {}
+        }
+        if {[dict exists $state(leaders) $sum]} {
+            dict lappend state(followers) $sum $job
+            return {}
+        }
+        dict set state(leaders) $sum [dict get $job name]
+    }
+
+    set key [dict get $job key]
+    set sum [lindex $key 0]
+    try {
+        if {[cache::lookup $cache $key value]} {
+            serve $job $value
+            return {}
+        }
+        lassign [cache::acquire $cache $sum] lock holder
+        if {$lock eq "held"} {
+            # another process may have stored the result since the lookup
+            if {[cache::lookup $cache $key value]} {
+                serve $job $value
+                return {}
+            }
+            return $job
+        }
+
+        # waits are counted in polls, a garbled lock's apart
+        dict incr job polls
+        if {$lock ne "garbled"} {
+            dict set job garbled 0
+        } elseif {[dict get [dict incr job garbled] garbled] > $::applysigma::cache::garbled_polls} {
+            fail pool-7 "the lock [cache::lock_path $cache $sum] holds '$holder', not 'host pid'"
+        }
+        if {[dict get $job polls] > $::applysigma::cache::wait_polls} {
+            fail pool-9 "the lock [cache::lock_path $cache $sum] of '$holder' was still held after\
+                $::applysigma::cache::wait_polls polls"
+        }
+        incr state(waiting)
+        after $::applysigma::cache::poll_ms [list [namespace current]::resume $job]
+    } on error {message options} {
+        failed $job $message [dict get $options -errorinfo]
+    }
+    return {}
+}
+
+# a waiting job goes back to the head of the queue; setting state(running)
+# wakes the vwait of run
+proc applysigma::pool::resume {job} {
+    variable state
+    incr state(waiting) -1
+    set state(queue) [linsert $state(queue) 0 $job]
+    set state(running) $state(running)
+}
+
+proc applysigma::pool::leads {job} {
+    variable state
+    if {![dict exists $job key]} {
+        return 0
+    }
+    set sum [lindex [dict get $job key] 0]
+    return [expr {![dict exists $state(outcomes) $sum]
+        && [dict get $state(leaders) $sum] eq [dict get $job name]}]
+}
+
+# the outcome of a key is kept for the run and passed to its followers
+proc applysigma::pool::settle {sum outcome} {
+    variable state
+    variable cache
+    dict set state(outcomes) $sum $outcome
+
+    # A lock left behind only delays other processes until this one ends,
+    # so failing to remove it is reported and the run goes on.
+    if {[catch {cache::release $cache $sum} message]} {
+        puts stderr "pool: $message"
+    }
+    if {[dict exists $state(followers) $sum]} {
+        set followers [dict get $state(followers) $sum]
+        dict unset state(followers) $sum
+        foreach job $followers {
+            take $job $outcome
+        }
+    }
+}
+
+proc applysigma::pool::take {job outcome} {
+    variable state
+    lassign $outcome status value
+    if {$status eq "ok"} {
+        serve $job $value
+        return
+    }
+    set sum [lindex [dict get $job key] 0]
+    catch {fail pool-8 "[dict get $state(leaders) $sum], a job of the same key, failed:\
+        [lindex [split $value \n] 0]"} message
+    failed $job $message $message
+}
+
+# a result given without a run, written as a run writes it
+proc applysigma::pool::serve {job value} {
+    variable state
+    set dir [dict get $job dir]
+    try {
+        clear $dir
+        write_atomic [file join $dir result.tcl] "[list set result $value]\n"
+    } on error {message options} {
+        failed $job $message [dict get $options -errorinfo]
+        return
+    }
+    dict set state(results) [dict get $job name] $value
+    incr state(done)
+    incr state(left) -1
+    count $state(stage) hits 1
+    if {[leads $job]} {
+        settle [lindex [dict get $job key] 0] [list ok $value]
+    }
 }
 
 # ended job
@@ -136,10 +294,14 @@ proc applysigma::pool::collect {channel job} {
         fail pool-5 "no CPU figure, [file join $dir times.out] is missing"
     }
     dict set times $name [list $cpu [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]]
-    count $state(stage) [dict get $job points] $cpu
+    count $state(stage) runs 1 points [dict get $job points] cpu $cpu
 
     set value [{*}[dict get $job reader] $dir]
     write_atomic [file join $dir result.tcl] "[list set result $value]\n"
+    if {[dict exists $job key]} {
+        variable cache
+        cache::store $cache [dict get $job key] $value
+    }
     return $value
 }
 
@@ -165,12 +327,12 @@ proc applysigma::pool::cpu_seconds {dir} {
     return [expr {60 * ($userMinutes + $systemMinutes) + $userSeconds + $systemSeconds}]
 }
 
-proc applysigma::pool::count {stage points cpu} {
+proc applysigma::pool::count {stage args} {
     variable stats
     if {![dict exists $stats $stage]} {
-        dict set stats $stage {runs 0 points 0 cpu 0.0}
+        dict set stats $stage {runs 0 points 0 cpu 0.0 hits 0}
     }
-    foreach {key value} [list runs 1 points $points cpu $cpu] {
+    foreach {key value} $args {
         dict set stats $stage $key [expr {[dict get $stats $stage $key] + $value}]
     }
 }
@@ -195,8 +357,9 @@ proc applysigma::pool::stats {} {
     set lines {}
     foreach stage [lsort [dict keys $stats]] {
         set counts [dict get $stats $stage]
-        lappend lines [format "%-12s %6d decks %7d transients %9.1f cpu-s" $stage \
-            [dict get $counts runs] [dict get $counts points] [dict get $counts cpu]]
+        lappend lines [format "%-12s %6d decks %7d transients %9.1f cpu-s %6d hits" $stage \
+            [dict get $counts runs] [dict get $counts points] [dict get $counts cpu] \
+            [dict get $counts hits]]
     }
     return $lines
 }

@@ -1,7 +1,11 @@
 package require json
 
 namespace eval applysigma::report {
-    namespace export arc_errors worst summary
+    namespace export arc_errors worst summary kit_errors ngspice_errors statistics bins histograms
+
+    # histogram bin width in percent, and the plotting program
+    variable bin_width 0.5
+    variable gnuplot gnuplot
 }
 
 # the delay and slew items of signoff's arcs check, each with its error
@@ -42,25 +46,31 @@ proc applysigma::report::arc_errors {path} {
             }
         }
 
-        # signoff gives ngspice_ps as a list; the error is taken against the farthest value
+        # ngspice_ps is signoff's span over the conditions it simulated, and
+        # the error is taken to its nearer end; for FAx1's SN the span also
+        # covers a load on CON, which no table of SN's own holds
         set table [dict get $item table_ps]
-        set simulated {}
-        set errorPs -1
-        foreach value [dict get $item ngspice_ps] {
+        set values [dict get $item ngspice_ps]
+        foreach value $values {
             if {![liberty::decimal $table] || ![liberty::decimal $value] || $value == 0} {
                 fail report-8 "item $name has table $table ps and ngspice '$value' ps"
             }
-            if {abs($table - $value) > $errorPs} {
-                set errorPs [expr {abs($table - $value)}]
+        }
+        if {![llength $values]} {
+            fail report-9 "item $name has no ngspice value"
+        }
+        set simulated [lindex $values 0]
+        foreach value $values {
+            if {abs($table - $value) < abs($table - $simulated)} {
                 set simulated $value
             }
         }
-        if {$simulated eq ""} {
-            fail report-9 "item $name has no ngspice value"
-        }
+        set errorPs [expr {abs($table - $simulated)}]
+        set span [expr {[grid::greatest $values] - [grid::least $values] > 1e-6 * abs($simulated)}]
         lappend result [dict create cell $cell corner $corner kind $kind arc $arc edge $edge \
-            between [expr {$between ne ""}] table_ps $table ngspice_ps $simulated status $status \
-            error_ps $errorPs error_pct [expr {100.0 * $errorPs / abs($simulated)}]]
+            between [expr {$between ne ""}] table_ps $table ngspice_ps $simulated status $status span $span \
+            error_ps $errorPs error_pct [expr {100.0 * $errorPs / abs($simulated)}] \
+            signed_pct [expr {100.0 * ($table - $simulated) / abs($simulated)}]]
     }
     if {![llength $result]} {
         fail report-10 "$path has no delay or slew item"
@@ -82,29 +92,333 @@ proc applysigma::report::worst {items} {
     return $best
 }
 
-# worst on-grid and between-grid error of each corner, as text lines
+# worst on-grid and between-grid error of each corner and flavour, as text lines
 proc applysigma::report::summary {path} {
     set items [arc_errors $path]
     set lines {}
     foreach corner [lsort -unique [lmap item $items {dict get $item corner}]] {
-        foreach between {0 1} label {"on grid" "between points"} {
-            set chosen [lmap item $items {
-                if {[dict get $item corner] ne $corner || [dict get $item between] != $between} continue
+        foreach flavour {R L SL} {
+            set ofFlavour [lmap item $items {
+                if {[dict get $item corner] ne $corner || [flavour [dict get $item cell] $path] ne $flavour} continue
                 set item
             }]
-            if {![llength $chosen]} {
-                fail report-12 "no $label items for $corner in $path"
+            if {![llength $ofFlavour]} continue
+            foreach between {0 1} label {"on grid" "between points"} {
+                set chosen [lmap item $ofFlavour {
+                    if {[dict get $item between] != $between} continue
+                    set item
+                }]
+                if {![llength $chosen]} {
+                    fail report-12 "no $label items for $corner $flavour in $path"
+                }
+
+                # the worst is taken where signoff gives one ngspice value
+                set single [lmap each $chosen {
+                    if {[dict get $each span]} continue
+                    set each
+                }]
+                set open [llength [lmap each $chosen {
+                    if {[dict get $each status] eq "pass"} continue
+                    set each
+                }]]
+                set counts [format "%d items, %d with a span of ngspice values, %d not passed" \
+                    [llength $chosen] [expr {[llength $chosen] - [llength $single]}] $open]
+                if {![llength $single]} {
+                    lappend lines [format "%-14s %-3s %-15s no single-valued item; %s" $corner $flavour $label $counts]
+                    continue
+                }
+                set item [worst $single]
+                lappend lines [format "%-14s %-3s %-15s worst %.2f%% (%.2f ps): %s %s %s %s, table %.4g ps, ngspice %.4g ps; %s" \
+                    $corner $flavour $label [dict get $item error_pct] [dict get $item error_ps] [dict get $item cell] \
+                    [dict get $item kind] [dict get $item arc] [dict get $item edge] \
+                    [dict get $item table_ps] [dict get $item ngspice_ps] $counts]
             }
-            set item [worst $chosen]
-            set open [llength [lmap each $chosen {
-                if {[dict get $each status] eq "pass"} continue
-                set each
-            }]]
-            lappend lines [format "%-14s %-15s worst %.2f%% (%.2f ps): %s %s %s %s, table %.4g ps, ngspice %.4g ps, %d items, %d not passed" \
-                $corner $label [dict get $item error_pct] [dict get $item error_ps] [dict get $item cell] \
-                [dict get $item kind] [dict get $item arc] [dict get $item edge] \
-                [dict get $item table_ps] [dict get $item ngspice_ps] [llength $chosen] $open]
         }
     }
     return $lines
+}
+
+# R, L or SL from a cell name such as NAND2xp33_ASAP7_75t_SL
+proc applysigma::report::flavour {cell where} {
+    if {![regexp {_(R|L|SL)$} $cell -> flavour]} {
+        fail report-19 "cell '$cell' at $where has no flavour suffix _R, _L or _SL"
+    }
+    return $flavour
+}
+
+# signed error in percent of every entry of signoff's models/reference.CORNER.csv
+proc applysigma::report::kit_errors {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail report-13 "no reference file at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        fail report-18 "$path is empty"
+    }
+
+    set header {cell arc timing_type table index own_ps kit_ps}
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trimright $line \r]
+        if {$number == 1} {
+            if {[split $line ,] ne $header} {
+                fail report-14 "$path:1: header '$line' is not '[join $header ,]'"
+            }
+            continue
+        }
+        if {$line eq ""} continue
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            fail report-15 "$path:$number: [llength $fields] fields, not [llength $header]"
+        }
+        lassign $fields cell arc type table index own kit
+        foreach value [list $own $kit] {
+            if {![liberty::decimal $value]} {
+                fail report-16 "$path:$number: '$value' is not a number"
+            }
+        }
+
+        # scan, because expr would read 010 as octal
+        set own [scan $own %g]
+        set kit [scan $kit %g]
+        if {$kit == 0} {
+            fail report-17 "$path:$number: kit_ps is zero"
+        }
+        lappend result [dict create cell $cell flavour [flavour $cell $path:$number] arc $arc \
+            table $table index $index error_pct [expr {100.0 * ($own - $kit) / abs($kit)}]]
+    }
+    if {![llength $result]} {
+        fail report-20 "$path has a header and no entries"
+    }
+    return $result
+}
+
+# signed error in percent of table_ps against ngspice_ps, delay and slew items only
+proc applysigma::report::ngspice_errors {path} {
+    lmap item [arc_errors $path] {
+        set cell [dict get $item cell]
+        set name [join [list [dict get $item kind] [dict get $item arc] [dict get $item edge]] /]
+        if {[dict get $item between]} {
+            append name /between
+        }
+        dict create cell $cell flavour [flavour $cell $path] corner [dict get $item corner] \
+            item $name error_pct [dict get $item signed_pct]
+    }
+}
+
+proc applysigma::report::median {sorted} {
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
+}
+
+# count, signed median, median |error|, 90th percentile of |error| and largest |error|
+# The percentile is the nearest-rank value, the ceil(0.9 n)-th smallest, so it is
+# always one of the entries.
+proc applysigma::report::statistics {values} {
+    set count [llength $values]
+    if {!$count} {
+        fail report-21 "no values to take statistics of"
+    }
+    set signed [lsort -real $values]
+    set magnitudes [lsort -real [lmap value $values {expr {abs($value)}}]]
+    set rank [expr {(9 * $count + 9) / 10}]
+    dict create count $count median [median $signed] median_abs [median $magnitudes] \
+        p90_abs [lindex $magnitudes $rank-1] largest_abs [lindex $magnitudes end]
+}
+
+# contiguous bins of bin_width over VALUES as {low high count}, low inclusive
+proc applysigma::report::bins {values} {
+    variable bin_width
+    if {![llength $values]} {
+        fail report-22 "no values to bin"
+    }
+    set counts {}
+    foreach value $values {
+        dict incr counts [expr {int(floor($value / $bin_width))}]
+    }
+    set indices [lsort -integer [dict keys $counts]]
+    set result {}
+    for {set index [lindex $indices 0]} {$index <= [lindex $indices end]} {incr index} {
+        set count [expr {[dict exists $counts $index] ? [dict get $counts $index] : 0}]
+        lappend result [list [expr {$index * $bin_width}] [expr {($index + 1) * $bin_width}] $count]
+    }
+    return $result
+}
+
+# pngcairo, else png
+proc applysigma::report::terminal {} {
+    variable gnuplot
+    if {[auto_execok $gnuplot] eq ""} {
+        fail report-23 "gnuplot must be installed to draw the histograms ('$gnuplot' is not on PATH)"
+    }
+    if {[catch {exec $gnuplot -e {print GPVAL_TERMINALS} 2>@1} output]} {
+        regsub {\s*child process exited abnormally$} $output {} output
+        fail report-24 "$gnuplot could not list its terminals: [string trim $output]"
+    }
+    set names [regexp -all -inline {\S+} $output]
+    foreach name {pngcairo png} {
+        if {$name in $names} {
+            return $name
+        }
+    }
+    fail report-25 "$gnuplot has neither the pngcairo nor the png terminal"
+}
+
+proc applysigma::report::quote {text} {
+    return '[string map {' ''} $text]'
+}
+
+# one PNG of up to three flavours, each series {flavour bins_path}, side by side in every bin
+proc applysigma::report::plot {terminal png title series} {
+    variable gnuplot
+    variable bin_width
+    set temporary [file join [file dirname $png] .[file tail $png].[pid].tmp]
+    set width [expr {$bin_width / 3.0}]
+    set script [join [list \
+        "set terminal $terminal size 900,540" \
+        "set output [quote $temporary]" \
+        "set datafile separator ','" \
+        "set title [quote $title] noenhanced" \
+        "set xlabel 'error (%), bins of $bin_width%' noenhanced" \
+        "set ylabel 'entries'" \
+        "set style fill solid 0.7 border -1" \
+        "set boxwidth $width absolute" \
+        "set yrange \[0:*\]" \
+        "set grid ytics" \
+        "set key outside right top"] \n]
+    set clauses {}
+    foreach pair $series {
+        lassign $pair flavour path
+        set position [lsearch -exact {R L SL} $flavour]
+        lappend clauses [format {%s skip 1 using ($1 + %g):3 with boxes linecolor %d title %s} \
+            [quote $path] [expr {($position + 0.5) * $width}] [expr {$position + 1}] [quote $flavour]]
+    }
+    append script "\nplot [join $clauses {, }]\n"
+
+    if {[catch {exec $gnuplot << $script 2>@1} output]} {
+        file delete -- $temporary
+        regsub {\s*child process exited abnormally$} $output {} output
+        fail report-26 "gnuplot failed on $png: [string trim $output]"
+    }
+    if {![file isfile $temporary] || [file size $temporary] == 0} {
+        file delete -- $temporary
+        fail report-27 "gnuplot wrote no image for $png: [string trim $output]"
+    }
+    file rename -force -- $temporary $png
+    return $png
+}
+
+# histograms of signoff's kit and ngspice errors by corner and flavour, with summary.md;
+# returns the summary text
+proc applysigma::report::histograms {signoffDir outDir} {
+    variable bin_width
+
+    # signoff's figures
+    set reportPath [file join $signoffDir report.json]
+    set groups [dict create]
+    foreach entry [ngspice_errors $reportPath] {
+        dict lappend groups [list ngspice [dict get $entry corner]] $entry
+    }
+    set simulated [lsort [lmap key [dict keys $groups] {lindex $key 1}]]
+    set referenced {}
+    foreach path [lsort [glob -nocomplain -directory [file join $signoffDir models] reference.*.csv]] {
+        regexp {^reference\.(.+)\.csv$} [file tail $path] -> corner
+        dict set groups [list kit $corner] [kit_errors $path]
+        lappend referenced $corner
+    }
+    set unreferenced [lmap corner $simulated {
+        if {$corner in $referenced} continue
+        set corner
+    }]
+    set channel [open $reportPath]
+    set run [json::json2dict [read $channel]]
+    close $channel
+
+    if {[file exists $outDir] && ![file isdirectory $outDir]} {
+        fail report-28 "$outDir is not a folder"
+    }
+    set terminal [terminal]
+
+    # groups, their bins and one plot a source and corner
+    set columns {kit {cell arc table index error_pct} ngspice {cell item error_pct}}
+    set rows {}
+    set empty {}
+    foreach key [lsort -index 0 [lsort -index 1 [dict keys $groups]]] {
+        lassign $key source corner
+        set series {}
+        foreach flavour {R L SL} {
+            set group ${source}_${corner}_$flavour
+            set entries [lmap entry [dict get $groups $key] {
+                if {[dict get $entry flavour] ne $flavour} continue
+                set entry
+            }]
+
+            # a stale file of an earlier run would pass for this run's
+            if {![llength $entries]} {
+                file delete -- [file join $outDir $group.csv] [file join $outDir $group.bins.csv]
+                lappend empty "$source $corner $flavour"
+                continue
+            }
+
+            set lines [list [join [dict get $columns $source] ,]]
+            foreach entry $entries {
+                lappend lines [join [lmap column [dict get $columns $source] {
+                    if {$column eq "error_pct"} {
+                        format %.4f [dict get $entry $column]
+                    } else {
+                        dict get $entry $column
+                    }
+                }] ,]
+            }
+            applysigma::write_atomic [file join $outDir $group.csv] [join $lines \n]\n
+
+            set values [lmap entry $entries {dict get $entry error_pct}]
+            set lines [list low_pct,high_pct,count]
+            foreach bin [bins $values] {
+                lappend lines [format %g,%g,%d {*}$bin]
+            }
+            set binsPath [file join $outDir $group.bins.csv]
+            applysigma::write_atomic $binsPath [join $lines \n]\n
+            lappend series [list $flavour [file normalize $binsPath]]
+
+            set figures [statistics $values]
+            lappend rows [format "| %s | %s | %s | %d | %.3f | %.3f | %.3f | %.3f |" $source $corner $flavour \
+                {*}[lmap figure {count median median_abs p90_abs largest_abs} {dict get $figures $figure}]]
+        }
+        set title [expr {$source eq "kit" ? "own table against the kit" : "table against ngspice"}]
+        plot $terminal [file normalize [file join $outDir ${source}_$corner.png]] "$title, $corner" $series
+    }
+
+    # summary
+    set name [expr {[dict exists $run name] ? [dict get $run name] : "unnamed"}]
+    set version [expr {[dict exists $run version] ? [dict get $run version] : "unknown"}]
+    set lines [list "# Error histograms of $name" ""]
+    lappend lines "The figures are those of signoff $version in $signoffDir, whose verdict was\
+        [expr {[dict exists $run verdict] ? [dict get $run verdict] : "not given"}]. The kit error is\
+        (own_ps - kit_ps) / kit_ps from models/reference.CORNER.csv. The ngspice error is\
+        (table_ps - ngspice_ps) / ngspice_ps of the delay and slew items of the arcs check,\
+        taken against the nearer end of signoff's span of ngspice values. The median is signed. The 90th percentile is\
+        the nearest-rank value of |error|. Bins are $bin_width% wide. signoff's arcs bound is 5% or\
+        2 ps, whichever is larger, so a short delay at a light load can show a large\
+        relative error within it." ""
+    lappend lines "| Source | Corner | Flavour | Entries | Median (%) | Median abs (%) | P90 abs (%) | Largest abs (%) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    lappend lines {*}$rows
+    if {[llength $empty]} {
+        lappend lines "" "Groups with no entries, so no files: [join $empty {, }]."
+    }
+    if {[llength $unreferenced]} {
+        lappend lines "" "Corners with no reference file from signoff: [join $unreferenced {, }]."
+    }
+    set text [join $lines \n]\n
+    applysigma::write_atomic [file join $outDir summary.md] $text
+    return $text
 }

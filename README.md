@@ -4,7 +4,7 @@ applysigma reads, edits and writes Liberty with nothing lost, and characterises 
 
 ## Set-up
 
-The project runs on a machine of the `chip` kind: Debian 13 with Tcl 8.6 and tcllib (cmdline, json, tcltest), ngspice 45, Yosys, OpenSTA (`sta`), the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`. Tcl and tcllib are Debian packages (`tcl8.6`, `tcllib`), and every make target that runs Tcl installs them with apt-get where they are missing. The tests also need Python 3 with its `venv` module (Debian's `python3-venv`), which `.ci/run` installs where it is missing, for the peer parser that `make test` fetches from PyPI. Two commands do all the work on a fresh machine:
+The project runs on a machine of the `chip` kind: Debian 13 with Tcl 8.6 and tcllib (cmdline, json, tcltest), ngspice 45, Yosys, OpenSTA (`sta`), the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`. Tcl and tcllib are Debian packages (`tcl8.6`, `tcllib`), and every make target that runs Tcl installs them with apt-get where they are missing. The tests also need Python 3 with its `venv` module (Debian's `python3-venv`), which `.ci/run` installs where it is missing, for the peer parser that `make test` fetches from PyPI. `make histograms` draws with gnuplot (Debian's `gnuplot-nox`), which `.ci/run` also installs where it is missing. Two commands do all the work on a fresh machine:
 
 ```
 make sample   # characterise the CI sample at both corners into build/liberty/
@@ -49,28 +49,36 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 
 | Target | What it does |
 |---|---|
-| `make lib` | characterises the cells of spec/cells.tcl at every corner of signoff/asap7.limits.toml into liberty/CORNER/, with run folders in build/runs/lib/ |
-| `make sample` | characterises the CI sample afresh into build/liberty/CORNER/, with run folders in build/runs/sample/ |
+| `make lib` | characterises the cells of spec/cells.tcl at every corner of signoff/asap7.limits.toml into liberty/CORNER/, searches each corner's grid and writes it to liberty/CORNER/grid.tcl, with run folders and stage files in build/CORNER/ |
+| `make sample` | characterises the CI sample afresh on the committed grid into build/liberty/CORNER/, with run folders in build/runs/sample/ |
+| `make budget` | prints the sample's ngspice decks, transients and CPU-seconds a stage group against `BUDGET` in the Makefile, and fails when a count is over it or a stage group has no budget |
 | `make merge` | joins liberty/CORNER/header.lib and the cell files into build/lib/CORNER/applysigma_asap7_CORNER.lib |
 | `make map` | maps designs/cmp4.v with `abc -liberty` onto each joined library; any Yosys or ABC error fails |
 | `make check` | merge, map and `signoff run signoff/asap7.toml` |
+| `make histograms` | per-flavour error histograms from signoff's last run, into build/histograms/ |
 | `make test` | tests/all.tcl, after `make peer` |
 | `make roundtrip-all` | round trip of every shipped ASAP7 Liberty file, JOBS at once, report in reports/roundtrip-all.md |
 | `make dcalc` | report_dcalc and write_liberty on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies |
 | `make bench-parse` | parse times and peak memory of applysigma, the peer and OpenSTA, report in reports/bench-parse.md |
 
-`JOBS=N` sets the number of ngspice runs at once (default 2). `make lib JOBS=8` took 2 min 37 s of wall time and 9 min 42 s of CPU time for the three cells at both corners on an 8-core machine, in the run that reports/nominal-first-cells.md names. It was not timed on two cores, where that CPU time puts it near 5 minutes.
+`JOBS=N` sets the number of ngspice runs at once (default 2). For the run that reports/nominal-first-cells.md names, the two corners of `make lib` were run side by side, each as `make lib` runs it with four jobs, on an 8-core machine: 57 min and 13,059 CPU-seconds at 0.70 V, 60 min and 13,608 CPU-seconds at 0.50 V. A second `make lib JOBS=8` on the filled cache took 1 min 53 s, ran no transient and wrote the same files. Neither was timed on two cores.
 
 The characterisation commands are
 
 ```
-applysigma characterise -corner NAME ?-cells LIST? ?-out DIR? ?-build DIR? ?-jobs N?
+applysigma characterise -corner NAME ?-cells LIST? ?-out DIR? ?-build DIR? ?-jobs N? ?-grid FILE? ?-cache DIR|none?
+applysigma budget -budget {GROUP COUNT ...} STATS...
 applysigma report ?-signoff FILE?
+applysigma histograms ?-signoff DIR? ?-out DIR?
 ```
 
-`-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. A failed command prints `applysigma:` with the message and then the Tcl stack. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
+`-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, as `make sample` does. A failed command prints `applysigma:` with the message and then the Tcl stack. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
-Each stage prints its progress and its ngspice decks, transients and CPU-seconds with the corner's name first.
+Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
+
+### Simulation cache
+
+Every ngspice job goes through the cache in build/cache/ (`-cache DIR`, or `-cache none` to run every deck). Its key is the SHA-256 of a key text that holds the ngspice version line (the line of `ngspice -v` that names `ngspice-N`, because the first line is a row of asterisks), the reader command, the digest of lib/applysigma/deck.tcl (where every reader lives), one digest over every file of decks/, the digest of every file the deck reads, and the deck text. The files a deck reads are the ngspice program, its spinit and the code models that spinit loads, and every file reached from the deck through `.include`, `.inc`, `.lib FILE SECTION` and `pre_osdi` lines, followed to any depth. File digests come from `sha256sum`, once a pool run for each file. An entry is build/cache/KEY/ with key.txt (the whole key text) and result.tcl, and it is used only where key.txt equals the key text just computed. A job that failed is never stored. Jobs of one key in one run run once, and across processes one job takes KEY.lock by exclusive create, holding its host and pid. A lock of a dead process on the same host is taken over, and a job that waits for a live one fails after a fixed count of polls (about 100 minutes). A hit is counted apart and is not a transient of the budget.
 
 ## Use in OpenROAD-flow-scripts
 
@@ -86,24 +94,38 @@ The kit's Liberty is read from `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_
 |---|---|
 | decks/arc.sp | delay and output transition of one arc edge at many slew and load points, in one `.control` loop |
 | decks/pincap.sp | input capacitance, as charge over swing, with each output checked at the rail its function gives at the end |
-| decks/options.sp | the one numerical setup: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.15`, KLU, a maximum step of a twentieth of the window |
+| decks/options.sp | the one numerical setup: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.15`, KLU, `gmin=1e-11`, a maximum step of a twentieth of the window |
 
 The extracted netlists hold resistors down to 1e-5 ohm. Preparation raises every resistor below 0.05 ohm to 0.05 ohm, values with SPICE scale factors included, as the netlist that signoff simulates has them, because with the original values KLU found BUFx4 singular at its operating point and one BUFx4 transient took a million Newton iterations. ngspice always runs with `-n` and one thread (`set num_threads=1` in each deck).
 
-The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points. Each arc is characterised at its sensitising side state, found from the Liberty function. The stages hand their results on through files in the run folder, and each stage reads back the file of the one before:
+`gmin=1e-11`, ten times ngspice's default, is there because FAx1_R at 0.50 V with A, B and CI high found no operating point (gmin and source stepping failed on singular internal nodes). A 1e15 ohm `rshunt` from every node also found it, but made one INVx8_L transient at 0.70 V take 92 CPU-seconds instead of 0.55. With gmin at 1e-11 that transient moved by 0.006% against the default, and the FAx1 state took 0.57 s.
+
+The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
+
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output only, so SN's tables hold CON unloaded. SN is driven from the carry node and slows with a load on CON: signoff, which loads both outputs, spans 205.6 to 588 ps for B to SN falling at 0.50 V, 20 ps and 11.52 fF, and the table gives 205.5 ps. A path through a loaded CON and then SN is therefore timed optimistically, and the kit's CON to SN arc, which would carry it, is the one left out.
+
+Each group's edge is characterised at its slowest side state. Every sensitising state is simulated at the four corners of the grid (first and last slew with first and last load), and the state kept is the one that lies least behind the slowest state over the four corners, each distance counted in units of the arc bound at that corner (5% of the slowest delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other. The transition table comes from the same state. The gap of an arc edge is the farthest that another state of its group runs ahead of the chosen one at a corner, in the same units. A gap above 1 means that no single state is the slowest at all four corners, and the cell is left out and listed. Input capacitance is measured at the first sensitising state of each pin's first arc, because the grid needs the capacitances before the states are chosen.
+
+The stages hand their results on through files in the run folder, and each stage reads back the file of the one before:
 
 | File | Holds |
 |---|---|
-| CORNER/states.tcl | the chosen side state and sense of every arc edge |
 | CORNER/capacitance.tcl | the input capacitance of every pin and edge |
-| CORNER/grid.tcl | the slew index, each output's load index and the probes |
+| CORNER/grid.tcl | the slew index, each output's load index and the added table templates |
+| CORNER/sides.tcl | the delay and transition of every state of every arc edge at the four corners of the grid |
+| CORNER/states.tcl | the chosen side state, sense and condition of every arc edge, for the path benches of a later step |
 | CORNER/nominal.tcl | the axes and the delay and transition rows of every arc edge, with its worst check point |
-| CORNER/refinement.txt | one line an arc edge with its size and worst check point |
+| CORNER/refinement.txt | one line an arc edge with its size, worst check point and state gap, and one line a cell with its file size |
+| CORNER/stats.tcl | ngspice decks, transients, CPU-seconds and cache hits of every stage |
 
-The index grid of a corner is taken from every cell of spec/cells.tcl, whatever cells a run writes. The load index of each output reaches down to the smallest input capacitance of any cell, and the slew index down to the smallest output transition at its first point, each by one point at that value rounded down to two digits. OpenSTA extrapolates outside a table, and in the design that Yosys maps every INVx8 drives 0.3 to 0.7 fF, far below the kit's first load of 5.76 fF. Upward, the slew index is doubled until it covers the largest output transition of any cell, with matching driver-waveform rows. The stop time of every transient follows from a probe of its arc's slowest point, and a crossing outside the window fails the job.
+For `make lib` these are build/CORNER/, so the chosen states are in build/CORNER/states.tcl.
 
-After a table is built, the interval centres along each axis and the centres of the grid's cells are simulated and compared with bilinear interpolation. Where the error exceeds the arc bound of the locked limits file (`arc_error_pct` or `arc_error_ps`, whichever is larger), the midpoint is added to that axis, for at most three passes. The worst point is the one with the largest error over its bound. An arc that still misses leaves its cell out of the written library, and the cell stands on signoff/pending with its error. Values have four significant digits, and each committed cell file must stay under 50 KB. Each corner's header.lib defines a template for every table size that its cell files use.
+The index grid of a corner is searched by `make lib` over every cell of spec/cells.tcl and every state of every arc, and written to liberty/CORNER/grid.tcl, a generated file that is committed. `make sample` reads it instead of searching, so a sample that is a subset of the cells starts from the same grid as the committed files. The load index of each output reaches down to the smallest input capacitance of any cell, and the slew index down to the smallest output transition at its first point, each by one point at that value rounded down to two digits. OpenSTA extrapolates outside a table, and in the design that Yosys maps every INVx8 drives 0.3 to 0.7 fF, far below the kit's first load of 5.76 fF. Upward, the slew index is doubled until it covers the largest output transition of any cell, with matching driver-waveform rows. FAx1's SN transition at its last load takes the slew index to 2560 ps at 0.70 V and 5120 ps at 0.50 V. The stop time of every transient follows from the chosen state's run at the grid's last corner, and a crossing outside the window fails the job.
+
+After a table is built, the interval centres along each axis and the centres of the grid's cells are simulated and compared with bilinear interpolation. Where the error exceeds the arc bound of the locked limits file (`arc_error_pct` or `arc_error_ps`, whichever is larger), the midpoint is added to that axis, for at most three passes. The worst point is the one with the largest error over its bound. An arc that still misses leaves its cell out of the written library, and the cell stands on signoff/pending with its error. Values have four significant digits. A cell file must stay under 50,000 bytes, and a cell whose file would not is left out and listed with its size. Each corner's header.lib is written from the kit's fields and the grid file alone: it defines a template for every table size that the committed cell files use, each with the indices of the first table of that size, recorded in liberty/CORNER/grid.tcl by `make lib`, so that the sample writes the same header.
 
 ## Sign-off and open items
 
-signoff/asap7.toml includes the locked signoff/asap7.limits.toml (a copy of the specification's lock, never edited here), names all 21 cells of the library (seven functions in R, L and SL) and compares the committed cell files with a fresh characterisation through `[[rebuilt]]`. signoff/pending lists every figure not met and every part of the requirements not built yet. `.ci/run` installs what it uses, runs the tests, characterises the sample afresh, maps the design, runs signoff whole and prints signoff/pending.
+signoff/asap7.toml includes the locked signoff/asap7.limits.toml (a copy of the specification's lock, never edited here) and names all 21 cells of the library (seven functions in R, L and SL). Its `[[rebuilt]]` entries compare the CI sample and each corner's header.lib with the committed files, one entry a file, because signoff's `[[rebuilt]]` fails when the committed and the built glob hold different sets of files. The sample is INVx8 in R and SL, NAND2xp33 in R and NAND3xp33 in SL, at both corners, as `SAMPLE` in the Makefile names it. signoff/pending lists every figure not met and every part of the requirements not built yet.
+
+`.ci/run` installs what it uses, runs the tests, characterises the sample afresh on the committed grid, prints its ngspice counts against the budget and fails over it, maps the design, runs signoff whole on the merged libraries of every committed cell, prints the worst errors and the histograms' summary, and prints signoff/pending.

@@ -1,38 +1,46 @@
 # Nominal tables of the first cells
 
-Run: `bash .ci/run` on a clean clone of commit 656f90e, 2026-12-20, on the 8-core development machine (`make sample JOBS=8`), with an empty HOME and a read-only copy of the specification's folder beside it. It exited 0 after 3 min 45 s. The committed cell files under liberty/ were written by `make lib JOBS=8` from the same sources (2 min 37 s of wall time, 9 min 42 s of CPU time), and signoff's `rebuilt` check found the fresh sample equal to them (8 of 8 items).
+Run: `make lib` (both corners side by side, four jobs each), then `make lib JOBS=8` again on the filled cache, `make sample`, `make check` and `make histograms`, on the 8-core development machine on 2026-12-20, from the sources of the commit that adds this report (parent 8b50c06). The committed cell files, headers and grid files under liberty/ are the ones that `make lib` wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (1356 of 1356) passed.
 
-Cells: INVx8_ASAP7_75t_R, BUFx4_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt_0p70v_25c and tt_0p50v_25c.
+Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. Every one was written at both corners, and none was left out.
 
-## Signoff
+## Errors against signoff's ngspice runs
 
-`signoff run signoff/asap7.toml` ended in `SIGNOFF OPEN asap7`: lock, rebuilt, logic, arcs (72 of 72) and reference passed, and liberty failed only on the 36 `present` items of the 18 cells not written yet, each on signoff/pending. The figures below are from its report.json, read by `bin/applysigma report`.
+From signoff's report.json, read by `bin/applysigma report`. The worst error is taken over the items whose ngspice figure is a single value. For 60 of the 104 items of each corner and flavour, signoff gives a span of values over the side states and loads it simulated (FAx1's SN with a load on CON among them), and the table is then compared with the nearer end of the span. Every item passed.
 
-| Corner | Points | Worst error | Where |
+| Corner | Flavour | On grid | Between points |
 |---|---|---|---|
-| tt_0p70v_25c | on grid | 0.70% (0.08 ps) | BUFx4_ASAP7_75t_R slew A-Y rise, 10.79 ps against 10.87 ps |
-| tt_0p70v_25c | between points | 2.14% (0.85 ps) | INVx8_ASAP7_75t_R slew A-Y rise, 38.86 ps against 39.71 ps |
-| tt_0p50v_25c | on grid | 1.26% (15.37 ps) | NAND2xp33_ASAP7_75t_R slew B-Y rise, 1208 ps against 1223 ps |
-| tt_0p50v_25c | between points | 2.13% (3.10 ps) | NAND2xp33_ASAP7_75t_R delay B-Y fall, 142.2 ps against 145.3 ps |
+| tt_0p70v_25c | R | 0.87% (0.38 ps), NAND3xp33 slew A-Y rise | 2.68% (9.71 ps), XOR2xp5 slew A-Y (B) fall |
+| tt_0p70v_25c | L | 3.15% (0.72 ps), NAND2xp33 delay A-Y fall | 2.28% (0.42 ps), NAND2xp33 slew B-Y rise |
+| tt_0p70v_25c | SL | 2.39% (0.67 ps), XOR2xp5 delay A-Y (B) fall | 2.09% (1.01 ps), BUFx4 delay A-Y rise |
+| tt_0p50v_25c | R | 1.26% (15.37 ps), NAND2xp33 slew B-Y rise | 2.74% (9.29 ps), XOR2xp5 slew B-Y (A) fall |
+| tt_0p50v_25c | L | 1.81% (1.40 ps), NAND3xp33 delay A-Y fall | 3.32% (7.09 ps), NAND2xp33 delay B-Y fall |
+| tt_0p50v_25c | SL | 2.75% (2.25 ps), INVx8 delay A-Y fall | 5.50% (0.55 ps), INVx8 delay A-Y rise, inside the 2 ps floor |
 
-The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 3.54%, against a bound of 25%. The reduced-supply corner has no kit tables and was not compared.
+The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 3.19% over 15,652 entries, against a bound of 25%, with FAx1_ASAP7_75t_R furthest at 5.93%. The reduced-supply corner has no kit tables. reports/histograms.md gives the error histograms of each flavour.
 
-## Grid
+## Grid and states
 
-Each load index reaches down to the smallest input capacitance of any cell, and the slew index down to the smallest output transition at its first point, by one point rounded down to two digits.
+| Corner | Slew index (ps) | Least input capacitance | Largest cell file |
+|---|---|---|---|
+| tt_0p70v_25c | 1.4, then 5 to 2560 (11 points) | 0.3285 fF | FAx1_ASAP7_75t_SL, 38,268 bytes |
+| tt_0p50v_25c | 1.7, then 5 to 5120 (12 points) | 0.3017 fF | FAx1_ASAP7_75t_SL, 42,437 bytes |
 
-| Corner | Slew index (ps) | Output transitions | Least input capacitance | First load |
-|---|---|---|---|---|
-| tt_0p70v_25c | 1.7, then 5 to 1280 (10 points) | 1.774 to 870.4 ps | 0.3285 fF (NAND2xp33 A fall) | 0.32 fF |
-| tt_0p50v_25c | 2.9, then 5 to 2560 (11 points) | 2.923 to 1633 ps | 0.3017 fF (NAND2xp33 A fall) | 0.3 fF |
+FAx1's SN transition at its last load sets the last slew at both corners. Refinement added points to 16 of 156 arc edges at 0.70 V and to 18 at 0.50 V, where 3 needed a third pass. The largest between-point miss that characterisation found was 1.00 of the bound (FAx1_ASAP7_75t_SL B to SN falling, negative sense, at 0.70 V, 1.99 ps at 1920 ps and 4.32 fF, under the 2 ps floor).
 
-Refinement added points only to INVx8, in its second pass: INVx8 ends at 12 x 9 at 0.70 V and 16 x 9 at 0.50 V, where a load of 3.03 fF was added between 0.3 and 5.76 fF. The largest between-point miss that characterisation itself found was 0.87 of the bound (INVx8_ASAP7_75t_R A to Y rising at 0.50 V, 4.37% at 1600 ps and 1.665 fF).
-
-`report_dcalc` of OpenSTA on the libraries merged from these files, with INVx8_R driving one NAND2xp33_R input from a 5 ps input slew, gives an output slew of 2.40 ps at 0.70 V and 2.93 ps at 0.50 V. The review of the first step had found 6.07 ps at 0.70 V and 4.72 ps at 0.50 V for INVx8 in the mapped design on the earlier tables, extrapolated below their first load of 5.76 fF. That run was not repeated here.
+Of the arcs with several side states, the chosen state's largest gap, the farthest another state of its group ran ahead at one of the grid's four corners, was 0.46 of the bound at 0.70 V and 0.88 at 0.50 V (FAx1_ASAP7_75t_R B to SN rising, positive sense), so no arc was left out for crossing states. The transitions of other states ran up to 2.97 of the bound past the chosen state's (AOI222xp33_ASAP7_75t_L C1 to Y falling at 0.70 V). The transition is taken at the delay's state, and signoff passed every such slew item.
 
 ## Cost
 
-| Corner | Decks | Transients | ngspice CPU-seconds |
-|---|---|---|---|
-| tt_0p70v_25c | 66 | 2548 | 261.2 |
-| tt_0p50v_25c | 58 | 2992 | 311.7 |
+| Corner | Stage | Decks | Transients | ngspice CPU-seconds |
+|---|---|---|---|---|
+| tt_0p70v_25c | pincap | 108 | 108 | 21 |
+| tt_0p70v_25c | grid probes | 3,486 | 3,486 | 914 |
+| tt_0p70v_25c | side states | 498 | 1,992 | 534 |
+| tt_0p70v_25c | tables | 172 | 51,216 | 11,731 |
+| tt_0p50v_25c | pincap | 108 | 108 | 18 |
+| tt_0p50v_25c | grid probes | 3,486 | 3,486 | 851 |
+| tt_0p50v_25c | side states | 498 | 1,992 | 475 |
+| tt_0p50v_25c | tables | 177 | 57,590 | 12,403 |
+
+In all, 119,978 transients and 26,947 ngspice CPU-seconds for both corners. The CI sample, run with `-cache none`, took 28 pin-capacitance, 112 side-state and 11,170 table transients and 1,090 ngspice CPU-seconds, and wrote files identical to the committed ones; `BUDGET` in the Makefile allows 28, 112 and 12,000.

@@ -1,11 +1,11 @@
 namespace eval applysigma::budget {
     namespace export group write_stats read_stats check
 
-    # stage groups that a budget names
+    # stage groups
     variable groups {pincap grid sides tables}
 }
 
-# group of a pool stage name, its corner prefix dropped
+# group of a stage
 proc applysigma::budget::group {stage} {
     set name [lindex [split $stage] end]
     switch -regexp -- $name {
@@ -17,7 +17,7 @@ proc applysigma::budget::group {stage} {
     fail budget-1 "stage '$stage' belongs to no budget group"
 }
 
-# counts of one run, as the pool kept them
+# stats file
 proc applysigma::budget::write_stats {path stats} {
     set lines [list "# stage decks transients cpu-s cache-hits"]
     dict for {stage counts} $stats {
@@ -54,8 +54,7 @@ proc applysigma::budget::read_stats {path} {
     return $stats
 }
 
-# transients of every group against BUDGET, a dict of group -> count
-# Returns the lines to print and the groups over their budget.
+# transients against the budget
 proc applysigma::budget::check {budget paths} {
     variable groups
     dict for {name count} $budget {

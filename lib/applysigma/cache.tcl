@@ -4,13 +4,12 @@ namespace eval applysigma::cache {
     variable version_command {ngspice -v}
     variable ngspice {}
     variable poll_ms 200
-    # an empty lock is one being written, so it is waited for a while
+    # polls of an empty lock, and of a held one
     variable garbled_polls 50
-    # a lock of another host or process, about 100 minutes
     variable wait_polls 30000
     variable asides 0
 
-    # path -> digest and path -> files it names, kept for one pool run
+    # kept for one pool run
     variable digests {}
     variable named {}
     variable templates {}
@@ -22,7 +21,7 @@ proc applysigma::cache::begin {} {
     variable templates {}
 }
 
-# ngspice version, read once a process
+# ngspice version
 # The first line of ngspice -v is a row of asterisks, so the line that
 # names the release is taken.
 proc applysigma::cache::ngspice_version {} {
@@ -41,8 +40,7 @@ proc applysigma::cache::ngspice_version {} {
     return $ngspice
 }
 
-# files that ngspice reads before any deck: its program, its spinit and
-# the code models that spinit loads, which no line of a deck names
+# program, spinit and code models
 proc applysigma::cache::program_files {} {
     set program [lindex [auto_execok ngspice] 0]
     if {$program eq "" || ![file isfile $program]} {
@@ -67,7 +65,7 @@ proc applysigma::cache::program_files {} {
     return $result
 }
 
-# digests of PATHS, each taken by sha256sum once a run
+# file digests
 proc applysigma::cache::digest {paths} {
     variable digests
     set missing {}
@@ -94,7 +92,7 @@ proc applysigma::cache::digest {paths} {
     return [lmap path $paths {dict get $digests $path}]
 }
 
-# sha256sum of a byte string
+# digest of a byte string
 proc applysigma::cache::hash {bytes} {
     if {[catch {open |[list sha256sum] r+} channel]} {
         fail cache-6 "cannot run sha256sum: $channel"
@@ -113,7 +111,7 @@ proc applysigma::cache::hash {bytes} {
     return $sum
 }
 
-# template version, one digest over every file of decks/
+# template version
 proc applysigma::cache::template_version {} {
     variable templates
     if {$templates ne ""} {
@@ -128,7 +126,7 @@ proc applysigma::cache::template_version {} {
     return $templates
 }
 
-# files that one SPICE text names, as {kind path} pairs
+# files named by one SPICE text
 # Only a .lib line with a section names a file, because a .lib line
 # without one opens a section inside a library file.
 proc applysigma::cache::names {path text} {
@@ -156,7 +154,7 @@ proc applysigma::cache::names {path text} {
     return $result
 }
 
-# every file the deck reads, following includes, libraries and OSDI loads
+# files a deck reads
 proc applysigma::cache::files {deck text} {
     variable named
     set result {}
@@ -193,7 +191,7 @@ proc applysigma::cache::files {deck text} {
     return $result
 }
 
-# key of a job as {digest text}
+# job key
 proc applysigma::cache::key {job} {
     set dir [file normalize [dict get $job dir]]
     set deck [file join $dir [dict get $job deck]]
@@ -208,7 +206,6 @@ proc applysigma::cache::key {job} {
     set files [concat [program_files] [files $deck [encoding convertfrom utf-8 $bytes]]]
     set sums [digest [list $readers {*}$files]]
 
-    # a reader written over several lines keeps the key one line a field
     set reader [string map [list \\ \\\\ \n \\n] [dict get $job reader]]
     set lines [list "ngspice [ngspice_version]" "reader $reader" \
         "readers [lindex $sums 0]" "templates [template_version]"]
@@ -220,8 +217,7 @@ proc applysigma::cache::key {job} {
     return [list [hash $text] $text]
 }
 
-# stored result of KEY into the variable VALUE; 0 when there is none or
-# its key.txt differs
+# stored result
 proc applysigma::cache::lookup {folder key valueVar} {
     upvar 1 $valueVar value
     lassign $key sum text
@@ -280,7 +276,7 @@ proc applysigma::cache::alive {number} {
     return 1
 }
 
-# one try at the lock of SUM, as {held} or {wait HOLDER} or {garbled HOLDER}
+# one try at a lock
 # A lock of this process is one that an earlier run left behind, because
 # jobs of one key share a run and a run holds a lock until its job ends.
 proc applysigma::cache::acquire {folder sum} {

@@ -211,9 +211,7 @@ proc applysigma::nominal::grid {context infos caps} {
         least $least capacitance $smallest]
 }
 
-# four grid corners of every state
-# The order is first slew and first load, first and last, last and first,
-# last and last.
+# four grid corners of every state, last slew and last load last
 proc applysigma::nominal::sides {context infos grid} {
     variable probe_ps
     set slews [dict get $grid slews]
@@ -235,8 +233,6 @@ proc applysigma::nominal::sides {context infos grid} {
 }
 
 # slowest state of every arc edge
-# The chosen state's run at the last corner sets each transient's window.
-# The spread is the gap of arcs::slowest taken on the transitions.
 proc applysigma::nominal::choose {infos sides bound} {
     set records {}
     set probes [dict create]

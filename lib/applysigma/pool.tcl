@@ -3,9 +3,9 @@ namespace eval applysigma::pool {
 
     variable jobs 2
     variable launcher {}
-    # cache folder, empty when the cache is off
+    # cache folder, empty for none
     variable cache {}
-    # stage -> dict of runs, points, cpu and hits
+    # counts a stage
     variable stats {}
     variable state
     array set state {}
@@ -146,8 +146,7 @@ proc applysigma::pool::clear {dir} {
 
 # cache
 
-# the job to run now, or {} when it was served, failed, follows a job of
-# the same key or waits for another process's lock
+# job to run now, if any
 proc applysigma::pool::admit {job} {
     variable state
     variable cache
@@ -187,7 +186,7 @@ proc applysigma::pool::admit {job} {
             return $job
         }
 
-        # waits are counted in polls, a garbled lock's apart
+        # waits in polls
         dict incr job polls
         if {$lock ne "garbled"} {
             dict set job garbled 0
@@ -206,8 +205,7 @@ proc applysigma::pool::admit {job} {
     return {}
 }
 
-# a waiting job goes back to the head of the queue; setting state(running)
-# wakes the vwait of run
+# waiting job requeued
 proc applysigma::pool::resume {job} {
     variable state
     incr state(waiting) -1
@@ -225,7 +223,7 @@ proc applysigma::pool::leads {job} {
         && [dict get $state(leaders) $sum] eq [dict get $job name]}]
 }
 
-# the outcome of a key is kept for the run and passed to its followers
+# outcome for followers
 proc applysigma::pool::settle {sum outcome} {
     variable state
     variable cache
@@ -258,7 +256,7 @@ proc applysigma::pool::take {job outcome} {
     failed $job $message $message
 }
 
-# a result given without a run, written as a run writes it
+# cache hit
 proc applysigma::pool::serve {job value} {
     variable state
     set dir [dict get $job dir]

@@ -3,7 +3,7 @@ package require json
 namespace eval applysigma::report {
     namespace export arc_errors worst summary kit_errors ngspice_errors statistics bins histograms
 
-    # histogram bin width in percent, and the plotting program
+    # bin width, percent
     variable bin_width 0.5
     variable gnuplot gnuplot
 }
@@ -92,7 +92,7 @@ proc applysigma::report::worst {items} {
     return $best
 }
 
-# worst on-grid and between-grid error of each corner and flavour, as text lines
+# worst errors a corner and flavour
 proc applysigma::report::summary {path} {
     set items [arc_errors $path]
     set lines {}
@@ -112,7 +112,7 @@ proc applysigma::report::summary {path} {
                     fail report-12 "no $label items for $corner $flavour in $path"
                 }
 
-                # the worst is taken where signoff gives one ngspice value
+                # single-valued items
                 set single [lmap each $chosen {
                     if {[dict get $each span]} continue
                     set each
@@ -138,7 +138,7 @@ proc applysigma::report::summary {path} {
     return $lines
 }
 
-# R, L or SL from a cell name such as NAND2xp33_ASAP7_75t_SL
+# flavour of a cell
 proc applysigma::report::flavour {cell where} {
     if {![regexp {_(R|L|SL)$} $cell -> flavour]} {
         fail report-19 "cell '$cell' at $where has no flavour suffix _R, _L or _SL"
@@ -146,7 +146,7 @@ proc applysigma::report::flavour {cell where} {
     return $flavour
 }
 
-# signed error in percent of every entry of signoff's models/reference.CORNER.csv
+# errors against the kit
 proc applysigma::report::kit_errors {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail report-13 "no reference file at $path"
@@ -197,7 +197,7 @@ proc applysigma::report::kit_errors {path} {
     return $result
 }
 
-# signed error in percent of table_ps against ngspice_ps, delay and slew items only
+# errors against ngspice
 proc applysigma::report::ngspice_errors {path} {
     lmap item [arc_errors $path] {
         set cell [dict get $item cell]
@@ -219,9 +219,7 @@ proc applysigma::report::median {sorted} {
     expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
 }
 
-# count, signed median, median |error|, 90th percentile of |error| and largest |error|
-# The percentile is the nearest-rank value, the ceil(0.9 n)-th smallest, so it is
-# always one of the entries.
+# statistics of a group
 proc applysigma::report::statistics {values} {
     set count [llength $values]
     if {!$count} {
@@ -234,7 +232,7 @@ proc applysigma::report::statistics {values} {
         p90_abs [lindex $magnitudes $rank-1] largest_abs [lindex $magnitudes end]
 }
 
-# contiguous bins of bin_width over VALUES as {low high count}, low inclusive
+# histogram bins
 proc applysigma::report::bins {values} {
     variable bin_width
     if {![llength $values]} {
@@ -276,7 +274,7 @@ proc applysigma::report::quote {text} {
     return '[string map {' ''} $text]'
 }
 
-# one PNG of up to three flavours, each series {flavour bins_path}, side by side in every bin
+# one PNG
 proc applysigma::report::plot {terminal png title series} {
     variable gnuplot
     variable bin_width
@@ -316,8 +314,7 @@ proc applysigma::report::plot {terminal png title series} {
     return $png
 }
 
-# histograms of signoff's kit and ngspice errors by corner and flavour, with summary.md;
-# returns the summary text
+# histograms and summary
 proc applysigma::report::histograms {signoffDir outDir} {
     variable bin_width
 
@@ -347,7 +344,7 @@ proc applysigma::report::histograms {signoffDir outDir} {
     }
     set terminal [terminal]
 
-    # groups, their bins and one plot a source and corner
+    # groups and plots
     set columns {kit {cell arc table index error_pct} ngspice {cell item error_pct}}
     set rows {}
     set empty {}

@@ -239,9 +239,7 @@ proc applysigma::cache::lookup {folder key valueVar} {
     if {![file isfile $path]} {
         fail cache-13 "$entry has a matching key.txt and no result.tcl, delete the entry"
     }
-    set channel [open $path]
-    set content [read $channel]
-    close $channel
+    set content [kit::read_text $path]
     if {[catch {llength $content} count] || $count != 3 || [lrange $content 0 1] ne {set result}} {
         fail cache-14 "$path is not 'set result VALUE', delete the entry"
     }

@@ -86,7 +86,7 @@ The file to use is build/lib/tt_0p50v_25c/applysigma_asap7_tt_0p50v_25c.lib for 
 
 ## Method
 
-Each cell is read from the kit's extracted netlist (`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp`) with its parasitic subcircuits. Every transistor is renamed with a leading `N`, as ngspice needs for an OSDI device, and its `W` is dropped because BSIM-CMG takes the fin count. The prepared copies go to RUNS/kit/. Models come from `models/ngspice/7nm_TT.pm` through `models/osdi/bsimcmg.osdi`, loaded with `pre_osdi`.
+Each cell is read from the kit's extracted netlist (`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp`) with its parasitic subcircuits. Every transistor is renamed with a leading `N`, as ngspice needs for an OSDI device, and its `W` is dropped because BSIM-CMG takes the fin count. The prepared copies go to build/kit/ for every run, so that `make lib` and `make sample` write the same deck text and share the cache. Models come from `models/ngspice/7nm_TT.pm` through `models/osdi/bsimcmg.osdi`, loaded with `pre_osdi`.
 
 The kit's Liberty is read from `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_{INVBUF,SIMPLE,AO,OA,SEQ}_{RVT,LVT,SLVT}_TT_nldm_*.lib`, for pin directions, functions and the kit's index grids of each cell, and for a named list of header fields: units, thresholds, `slew_derate_from_library`, templates and the normalized driver waveform. The families and flavours must agree on every field, or the run stops and names the field. The operating point (`nom_voltage`, `voltage_map`, `operating_conditions`) is the corner's own from the locked limits file, never the shipped 0.7 V, and `default_max_transition` is the corner's last slew index. Cell areas come from the LEF at `$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{R,L,SL}_1x_220121a.lef`.
 

@@ -230,4 +230,10 @@ test slowest-5 {equal states keep the first} -body {
     lindex [slowest $bound {{1 2 3 4} {1 2 3 4}}] 0
 } -result 0
 
+test gap-1 {the gap of each state against unequal rows} -body {
+    # state 0 trails 12 ps by 2 ps at the first point, over 2 ps; state 1
+    # trails 20 ps by 1 ps at the second
+    list [gap $bound {{10 20} {12 19}} 0] [gap $bound {{10 20} {12 19}} 1] [gap $bound {{12 19} {10 20}} 1]
+} -result {1.0 0.5 1.0}
+
 cleanupTests

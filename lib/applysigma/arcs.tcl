@@ -1,5 +1,5 @@
 namespace eval applysigma::arcs {
-    namespace export expression evaluate inputs enumerate groups condition edge_name slowest write_states read_states
+    namespace export expression evaluate inputs enumerate groups condition edge_name slowest gap write_states read_states
 }
 
 # a Liberty function as a tree of {or X Y}, {and X Y}, {xor X Y}, {not X},
@@ -246,11 +246,19 @@ proc applysigma::arcs::slowest {bound delays} {
         }
         incr index
     }
-    set gap 0.0
-    foreach delay [lindex $delays $best] top $greatest {
-        set gap [expr {max($gap, [grid::ratio $bound $top $delay])}]
+    return [list $best [gap $bound $delays $best]]
+}
+
+# farthest that another state runs past state INDEX, over the bound
+proc applysigma::arcs::gap {bound rows index} {
+    set result 0.0
+    set point 0
+    foreach value [lindex $rows $index] {
+        set top [grid::greatest [lmap row $rows {lindex $row $point}]]
+        set result [expr {max($result, [grid::ratio $bound $top $value])}]
+        incr point
     }
-    return [list $best $gap]
+    return $result
 }
 
 # the chosen state of every arc, for the timed-path benches

@@ -245,6 +245,7 @@ proc applysigma::nominal::choose {infos sides bound} {
             foreach outEdge {rise fall} {
                 set name [arc_name $cell $arc $outEdge]
                 set delays {}
+                set transitions {}
                 for {set index 0} {$index < [llength $states]} {incr index} {
                     if {![dict exists $sides $name-s$index]} {
                         fail nominal-18 "state $index of arc edge $name has no corner runs"
@@ -254,20 +255,12 @@ proc applysigma::nominal::choose {infos sides bound} {
                         fail nominal-19 "state $index of arc edge $name has [llength $corners] corner runs, not 4"
                     }
                     lappend delays [lmap pair $corners {lindex $pair 0}]
+                    lappend transitions [lmap pair $corners {lindex $pair 1}]
                 }
                 lassign [arcs::slowest $bound $delays] index gap
                 set state [lindex $states $index]
 
-                # transition spread
-                set spread 0.0
-                for {set point 0} {$point < 4} {incr point} {
-                    set transitions [lmap row [lsearch -all -inline -glob [dict keys $sides] $name-s*] {
-                        lindex [dict get $sides $row] $point 1
-                    }]
-                    set spread [expr {max($spread, [grid::ratio $bound [grid::greatest $transitions] \
-                        [lindex [dict get $sides $name-s$index] $point 1]])}]
-                }
-                dict set spreads $name $spread
+                dict set spreads $name [arcs::gap $bound $transitions $index]
                 lappend records [list $cell [dict get $arc related] [dict get $arc output] \
                     $outEdge [dict get $state sense] [dict get $state side] [dict get $arc when]]
                 dict set probes $name [lindex [dict get $sides $name-s$index] 3]

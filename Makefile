@@ -31,11 +31,12 @@ help:
 	@echo "make dcalc    report_dcalc on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies"
 	@echo "make bench-parse    parse times of applysigma, the peer and OpenSTA on the shipped RVT TT set"
 	@echo "JOBS=N sets the ngspice runs at once (default $(JOBS))"
+	@echo "tclsh bin/applysigma help lists the subcommands of the command line and their options"
 
 # Tcl and tcllib from Debian where missing; the kit, ngspice, Yosys, OpenSTA
 # and signoff come with the machine's image
 deps:
-	@if ! echo 'package require cmdline; package require json; package require tcltest' | tclsh >/dev/null 2>&1; then \
+	@if ! echo 'package require json; package require tcltest' | tclsh >/dev/null 2>&1; then \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl8.6 tcllib; \
 	fi
 

@@ -25,5 +25,6 @@ foreach file [lsort [glob -directory $testdir *.test]] {
     }
 }
 
-puts "$passed passed, $failed failed, $skipped skipped"
+puts "$skipped skipped"
+puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

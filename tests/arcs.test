@@ -8,41 +8,41 @@ proc summary {output function} {
     }
 }
 
-test enumerate-1 {an inverter has one negative arc and no side input} -body {
+test arcs-enumerate-1 {an inverter has one negative arc and no side input} -body {
     summary Y "!A"
 } -result {{A negative_unate {{}}}}
 
-test enumerate-2 {a buffer has one positive arc} -body {
+test arcs-enumerate-2 {a buffer has one positive arc} -body {
     summary Y "A"
 } -result {{A positive_unate {{}}}}
 
-test enumerate-3 {NAND2 as the kit writes it, each input with the other high} -body {
+test arcs-enumerate-3 {NAND2 as the kit writes it, each input with the other high} -body {
     summary Y "(!A) + (!B)"
 } -result {{A negative_unate {{B 1}}} {B negative_unate {{A 1}}}}
 
-test expression-1 {postfix complement, juxtaposition and xor} -body {
+test arcs-expression-1 {postfix complement, juxtaposition and xor} -body {
     list [evaluate "A' B" {A 0 B 1}] [evaluate "A' B" {A 1 B 1}] \
         [evaluate "A ^ B" {A 1 B 1}] [evaluate "A | B & 0" {A 1 B 0}]
 } -result {1 0 0 1}
 
-test expression-2 {a garbled function fails} -body {
+test arcs-expression-2 {a garbled function fails} -body {
     expression "(A * B"
 } -returnCodes error -match glob -result {arcs-2:*}
 
-test expression-3 {a stray character fails} -body {
+test arcs-expression-3 {a stray character fails} -body {
     expression "A # B"
 } -returnCodes error -match glob -result {arcs-*}
 
-test expression-4 {a function parses into a tree} -body {
+test arcs-expression-4 {a function parses into a tree} -body {
     expression "!A + B C' ^ 1"
 } -result {or {not {pin A}} {and {pin B} {xor {not {pin C}} {const 1}}}}
 
-test expression-5 {a bus pin is one pin} -body {
+test arcs-expression-5 {a bus pin is one pin} -body {
     list [inputs {A[0] & B}] [evaluate {A[0] & B} {A[0] 1 B 1}] [evaluate {A[0] & B} {A[0] 0 B 1}] \
         [summary Y {A[0] & B}]
 } -result {{{A[0]} B} 1 0 {{{A[0]} positive_unate {{B 1}}} {B positive_unate {{{A[0]} 1}}}}}
 
-test expression-6 {text in a pin name is never run} -setup {
+test arcs-expression-6 {text in a pin name is never run} -setup {
     proc ::boom {} {set ::boomed 1; return 0}
     set ::boomed 0
 } -body {
@@ -53,13 +53,13 @@ test expression-6 {text in a pin name is never run} -setup {
     rename ::boom {}
 } -result {{{A[boom]} {B$x [boom]}} 1 2 0}
 
-test expression-7 {a pin missing from the state, a level not 0 or 1 and a foreign tree fail} -body {
+test arcs-expression-7 {a pin missing from the state, a level not 0 or 1 and a foreign tree fail} -body {
     list [catch {evaluate "A & B" {A 1}} message] $message \
         [catch {evaluate "A & B" {A 1 B 2}} message] $message \
         [catch {applysigma::arcs::Value {nand {pin A} {pin B}} {A 1 B 1}} message] $message
 } -result {1 {arcs-4: no value for pin B in state {A 1}} 1 {arcs-5: pin B is '2' in state {A 1 B 2}, not 0 or 1} 1 {arcs-6: not a function tree: nand {pin A} {pin B}}}
 
-test states-1 {states are written one a line and read back} -body {
+test arcs-states-1 {states are written one a line and read back} -body {
     set path [file join [makeDirectory arcs-states] states.tcl]
     write_states $path {{NAND2xp33_ASAP7_75t_R A Y rise negative_unate {B 1} {}}}
     set lines {}
@@ -78,7 +78,7 @@ set records {
     {XOR2xp5_ASAP7_75t_R A Y rise positive_unate {B 0} (!B)}
 }
 
-test states-2 {read_states gives back what write_states wrote} -body {
+test arcs-states-2 {read_states gives back what write_states wrote} -body {
     set path [file join [makeDirectory arcs-states] states.tcl]
     write_states $path $records
     read_states $path
@@ -88,15 +88,15 @@ proc states_file {name line} {
     makeFile "# cell related output edge sense side-state\n$line" $name.tcl
 }
 
-test states-3 {a garbled line fails and names the file and line} -body {
+test arcs-states-3 {a garbled line fails and names the file and line} -body {
     read_states [states_file garbled "state NAND2xp33_ASAP7_75t_R A Y rise \{B 1"]
 } -returnCodes error -match glob -result {arcs-8: *garbled.tcl:2: *}
 
-test states-4 {a missing states file fails} -body {
+test arcs-states-4 {a missing states file fails} -body {
     read_states [file join [makeDirectory arcs-none] states.tcl]
-} -returnCodes error -match glob -result {arcs-7: cannot read */arcs-none/states.tcl*}
+} -returnCodes error -match glob -result {applysigma-6: cannot read */arcs-none/states.tcl*}
 
-test states-5 {a bad edge, sense or side state fails with its own id} -body {
+test arcs-states-5 {a bad edge, sense or side state fails with its own id} -body {
     lmap {name line} {
         edge {state NAND2xp33_ASAP7_75t_R A Y up negative_unate {B 1} {}}
         sense {state NAND2xp33_ASAP7_75t_R A Y rise non_unate {B 1} {}}
@@ -111,24 +111,24 @@ test states-5 {a bad edge, sense or side state fails with its own id} -body {
     }
 } -result {arcs-9 arcs-10 arcs-11 arcs-11 arcs-11 arcs-16 arcs-8}
 
-test states-6 {a states file is read, never run} -body {
+test arcs-states-6 {a states file is read, never run} -body {
     read_states [states_file unsafe {exec touch unsafe}]
 } -returnCodes error -match glob -result {arcs-8: *unsafe.tcl:2: *}
 
-test groups-1 {a unate arc is one group with no condition} -body {
+test arcs-groups-1 {a unate arc is one group with no condition} -body {
     lmap group [groups [lindex [enumerate Y {(!A) + (!B)}] 0]] {
         list [dict get $group sense] [dict get $group when] [llength [dict get $group states]]
     }
 } -result {{negative_unate {} 1}}
 
-test groups-2 {each sense of FAx1's A to SN is a group allowing exactly its states} -body {
+test arcs-groups-2 {each sense of FAx1's A to SN is a group allowing exactly its states} -body {
     set arc [lindex [enumerate SN {(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)}] 0]
     lmap group [groups $arc] {
         list [dict get $group sense] [dict get $group when]
     }
 } -result {{positive_unate {(!B * CI) + (B * !CI)}} {negative_unate {(!B * !CI) + (B * CI)}}}
 
-test groups-3 {a condition holds in its states and in no state of the other sense} -body {
+test arcs-groups-3 {a condition holds in its states and in no state of the other sense} -body {
     set arc [lindex [enumerate SN {(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)}] 0]
     set wrong {}
     foreach group [groups $arc] {
@@ -142,7 +142,7 @@ test groups-3 {a condition holds in its states and in no state of the other sens
     set wrong
 } -result {}
 
-test condition-1 {no state, or a state with no side input, makes no condition} -body {
+test arcs-condition-1 {no state, or a state with no side input, makes no condition} -body {
     list [catch {condition {}} a] [lindex [split $a :] 0] \
         [catch {condition [list [dict create side {} sense negative_unate]]} b] [lindex [split $b :] 0]
 } -result {1 arcs-15 1 arcs-14}
@@ -165,7 +165,7 @@ proc first_cells {} {
     return [list $functions $expected]
 }
 
-test enumerate-4 {NAND3, AOI222, XOR2 and both FAx1 outputs give the arcs listed in the case file} -body {
+test arcs-enumerate-4 {NAND3, AOI222, XOR2 and both FAx1 outputs give the arcs listed in the case file} -body {
     lassign [first_cells] functions expected
     set wrong {}
     set seen {}
@@ -200,13 +200,13 @@ test enumerate-4 {NAND3, AOI222, XOR2 and both FAx1 outputs give the arcs listed
 
 set bound {pct 5.0 ps 2.0}
 
-test slowest-1 {of two states with unequal delays the slower is chosen, in either order} -body {
+test arcs-slowest-1 {of two states with unequal delays the slower is chosen, in either order} -body {
     set slow {40.0 120.0 300.0 400.0}
     set fast {30.0 100.0 280.0 350.0}
     list [lindex [slowest $bound [list $slow $fast]] 0] [lindex [slowest $bound [list $fast $slow]] 0]
 } -result {0 1}
 
-test slowest-2 {the gap is the farthest another state runs ahead, over the bound} -body {
+test arcs-slowest-2 {the gap is the farthest another state runs ahead, over the bound} -body {
     # at the last point 400 against 380: 20 ps over 5% of 400 ps, 1.0; at
     # the first 40 against 43: 3 ps over 5% of 43 ps, 1.395
     set a {40.0 120.0 300.0 400.0}
@@ -215,22 +215,22 @@ test slowest-2 {the gap is the farthest another state runs ahead, over the bound
     list $index [format %.3f $gap]
 } -result {0 1.395}
 
-test slowest-3 {a negative delay at a long slew and light load scores like any other} -body {
+test arcs-slowest-3 {a negative delay at a long slew and light load scores like any other} -body {
     set a {-5.0 120.0 300.0 400.0}
     set b {-9.0 119.0 299.0 399.0}
     list [lindex [slowest $bound [list $b $a]] 0] [lindex [slowest $bound [list $a $b]] 0]
 } -result {1 0}
 
-test slowest-4 {no state, or states with unequal point counts, fail} -body {
+test arcs-slowest-4 {no state, or states with unequal point counts, fail} -body {
     list [catch {slowest $bound {}} a] [lindex [split $a :] 0] \
         [catch {slowest $bound {{1 2 3 4} {1 2 3}}} b] [lindex [split $b :] 0]
 } -result {1 arcs-12 1 arcs-13}
 
-test slowest-5 {equal states keep the first} -body {
+test arcs-slowest-5 {equal states keep the first} -body {
     lindex [slowest $bound {{1 2 3 4} {1 2 3 4}}] 0
 } -result 0
 
-test gap-1 {the gap of each state against unequal rows} -body {
+test arcs-gap-1 {the gap of each state against unequal rows} -body {
     # state 0 trails 12 ps by 2 ps at the first point, over 2 ps; state 1
     # trails 20 ps by 1 ps at the second
     list [gap $bound {{10 20} {12 19}} 0] [gap $bound {{10 20} {12 19}} 1] [gap $bound {{12 19} {10 20}} 1]

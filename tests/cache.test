@@ -66,12 +66,11 @@ proc job {dir {reader {}}} {
 # with SETUP run first in the same interpreter
 proc cached {folder jobs {setup {}}} {
     isolated [list apply {{folder jobs setup} {
-        set applysigma::pool::cache $folder
         eval $setup
-        set status [catch {applysigma::pool::run cache $jobs} value]
+        set status [catch {applysigma::pool::run cache $jobs -jobs 2 -cache $folder} value]
         set counts {runs 0 hits 0}
-        if {[dict exists $applysigma::pool::stats cache]} {
-            set counts [dict get $applysigma::pool::stats cache]
+        if {[dict exists [applysigma::pool::counts] cache]} {
+            set counts [dict get [applysigma::pool::counts] cache]
         }
         list $status $value [dict get $counts runs] [dict get $counts hits]
     }} $folder $jobs $setup]
@@ -96,7 +95,7 @@ proc entries {folder} {
     lsort [glob -nocomplain -tails -directory $folder *]
 }
 
-test hit-1 {the same deck twice runs ngspice once, the second is a hit without a log} -body {
+test cache-hit-1 {the same deck twice runs ngspice once, the second is a hit without a log} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider hit]
     set first [cached $folder [list [job $dir]]]
@@ -104,7 +103,7 @@ test hit-1 {the same deck twice runs ngspice once, the second is a hit without a
     list $first $second [logged $dir] [slurp [file join $dir result.tcl]]
 } -result [list {0 {hit {vout 0.5}} 1 0} {0 {hit {vout 0.5}} 0 1} 0 "set result {vout 0.5}\n"]
 
-test hit-2 {an entry is named by the sha256sum of its key.txt, which holds the key text} -body {
+test cache-hit-2 {an entry is named by the sha256sum of its key.txt, which holds the key text} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider name]
     cached $folder [list [job $dir]]
@@ -114,7 +113,7 @@ test hit-2 {an entry is named by the sha256sum of its key.txt, which holds the k
         [lsort [glob -tails -directory [file join $folder $entry] *]]
 } -result {1 1 {key.txt result.tcl}}
 
-test miss-1 {one changed byte of the included netlist misses} -body {
+test cache-miss-1 {one changed byte of the included netlist misses} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider netlist]
     cached $folder [list [job $dir]]
@@ -123,7 +122,7 @@ test miss-1 {one changed byte of the included netlist misses} -body {
     list [cached $folder [list [job $dir]]] [logged $dir] [llength [entries $folder]]
 } -result {{0 {netlist {vout 0.25}} 1 0} 1 2}
 
-test miss-2 {a changed deck text misses} -body {
+test cache-miss-2 {a changed deck text misses} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider deck]
     cached $folder [list [job $dir]]
@@ -131,7 +130,7 @@ test miss-2 {a changed deck text misses} -body {
     list [cached $folder [list [job $dir]]] [logged $dir]
 } -result {{0 {deck {vout 1.0}} 1 0} 1}
 
-test miss-3 {a file reached only through a nested include changes the key and misses} -body {
+test cache-miss-3 {a file reached only through a nested include changes the key and misses} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider nested]
     set before [key_text [job $dir]]
@@ -142,14 +141,14 @@ test miss-3 {a file reached only through a nested include changes the key and mi
         [cached $folder [list [job $dir]]]
 } -result {1 1 {0 {nested {vout 0.75}} 1 0}}
 
-test miss-4 {a different reader misses} -body {
+test cache-miss-4 {a different reader misses} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider reader]
     cached $folder [list [job $dir]]
     cached $folder [list [job $dir [list apply {{dir} {dict get [applysigma::deck::results $dir vout] vout}}]]]
 } -result {0 {reader 0.5} 1 0}
 
-test miss-5 {a changed byte of the readers or of any template changes the key} -body {
+test cache-miss-5 {a changed byte of the readers or of any template changes the key} -body {
     set copy [makeDirectory cache-root]
     file mkdir [file join $copy lib applysigma]
     file copy -force [file join $::root lib applysigma deck.tcl] [file join $copy lib applysigma]
@@ -166,7 +165,7 @@ test miss-5 {a changed byte of the readers or of any template changes the key} -
         [regexp -line {^templates [0-9a-f]{64}$} [lindex $keys 0]]
 } -result {3 1 1}
 
-test stale-1 {an entry whose key.txt differs is not used, and is replaced} -body {
+test cache-stale-1 {an entry whose key.txt differs is not used, and is replaced} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider stale]
     cached $folder [list [job $dir]]
@@ -178,7 +177,7 @@ test stale-1 {an entry whose key.txt differs is not used, and is replaced} -body
         [cached $folder [list [job $dir]]]
 } -result {{0 {stale {vout 0.5}} 1 0} 1 1 {0 {stale {vout 0.5}} 0 1}}
 
-test stale-2 {a matching key.txt beside a garbled result.tcl fails the job} -body {
+test cache-stale-2 {a matching key.txt beside a garbled result.tcl fails the job} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider garbled]
     cached $folder [list [job $dir]]
@@ -188,7 +187,7 @@ test stale-2 {a matching key.txt beside a garbled result.tcl fails the job} -bod
     list $status [string match "*garbled (*): cache-14: *result.tcl is not 'set result VALUE'*" $message]
 } -result {1 1}
 
-test fail-1 {a failed job leaves no entry, and the next run runs it again} -body {
+test cache-fail-1 {a failed job leaves no entry, and the next run runs it again} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider failed]
     set reader [list apply {{dir} {applysigma::deck::results $dir nothere}}]
@@ -200,7 +199,7 @@ test fail-1 {a failed job leaves no entry, and the next run runs it again} -body
         [lrange $first 2 3] $stored [lrange $second 2 3] [logged $dir] [entries $folder]
 } -result {1 1 {1 0} {} {1 0} 1 {}}
 
-test same-1 {two jobs of one key in one run run ngspice once and both get the result} -body {
+test cache-same-1 {two jobs of one key in one run run ngspice once and both get the result} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set shared [divider shared]
     set deck [string map [list {"part.cir"} "\"[file join $shared part.cir]\""] $::divider]
@@ -210,7 +209,7 @@ test same-1 {two jobs of one key in one run run ngspice once and both get the re
         [file exists [file join $two result.tcl]] [llength [entries $folder]]
 } -result {{0 {one {vout 0.5} two {vout 0.5}} 1 1} 1 0 1 1}
 
-test same-2 {a job of the same key as a failed job fails with it and never runs} -body {
+test cache-same-2 {a job of the same key as a failed job fails with it and never runs} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set shared [divider shared]
     set deck [string map [list {"part.cir"} "\"[file join $shared part.cir]\""] $::divider]
@@ -223,7 +222,7 @@ test same-2 {a job of the same key as a failed job fails with it and never runs}
             $message]
 } -result {1 1 0 {} 1}
 
-test lock-1 {a lock of a dead process on this host is taken over and removed at the end} -body {
+test cache-lock-1 {a lock of a dead process on this host is taken over and removed at the end} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider dead]
     set sum [isolated [list apply {{job} {
@@ -235,7 +234,7 @@ test lock-1 {a lock of a dead process on this host is taken over and removed at 
     list [cached $folder [list [job $dir]]] [regexp {^[0-9a-f]{64}$} [entries $folder]]
 } -result {{0 {dead {vout 0.5}} 1 0} 1}
 
-test lock-2 {a lock of a live process makes the job wait while another job runs, then it takes the stored result} -body {
+test cache-lock-2 {a lock of a live process makes the job wait while another job runs, then it takes the stored result} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set held [divider held]
     set free [divider free]
@@ -245,8 +244,6 @@ test lock-2 {a lock of a live process makes the job wait while another job runs,
     try {
         set result [isolated [list apply {{folder jobs sleeper} {
             set ::order {}
-            set applysigma::pool::cache $folder
-            set applysigma::pool::jobs 1
             applysigma::cache::begin
             set key [applysigma::cache::key [lindex $jobs 0]]
             set lock [applysigma::cache::lock_path $folder [lindex $key 0]]
@@ -263,9 +260,9 @@ test lock-2 {a lock of a live process makes the job wait while another job runs,
             }} $folder $key $lock]
 
             set start [clock milliseconds]
-            set results [applysigma::pool::run cache $jobs]
+            set results [applysigma::pool::run cache $jobs -jobs 1 -cache $folder]
             list [lmap job $jobs {dict get $results [dict get $job name]}] $::order \
-                [dict get $applysigma::pool::stats cache] [expr {[clock milliseconds] - $start >= 800}]
+                [dict get [applysigma::pool::counts] cache] [expr {[clock milliseconds] - $start >= 800}]
         }} $folder $jobs $sleeper]]
     } finally {
         exec kill $sleeper
@@ -274,7 +271,7 @@ test lock-2 {a lock of a live process makes the job wait while another job runs,
     list $values $order [dict get $counts runs] [dict get $counts hits] $waited [logged $held] [logged $free]
 } -result {{{vout 7.0} {vout 0.5}} {free unlocked} 1 1 1 0 1}
 
-test missing-1 {a deck that includes a missing file fails its job with the file named} -body {
+test cache-missing-1 {a deck that includes a missing file fails its job with the file named} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider missing]
     file delete [file join $dir inner.cir]
@@ -283,7 +280,7 @@ test missing-1 {a deck that includes a missing file fails its job with the file 
         $message] [logged $dir] [entries $folder]
 } -result {1 1 0 {}}
 
-test names-1 {the key names the file of .lib FILE SECTION, what it includes, and the pre_osdi file} -body {
+test cache-names-1 {the key names the file of .lib FILE SECTION, what it includes, and the pre_osdi file} -body {
     set dir [makeDirectory cache-names]
     write [file join $dir deck.sp] "names\n.LIB \"models.lib\" tt\n.control\npre_osdi [file join $dir bsim.osdi]\n.endc\n.end\n"
     write [file join $dir models.lib] ".lib tt\n.inc 'tt.inc'\n.endl tt\n"
@@ -295,13 +292,13 @@ test names-1 {the key names the file of .lib FILE SECTION, what it includes, and
     }
 } -result {1 1 1 0}
 
-test names-2 {a garbled include line fails} -body {
+test cache-names-2 {a garbled include line fails} -body {
     set dir [makeDirectory cache-quote]
     write [file join $dir deck.sp] "quote\n.include \"part.cir\n.end\n"
     key_text [job $dir]
 } -returnCodes error -match glob -result {cache-10: *deck.sp: cannot read the file name in '.include "part.cir'}
 
-test lock-3 {a lock that stays garbled past its wait fails the job} -body {
+test cache-lock-3 {a lock that stays garbled past its wait fails the job} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider garbledlock]
     set setup {
@@ -315,7 +312,7 @@ test lock-3 {a lock that stays garbled past its wait fails the job} -body {
     list $status [string match "*garbledlock (*): pool-7: the lock *.lock holds '', not 'host pid'" $message] [logged $dir]
 } -result {1 1 0}
 
-test lock-4 {a garbled lock that is gone before its wait ends lets the job run} -body {
+test cache-lock-4 {a garbled lock that is gone before its wait ends lets the job run} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider brieflock]
     set setup {
@@ -330,14 +327,14 @@ test lock-4 {a garbled lock that is gone before its wait ends lets the job run} 
     list [cached $folder [list [job $dir]] $setup] [logged $dir]
 } -result {{0 {brieflock {vout 0.5}} 1 0} 1}
 
-test version-1 {an ngspice that prints no version line fails the job} -body {
+test cache-version-1 {an ngspice that prints no version line fails the job} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider version]
     lassign [cached $folder [list [job $dir]] {set applysigma::cache::version_command {echo garbled}}] status message
     list $status [string match "*version (*): cache-2: 'echo garbled' printed no ngspice-N line" $message]
 } -result {1 1}
 
-test lock-5 {a live lock still held after its count of polls fails the job, naming the holder} -body {
+test cache-lock-5 {a live lock still held after its count of polls fails the job, naming the holder} -body {
     set folder [makeDirectory cache-store-[incr ::folders]]
     set dir [divider heldlock]
     set setup {
@@ -354,7 +351,7 @@ test lock-5 {a live lock still held after its count of polls fails the job, nami
     list $status [string match "*heldlock (*): pool-9: the lock *.lock of 'otherhost 1' was still held after 2 polls" $message] [logged $dir]
 } -result {1 1 0}
 
-test program-1 {the key holds the digests of ngspice, its spinit and the code models spinit loads} -body {
+test cache-program-1 {the key holds the digests of ngspice, its spinit and the code models spinit loads} -body {
     set dir [divider program]
     set text [key_text [job $dir]]
     set program [file normalize [lindex [auto_execok ngspice] 0]]

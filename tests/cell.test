@@ -55,7 +55,7 @@ test cell-5 {each sense of a non-unate arc is a group with its condition and its
     }
 } -result {{positive_unate (!B) {1.0 2.0 3.0}} {negative_unate (B) {11.0 12.0 13.0}}}
 
-test header-1 {the header defines every template its cells use, with that table's index} -body {
+test cell-header-1 {the header defines every template its cells use, with that table's index} -body {
     set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p50v_25c]
     set fields [applysigma::kit::header INVx8_ASAP7_75t_R tt]
     set cell [cell::cell $info $states $tables $caps {5 10}]
@@ -65,7 +65,7 @@ test header-1 {the header defines every template its cells use, with that table'
         [liberty::attr $header default_max_transition] [liberty::attr $header nom_voltage]
 } -result {{{5, 10}} {{0.18, 0.36, 0.72}} 10 0.5}
 
-test header-2 {a table naming a template outside the kit's and NxM fails} -body {
+test cell-header-2 {a table naming a template outside the kit's and NxM fails} -body {
     set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p50v_25c]
     set fields [applysigma::kit::header INVx8_ASAP7_75t_R tt]
     set cell [liberty::group cell INV_TEST [list [liberty::group pin A [list \
@@ -73,7 +73,7 @@ test header-2 {a table naming a template outside the kit's and NxM fails} -body 
     cell::shapes [list $cell] [cell::known $fields]
 } -returnCodes error -match glob -result {cell-4:*nokit_template*}
 
-test shapes-1 {a shape takes the indices of its first table, and a kit template is not added} -body {
+test cell-shapes-1 {a shape takes the indices of its first table, and a kit template is not added} -body {
     set fields [applysigma::kit::header INVx8_ASAP7_75t_R tt]
     set first [liberty::group cell A_TEST [list [liberty::group pin Y [list \
         [cell::table cell_rise delay_template_2x2 {5 10} {1 2} {{1 2} {3 4}}] \
@@ -84,7 +84,7 @@ test shapes-1 {a shape takes the indices of its first table, and a kit template 
         [cell::shapes [list $second $first] [cell::known $fields]]
 } -result {{{delay_template_2x2 {5.0 10.0} {1.0 2.0}}} {{delay_template_2x2 {6.0 12.0} {3.0 4.0}}}}
 
-test waveform-1 {the driver waveform gains a row for every slew, scaled from the first} -body {
+test cell-waveform-1 {the driver waveform gains a row for every slew, scaled from the first} -body {
     set fields [applysigma::kit::header INVx8_ASAP7_75t_R tt]
     set node [lindex [dict get $fields normalized_driver_waveform] 0]
     set first [lindex [dict get [liberty::table $node] values] 0]

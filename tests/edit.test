@@ -64,23 +64,66 @@ proc corner_dir {name {header_map {}} {cell_map {}} {cell INVx1_ASAP7_75t_R}} {
     return $dir
 }
 
-test join-1 {a header and a cell file join into one library} -body {
+# table case variant
+proc tables_file {name {map {}}} {
+    makeFile [string map $map [case_text liberty_tables.lib]] tables-$name.lib [makeDirectory tables]
+}
+
+proc tables_tree {{map {}}} {
+    applysigma::liberty::parse_text [string map $map [case_text liberty_tables.lib]] liberty_tables.lib
+}
+
+# faults of the table case
+set table_faults {
+    short-row {{"5, 6, 8, 11"} {"5, 6, 8"}}
+    {edit-32: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 3 values in row 2, not 4}
+    long-row {{"3, 4, 6, 9"} {"3, 4, 6, 9, 12"}}
+    {edit-32: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 5 values in row 1, not 4}
+    missing-row {{values ("1.5, 2.5, 4.5", "2, 3, 5");} {values ("1.5, 2.5, 4.5");}}
+    {edit-31: *:53: rise_transition of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 1 row of values, not 2}
+    extra-row {{"5, 6", "7, 8"} {"5, 6", "7, 8", "9, 10"}}
+    {edit-31: *:87: rise_constraint of cell (DFFHQNx1_ASAP7_75t_R) pin (D) timing (related_pin CLK) has 5 rows of values, not 4}
+    word {{"5, 6, 8");} {"5, x6, 8");}}
+    {liberty-11: *:47: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK), values row 2: 'x6' is not a decimal number in "5, x6, 8"}
+    empty-value {{"5, 6, 8");} {"5, , 8");}}
+    {liberty-11: *:47: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK), values row 2: '' is not a decimal number in "5, , 8"}
+    infinite {1e-3 1e400}
+    {liberty-11: *:73: rise_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK), values row 1: '1e400' is not a decimal number in "0.25, 0.5, 1e400"}
+    equal-index {{"1, 2, 4, 8"} {"1, 2, 2, 8"}}
+    {edit-33: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has index_2 "1, 2, 2, 8", which is not strictly increasing}
+    falling-index {{"1, 2, 4, 8"} {"1, 4, 2, 8"}}
+    {edit-33: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has index_2 "1, 4, 2, 8", which is not strictly increasing}
+    template-index {{index_3 ("1, 2");} {index_3 ("2, 1");}}
+    {edit-33: *:87: rise_constraint of cell (DFFHQNx1_ASAP7_75t_R) pin (D) timing (related_pin CLK) has index_3 of template constraint_template_2x2x2 "2, 1", which is not strictly increasing}
+    word-index {{index_2 ("1.5");} {index_2 ("1.5x");}}
+    {liberty-11: *:62: vector of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) output_current_rise (), index_2: '1.5x' is not a decimal number in "1.5x"}
+    no-index {{index_3 ("5.1, 5.5, 6, 7");} {}}
+    {edit-34: *:62: vector of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) output_current_rise () has no index_3, and template ccs_template gives none}
+    unknown-template {{rise_power (passive_template_3)} {rise_power (passive_template_4)}}
+    {edit-6: *:73: rise_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK) uses template passive_template_4, which the library does not define}
+    no-template {{fall_power (scalar)} {fall_power ()}}
+    {edit-37: *:77: fall_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK) names no template}
+    header-table {{"0, 500, 1000"} {"0, 500"}}
+    {edit-32: *:35: normalized_driver_waveform of library (liberty_tables) has 2 values in row 2, not 3}
+}
+
+test edit-join-1 {a header and a cell file join into one library} -body {
     set out [join_cells [corner_dir good] [file join [makeDirectory join-out] good.lib]]
     set library [applysigma::liberty::library [applysigma::liberty::parse_file $out]]
     list [lmap cell [applysigma::liberty::groups $library cell] {applysigma::liberty::args $cell}] \
         [applysigma::liberty::attr $library time_unit]
 } -result {INVx1_ASAP7_75t_R 1ps}
 
-test join-2 {a header without time_unit fails and names the header} -body {
+test edit-join-2 {a header without time_unit fails and names the header} -body {
     join_cells [corner_dir no-time {{time_unit : "1ps" ;} {}}] [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob -result {edit-2: */join-no-time/header.lib has no time_unit}
 
-test join-3 {a cell file whose cell is not its own name fails} -body {
+test edit-join-3 {a cell file whose cell is not its own name fails} -body {
     join_cells [corner_dir renamed {} {} INVx2_ASAP7_75t_R] [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob \
     -result {edit-5: */INVx2_ASAP7_75t_R.lib holds cell (INVx1_ASAP7_75t_R); it must hold cell (INVx2_ASAP7_75t_R) only}
 
-test join-4 {a cell file holding a second cell fails} -body {
+test edit-join-4 {a cell file holding a second cell fails} -body {
     set dir [corner_dir twice]
     set cell [case_text join_cell.lib]
     makeFile $cell[string map {INVx1 INVx2} $cell] INVx1_ASAP7_75t_R.lib $dir
@@ -88,34 +131,34 @@ test join-4 {a cell file holding a second cell fails} -body {
 } -returnCodes error -match glob \
     -result {edit-5: */INVx1_ASAP7_75t_R.lib holds cell (INVx1_ASAP7_75t_R), cell (INVx2_ASAP7_75t_R); *}
 
-test join-5 {a cell file with no cell fails and names the file} -body {
+test edit-join-5 {a cell file with no cell fails and names the file} -body {
     set dir [corner_dir empty]
     makeFile "/* no cell here */" INVx1_ASAP7_75t_R.lib $dir
     join_cells $dir [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob -result {edit-4: */join-empty/INVx1_ASAP7_75t_R.lib holds no cell*}
 
-test join-6 {a table whose template the header lacks fails with file, table and template} -body {
+test edit-join-6 {a table whose template the header lacks fails with file, table and template} -body {
     join_cells [corner_dir template {} {delay_template_2x2 delay_template_9x7}] \
         [file join [makeDirectory join-out] x.lib]
-} -returnCodes error -match glob -result {edit-6: */INVx1_ASAP7_75t_R.lib: cell_rise of cell (INVx1_ASAP7_75t_R) pin (Y) timing (related_pin A) uses template delay_template_9x7, which */header.lib does not define}
+} -returnCodes error -match glob -result {edit-6: */INVx1_ASAP7_75t_R.lib:9: cell_rise of cell (INVx1_ASAP7_75t_R) pin (Y) timing (related_pin A) uses template delay_template_9x7, which */header.lib does not define}
 
-test join-7 {a folder with a header and no cell file fails} -body {
+test edit-join-7 {a folder with a header and no cell file fails} -body {
     set dir [makeDirectory join-alone]
     makeFile [case_text join_header.lib] header.lib $dir
     join_cells $dir [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob -result {edit-3: no cell file next to */join-alone/header.lib}
 
-test join-8 {a folder without header.lib fails} -body {
+test edit-join-8 {a folder without header.lib fails} -body {
     join_cells [makeDirectory join-none] [file join [makeDirectory join-out] x.lib]
-} -returnCodes error -match glob -result {liberty-12: cannot read */join-none/header.lib*}
+} -returnCodes error -match glob -result {applysigma-6: cannot read */join-none/header.lib: no such file or directory}
 
-test join-9 {an attribute outside the cell group of a cell file fails} -body {
+test edit-join-9 {an attribute outside the cell group of a cell file fails} -body {
     set dir [corner_dir stray]
     makeFile "area : 1 ;\n[case_text join_cell.lib]" INVx1_ASAP7_75t_R.lib $dir
     join_cells $dir [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob -result {edit-1: */INVx1_ASAP7_75t_R.lib holds a simple area, not only cell groups}
 
-test join-10 {cells follow in name order and the header's own comments are kept} -body {
+test edit-join-10 {cells follow in name order and the header's own comments are kept} -body {
     set dir [corner_dir order]
     makeFile [string map {INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R-B} [case_text join_cell.lib]] \
         INVx1_ASAP7_75t_R-B.lib $dir
@@ -124,9 +167,136 @@ test join-10 {cells follow in name order and the header's own comments are kept}
     list [lindex $tree 0] [cell_names $tree]
 } -result {{comment {/* header comment */}} {INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R-B}}
 
+test edit-join-11 {a short row in a cell file fails at its line and writes nothing} -body {
+    set out [file join [makeDirectory join-out] short.lib]
+    list [catch {join_cells [corner_dir short {} {{"5, 6"} {"5"}}] $out} message] $message [file exists $out]
+} -match glob -result {1 {edit-32: */join-short/INVx1_ASAP7_75t_R.lib:9: cell_rise of cell (INVx1_ASAP7_75t_R) pin (Y) timing (related_pin A) has 1 value in row 2, not 2} 0}
+
+test edit-join-12 {a bad table in the header fails at its line} -body {
+    set lines "  normalized_driver_waveform (delay_template_2x2) \{\n    values (\"1, 2\");\n  \}\n\}"
+    join_cells [corner_dir header-table [list "\n\}" "\n$lines"]] [file join [makeDirectory join-out] x.lib]
+} -returnCodes error -match glob -result {edit-31: */join-header-table/header.lib:12: normalized_driver_waveform of library (join_case) has 1 row of values, not 2}
+
+test edit-join-13 {a header holding a cell that has its own file fails} -body {
+    set cell [string map {"\n" "\n  "} [string trim [case_text join_cell.lib]]]
+    join_cells [corner_dir header-cell [list "\n\}" "\n  $cell\n\}"]] [file join [makeDirectory join-out] x.lib]
+} -returnCodes error -match glob -result {edit-39: */join-header-cell/header.lib holds cell (INVx1_ASAP7_75t_R), which */join-header-cell/INVx1_ASAP7_75t_R.lib holds as well}
+
+test edit-join-14 {a gzipped cell file is joined in name order with the plain ones} -body {
+    set dir [corner_dir zipped]
+    set cell [string map {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R} [case_text join_cell.lib]]
+    set channel [open [file join $dir BUFx2_ASAP7_75t_R.lib.gz] wb]
+    puts -nonewline $channel [zlib gzip $cell]
+    close $channel
+    cell_names [applysigma::liberty::parse_file [join_cells $dir [file join [makeDirectory join-out] zipped.lib]]]
+} -result {BUFx2_ASAP7_75t_R INVx1_ASAP7_75t_R}
+
+test edit-join-15 {a cell given both plain and gzipped fails} -body {
+    set dir [corner_dir both]
+    set channel [open [file join $dir INVx1_ASAP7_75t_R.lib.gz] wb]
+    puts -nonewline $channel [zlib gzip [case_text join_cell.lib]]
+    close $channel
+    join_cells $dir [file join [makeDirectory join-out] x.lib]
+} -returnCodes error -match glob -result {edit-38: */join-both holds cell INVx1_ASAP7_75t_R twice, as INVx1_ASAP7_75t_R.lib and INVx1_ASAP7_75t_R.lib.gz}
+
+# checks on reading and writing
+
+test edit-read-1 {the table case reads to the tree that the parser gives} -body {
+    set path [tables_file good]
+    expr {[applysigma::edit::read_library $path] eq [applysigma::liberty::parse_file $path]}
+} -result 1
+
+test edit-read-2 {every fault of a table fails with the file, the table's line and its place} -body {
+    set results {}
+    foreach {name map expected} $table_faults {
+        catch {applysigma::edit::read_library [tables_file $name $map]} message
+        if {![string match $expected $message] || ![string match */tables-$name.lib:* $message]} {
+            lappend results "$name: $message"
+        }
+    }
+    set results
+} -result {}
+
+test edit-read-3 {the quick pass clears the table case and none of its faults} -body {
+    set cleared [applysigma::edit::Quick [tables_tree] [applysigma::edit::templates [tables_tree]] 1]
+    foreach {name map expected} $table_faults {
+        set tree [tables_tree $map]
+        lappend cleared $name [applysigma::edit::Quick $tree [applysigma::edit::templates $tree] 1]
+    }
+    set cleared
+} -result {1 short-row 0 long-row 0 missing-row 0 extra-row 0 word 0 empty-value 0 infinite 0 equal-index 0 falling-index 0 template-index 0 word-index 0 no-index 0 unknown-template 0 no-template 0 header-table 0}
+
+test edit-read-4 {a value with a three-digit exponent is left to the exact check, which takes it} -body {
+    set tree [tables_tree {1e-3 1e-300}]
+    list [applysigma::edit::Quick $tree [applysigma::edit::templates $tree] 1] \
+        [expr {[applysigma::edit::read_library [tables_file exponent {1e-3 1e-300}]] eq $tree}]
+} -result {0 1}
+
+test edit-read-5 {a second library group fails at its line} -body {
+    applysigma::edit::read_library [makeFile "[case_text liberty_tables.lib]library (second) \{\n\}\n" \
+        tables-second.lib [makeDirectory tables]]
+} -returnCodes error -match glob -result {liberty-10: */tables-second.lib:94: expected one library group, found 2}
+
+test edit-read-6 {a cell twice in a library fails at the second, and subset of it fails} -body {
+    set text "library (dup) \{\n  cell (INVx1_ASAP7_75t_R) \{\n    area : 1 ;\n  \}\n  cell (BUFx2_ASAP7_75t_R) \{\n  \}\n  cell (INVx1_ASAP7_75t_R) \{\n    area : 2 ;\n  \}\n\}\n"
+    set path [makeFile $text dup.lib [makeDirectory tables]]
+    list [catch {applysigma::edit::read_library $path} message] $message \
+        [catch {subset [applysigma::liberty::parse_file $path] BUFx2_ASAP7_75t_R} message] $message
+} -match glob -result {1 {edit-35: */dup.lib:7: cell (INVx1_ASAP7_75t_R) is in the library twice} 1 {edit-36: subset: cell INVx1_ASAP7_75t_R is in library dup twice}}
+
+test edit-read-7 {a file with no library group fails and names the file} -body {
+    applysigma::edit::read_library [makeFile "/* nothing */\n" none.lib [makeDirectory tables]]
+} -returnCodes error -match glob -result {liberty-10: */none.lib: expected one library group, found 0}
+
+test edit-read-8 {rows up to 256 values go through the quick pass, and longer ones are checked exactly} -body {
+    lmap size {256 257} {
+        set index [join [lmap n [lsearch -all [lrepeat $size x] x] {expr {$n + 1}}] ", "]
+        set text "library (long) \{\n  lu_table_template (t) \{\n    variable_1 : time ;\n\
+            index_1 (\"$index\");\n  \}\n  normalized_driver_waveform (t) \{\n\
+            values (\"$index\");\n  \}\n\}\n"
+        set tree [applysigma::edit::read_library [makeFile $text long-$size.lib [makeDirectory tables]]]
+        set bad [makeFile [string map {{values ("1, } {values ("x, }} $text] long-bad-$size.lib \
+            [makeDirectory tables]]
+        list [applysigma::edit::Quick $tree [applysigma::edit::templates $tree] 1] \
+            [catch {applysigma::edit::read_library $bad} message] $message
+    }
+} -match glob -result {{1 1 {liberty-11: */long-bad-256.lib:6: normalized_driver_waveform of library (long), values row 1: 'x' is not*}} {0 1 {liberty-11: */long-bad-257.lib:6: normalized_driver_waveform of library (long), values row 1: 'x' is not*}}}
+
+test edit-write-1 {write_library writes a good tree, and a bad one not at all} -body {
+    set dir [makeDirectory tables-out]
+    set good [applysigma::edit::write_library [tables_tree] [file join $dir good.lib]]
+    set bad [file join $dir bad.lib]
+    list [expr {[applysigma::liberty::parse_file $good] eq [tables_tree]}] \
+        [catch {applysigma::edit::write_library [tables_tree {{"5, 6, 8, 11"} {"5, 6, 8"}}] $bad} message] \
+        $message [file exists $bad]
+} -match glob -result {1 1 {edit-32: cannot write */tables-out/bad.lib: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 3 values in row 2, not 4} 0}
+
+test edit-write-2 {a row that holds a line break of its own fails in a tree built in memory} -body {
+    set tree [tables_tree]
+    set at 1
+    foreach {index type} {1 cell 2 QN 1 timing 1 cell_rise 1 values} {
+        lappend at 3 [lsearch -exact -index $index [lindex $tree {*}$at 3] $type]
+    }
+    lset tree {*}$at 2 0 "3, 4, 6\n5, 6, 8"
+    applysigma::edit::write_library $tree [file join [makeDirectory tables-out] broken.lib]
+} -returnCodes error -match glob -result {liberty-11: cannot write */broken.lib: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK), values row 1: '6*5' is not a decimal number in *}
+
+test edit-check-1 {templates gives each template's variables and indices} -body {
+    applysigma::edit::templates [tables_tree]
+} -result {delay_template_2x3 {2 {1 {5, 10} 2 {1, 2, 4}}} constraint_template_2x2x2 {3 {1 {5, 10} 2 {5, 10} 3 {1, 2}}} passive_template_3 {1 {1 {5, 10, 20}}} ccs_template {3 {}} waveform_template {2 {1 {0, 1000} 2 {0, 0.5, 1}}}}
+
+test edit-check-2 {check_cell takes a good cell and names the source of a bad one} -body {
+    set templates [applysigma::edit::templates [tables_tree]]
+    set cell [lindex [cells_of [tables_tree]] 0]
+    set bad [lindex [cells_of [tables_tree {{"5, 6", "7, 8"} {"5, 6"}}]] 0]
+    list [applysigma::edit::check_cell $cell $templates build/liberty/corner/DFFHQNx1_ASAP7_75t_R.lib] \
+        [catch {applysigma::edit::check_cell $bad $templates build/liberty/corner/DFFHQNx1_ASAP7_75t_R.lib} message] \
+        $message [catch {applysigma::edit::check_cell $cell {} x.lib} message] $message
+} -result {{} 1 {edit-31: build/liberty/corner/DFFHQNx1_ASAP7_75t_R.lib: rise_constraint of cell (DFFHQNx1_ASAP7_75t_R) pin (D) timing (related_pin CLK) has 3 rows of values, not 4} 1 {edit-6: x.lib: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) uses template delay_template_2x3, which the library does not define}}
+
 # subset
 
-test subset-1 {subset keeps the named cells in library order and the whole header} -body {
+test edit-subset-1 {subset keeps the named cells in library order and the whole header} -body {
     set tree [case_tree edit_cells.lib]
     set one [subset $tree {NAND2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R}]
     set other [subset $tree {BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}]
@@ -134,13 +304,13 @@ test subset-1 {subset keeps the named cells in library order and the whole heade
         [lindex $one 0]
 } -result {{BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R} 1 1 {comment {/* edit case with three cells in name order */}}}
 
-test subset-2 {a cell missing from the library fails and is named} -body {
+test edit-subset-2 {a cell missing from the library fails and is named} -body {
     subset [case_tree edit_cells.lib] {INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R}
 } -returnCodes error -result {edit-7: subset: no cell NOR2xp33_ASAP7_75t_R in library edit_cells}
 
 # merge
 
-test merge-1 {R and SL merge with every cell and table as read} -body {
+test edit-merge-1 {R and SL merge with every cell and table as read} -body {
     set r [case_tree edit_R.lib]
     set sl [case_tree edit_SL.lib]
     set tree [merge [list [list edit_R.lib $r] [list edit_SL.lib $sl]] -name edit_case]
@@ -152,20 +322,20 @@ test merge-1 {R and SL merge with every cell and table as read} -body {
         [lmap node $tree {applysigma::liberty::kind $node}]
 } -result {edit_case {NAND2xp33_ASAP7_75t_R NAND2xp33_ASAP7_75t_SL} 1 1 1 {comment comment group}}
 
-test merge-2 {differing library names need -name} -body {
+test edit-merge-2 {differing library names need -name} -body {
     merge_cases {} {}
 } -returnCodes error -result {edit-16: merge: the library is named edit_case_R in edit_R.lib and edit_case_SL in edit_SL.lib; give the name with -name}
 
-test merge-3 {-name wins even where the files agree} -body {
+test edit-merge-3 {-name wins even where the files agree} -body {
     set tree [merge_cases {} {edit_case_SL edit_case_R} -name {edit case}]
     applysigma::liberty::args [applysigma::liberty::library $tree]
 } -result {{"edit case"}}
 
-test merge-4 {a template of the same name that differs fails and names both files} -body {
+test edit-merge-4 {a template of the same name that differs fails and names both files} -body {
     merge_cases {} {{variable_1 : input_net_transition} {variable_1 : total_output_net_capacitance}} -name x
 } -returnCodes error -result {edit-13: merge: lu_table_template (delay_template_2x2) differs between edit_R.lib and edit_SL.lib}
 
-test merge-5 {a template of one file only is joined where it stands} -body {
+test edit-merge-5 {a template of one file only is joined where it stands} -body {
     set extra "power_lut_template (power_template_2x2) \{\n variable_1 : input_transition_time ;\n\}\n"
     set tree [merge_cases {} [list "input_threshold_pct_rise" "${extra}input_threshold_pct_rise"] -name x]
     lmap node [header_of $tree] {
@@ -174,24 +344,24 @@ test merge-5 {a template of one file only is joined where it stands} -body {
     }
 } -result {{lu_table_template (delay_template_2x2)} {power_lut_template (power_template_2x2)}}
 
-test merge-6 {a time_unit that differs fails and names the field} -body {
+test edit-merge-6 {a time_unit that differs fails and names the field} -body {
     merge_cases {} {{"1ps"} {"1ns"}} -name x
 } -returnCodes error -result {edit-12: merge: time_unit differs between edit_R.lib (1ps) and edit_SL.lib (1ns)}
 
-test merge-7 {an input threshold that differs fails and names the field} -body {
+test edit-merge-7 {an input threshold that differs fails and names the field} -body {
     merge_cases {} {{input_threshold_pct_rise : 50} {input_threshold_pct_rise : 40}} -name x
 } -returnCodes error -result {edit-12: merge: input_threshold_pct_rise differs between edit_R.lib (50) and edit_SL.lib (40)}
 
-test merge-8 {a unit that one file lacks fails} -body {
+test edit-merge-8 {a unit that one file lacks fails} -body {
     merge_cases {} {{voltage_unit : "1V" ;} {}} -name x
 } -returnCodes error -result {edit-12: merge: voltage_unit differs between edit_R.lib (1V) and edit_SL.lib (none)}
 
-test merge-9 {default_max_transition that differs fails in both file orders} -body {
+test edit-merge-9 {default_max_transition that differs fails in both file orders} -body {
     list [catch {merge_cases {} {320 4000} -name x} one] $one \
         [catch {merge_cases {} {320 4000} -name x -reverse} other] $other
 } -result {1 {edit-15: merge: default_max_transition differs between edit_R.lib (320) and edit_SL.lib (4000); give its value with -set} 1 {edit-15: merge: default_max_transition differs between edit_SL.lib (4000) and edit_R.lib (320); give its value with -set}}
 
-test merge-10 {-set gives default_max_transition in place in both file orders} -body {
+test edit-merge-10 {-set gives default_max_transition in place in both file orders} -body {
     lmap order {{} -reverse} {
         set tree [merge_cases {} {320 4000} -name x {*}$order -set {default_max_transition 1000}]
         set header [header_of $tree]
@@ -201,27 +371,27 @@ test merge-10 {-set gives default_max_transition in place in both file orders} -
     }
 } -result {{1000 1} {1000 1}}
 
-test merge-11 {a field of one file only fails, and -set gives it} -body {
+test edit-merge-11 {a field of one file only fails, and -set gives it} -body {
     set lacking {{default_max_transition : 320 ;} {}}
     list [catch {merge_cases {} $lacking -name x} message] $message \
         [applysigma::liberty::attr [applysigma::liberty::library \
             [merge_cases {} $lacking -name x -set {default_max_transition 500}]] default_max_transition]
 } -result {1 {edit-14: merge: default_max_transition is in edit_R.lib but not in edit_SL.lib; give its value with -set} 500}
 
-test merge-17 {-set of a field that no file holds adds it before the first cell} -body {
+test edit-merge-17 {-set of a field that no file holds adds it before the first cell} -body {
     lrange [header_of [merge_cases {} {} -name x -set {default_fanout_load 1}]] end end
 } -result {{simple default_fanout_load 1 0}}
 
-test merge-12 {voltage_map entries are told apart by their first value} -body {
+test edit-merge-12 {voltage_map entries are told apart by their first value} -body {
     merge_cases {} {{voltage_map (VDD, 0.7)} {voltage_map (VDD, 0.5)}} -name x
 } -returnCodes error -result {edit-15: merge: voltage_map (VDD, ...) differs between edit_R.lib (VDD, 0.7) and edit_SL.lib (VDD, 0.5)}
 
-test merge-13 {a cell in two files fails and names both} -body {
+test edit-merge-13 {a cell in two files fails and names both} -body {
     set r [case_tree edit_R.lib]
     merge [list [list edit_R.lib $r] [list copy/edit_R.lib $r]]
 } -returnCodes error -result {edit-11: merge: cell NAND2xp33_ASAP7_75t_R is in edit_R.lib and in copy/edit_R.lib}
 
-test merge-14 {header comments are kept once each} -body {
+test edit-merge-14 {header comments are kept once each} -body {
     set tree [merge_cases {} {{units and} {the units and}} -name x]
     lmap node [header_of $tree] {
         if {[applysigma::liberty::kind $node] ne "comment"} continue
@@ -229,7 +399,7 @@ test merge-14 {header comments are kept once each} -body {
     }
 } -result {{/* units and thresholds as in the kit */} {/* the units and thresholds as in the kit */}}
 
-test merge-15 {-set of a unit, a garbled -set, a bad option, a quoted name and no file all fail} -body {
+test edit-merge-15 {-set of a unit, a garbled -set, a bad option, a quoted name and no file all fail} -body {
     set sources [list [list edit_R.lib [case_tree edit_R.lib]]]
     lmap arguments [list {-set {time_unit 1ns}} {-set {default_max_transition}} {-set {{max tran} 1}} \
             {-set {date {a"b}}} {-nmae x} {-name} {-name {a"b}}] {
@@ -238,7 +408,7 @@ test merge-15 {-set of a unit, a garbled -set, a bad option, a quoted name and n
     }
 } -result {{edit-19: merge: time_unit cannot be set, because the cells' values depend on it; the files must agree on it} {edit-17: merge: -set 'default_max_transition' is not a list of field and value pairs} {edit-18: merge: -set field 'max tran' is not an attribute name} {edit-30: merge: -set value 'a"b' of date holds a quote or a line break} {edit-9: merge: options '-nmae x' are not -name NAME and -set {FIELD VALUE ...}} {edit-9: merge: options '-name' are not -name NAME and -set {FIELD VALUE ...}} {edit-10: merge: -name 'a"b' holds a quote or a line break}}
 
-test merge-18 {the kit's INVBUF in R and SL merge with every header group, and OpenSTA reads the result} -setup {
+test edit-merge-18 {the kit's INVBUF in R and SL merge with every header group, and OpenSTA reads the result} -setup {
     set kit [file join [applysigma::kit::platform] lib NLDM]
     set dir [makeDirectory merge-kit]
 } -body {
@@ -263,13 +433,13 @@ test merge-18 {the kit's INVBUF in R and SL merge with every header group, and O
     removeDirectory merge-kit
 } -result {3 3 {$Date: merged $} 74 {{cells 74}} 0}
 
-test merge-16 {a merge of no library fails} -body {
+test edit-merge-16 {a merge of no library fails} -body {
     merge {}
 } -returnCodes error -result {edit-8: merge: no library given}
 
 # scale
 
-test scale-1 {scale by 2 doubles the named tables exactly and leaves every other one} -body {
+test edit-scale-1 {scale by 2 doubles the named tables exactly and leaves every other one} -body {
     set tree [case_tree edit_cells.lib]
     set scaled [scale $tree 2 {cell_rise fall_transition}]
     set counts {doubled 0 same 0 wrong 0}
@@ -292,46 +462,63 @@ test scale-1 {scale by 2 doubles the named tables exactly and leaves every other
     list $counts [expr {[header_of $tree] eq [header_of $scaled]}]
 } -result {{doubled 6 same 3 wrong 0} 1}
 
-test scale-8 {a scale by 1 leaves the text of every value as read} -body {
+test edit-scale-8 {a scale by 1 leaves the text of every value as read} -body {
     set tree [case_tree edit_cells.lib {{"3, 4"} {"3.0, 0.050"}}]
     expr {[scale $tree 1 {cell_rise cell_fall}] eq $tree}
 } -result 1
 
-test scale-2 {a factor that is not a finite decimal fails} -body {
+test edit-scale-2 {a factor that is not a finite decimal fails} -body {
     lmap factor {two 0x2 1e400 {} 2,0} {
         catch {scale [case_tree edit_cells.lib] $factor cell_rise} message
         set message
     }
 } -match glob -result {{edit-20: scale: factor 'two' is not a decimal number} {edit-20: *'0x2'*} {edit-20: *'1e400'*} {edit-20: *''*} {edit-20: *'2,0'*}}
 
-test scale-3 {a table type that matches no group fails and is named} -body {
+test edit-scale-3 {a table type that matches no group fails and is named} -body {
     scale [case_tree edit_cells.lib] 2 {cell_rise cell_rize}
 } -returnCodes error -result {edit-22: scale: no cell_rize table in the library}
 
-test scale-4 {no table type fails} -body {
+test edit-scale-4 {no table type fails} -body {
     scale [case_tree edit_cells.lib] 2 {}
 } -returnCodes error -result {edit-21: scale: no table type given}
 
-test scale-5 {a product just past the double range fails} -body {
+test edit-scale-5 {a product just past the double range fails} -body {
     set tree [case_tree edit_cells.lib]
     llength [scale $tree 2.79e306 cell_rise]
     scale $tree 2.8e306 cell_rise
 } -returnCodes error -result {edit-24: scale: 64.2117 times 2.8e+306 in cell_rise (delay_template_2x2) is out of range}
 
-test scale-6 {a named group without values fails} -body {
+test edit-scale-6 {a named group without values fails} -body {
     lmap text [list "cell_rise (t) \{\n index_1 (\"1\");\n\}\n" "cell_rise (t) \{\n\}\n"] {
         catch {scale [applysigma::liberty::parse_text "library (x) \{\n$text\}\n"] 2 cell_rise} message
         set message
     }
 } -result {{edit-23: scale: cell_rise (t) has no values} {edit-23: scale: cell_rise (t) has no values}}
 
-test scale-7 {a garbled number in a named table fails} -body {
+test edit-scale-7 {a garbled number in a named table fails} -body {
     scale [case_tree edit_cells.lib {{"3, 4"} {"3, x4"}}] 2 cell_rise
 } -returnCodes error -match glob -result {liberty-11: *'x4' is not a decimal number*}
 
+test edit-scale-9 {a factor that is zero, negative or below the double range fails} -body {
+    lmap factor {0 -0 1e-400 -1 2e-324} {
+        catch {scale [case_tree edit_cells.lib] $factor cell_rise} message
+        set message
+    }
+} -result {{edit-40: scale: factor '0' is not positive} {edit-40: scale: factor '-0' is not positive} {edit-40: scale: factor '1e-400' is not positive} {edit-40: scale: factor '-1' is not positive} {edit-40: scale: factor '2e-324' is not positive}}
+
+test edit-scale-10 {a product that underflows to 0 fails, and one just above it is kept} -body {
+    set tree [case_tree edit_cells.lib]
+    foreach {- table} [tables_of [scale $tree 2e-323 rise_power]] {
+        if {[applysigma::liberty::type $table] eq "rise_power"} {
+            set kept [applysigma::liberty::complex_values $table values]
+        }
+    }
+    list $kept [catch {scale $tree 3e-324 rise_power} message] $message
+} -result {{{5e-324, 1e-323} {1.5e-323, 2e-323}} 1 {edit-24: scale: 0.25 times 5e-324 in rise_power (power_template_2x2) is out of range}}
+
 # split
 
-test split-1 {split writes a header and a file a cell, and join gives the tree back} -body {
+test edit-split-1 {split writes a header and a file a cell, and join gives the tree back} -body {
     set tree [case_tree edit_cells.lib]
     set dir [file join [makeDirectory split-good] corner]
     set paths [applysigma::edit::split $tree $dir]
@@ -342,14 +529,14 @@ test split-1 {split writes a header and a file a cell, and join gives the tree b
     list [lmap path $paths {file tail $path}] $alone [expr {$back eq $tree}]
 } -result {{header.lib BUFx2_ASAP7_75t_R.lib INVx1_ASAP7_75t_R.lib NAND2xp33_ASAP7_75t_R.lib} {0 1 1 1} 1}
 
-test split-2 {split into a folder holding a .lib fails and writes nothing} -body {
+test edit-split-2 {split into a folder holding a .lib fails and writes nothing} -body {
     set dir [makeDirectory split-taken]
     makeFile "" old.lib $dir
     list [catch {applysigma::edit::split [case_tree edit_cells.lib] $dir} message] $message \
         [lsort [glob -nocomplain -tails -directory $dir * .*]]
 } -result {1 {edit-26: split: */split-taken already holds 1 .lib files, such as old.lib} {. .. old.lib}} -match glob
 
-test split-3 {cell names that cannot be files fail before any write} -body {
+test edit-split-3 {cell names that cannot be files fail before any write} -body {
     set dir [file join [makeDirectory split-names] corner]
     set results [lmap map {
         {INVx1_ASAP7_75t_R header} {INVx1_ASAP7_75t_R a/b} {(INVx1_ASAP7_75t_R) ("")}
@@ -361,11 +548,11 @@ test split-3 {cell names that cannot be files fail before any write} -body {
     list $results [file exists $dir]
 } -result {{{edit-28: split: a cell named header would take the place of header.lib} {edit-27: split: cell name 'a/b' cannot be a file name} {edit-27: split: cell name '' cannot be a file name} {edit-27: split: cell name '~INVx1' cannot be a file name} {edit-29: split: cell BUFx2_ASAP7_75t_R is in the library twice}} 0}
 
-test split-4 {split into a plain file fails} -body {
+test edit-split-4 {split into a plain file fails} -body {
     applysigma::edit::split [case_tree edit_cells.lib] [makeFile "" split-file]
 } -returnCodes error -match glob -result {edit-25: split: */split-file is not a folder}
 
-test split-5 {the kit's INVBUF library survives split and join} -body {
+test edit-split-5 {the kit's INVBUF library survives split and join} -body {
     set path [file join $::env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz]
     set tree [applysigma::liberty::parse_file $path]
     set dir [file join [makeDirectory split-kit] corner]
@@ -373,5 +560,11 @@ test split-5 {the kit's INVBUF library survives split and join} -body {
     set back [applysigma::liberty::parse_file [join_cells $dir [file join [makeDirectory split-out] kit.lib]]]
     list [expr {$count > 30}] [expr {$back eq $tree}]
 } -result {1 1}
+
+test edit-split-6 {a bad table fails before any write and names the file it would be} -body {
+    set dir [file join [makeDirectory split-bad] corner]
+    list [catch {applysigma::edit::split [case_tree edit_cells.lib {{"2.25, 3.5", "4.25, 5"} {"2.25, 3.5"}}] $dir} message] \
+        $message [file exists $dir]
+} -match glob -result {1 {edit-31: split: cannot write */corner/INVx1_ASAP7_75t_R.lib: rise_transition of cell (INVx1_ASAP7_75t_R) pin (Y) timing (related_pin A) has 1 row of values, not 2} 0}
 
 cleanupTests

@@ -167,7 +167,7 @@ test liberty-4.7 {an error inside a value list is reported where it stands} -bod
 
 test liberty-4.8 {a missing file is an error naming the file} -body {
     parse_file [file join $::testdir cases no_such.lib]
-} -returnCodes error -match glob -result {liberty-12: cannot read *no_such.lib*}
+} -returnCodes error -match glob -result {applysigma-6: cannot read *no_such.lib: no such file or directory}
 
 test liberty-4.9 {a file cut off inside a table is reported at the open string} -setup {
     set channel [open $case]
@@ -206,7 +206,7 @@ test liberty-4.15 {a gzipped file that is not gzip fails and names the file} -se
     parse_file $path
 } -cleanup {
     file delete $path
-} -returnCodes error -match glob -result {liberty-13: *.gz: cannot gunzip*}
+} -returnCodes error -match glob -result {applysigma-8: *.gz: cannot gunzip*}
 
 test liberty-4.16 {an unterminated string mid-file is reported at its own quote} -body {
     parse_text "library (x) \{\n  revision : \"1.0;\n  date : \"today\";\n  area : 1;\n\}\n" broken.lib
@@ -225,6 +225,14 @@ test liberty-4.17 {CRLF line ends read to the same tree as LF, plain and gzipped
 } -cleanup {
     file delete $plain $zipped
 } -result {1 1}
+
+test liberty-4.18 {a folder given as a Liberty file fails and names the folder} -setup {
+    set dir [makeDirectory liberty-folder.lib]
+} -body {
+    parse_file $dir
+} -cleanup {
+    removeDirectory liberty-folder.lib
+} -returnCodes error -match glob -result {applysigma-5: */liberty-folder.lib is a folder, not a file}
 
 # comments inside statements
 
@@ -268,5 +276,50 @@ test liberty-6.2 {roundtrip of a broken file fails and writes no copy} -setup {
     file delete $path
     removeDirectory roundtrip-broken
 } -result {1 liberty-19: {}}
+
+test liberty-6.3 {roundtrip of a file with a short row fails at the table's line and writes no copy} -setup {
+    set dir [makeDirectory roundtrip-short]
+    set channel [open [file join $::testdir cases liberty_tables.lib]]
+    set text [read $channel]
+    close $channel
+    set path [makeFile [string map {{"5, 6, 8, 11"} {"5, 6, 8"}} $text] short.lib $dir]
+} -body {
+    list [catch {roundtrip $path [file join $dir copy.lib]} message] $message \
+        [glob -nocomplain -tails -directory $dir *]
+} -cleanup {
+    removeDirectory roundtrip-short
+} -match glob -result {1 {edit-32: */roundtrip-short/short.lib:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 3 values in row 2, not 4} short.lib}
+
+# where
+
+test liberty-7.1 {group_line counts group headers in order and skips braces in comments and strings} -body {
+    set text [join {
+        "/* \{ not a group */"
+        "library (x) \{"
+        "  comment : \"a \{ b\";"
+        "  cell (a) \{"
+        "    pin (y) \{ \}"
+        "  \}"
+        "  cell (b)"
+        "  \{"
+        "  \}"
+        "\}"
+    } \n]
+    list [lmap ordinal {0 1 2 3} {group_line $text $ordinal}] [catch {group_line $text 4} message] $message
+} -result {{2 4 5 8} 1 {liberty-42: applysigma::liberty::group_line TEXT ORDINAL: the text holds 4 groups, so none has ordinal 4}}
+
+test liberty-7.2 {library and numbers name the place given, and their usage without one} -body {
+    set two [list [group library a {}] [group library b {}]]
+    lmap script {
+        {library $two}
+        {library $two lib.lib:9}
+        {library {}}
+        {numbers "1, x"}
+        {numbers "1, x" {lib.lib:4: cell_rise of cell (a), values row 1}}
+    } {
+        catch $script message
+        set message
+    }
+} -result {{liberty-10: applysigma::liberty::library TREE: expected one library group, found 2} {liberty-10: lib.lib:9: expected one library group, found 2} {liberty-10: applysigma::liberty::library TREE: expected one library group, found 0} {liberty-11: applysigma::liberty::numbers TEXT: 'x' is not a decimal number in "1, x"} {liberty-11: lib.lib:4: cell_rise of cell (a), values row 1: 'x' is not a decimal number in "1, x"}}
 
 cleanupTests

@@ -36,7 +36,7 @@ proc tables_of {path} {
 }
 
 foreach corner $corners {
-    test size-$corner "every committed cell file of $corner is under 50 KB" -body {
+    test library-size-$corner "every committed cell file of $corner is under 50 KB" -body {
         set files [cell_files $corner]
         set large {}
         foreach path $files {
@@ -47,7 +47,7 @@ foreach corner $corners {
         list [expr {[llength $files] > 0}] $large
     } -result {1 {}}
 
-    test limits-$corner "max_transition, max_capacitance and default_max_transition are the last index points ($corner)" -body {
+    test library-limits-$corner "max_transition, max_capacitance and default_max_transition are the last index points ($corner)" -body {
         set header [library [parse_file [file join $::root liberty $corner header.lib]]]
         set default [attr $header default_max_transition]
         set wrong {}
@@ -80,7 +80,7 @@ foreach corner $corners {
         set wrong
     } -result {}
 
-    test reach-$corner "every table reaches down to the least input capacitance and output transition ($corner)" -body {
+    test library-reach-$corner "every table reaches down to the least input capacitance and output transition ($corner)" -body {
         set caps {}
         set transitions {}
         set firsts {}
@@ -119,7 +119,7 @@ foreach corner $corners {
         list [expr {[llength $firsts] > 0}] $wrong
     } -result {1 {}}
 
-    test templates-$corner "the header defines every template its cell files use ($corner)" -body {
+    test library-templates-$corner "the header defines every template its cell files use ($corner)" -body {
         set header [library [parse_file [file join $::root liberty $corner header.lib]]]
         set defined [lmap node [groups $header lu_table_template] {unquote [lindex [args $node] 0]}]
         set missing {}
@@ -141,7 +141,7 @@ foreach corner $corners {
         set missing
     } -result {}
 
-    test header-$corner "the header states the corner's own operating point ($corner)" -body {
+    test library-header-$corner "the header states the corner's own operating point ($corner)" -body {
         set spec [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] $corner]
         set header [library [parse_file [file join $::root liberty $corner header.lib]]]
         set conditions [find $header operating_conditions $corner]

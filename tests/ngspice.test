@@ -1,15 +1,14 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-namespace import applysigma::nominal::*
+namespace import applysigma::nominal::* applysigma::records::*
 
 set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p50v_25c]
 set cells [applysigma::kit::spec_cells [file join $::root spec cells.tcl]]
 set build [makeDirectory ngspice-build]
 set fields [applysigma::kit::header $cells tt]
-set context [dict create corner $corner fields $fields build $build \
+set context [dict create corner $corner fields $fields build $build jobs [exec nproc] cache {} \
     thresholds [applysigma::deck::thresholds $fields] \
     waveform [dict create rise [applysigma::deck::waveform $fields rise] \
         fall [applysigma::deck::waveform $fields fall]]]
-set applysigma::pool::jobs 2
 
 # the first sensitising state of every arc edge
 proc states_of {info} {
@@ -52,11 +51,10 @@ proc fine_steps {context work} {
         lappend jobs [dict create name $name dir $dir deck [applysigma::deck::write $dir arc.sp $text] \
             points 1 reader [list applysigma::deck::arc_reader 1]]
     }
-    return [applysigma::pool::run fine $jobs]
+    return [applysigma::pool::run fine $jobs -jobs [dict get $context jobs]]
 }
 
 # lightest load and longest slew of every cell, normal and fine
-set applysigma::pool::jobs [exec nproc]
 set work {}
 set probes {}
 foreach cell $cells {
@@ -64,8 +62,8 @@ foreach cell $cells {
     lassign [first_arc $info] arc edge
     set axes [committed_axes $cell]
     set last [lindex $axes 0 end]
-    set ramp [applysigma::deck::ramp_ps [dict get $context waveform rise] $last]
-    dict set probes $cell [list $info $arc $edge [list [list $last [lindex $axes 1 end] [expr {10 + $ramp + 20000}]]]]
+    set end [applysigma::deck::ramp_end_ps [dict get $context waveform rise] $last]
+    dict set probes $cell [list $info $arc $edge [list [list $last [lindex $axes 1 end] [expr {$end + 20000}]]]]
     dict set work $cell [list $info $arc $edge $axes]
 }
 set probed [simulate $context probe $probes]
@@ -78,10 +76,9 @@ dict for {cell item} $work {
 }
 set normal [simulate $context step $points]
 set fine [fine_steps $context $points]
-set applysigma::pool::jobs 2
 
 foreach cell $cells {
-    test step-$cell "R2: lightest load, longest slew of the committed grid within 1% of a fine fixed step ($cell)" -body {
+    test ngspice-step-$cell "R2: lightest load, longest slew of the committed grid within 1% of a fine fixed step ($cell)" -body {
         set result {}
         foreach name {delay transition} a [lindex [dict get $normal $cell] 0] b [lindex [dict get $fine $cell] 0] {
             set pct [expr {100.0 * abs($a - $b) / abs($b)}]
@@ -93,7 +90,7 @@ foreach cell $cells {
     } -result {}
 }
 
-test threads-1 {R11: two decks at once, neither above 1.2 CPU-seconds a second} -body {
+test ngspice-threads-1 {R11: two decks at once, neither above 1.2 CPU-seconds a second} -body {
     set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
     lassign [first_arc $info] arc edge
     set points {}
@@ -114,7 +111,7 @@ test threads-1 {R11: two decks at once, neither above 1.2 CPU-seconds a second} 
     list [dict size $applysigma::pool::times] $result
 } -result {2 {}}
 
-test window-1 {a crossing outside the window fails the job, with no value} -body {
+test ngspice-window-1 {a crossing outside the window fails the job, with no value} -body {
     set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
     lassign [first_arc $info] arc edge
     set work [dict create short [list $info $arc $edge [list [list 320 46.08 60]]]]
@@ -125,7 +122,7 @@ test window-1 {a crossing outside the window fails the job, with no value} -body
 
 # charge over swing against the integral of the AC input capacitance over
 # the DC bias, which is the same charge reached along another path
-test pincap-1 {input capacitance by charge over swing within 10% of an AC sweep} -body {
+test ngspice-pincap-1 {input capacitance by charge over swing within 10% of an AC sweep} -body {
     set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
     set vdd [dict get $corner vdd]
     set caps [pincaps $context [list $info]]
@@ -164,16 +161,16 @@ test pincap-1 {input capacitance by charge over swing within 10% of an AC sweep}
     format ok
 } -result ok
 
-test kit-1 {a wrong kit name fails with a clear error} -body {
+test ngspice-kit-1 {a wrong kit name fails with a clear error} -body {
     applysigma::kit::check nokit
 } -returnCodes error -result {kit-1: unknown kit 'nokit': applysigma characterises asap7 only}
 
-test kit-2 {the command line refuses a wrong kit} -body {
+test ngspice-kit-2 {the command line refuses a wrong kit} -body {
     list [catch {exec tclsh [file join $::root bin applysigma] characterise -kit nokit \
         -corner tt_0p50v_25c 2>@1} message] $message
 } -match glob -result {1 {applysigma: kit-1: unknown kit 'nokit': applysigma characterises asap7 only*}}
 
-test kit-3 {a cell of no asap7 flavour is refused} -body {
+test ngspice-kit-3 {a cell of no asap7 flavour is refused} -body {
     applysigma::kit::flavour INVx8_nokit
 } -returnCodes error -match glob -result {kit-8:*}
 

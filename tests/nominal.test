@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-namespace import applysigma::nominal::*
+namespace import applysigma::nominal::* applysigma::records::*
 
 set dir [makeDirectory nominal-stage]
 
@@ -13,37 +13,37 @@ set table [dict create slews {5 10} loads {0.36 0.72 1.44} \
     delay {{1 2 3} {4 5 6}} transition {{7 8 9} {10 11 12}} \
     worst {0.42 0.5 1.1 delay 7.5 0.54} missed 0]
 
-test tables-1 {nominal tables round trip through their stage file} -body {
+test nominal-tables-1 {nominal tables round trip through their stage file} -body {
     set path [file join $dir nominal.tcl]
     write_tables $path [dict create INV-A-Y-rise $table]
     expr {[read_tables $path] eq [dict create INV-A-Y-rise $table]}
 } -result 1
 
-test tables-2 {a table of the wrong size fails} -body {
+test nominal-tables-2 {a table of the wrong size fails} -body {
     read_tables [written short.tcl "table INV-A-Y-rise {5 10} {0.36 0.72 1.44} {{1 2 3} {4 5}} {{7 8 9} {10 11 12}} {0.42 0.5 1.1 delay 7.5 0.54} 0\n"]
-} -returnCodes error -match glob -result {nominal-14:*INV-A-Y-rise*}
+} -returnCodes error -match glob -result {records-5:*INV-A-Y-rise*}
 
-test tables-3 {a hex or non-finite value fails} -body {
+test nominal-tables-3 {a hex or non-finite value fails} -body {
     list [catch {read_tables [written hex.tcl "table T {5 0x10} {1 2} {{1 2} {3 4}} {{1 2} {3 4}} {0 0 0 delay 5 1} 0\n"]} a] \
         [catch {read_tables [written inf.tcl "table T {5 10} {1 2} {{1 2} {3 1e400}} {{1 2} {3 4}} {0 0 0 delay 5 1} 0\n"]} b] \
         [lindex [split $a :] 0] [lindex [split $b :] 0]
-} -result {1 1 nominal-11 nominal-11}
+} -result {1 1 records-2 records-2}
 
-test tables-4 {a missing, empty or garbled stage file fails} -body {
+test nominal-tables-4 {a missing, empty or garbled stage file fails} -body {
     list [catch {read_tables [file join $dir none.tcl]} a] \
         [catch {read_tables [written empty.tcl "# nothing\n"]} b] \
         [catch {read_tables [written garbled.tcl "table T \{5 10\n"]} c] \
         [catch {read_tables [written extra.tcl "table T 1 2 3 4 5 6 7 8\n"]} d] \
         [lmap m [list $a $b $c $d] {lindex [split $m :] 0}]
-} -result {1 1 1 1 {nominal-9 nominal-16 nominal-10 nominal-10}}
+} -result {1 1 1 1 {applysigma-6 records-7 records-1 records-1}}
 
-test tables-5 {a stage file is read, never evaluated} -body {
+test nominal-tables-5 {a stage file is read, never evaluated} -body {
     set path [written eval.tcl "table \[exec touch [file join $dir ran]\] 1 2 3 4 5 6\n"]
     catch {read_tables $path}
     file exists [file join $dir ran]
 } -result 0
 
-test tables-6 {a stage file written twice in one process is read afresh} -body {
+test nominal-tables-6 {a stage file written twice in one process is read afresh} -body {
     set path [file join $dir again.tcl]
     write_tables $path [dict create A $table]
     read_tables $path
@@ -51,7 +51,7 @@ test tables-6 {a stage file written twice in one process is read afresh} -body {
     dict keys [read_tables $path]
 } -result B
 
-test grid-1 {the grid round trips through its stage file} -body {
+test nominal-grid-1 {the grid round trips through its stage file} -body {
     set grid [dict create slews {2.5 5 10} loads {INV {Y {0.18 0.36}}} \
         largest 30.25 least 2.1 capacitance 0.27 templates {{delay_template_3x2 {2.5 5 10} {0.18 0.36}}}]
     set path [file join $dir grid.tcl]
@@ -61,27 +61,27 @@ test grid-1 {the grid round trips through its stage file} -body {
         [dict get $back least] [dict get $back capacitance]
 } -result {{2.5 5 10} {0.18 0.36} {{delay_template_3x2 {2.5 5 10} {0.18 0.36}}} 2.1 0.27}
 
-test grid-2 {a grid file without its slew index fails} -body {
+test nominal-grid-2 {a grid file without its slew index fails} -body {
     read_grid [written noslews.tcl "largest 1\nleast 1\ncapacitance 1\n"]
-} -returnCodes error -match glob -result {nominal-13:*slews*}
+} -returnCodes error -match glob -result {records-4:*slews*}
 
-test grid-3 {a template whose name does not match its indices fails} -body {
+test nominal-grid-3 {a template whose name does not match its indices fails} -body {
     read_grid [written badtemplate.tcl "slews {5 10}\nlargest 1\nleast 1\ncapacitance 1\ntemplate delay_template_2x3 {5 10} {1 2}\n"]
-} -returnCodes error -match glob -result {nominal-20:*delay_template_2x3*}
+} -returnCodes error -match glob -result {records-8:*delay_template_2x3*}
 
-test capacitance-1 {capacitances round trip and a garbled one fails} -body {
+test nominal-capacitance-1 {capacitances round trip and a garbled one fails} -body {
     set path [file join $dir caps.tcl]
     write_capacitances $path {INV-A-rise 0.3078 INV-A-fall 0.3017}
     list [read_capacitances $path] \
         [catch {read_capacitances [written badcap.tcl "capacitance INV-A-rise nan\n"]} m] \
         [lindex [split $m :] 0]
-} -result {{INV-A-rise 0.3078 INV-A-fall 0.3017} 1 nominal-11}
+} -result {{INV-A-rise 0.3078 INV-A-fall 0.3017} 1 records-2}
 
 set nand2 [dict create cell NAND2 pins {A {direction input} B {direction input} Y {direction output}} \
     arcs [list [dict create related A output Y sense negative_unate when "" \
         states [list [dict create side {B 1} sense negative_unate]]]]]
 
-test states-1 {arc edges take their side state and input edge from the states read back} -body {
+test nominal-states-1 {arc edges take their side state and input edge from the states read back} -body {
     set path [file join $dir states.tcl]
     applysigma::arcs::write_states $path {{NAND2 A Y rise negative_unate {B 1} {}} {NAND2 A Y fall negative_unate {B 1} {}}}
     set edges [arc_edges [list $nand2] [state_index [applysigma::arcs::read_states $path]]]
@@ -91,7 +91,7 @@ test states-1 {arc edges take their side state and input edge from the states re
     set result
 } -result {NAND2-A-Y-rise {B 1} {rise fall} NAND2-A-Y-fall {B 1} {fall rise}}
 
-test states-2 {an arc edge missing from the states fails} -body {
+test nominal-states-2 {an arc edge missing from the states fails} -body {
     arc_edges [list $nand2] [dict create NAND2-A-Y-rise {sense negative_unate side {B 1} when {}}]
 } -returnCodes error -match glob -result {nominal-3:*NAND2-A-Y-fall*}
 
@@ -104,7 +104,7 @@ set xor [dict create cell XOR pins {A {direction input} B {direction input} Y {d
     arcs [applysigma::arcs::groups [dict create related A output Y sense non_unate \
         states [list [dict create side {B 0} sense positive_unate] [dict create side {B 1} sense negative_unate]]]]]
 
-test states-3 {every state of an arc edge is a run, each with the input edge of its sense} -body {
+test nominal-states-3 {every state of an arc edge is a run, each with the input edge of its sense} -body {
     dict map {name item} [state_edges [list $xor $carry]] {lindex $item 2}
 } -result {XOR-A-Y-positive-rise-s0 {rise rise} XOR-A-Y-positive-fall-s0 {fall fall} XOR-A-Y-negative-rise-s0 {rise fall} XOR-A-Y-negative-fall-s0 {fall rise} CARRY-A-Y-rise-s0 {rise fall} CARRY-A-Y-fall-s0 {fall rise} CARRY-A-Y-rise-s1 {rise fall} CARRY-A-Y-fall-s1 {fall rise}}
 
@@ -113,7 +113,7 @@ proc corners {delays} {
     lmap delay $delays {list $delay [expr {$delay / 2.0}]}
 }
 
-test choose-1 {each edge is taken from its slowest state} -body {
+test nominal-choose-1 {each edge is taken from its slowest state} -body {
     set sides [dict create \
         CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {12 24 36 48}] \
         CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
@@ -121,14 +121,14 @@ test choose-1 {each edge is taken from its slowest state} -body {
     list [dict get $choice records] [dict get $choice probes]
 } -result {{{CARRY A Y rise negative_unate {B 1 C 0} {}} {CARRY A Y fall negative_unate {B 0 C 1} {}}} {CARRY-A-Y-rise {48 24.0} CARRY-A-Y-fall {45 22.5}}}
 
-test choose-6 {a non-unate arc writes both edges of each sense from that sense's state, with its condition} -body {
+test nominal-choose-6 {a non-unate arc writes both edges of each sense from that sense's state, with its condition} -body {
     set sides [dict create \
         XOR-A-Y-positive-rise-s0 [corners {10 20 30 40}] XOR-A-Y-positive-fall-s0 [corners {11 21 31 41}] \
         XOR-A-Y-negative-rise-s0 [corners {12 24 36 48}] XOR-A-Y-negative-fall-s0 [corners {15 25 35 45}]]
     dict get [choose [list $xor] $sides {pct 5.0 ps 2.0}] records
 } -result {{XOR A Y rise positive_unate {B 0} (!B)} {XOR A Y fall positive_unate {B 0} (!B)} {XOR A Y rise negative_unate {B 1} (B)} {XOR A Y fall negative_unate {B 1} (B)}}
 
-test choose-2 {a state slower at every corner leaves no gap} -body {
+test nominal-choose-2 {a state slower at every corner leaves no gap} -body {
     set sides [dict create \
         CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {13 24 36 48}] \
         CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
@@ -136,7 +136,7 @@ test choose-2 {a state slower at every corner leaves no gap} -body {
     list [format %.2f [dict get $gaps CARRY-A-Y-rise]] [format %.2f [dict get $gaps CARRY-A-Y-fall]]
 } -result {0.00 0.00}
 
-test choose-5 {a gap just inside and just past the bound} -body {
+test nominal-choose-5 {a gap just inside and just past the bound} -body {
     # s0 ahead of the chosen s1 at the first corner by 1.9 and 2.1 ps, over 2 ps
     lmap first {11.9 12.1} {
         set sides [dict create \
@@ -147,7 +147,7 @@ test choose-5 {a gap just inside and just past the bound} -body {
     }
 } -result {{{B 1 C 0} 0.95} {{B 1 C 0} 1.05}}
 
-test choose-3 {states that cross between corners: the gap says by how much} -body {
+test nominal-choose-3 {states that cross between corners: the gap says by how much} -body {
     # s1 is slower at three corners, s0 at the first by 16 ps against 10 ps,
     # 6 ps over 2 ps
     set sides [dict create \
@@ -157,13 +157,13 @@ test choose-3 {states that cross between corners: the gap says by how much} -bod
     list [lindex [dict get $choice records] 0 5] [format %.2f [dict get $choice gaps CARRY-A-Y-rise]]
 } -result {{B 1 C 0} 3.00}
 
-test choose-4 {a state without its corner runs, or with three, fails} -body {
+test nominal-choose-4 {a state without its corner runs, or with three, fails} -body {
     set sides [dict create CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {12 24 36}]]
     list [catch {choose [list $carry] [dict remove $sides CARRY-A-Y-rise-s1] {pct 5.0 ps 2.0}} a] [lindex [split $a :] 0] \
         [catch {choose [list $carry] $sides {pct 5.0 ps 2.0}} b] [lindex [split $b :] 0]
 } -result {1 nominal-18 1 nominal-19}
 
-test choose-7 {the transition spread is how far another state's transition runs past the chosen one's} -body {
+test nominal-choose-7 {the transition spread is how far another state's transition runs past the chosen one's} -body {
     # s1 is chosen on delay; at the third corner s0's transition is 20 ps
     # against 18 ps, 2 ps over the 2 ps floor, 1.0
     set sides [dict create \
@@ -174,13 +174,13 @@ test choose-7 {the transition spread is how far another state's transition runs 
         [format %.2f [dict get $choice spreads CARRY-A-Y-fall]]
 } -result {{B 1 C 0} 1.00 0.00}
 
-test sides-1 {corner runs round trip through their stage file, a garbled one fails} -body {
+test nominal-sides-1 {corner runs round trip through their stage file, a garbled one fails} -body {
     set path [file join $dir sides.tcl]
     write_sides $path [dict create XOR-A-Y-rise-s0 [corners {10 20 30 40}]]
     list [read_sides $path] \
         [catch {read_sides [written badsides.tcl "side X {{1 2} {3}}\n"]} m] [lindex [split $m :] 0] \
         [catch {read_sides [written nosides.tcl "# none\n"]} m] [lindex [split $m :] 0]
-} -result {{XOR-A-Y-rise-s0 {{10 5.0} {20 10.0} {30 15.0} {40 20.0}}} 1 nominal-21 1 nominal-22}
+} -result {{XOR-A-Y-rise-s0 {{10 5.0} {20 10.0} {30 15.0} {40 20.0}}} 1 records-9 1 records-10}
 
 # grid search with the probe replaced: every arc edge's transition is
 # TRANSITION {slew load} in ps, the delay 1 ps
@@ -206,24 +206,66 @@ proc fake_grid {transition} {
     }
 }
 
-test search-1 {the slew index doubles up to the largest transition, loads reach the least capacitance} -body {
+test nominal-search-1 {the slew index doubles up to the largest transition, loads reach the least capacitance} -body {
     # 158.4 ps at 160 ps and 1.44 fF
     set grid [fake_grid {expr {0.9 * $slew + 10 * $load}}]
     list [dict get $grid slews] [dict get $grid loads INV_TEST Y] [dict get $grid capacitance]
 } -result {{5 10 20 40 80 160} {0.32 0.72 1.44} 0.3285}
 
-test search-2 {a first point whose own transition falls below it is probed again} -body {
+test nominal-search-2 {a first point whose own transition falls below it is probed again} -body {
     # 4.5 ps at 5 ps, 4.4 ps at 4.5 ps, 4.38 ps at 4.4 ps, 4.36 ps at 4.3 ps
     set grid [fake_grid {expr {0.2 * $slew + 3.5 + 0 * $load}}]
     list [dict get $grid slews] [format %.4g [dict get $grid least]]
 } -result {{4.3 5 10 20} 4.36}
 
-test search-3 {a transition that keeps falling fails after the last round} -body {
+test nominal-search-3 {a transition that keeps falling fails after the last round} -body {
     fake_grid {expr {0.5 * $slew + 0 * $load}}
 } -returnCodes error -match glob -result {nominal-6:*}
 
-test search-4 {a transition past six doublings fails} -body {
+test nominal-search-4 {a transition past six doublings fails} -body {
     fake_grid {expr {$slew > 10 ? 1e6 : 10 + 0 * $load}}
 } -returnCodes error -match glob -result {grid-5:*}
+
+# early checks
+
+# one-cell run options
+proc early {folder args} {
+    set base [makeDirectory $folder]
+    dict merge [dict create corner tt_0p70v_25c \
+        limits [file join $::root signoff asap7.limits.toml] spec [file join $::root spec cells.tcl] \
+        cells INVx8_ASAP7_75t_R out [file join $base out] build [file join $base build] jobs 1] $args
+}
+
+# error and job folders made
+proc stopped {options} {
+    set status [catch {characterise $options} message]
+    list $status $message [llength [glob -nocomplain -directory [dict get $options build] */runs]]
+}
+
+test nominal-early-1 {a missing committed grid fails before the first job} -body {
+    stopped [early nominal-early-1 grid /nonexistent/grid.tcl]
+} -match glob -result {1 {applysigma-6: cannot read /nonexistent/grid.tcl: no such file or directory} 0}
+
+test nominal-early-2 {an output folder that cannot be written fails before the first job} -body {
+    set plain [makeFile "" nominal-early-plain]
+    list [stopped [early nominal-early-2 out [file join $plain out]]] \
+        [stopped [early nominal-early-2b out /sys/applysigma]]
+} -match glob -result {{1 {nominal-26: cannot write in the folder */nominal-early-plain/out/tt_0p70v_25c: *nominal-early-plain is a file, not a folder} 0} {1 {nominal-26: cannot write in the folder /sys/applysigma/tt_0p70v_25c: *} 0}}
+
+test nominal-early-3 {a build folder or cache that cannot be written fails before the first job} -body {
+    set plain [makeFile "" nominal-early-plain3]
+    list [lrange [stopped [early nominal-early-3 build [file join $plain build]]] 0 0] \
+        [string match {nominal-26: cannot write in the folder /sys/cache:*} \
+            [lindex [stopped [early nominal-early-3b cache /sys/cache]] 1]]
+} -result {1 1}
+
+test nominal-early-4 {a committed grid without the cell's loads fails before the first job} -body {
+    set grid [written early-grid.tcl "slews {5 10}\nloads OTHER_CELL Y {0.3 0.6}\nlargest 10\nleast 5\ncapacitance 0.3\n"]
+    stopped [early nominal-early-4 grid $grid]
+} -match glob -result {1 {nominal-23: INVx8_ASAP7_75t_R has no load index in */early-grid.tcl} 0}
+
+test nominal-early-5 {a job count that is not a positive integer is refused} -body {
+    list [catch {characterise [early nominal-early-5 jobs 0]} a] $a [catch {characterise [early nominal-early-5 jobs x]} b] $b
+} -result {1 {nominal-25: jobs is '0', not a positive integer} 1 {nominal-25: jobs is 'x', not a positive integer}}
 
 cleanupTests

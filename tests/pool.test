@@ -30,8 +30,7 @@ proc pool {stage names after reader {then {}}} {
     set launcher [list env PATH=$::bin:$::env(PATH) \
         sh -c "\"\$@\"; status=\$?; cd \"\$5\" && $after; exit \$status" launch]
     isolated [list apply {{launcher stage jobs then} {
-        set applysigma::pool::launcher $launcher
-        set result [applysigma::pool::run $stage $jobs]
+        set result [applysigma::pool::run $stage $jobs -jobs 2 -launcher $launcher]
         if {$then ne ""} {
             set result [uplevel #0 $then]
         }
@@ -41,29 +40,29 @@ proc pool {stage names after reader {then {}}} {
 
 set measure [list apply {{dir} {applysigma::deck::results $dir v}}]
 
-test cpu-1 {CPU seconds are the children's user and system time of the shell} -body {
+test pool-cpu-1 {CPU seconds are the children's user and system time of the shell} -body {
     set dir [makeDirectory pool-cpu]
     makeFile "0m0.010s 0m0.002s\n1m2.500s 0m0.500s" times.out $dir
     applysigma::pool::cpu_seconds $dir
 } -result 63.0
 
-test cpu-2 {a job with no times file has no CPU figure, not zero} -body {
+test pool-cpu-2 {a job with no times file has no CPU figure, not zero} -body {
     applysigma::pool::cpu_seconds [makeDirectory pool-none]
 } -result {}
 
-test cpu-3 {a garbled times line fails} -body {
+test pool-cpu-3 {a garbled times line fails} -body {
     set dir [makeDirectory pool-garbled]
     makeFile "0m0.010s 0m0.002s\n1m2.500s garbled" times.out $dir
     applysigma::pool::cpu_seconds $dir
 } -returnCodes error -match glob -result {pool-6: *times.out: cannot read the CPU times in *garbled*}
 
-test cpu-4 {a times file cut to one line fails} -body {
+test pool-cpu-4 {a times file cut to one line fails} -body {
     set dir [makeDirectory pool-short]
     makeFile "0m0.010s 0m0.002s" times.out $dir
     applysigma::pool::cpu_seconds $dir
 } -returnCodes error -match glob -result {pool-6: *}
 
-test run-1 {a failed job is named and gets no value} -body {
+test pool-run-1 {a failed job is named and gets no value} -body {
     set dir [makeDirectory pool-fail]
     set channel [open [file join $dir bad.sp] w]
     puts $channel "bad deck\nthis is not spice\n.end"
@@ -75,13 +74,13 @@ test run-1 {a failed job is named and gets no value} -body {
         [file exists [file join $dir result.tcl]]
 } -result {1 1 0}
 
-test run-2 {a good job leaves its log, times and result, and no other file} -body {
+test pool-run-2 {a good job leaves its log, times and result, and no other file} -body {
     set result [pool good good : $measure]
     set dir [file join [temporaryDirectory] pool-$::folders-good]
     list $result [lsort [glob -tails -directory $dir *]] [viewFile result.tcl $dir]
 } -result {{good {v 1.5}} {ngspice.log result.tcl times.out} {set result {v 1.5}}}
 
-test run-3 {a reader that raises fails the stage with its errorInfo} -body {
+test pool-run-3 {a reader that raises fails the stage with its errorInfo} -body {
     list [catch {pool raise raise : {apply {{dir} {expr {1 / 0}}}}} message options] \
         [string match "pool-1: 1 of 1 raise jobs failed\n  raise (*): divide by zero" $message] \
         [string match "*raise (*):\ndivide by zero*expr {1 / 0}*" [dict get $options -errorinfo]]
@@ -89,7 +88,7 @@ test run-3 {a reader that raises fails the stage with its errorInfo} -body {
 
 # a folder in the way of result.tcl would take the file inside it, so the
 # reader puts a plain file where the job's folder was
-test run-4 {a result that cannot be written fails its job, and the other job still ends} -body {
+test pool-run-4 {a result that cannot be written fails its job, and the other job still ends} -body {
     set reader {apply {{dir} {
         if {[string match *-blocked $dir]} {
             file delete -force $dir
@@ -102,48 +101,50 @@ test run-4 {a result that cannot be written fails its job, and the other job sti
         [file exists [file join [temporaryDirectory] pool-$::folders-clear result.tcl]]
 } -result {1 1 1}
 
-test run-5 {a job with no times file fails, never counts zero CPU} -body {
+test pool-run-5 {a job with no times file fails, never counts zero CPU} -body {
     list [catch {pool missing missing {rm times.out} $measure} message] \
         [string match "pool-1: 1 of 1 missing jobs failed\n  missing (*): pool-5: no CPU figure*" $message]
 } -result {1 1}
 
-test run-6 {a job with a garbled times file fails} -body {
+test pool-run-6 {a job with a garbled times file fails} -body {
     list [catch {pool garbled garbled {echo garbled >times.out} $measure} message] \
         [string match "*garbled (*): pool-6: *" $message]
 } -result {1 1}
 
-test run-7 {a run that exits with an error fails its job} -body {
+test pool-run-7 {a run that exits with an error fails its job} -body {
     list [catch {pool exit exit {exit 7} $measure} message] \
         [string match "*exit (*): pool-4: child process exited abnormally, see *ngspice.log" $message]
 } -result {1 1}
 
-test run-8 {jobs that cannot be started fail and the pool still ends} -body {
+test pool-run-8 {jobs that cannot be started fail and the pool still ends} -body {
     set jobs [lmap name {a b} {
         dict create name $name dir [makeDirectory pool-start-$name] deck $name.sp points 1 reader list
     }]
     isolated [list apply {{jobs} {
-        set applysigma::pool::launcher [list /nonexistent/launcher]
-        catch {applysigma::pool::run start $jobs} message
+        catch {applysigma::pool::run start $jobs -launcher [list /nonexistent/launcher]} message
         return $message
     }} $jobs]
 } -match glob -result "pool-1: 2 of 2 start jobs failed\n  a (*): couldn't execute*\n  b (*): couldn't execute*"
 
-test run-9 {a job with no reader is refused before anything runs} -body {
+test pool-run-9 {a job with no reader is refused before anything runs} -body {
     isolated [list applysigma::pool::run unit [list [dict create name a dir [makeDirectory pool-reader] \
         deck a.sp points 1]]]
 } -returnCodes error -match glob -result {pool-3: a unit job has no reader: *}
 
-test jobs-1 {the pool refuses a job count of 0 or x, and takes 1} -body {
+test pool-jobs-1 {the pool refuses a job count of 0 or x, and takes 1} -body {
     lmap jobs {0 x 1} {
         isolated [list apply {{jobs} {
-            set applysigma::pool::jobs $jobs
-            catch {applysigma::pool::run none {}} message
+            catch {applysigma::pool::run none {} -jobs $jobs} message
             return $message
         }} $jobs]
     }
 } -result {{pool-2: jobs is '0', not a positive integer} {pool-2: jobs is 'x', not a positive integer} {}}
 
-test stats-1 {a stage name with spaces, slashes and a comma is printed whole} -body {
+test pool-options-1 {an unknown option or one without its value is refused} -body {
+    list [catch {applysigma::pool::run none {} -job 2} a] $a [catch {applysigma::pool::run none {} -jobs} b] $b
+} -result {1 {pool-11: run: '-job' is not -jobs, -cache or -launcher} 1 {pool-10: run: options '-jobs' are not pairs of -jobs, -cache and -launcher}}
+
+test pool-stats-1 {a stage name with spaces, slashes and a comma is printed whole} -body {
     pool {tt_0p70v_25c/pin cap A,B} {a b} : $measure {applysigma::pool::stats}
 } -match glob -result {{tt_0p70v_25c/pin cap A,B      2 decks       6 transients       *.* cpu-s      0 hits}}
 

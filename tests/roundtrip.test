@@ -28,14 +28,22 @@ foreach name $fixed {
         expr {[parse_file $copy] eq $tree}
     } -result 1
 
-    test peer-$name "the peer parser agrees with the tree written to $name" -body {
+    # a shipped table that the quick pass left to the exact one would make
+    # every read of the kit slow
+    test roundtrip-check-$name "every table of $name passes the checks, and the quick pass clears them" -body {
+        set tree $::written($name)
+        list [applysigma::edit::Quick $tree [applysigma::edit::templates $tree] 1] \
+            [applysigma::edit::check_library $tree [file join $kit $name]]
+    } -result {1 {}}
+
+    test roundtrip-peer-$name "the peer parser agrees with the tree written to $name" -body {
         set result [peer::compare [file join $copies $name] $::written($name)]
         puts "written $name: [dict get $result summary]"
         list [dict get $result status] [dict get $result summary]
     } -match glob -result {agree {peer: agree *}}
 
     # a fault of the first parse is written out faithfully and agrees above
-    test peer-shipped-$name "the peer parser reads the shipped $name as applysigma does" -body {
+    test roundtrip-peer-shipped-$name "the peer parser reads the shipped $name as applysigma does" -body {
         set result [peer::compare [file join $kit $name] $::written($name)]
         puts "shipped $name: [dict get $result summary]"
         unset ::written($name)

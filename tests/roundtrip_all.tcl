@@ -130,8 +130,8 @@ set commit [exec git -C $root rev-parse --short HEAD]
 set dirty [expr {[exec git -C $root status --porcelain -- lib tests] ne "" ? " with uncommitted changes in lib/ or tests/" : ""}]
 set lines {}
 lappend lines "# Round trip of the shipped ASAP7 Liberty files" ""
-lappend lines "Every Liberty file below `\$FLOW_HOME/platforms/asap7/lib` was parsed, written\
-    to build/roundtrip/ and parsed again, and the two trees were compared node by node.\
+lappend lines "Every Liberty file below `\$FLOW_HOME/platforms/asap7/lib` was parsed, its tables\
+    checked, written to build/roundtrip/ and parsed again, and the two trees were compared node by node.\
     Each file ran in a tclsh of its own, [dict get $options -jobs] at once."
 lappend lines "This file is written by tests/roundtrip_all.tcl (`make roundtrip-all`)." ""
 lappend lines "Run: `make roundtrip-all JOBS=$jobs` at commit $commit$dirty,\
@@ -153,7 +153,7 @@ foreach key $order {
 lappend lines [format "| all | %d | %d | %.1f | %d | %.1f |" [dict get $total names] \
     [dict get $total identical] [expr {[dict get $total bytes] / 1e6}] [dict get $total groups] \
     [dict get $total seconds]] ""
-lappend lines "Seconds are the wall time of each file's parse, write (gzip where the name ends in .gz) and second parse, added up."
+lappend lines "Seconds are the wall time of each file's parse, table check, write (gzip where the name ends in .gz) and second parse, added up."
 if {[llength $links]} {
     lappend lines "One name is a symbolic link, read through to its target: [join $links {, }]."
 }

@@ -272,14 +272,7 @@ proc applysigma::arcs::write_states {path records} {
 
 # states.tcl as write_states leaves it, read as data and never sourced
 proc applysigma::arcs::read_states {path} {
-    if {[catch {open $path} channel]} {
-        fail arcs-7 "cannot read $path: $channel"
-    }
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [read_text $path]
     set records {}
     set number 0
     foreach line [split $text \n] {

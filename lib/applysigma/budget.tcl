@@ -32,7 +32,7 @@ proc applysigma::budget::read_stats {path} {
     if {![file readable $path]} {
         fail budget-2 "no stats file at $path"
     }
-    set text [kit::read_text $path]
+    set text [read_text $path]
     set stats [dict create]
     set number 0
     foreach line [split $text \n] {

@@ -53,9 +53,7 @@ proc applysigma::cache::program_files {} {
         return $result
     }
     lappend result $spinit
-    set channel [open $spinit]
-    set text [read $channel]
-    close $channel
+    set text [read_text $spinit]
     foreach {- path} [regexp -all -inline -line {^\s*codemodel\s+(\S+)\s*$} $text] {
         if {![file isfile $path]} {
             fail cache-17 "$spinit loads $path, which does not exist"
@@ -168,10 +166,7 @@ proc applysigma::cache::files {deck text} {
         } elseif {[dict exists $named $from]} {
             set pairs [dict get $named $from]
         } else {
-            set channel [open $from]
-            set content [read $channel]
-            close $channel
-            set pairs [names $from $content]
+            set pairs [names $from [read_text $from]]
             dict set named $from $pairs
         }
         foreach {kind path} $pairs {
@@ -198,9 +193,7 @@ proc applysigma::cache::key {job} {
     if {![file isfile $deck]} {
         fail cache-12 "the deck $deck does not exist"
     }
-    set channel [open $deck rb]
-    set bytes [read $channel]
-    close $channel
+    set bytes [read_text $deck binary]
 
     set readers [file join $::applysigma::root lib applysigma deck.tcl]
     set files [concat [program_files] [files $deck [encoding convertfrom utf-8 $bytes]]]
@@ -226,10 +219,7 @@ proc applysigma::cache::lookup {folder key valueVar} {
     if {![file isfile $path]} {
         return 0
     }
-    set channel [open $path rb]
-    set stored [read $channel]
-    close $channel
-    if {$stored ne $text} {
+    if {[read_text $path binary] ne $text} {
         return 0
     }
 
@@ -239,7 +229,7 @@ proc applysigma::cache::lookup {folder key valueVar} {
     if {![file isfile $path]} {
         fail cache-13 "$entry has a matching key.txt and no result.tcl, delete the entry"
     }
-    set content [kit::read_text $path]
+    set content [read_text $path]
     if {[catch {llength $content} count] || $count != 3 || [lrange $content 0 1] ne {set result}} {
         fail cache-14 "$path is not 'set result VALUE', delete the entry"
     }

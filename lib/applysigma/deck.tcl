@@ -1,5 +1,5 @@
 namespace eval applysigma::deck {
-    namespace export fill write results template thresholds waveform pwl ramp_ps \
+    namespace export fill write results template thresholds waveform pwl ramp_ps ramp_end_ps \
         arc arc_reader pincap pincap_reader
 
     # start of every input edge
@@ -10,11 +10,7 @@ namespace eval applysigma::deck {
 }
 
 proc applysigma::deck::template {name} {
-    set path [file join $::applysigma::root decks $name]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    read_text [file join $::applysigma::root decks $name]
 }
 
 # fill @NAME@ placeholders; one left over is an error
@@ -42,9 +38,7 @@ proc applysigma::deck::results {dir expected} {
     if {![file readable $path]} {
         fail deck-13 "no ngspice log at $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     foreach pattern {{^Error[: ].*$} {^\s*meas\s.*failed.*$} {^.*simulation\(s\) aborted.*$} {^.*doAnalyses:.*$}} {
         if {[regexp -line -nocase $pattern $text line]} {
             fail deck-2 "ngspice: [string trim $line]"
@@ -143,6 +137,12 @@ proc applysigma::deck::ramp_ps {waveform slew} {
     return [expr {[lindex [dict get $waveform times] end] * $slew}]
 }
 
+# input ramp end
+proc applysigma::deck::ramp_end_ps {waveform slew} {
+    variable start_ps
+    return [expr {$start_ps + [ramp_ps $waveform $slew]}]
+}
+
 # input sources
 proc applysigma::deck::sources {info related source side vdd} {
     set lines {}
@@ -221,8 +221,9 @@ proc applysigma::deck::arc_reader {count dir} {
 }
 
 # pin-capacitance bench
-proc applysigma::deck::pincap {context info pin side edge loads stop} {
+proc applysigma::deck::pincap {context info pin side edge loads after} {
     variable pincap_slew_ps
+    set stop [expr {[ramp_end_ps [dict get $context waveform rise] $pincap_slew_ps] + $after}]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
     set rising [expr {$edge eq "rise"}]

@@ -1,11 +1,353 @@
 namespace eval applysigma::edit {
-    namespace export join_cells subset merge scale split
+    namespace export join_cells subset merge scale split read_library write_library \
+        check_library templates check_cell
+
+    # a decimal as liberty::decimal takes it.  An exponent of at most two
+    # digits keeps it finite without reading its value, so a longer one is
+    # left to the exact check.
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]{1,2})?}
+    variable row_pattern
+}
+
+# reading and writing
+
+proc applysigma::edit::read_library {path} {
+    set tree [liberty::parse_file $path]
+    check_library $tree $path
+    return $tree
+}
+
+# PATH is read again for the line of a fault where TEXT is not given
+proc applysigma::edit::check_library {tree path {text ""}} {
+    set locate [list $path $path $text]
+    set library [Library $tree $locate]
+    Cells $tree $locate
+    Verify $tree [templates $library] "the library" $locate 1
+}
+
+# checked before writing
+proc applysigma::edit::write_library {tree path} {
+    set locate [list "cannot write $path" "" ""]
+    set library [Library $tree $locate]
+    Cells $tree $locate
+    Verify $tree [templates $library] "the library" $locate 0
+    liberty::write_file $tree $path
+}
+
+proc applysigma::edit::check_cell {cell templates source} {
+    Verify [list $cell] $templates "the library" [list $source "" ""] 0
+}
+
+# templates as {NAME {VARIABLES {AXIS INDEX ...}} ...}
+proc applysigma::edit::templates {tree} {
+    if {[lindex $tree 0] eq "group"} {
+        set library $tree
+    } else {
+        set library [liberty::library $tree]
+    }
+    set result {}
+    foreach node [lindex $library 3] {
+        if {[lindex $node 0] ne "group" || ![string match *_template [lindex $node 1]]} continue
+        set variables 0
+        set indices {}
+        foreach child [lindex $node 3] {
+            set kind [lindex $child 0]
+            if {$kind eq "simple" && [regexp {^variable_([1-3])$} [lindex $child 1] -> axis]} {
+                set variables [expr {max($variables, $axis)}]
+            } elseif {$kind eq "complex" && [regexp {^index_([1-3])$} [lindex $child 1] -> axis]} {
+                dict set indices $axis [join [lindex $child 2] ,]
+            }
+        }
+        dict set result [liberty::unquote [lindex $node 2 0]] [list $variables $indices]
+    }
+    return $result
+}
+
+# the one library group
+proc applysigma::edit::Library {tree locate} {
+    set position -1
+    set found [lmap node $tree {
+        incr position
+        if {![IsLibrary $node]} continue
+        set position
+    }]
+    if {[llength $found] == 1} {
+        return [lindex $tree [lindex $found 0]]
+    }
+    if {[llength $found] > 1} {
+        liberty::library $tree [Where {*}$locate [Ordinal $tree [lindex $found 1]]]
+    }
+    liberty::library $tree [lindex $locate 0]
+}
+
+# a cell twice in the library makes ABC abort
+proc applysigma::edit::Cells {tree locate} {
+    set top -1
+    foreach library $tree {
+        incr top
+        if {![IsLibrary $library]} continue
+        set seen {}
+        set position -1
+        foreach node [lindex $library 3] {
+            incr position
+            if {![IsCell $node]} continue
+            set name [CellName $node]
+            if {[dict exists $seen $name]} {
+                fail edit-35 "[Where {*}$locate [Ordinal $tree [list $top $position]]]: cell ($name)\
+                    is in the library twice"
+            }
+            dict set seen $name {}
+        }
+    }
+}
+
+# tables
+
+# Quick clears nearly every valid library, and Exact walks what it leaves
+# and fails at the first fault.  Parsed rows hold no line break.
+proc applysigma::edit::Verify {nodes templates owner locate parsed} {
+    if {![Quick $nodes $templates $parsed]} {
+        set ordinal -1
+        set shapes {}
+        Exact $nodes {} $templates $owner $locate ordinal
+    }
+}
+
+# A regexp a row costs about as much as the parse, so rows of one length
+# are joined and matched by one regexp.
+proc applysigma::edit::Quick {nodes templates parsed} {
+    set shapes {}
+    if {![Collect $nodes]} {
+        return 0
+    }
+    foreach length [array names rowsets] {
+        set rows [concat {*}$rowsets($length)]
+        if {$length > 256 || (!$parsed && [lsearch -glob $rows "*\n*"] >= 0)} {
+            return 0
+        }
+        if {![regexp [RowPattern $length] [join $rows \n]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# rows by length
+proc applysigma::edit::Collect {nodes} {
+    upvar 1 shapes shapes rowsets rowsets templates templates
+    foreach child $nodes {
+        if {[lindex $child 0] ne "group"} continue
+        set inner [lindex $child 3]
+        set at [lsearch -exact -index 1 $inner values]
+        if {$at < 0} {
+            if {![Collect $inner]} {
+                return 0
+            }
+            continue
+        }
+        set values [lindex $inner $at]
+        set key [list [lindex $child 2 0] [lindex $values 0] [lreplace $inner $at $at]]
+        if {![dict exists $shapes $key]} {
+            dict set shapes $key [QuickShape {*}$key $templates]
+        }
+        lassign [dict get $shapes $key] count length
+        set rows [lindex $values 2]
+        if {[llength $rows] != $count} {
+            return 0
+        }
+        lappend rowsets($length) $rows
+    }
+    return 1
+}
+
+# {ROWS LENGTH}, -1 rows for a fault
+proc applysigma::edit::QuickShape {template kind others templates} {
+    set own {}
+    foreach kid $others {
+        if {[lindex $kid 0] eq "complex" && [lindex $kid 1] in {index_1 index_2 index_3}} {
+            dict set own [lindex $kid 1] [join [lindex $kid 2] ,]
+        }
+    }
+    set shape [Shape [liberty::unquote $template] $own $templates ""]
+    if {$kind ne "complex" || [lindex $shape 0] ne "ok"} {
+        return {-1 0}
+    }
+    lrange $shape 1 2
+}
+
+# LENGTH decimals a line
+proc applysigma::edit::RowPattern {length} {
+    variable number
+    variable row_pattern
+    if {![info exists row_pattern($length)]} {
+        set item "\[ \t\r\]*$number\[ \t\r\]*"
+        set row $item
+        if {$length > 1} {
+            append row "(?:,$item){[expr {$length - 1}]}"
+        }
+        set row_pattern($length) "^$row\(?:\n$row)*\$"
+    }
+    return $row_pattern($length)
+}
+
+# {ok ROWS LENGTH}, or the fault as {ID MESSAGE} or {numbers TEXT LABEL}.
+# An index that the table lacks is the template's.  N indices give the
+# product of the first N-1 lengths as rows, each as long as the last.
+proc applysigma::edit::Shape {template own templates owner} {
+    if {$template eq "scalar"} {
+        set variables 0
+        set given {}
+    } elseif {$template eq ""} {
+        return [list edit-37 "names no template"]
+    } elseif {[dict exists $templates $template]} {
+        lassign [dict get $templates $template] variables given
+    } else {
+        return [list edit-6 "uses template $template, which $owner does not define"]
+    }
+
+    set axes $variables
+    foreach axis [concat [dict keys $given] [lmap name [dict keys $own] {string index $name end}]] {
+        set axes [expr {max($axes, $axis)}]
+    }
+    set sizes {}
+    for {set axis 1} {$axis <= $axes} {incr axis} {
+        if {[dict exists $own index_$axis]} {
+            set text [dict get $own index_$axis]
+            set label index_$axis
+        } elseif {[dict exists $given $axis]} {
+            set text [dict get $given $axis]
+            set label "index_$axis of template $template"
+        } else {
+            return [list edit-34 "has no index_$axis, and template $template gives none"]
+        }
+        if {[catch {liberty::numbers $text} numbers]} {
+            return [list numbers $text $label]
+        }
+        foreach before [lrange $numbers 0 end-1] after [lrange $numbers 1 end] {
+            if {$after <= $before} {
+                return [list edit-33 "has $label \"$text\", which is not strictly increasing"]
+            }
+        }
+        lappend sizes [llength $numbers]
+    }
+
+    set rows 1
+    foreach size [lrange $sizes 0 end-1] {
+        set rows [expr {$rows * $size}]
+    }
+    return [list ok $rows [expr {[llength $sizes] ? [lindex $sizes end] : 1}]]
+}
+
+# first fault
+proc applysigma::edit::Exact {nodes ancestors templates owner locate ordinalVar} {
+    upvar 1 $ordinalVar ordinal shapes shapes
+    foreach node $nodes {
+        if {[lindex $node 0] ne "group"} continue
+        incr ordinal
+        set inner [lindex $node 3]
+        set values [lsearch -inline -exact -index 1 [lsearch -all -inline -exact -index 0 $inner complex] values]
+        if {$values eq ""} {
+            Exact $inner [list {*}$ancestors $node] $templates $owner $locate ordinal
+            continue
+        }
+        CheckTable $node $values $ancestors $templates $owner [list {*}$locate $ordinal]
+        incr ordinal [liberty::count_groups $inner]
+    }
+}
+
+# faults of one table
+proc applysigma::edit::CheckTable {node values ancestors templates owner place} {
+    upvar 1 shapes shapes
+    set own {}
+    foreach kid [lindex $node 3] {
+        if {[lindex $kid 0] eq "complex" && [lindex $kid 1] in {index_1 index_2 index_3}} {
+            dict set own [lindex $kid 1] [join [lindex $kid 2] ,]
+        }
+    }
+    set template [liberty::unquote [lindex $node 2 0]]
+    if {![dict exists $shapes $template $own]} {
+        dict set shapes $template $own [Shape $template $own $templates $owner]
+    }
+    set shape [dict get $shapes $template $own]
+    switch -exact -- [lindex $shape 0] {
+        ok {
+            lassign $shape - count length
+        }
+        numbers {
+            liberty::numbers [lindex $shape 1] \
+                "[Where {*}$place]: [Table $node $ancestors], [lindex $shape 2]"
+        }
+        default {
+            fail [lindex $shape 0] "[Where {*}$place]: [Table $node $ancestors] [lindex $shape 1]"
+        }
+    }
+
+    set rows [lindex $values 2]
+    if {[llength $rows] != $count} {
+        set found [expr {[llength $rows] == 1 ? "1 row" : "[llength $rows] rows"}]
+        fail edit-31 "[Where {*}$place]: [Table $node $ancestors] has $found of values, not $count"
+    }
+    if {$length <= 256 && [lsearch -glob $rows "*\n*"] < 0
+            && [regexp [RowPattern $length] [join $rows \n]]} {
+        return
+    }
+    set position 0
+    foreach row $rows {
+        incr position
+        if {[catch {liberty::numbers $row} numbers]} {
+            liberty::numbers $row "[Where {*}$place]: [Table $node $ancestors], values row $position"
+        }
+        if {[llength $numbers] != $length} {
+            set found [expr {[llength $numbers] == 1 ? "1 value" : "[llength $numbers] values"}]
+            fail edit-32 "[Where {*}$place]: [Table $node $ancestors] has $found in row $position,\
+                not $length"
+        }
+    }
+}
+
+# table place
+proc applysigma::edit::Table {node ancestors} {
+    if {[llength $ancestors] > 1 && [IsLibrary [lindex $ancestors 0]]} {
+        set ancestors [lrange $ancestors 1 end]
+    }
+    set table [lindex $node 1]
+    if {[llength $ancestors]} {
+        append table " of " [join [lmap ancestor $ancestors {Label $ancestor}]]
+    }
+    return $table
+}
+
+# LOCATE is {SOURCE PATH TEXT}, and a PATH adds the group's line
+proc applysigma::edit::Where {source path text ordinal} {
+    if {$path eq ""} {
+        return $source
+    }
+    if {$text eq ""} {
+        set text [liberty::read_file $path]
+    }
+    return "$source:[liberty::group_line $text $ordinal]"
+}
+
+# group ordinal in header order
+proc applysigma::edit::Ordinal {nodes path} {
+    set position [lindex $path 0]
+    set ordinal 0
+    foreach node [lrange $nodes 0 $position-1] {
+        if {[lindex $node 0] eq "group"} {
+            incr ordinal [expr {1 + [liberty::count_groups [lindex $node 3]]}]
+        }
+    }
+    if {[llength $path] > 1} {
+        incr ordinal [expr {1 + [Ordinal [lindex $nodes $position 3] [lrange $path 1 end]]}]
+    }
+    return $ordinal
 }
 
 # join of a corner
+
 proc applysigma::edit::join_cells {dir out} {
     set header [file join $dir header.lib]
-    set top [liberty::parse_file $header]
+    set top [read_library $header]
     set library [liberty::library $top]
     set children [liberty::children $library]
 
@@ -14,34 +356,39 @@ proc applysigma::edit::join_cells {dir out} {
         fail edit-2 "$header has no time_unit"
     }
 
-    set templates {}
-    foreach node $children {
-        if {[liberty::kind $node] eq "group" && [string match *_template [liberty::type $node]]} {
-            lappend templates [liberty::unquote [lindex [liberty::args $node] 0]]
-        }
-    }
-
+    # cell files, plain or gzipped
     set files {}
-    foreach path [glob -nocomplain -directory $dir *.lib] {
-        if {$path ne $header} {
-            lappend files [list [file rootname [file tail $path]] $path]
+    foreach path [lsort [glob -nocomplain -directory $dir *.lib *.lib.gz]] {
+        if {$path eq $header} continue
+        set tail [file tail $path]
+        set name [string range $tail 0 end-[expr {[string match *.gz $tail] ? 7 : 4}]]
+        if {[dict exists $files $name]} {
+            fail edit-38 "$dir holds cell $name twice, as [file tail [dict get $files $name]] and $tail"
         }
+        dict set files $name $path
     }
-    if {![llength $files]} {
+    if {![dict size $files]} {
         fail edit-3 "no cell file next to $header"
     }
-    foreach file [lsort -index 0 $files] {
-        lappend children [cell_of [lindex $file 1] $header $templates]
+
+    # a header cell with a file of its own
+    foreach node $children {
+        if {[IsCell $node] && [dict exists $files [CellName $node]]} {
+            fail edit-39 "$header holds cell ([CellName $node]), which\
+                [dict get $files [CellName $node]] holds as well"
+        }
     }
 
+    set templates [templates $library]
+    foreach name [lsort [dict keys $files]] {
+        lappend children [cell_of [dict get $files $name] $name $header $templates]
+    }
     liberty::write_file [WithLibrary $top [liberty::with_children $library $children]] $out
     return $out
 }
 
-# the one cell group of PATH, which must be cell (CELL) for CELL.lib and use
-# only the TEMPLATES of HEADER.  A cell twice in the library makes ABC abort.
-proc applysigma::edit::cell_of {path header templates} {
-    set name [file rootname [file tail $path]]
+# the cell group of PATH
+proc applysigma::edit::cell_of {path name header templates} {
     set cells {}
     foreach node [liberty::parse_file $path] {
         if {[liberty::kind $node] eq "comment"} continue
@@ -57,17 +404,8 @@ proc applysigma::edit::cell_of {path header templates} {
     if {$found ne [list $name]} {
         fail edit-5 "$path holds cell ([join $found {), cell (}]); it must hold cell ($name) only"
     }
-
-    # scalar is Liberty's own template
-    set cell [lindex $cells 0]
-    foreach {where table} [tables $cell] {
-        set template [liberty::unquote [lindex [liberty::args $table] 0]]
-        if {$template ne "scalar" && $template ni $templates} {
-            fail edit-6 "$path: [liberty::type $table] of [join $where { }] uses template\
-                $template, which $header does not define"
-        }
-    }
-    return $cell
+    Verify $cells $templates $header [list $path $path ""] 1
+    return [lindex $cells 0]
 }
 
 # tables with their paths
@@ -85,11 +423,16 @@ proc applysigma::edit::tables {node {where {}}} {
     return $result
 }
 
-# timing groups have no name, so they are told apart by related_pin
+# timing and internal_power groups have no name, so they are told apart
+# by related_pin, or by when where an internal_power group has no pin
 proc applysigma::edit::Label {node} {
     set arguments [join [liberty::args $node] {, }]
-    if {[liberty::type $node] eq "timing"} {
-        set arguments "related_pin [liberty::unquote [liberty::attr_or $node related_pin ?]]"
+    set pin [liberty::unquote [liberty::attr_or $node related_pin ?]]
+    set when [liberty::attr_or $node when ""]
+    if {[liberty::type $node] eq "timing" || ([liberty::type $node] eq "internal_power" && $pin ne "?")} {
+        set arguments "related_pin $pin"
+    } elseif {[liberty::type $node] eq "internal_power" && $when ne ""} {
+        set arguments "when \"$when\""
     }
     return "[liberty::type $node] ($arguments)"
 }
@@ -124,10 +467,18 @@ proc applysigma::edit::subset {tree cells} {
     set library [liberty::library $tree]
     set kept {}
     set found {}
+    set seen {}
     foreach node [liberty::children $library] {
         if {![IsCell $node]} {
             lappend kept $node
-        } elseif {[CellName $node] in $cells} {
+            continue
+        }
+        if {[dict exists $seen [CellName $node]]} {
+            fail edit-36 "subset: cell [CellName $node] is in library\
+                [join [liberty::args $library] {, }] twice"
+        }
+        dict set seen [CellName $node] {}
+        if {[CellName $node] in $cells} {
             lappend kept $node
             lappend found [CellName $node]
         }
@@ -150,24 +501,39 @@ proc applysigma::edit::merge {sources args} {
     if {![llength $sources]} {
         fail edit-8 "merge: no library given"
     }
+    lassign [MergeOptions $args] name settings
+    set named [NamedFields $settings $name]
+    lassign [Parts $sources] paths tops headers cells names
+    SameFields $named $paths $headers
+    set children [HeaderNodes $paths $headers $settings $named]
+    set library [liberty::group library [LibraryName $name $paths $names] [concat $children $cells]]
+    OuterComments $tops $library
+}
+
+# options
+proc applysigma::edit::MergeOptions {arguments} {
     set options {-name "" -set {}}
-    foreach {option value} $args {
-        if {$option ni {-name -set} || [llength $args] % 2} {
-            fail edit-9 "merge: options '$args' are not -name NAME and -set {FIELD VALUE ...}"
+    foreach {option value} $arguments {
+        if {$option ni {-name -set} || [llength $arguments] % 2} {
+            fail edit-9 "merge: options '$arguments' are not -name NAME and -set {FIELD VALUE ...}"
         }
         dict set options $option $value
     }
-    set name [dict get $options -name]
-    set settings [dict get $options -set]
+    dict values $options
+}
 
-    # named fields
+# named fields
+proc applysigma::edit::NamedFields {settings name} {
     set named [lsearch -all -inline -not -glob $::applysigma::kit::header_fields *_template]
     CheckSettings $settings $named
     if {[regexp {["\n]} $name]} {
         fail edit-10 "merge: -name '$name' holds a quote or a line break"
     }
+    return $named
+}
 
-    # files and their parts
+# files and their parts, as {PATHS TOPS HEADERS CELLS NAMES}
+proc applysigma::edit::Parts {sources} {
     set paths {}
     set tops {}
     set headers {}
@@ -195,7 +561,10 @@ proc applysigma::edit::merge {sources args} {
         }
         lappend headers $header
     }
+    list $paths $tops $headers $cells $names
+}
 
+proc applysigma::edit::SameFields {named paths headers} {
     foreach field $named {
         set first [lsearch -all -inline -exact -index 1 [lindex $headers 0] $field]
         foreach path [lrange $paths 1 end] header [lrange $headers 1 end] {
@@ -206,8 +575,10 @@ proc applysigma::edit::merge {sources args} {
             }
         }
     }
+}
 
-    # header nodes and their files
+# header nodes and their files
+proc applysigma::edit::HeaderNodes {paths headers settings named} {
     set repeated [Repeated $headers]
     set holders {}
     foreach path $paths header $headers {
@@ -231,6 +602,7 @@ proc applysigma::edit::merge {sources args} {
             lappend children $node
             continue
         }
+
         # a set value stays quoted where the field was, and is quoted where
         # it is more than one bare word
         if {$kind eq "simple" && [dict exists $settings $field]} {
@@ -270,22 +642,26 @@ proc applysigma::edit::merge {sources args} {
     dict for {field value} $settings {
         lappend children [liberty::simple $field $value]
     }
+    return $children
+}
 
-    # library name and cells
+# library name
+proc applysigma::edit::LibraryName {name paths names} {
     if {$name ne ""} {
-        set arguments [list [expr {[lindex [liberty::simple name $name] 3] ? "\"$name\"" : $name}]]
-    } else {
-        set arguments [lindex $names 0]
-        foreach path [lrange $paths 1 end] other [lrange $names 1 end] {
-            if {$other ne $arguments} {
-                fail edit-16 "merge: the library is named [join $arguments {, }] in [lindex $paths 0]\
-                    and [join $other {, }] in $path; give the name with -name"
-            }
+        return [list [expr {[lindex [liberty::simple name $name] 3] ? "\"$name\"" : $name}]]
+    }
+    set arguments [lindex $names 0]
+    foreach path [lrange $paths 1 end] other [lrange $names 1 end] {
+        if {$other ne $arguments} {
+            fail edit-16 "merge: the library is named [join $arguments {, }] in [lindex $paths 0]\
+                and [join $other {, }] in $path; give the name with -name"
         }
     }
-    set library [liberty::group library $arguments [concat $children $cells]]
+    return $arguments
+}
 
-    # comments outside the library
+# comments outside the library
+proc applysigma::edit::OuterComments {tops library} {
     set before {}
     set after {}
     foreach tree $tops {
@@ -395,6 +771,9 @@ proc applysigma::edit::scale {tree factor tables} {
     if {![liberty::decimal $factor]} {
         fail edit-20 "scale: factor '$factor' is not a decimal number"
     }
+    if {!([scan $factor %g] > 0)} {
+        fail edit-40 "scale: factor '$factor' is not positive"
+    }
     if {![llength $tables]} {
         fail edit-21 "scale: no table type given"
     }
@@ -432,21 +811,18 @@ proc applysigma::edit::Scale {node factor tables foundVar} {
 
     # Products go out in the shortest form that reads back as the same
     # double, not %.6g, so that 2 x 64.2117 stays exact (128.4234).  A
-    # product past the double range is Inf, looked for once a row.
+    # product past the double range is Inf, and one below it is 0 from a
+    # value that was not.
     set rows [lmap row $rows {
         set numbers [liberty::numbers $row]
         set items [lmap item [::split $row ,] {string trim $item " \t\r\n\\"}]
-        set text [join [lmap number $numbers item $items {
+        join [lmap number $numbers item $items {
             set product [expr {$number * $factor}]
-            if {$product == $number} {set item} else {set product}
-        }] ", "]
-        if {[string match -nocase *inf* $text]} {
-            foreach number $numbers {
-                if {[string match -nocase *inf* [expr {$number * $factor}]]} break
+            if {[string match -nocase *inf* $product] || ($product == 0 && $number != 0)} {
+                fail edit-24 "scale: $number times $factor in [Describe $node] is out of range"
             }
-            fail edit-24 "scale: $number times $factor in [Describe $node] is out of range"
-        }
-        set text
+            if {$product == $number} {set item} else {set product}
+        }] ", "
     }]
     lset node 3 $position [liberty::complex values $rows $quoted]
     return $node
@@ -491,9 +867,14 @@ proc applysigma::edit::split {tree dir} {
         }
         lappend names $name
     }
+    set top [WithLibrary $tree [liberty::with_children $library $header]]
+    set templates [templates $library]
+    Verify $top $templates "the library" [list "split: cannot write [file join $dir header.lib]" "" ""] 0
+    foreach cell $cells name $names {
+        check_cell $cell $templates "split: cannot write [file join $dir $name.lib]"
+    }
 
-    set written [list [liberty::write_file \
-        [WithLibrary $tree [liberty::with_children $library $header]] [file join $dir header.lib]]]
+    set written [list [liberty::write_file $top [file join $dir header.lib]]]
     foreach cell $cells name $names {
         lappend written [liberty::write_file [list $cell] [file join $dir $name.lib]]
     }

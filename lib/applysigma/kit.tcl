@@ -111,21 +111,6 @@ proc applysigma::kit::text {path} {
     return $texts($path)
 }
 
-proc applysigma::kit::read_text {path} {
-    if {[catch {open $path rb} channel]} {
-        fail kit-24 "cannot read $path: $channel"
-    }
-    try {
-        set data [read $channel]
-    } finally {
-        close $channel
-    }
-    if {[file extension $path] eq ".gz" && [catch {zlib gunzip $data} data]} {
-        fail kit-25 "$path: cannot gunzip: $data"
-    }
-    return [encoding convertfrom utf-8 $data]
-}
-
 proc applysigma::kit::family {cell process} {
     variable families
     foreach family $families {

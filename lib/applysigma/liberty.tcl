@@ -2,7 +2,8 @@ namespace eval applysigma::liberty {
     namespace export parse_text parse_file write write_file \
         kind type args children with_children group simple complex unquote \
         groups find attr attr_or complex_values set_attr library \
-        numbers decimal table table_group read_file roundtrip count_groups
+        numbers decimal table table_group read_file roundtrip count_groups \
+        group_line
 
     # blanks around tokens, with the backslash of a line continuation
     variable blank " \t\r\n\\"
@@ -46,6 +47,7 @@ namespace eval applysigma::liberty {
     variable whole_statement ^(?:[Rule STATEMENT])\$
     variable plain_value ^(?:[Rule VALUE])\$
     variable plain_list "^(?:[Rule VALUE])(?:\\s*,\\s*(?:[Rule VALUE]))*\$"
+    variable brace_pattern "[Rule COMMENT]|[Rule STRING]|\\\{"
 }
 
 proc applysigma::liberty::Fail {id usage message} {
@@ -518,24 +520,9 @@ proc applysigma::liberty::Tree {text path} {
     return $tree
 }
 
-# the text of a Liberty file, gunzipped where its name ends in .gz
+# read as Latin-1, so that write_file gives back every byte as it was
 proc applysigma::liberty::read_file {path} {
-    if {[catch {open $path rb} channel]} {
-        fail liberty-12 "cannot read $path: $channel"
-    }
-    try {
-        set data [read $channel]
-    } finally {
-        close $channel
-    }
-    if {[string match *.gz $path] && [catch {zlib gunzip $data} data]} {
-        fail liberty-13 "$path: cannot gunzip: $data"
-    }
-
-    # decoded as Latin-1 so that write_file gives back every byte unchanged,
-    # ASCII or not
-    set text [encoding convertfrom iso8859-1 $data]
-    unset data
+    set text [read_text $path iso8859-1]
     set nul [string first \0 $text]
     if {$nul >= 0} {
         lassign [Position $text $nul] line column
@@ -546,11 +533,27 @@ proc applysigma::liberty::read_file {path} {
     return $text
 }
 
+# line of the opening brace of group ORDINAL, counted from 0 in header
+# order.  Braces in comments and strings open nothing.
+proc applysigma::liberty::group_line {text ordinal} {
+    variable brace_pattern
+    set count -1
+    foreach span [regexp -all -inline -indices -- $brace_pattern $text] {
+        set from [lindex $span 0]
+        if {[string index $text $from] eq "\{" && [incr count] == $ordinal} {
+            return [lindex [Position $text $from] 0]
+        }
+    }
+    Fail liberty-42 "group_line TEXT ORDINAL" \
+        "the text holds [incr count] groups, so none has ordinal $ordinal"
+}
+
 # parse, write to COPY and parse again
 proc applysigma::liberty::roundtrip {path copy} {
     set start [clock microseconds]
     set text [read_file $path]
     set tree [Tree $text $path]
+    edit::check_library $tree $path $text
     write_file $tree $copy
     set again [parse_file $copy]
     set seconds [expr {([clock microseconds] - $start) * 1e-6}]
@@ -787,7 +790,8 @@ proc applysigma::liberty::set_attr {node name value {quoted auto}} {
     return $node
 }
 
-proc applysigma::liberty::library {tree} {
+# WHERE, such as FILE:LINE, stands in the message in place of the usage
+proc applysigma::liberty::library {tree {where ""}} {
     set found {}
     foreach node $tree {
         if {[lindex $node 0] eq "group" && [lindex $node 1] eq "library"} {
@@ -795,7 +799,10 @@ proc applysigma::liberty::library {tree} {
         }
     }
     if {[llength $found] != 1} {
-        Fail liberty-10 "library TREE" "expected one library group, found [llength $found]"
+        if {$where eq ""} {
+            set where "applysigma::liberty::library TREE"
+        }
+        fail liberty-10 "$where: expected one library group, found [llength $found]"
     }
     return [lindex $found 0]
 }
@@ -810,13 +817,18 @@ proc applysigma::liberty::decimal {text} {
         && abs([scan $text %g]) <= 1.7976931348623157e308}
 }
 
-proc applysigma::liberty::numbers {text} {
+# WHERE, such as FILE:LINE and the table, stands in the message in place of
+# the usage
+proc applysigma::liberty::numbers {text {where ""}} {
     variable blank
     set result {}
     foreach item [split $text ,] {
         set item [string trim $item $blank]
         if {![decimal $item]} {
-            Fail liberty-11 "numbers TEXT" "'$item' is not a decimal number in \"$text\""
+            if {$where eq ""} {
+                set where "applysigma::liberty::numbers TEXT"
+            }
+            fail liberty-11 "$where: '$item' is not a decimal number in \"$text\""
         }
         lappend result [scan $item %g]
     }

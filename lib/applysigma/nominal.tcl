@@ -4,8 +4,8 @@ namespace eval applysigma::nominal {
     variable passes 3
     # probe window past the ramp
     variable probe_ps 20000.0
-    # pin-capacitance window, 2 ns past the ramp
-    variable pincap_settle {500.0 500.0}
+    # pin-capacitance window past the ramp
+    variable pincap_after_ps 2020.0
     # largest cell file, bytes
     variable file_limit 50000
 }
@@ -119,7 +119,7 @@ proc applysigma::nominal::simulate {context stage work} {
         lappend jobs [dict create name $name dir $dir deck $deck points [llength $points] \
             reader [list ::applysigma::deck::arc_reader [llength $points]]]
     }
-    set results [pool::run "[dict get $context corner name] $stage" $jobs]
+    set results [run_pool $context $stage $jobs]
     dict for {name values} $results {
         dict set results $name [lmap pair $values {
             list [lindex $pair 0] [expr {[lindex $pair 1] / $derate}]
@@ -130,8 +130,8 @@ proc applysigma::nominal::simulate {context stage work} {
 
 proc applysigma::nominal::window {context slew probe} {
     lassign $probe delay transition
-    set ramp [deck::ramp_ps [dict get $context waveform rise] $slew]
-    return [expr {$::applysigma::deck::start_ps + $ramp + 2.0 * (max($delay, 0.0) + $transition) + 20.0}]
+    return [expr {[deck::ramp_end_ps [dict get $context waveform rise] $slew]
+        + 2.0 * (max($delay, 0.0) + $transition) + 20.0}]
 }
 
 proc applysigma::nominal::kit_slews {infos} {
@@ -157,7 +157,7 @@ proc applysigma::nominal::probe {context edges slews loads end stage} {
     dict for {name item} $edges {
         lassign $item info arc edge
         set load [lindex [dict get $loads [dict get $info cell] [dict get $arc output]] $end]
-        set window [expr {$::applysigma::deck::start_ps + [deck::ramp_ps [dict get $context waveform rise] $slew] + $probe_ps}]
+        set window [expr {[deck::ramp_end_ps [dict get $context waveform rise] $slew] + $probe_ps}]
         dict set work $name [list $info $arc $edge [list [list $slew $load $window]]]
     }
     set probes [simulate $context $stage $work]
@@ -221,8 +221,7 @@ proc applysigma::nominal::sides {context infos grid} {
         set loads [dict get $grid loads [dict get $info cell] [dict get $arc output]]
         set points {}
         foreach slew [list [lindex $slews 0] [lindex $slews end]] {
-            set window [expr {$::applysigma::deck::start_ps
-                + [deck::ramp_ps [dict get $context waveform rise] $slew] + $probe_ps}]
+            set window [expr {[deck::ramp_end_ps [dict get $context waveform rise] $slew] + $probe_ps}]
             foreach load [list [lindex $loads 0] [lindex $loads end]] {
                 lappend points [list $slew $load $window]
             }
@@ -334,9 +333,8 @@ proc applysigma::nominal::tables {context edges grid probes bound} {
 # Each pin is taken at the first state of its first arc, because the grid
 # needs the capacitances before the slowest states are known.
 proc applysigma::nominal::pincaps {context infos} {
-    variable pincap_settle
+    variable pincap_after_ps
     set vdd [dict get $context corner vdd]
-    set stop [window $context $::applysigma::deck::pincap_slew_ps $pincap_settle]
     set jobs {}
     foreach info $infos {
         set cell [dict get $info cell]
@@ -369,200 +367,94 @@ proc applysigma::nominal::pincaps {context infos} {
                 }
                 set name $cell-$pin-$edge
                 set dir [file join [dict get $context build] runs pincap $name]
-                set text [deck::pincap $context $info $pin $side $edge $loads $stop]
+                set text [deck::pincap $context $info $pin $side $edge $loads $pincap_after_ps]
                 lappend jobs [dict create name $name dir $dir deck [deck::write $dir pincap.sp $text] \
                     points 1 reader [list ::applysigma::deck::pincap_reader $vdd $levels]]
             }
         }
     }
-    return [pool::run "[dict get $context corner name] pincap" $jobs]
+    return [run_pool $context pincap $jobs]
 }
 
-# stage files, read back without eval
-
-proc applysigma::nominal::write_records {path comment records} {
-    set lines [list "# $comment"]
-    foreach record $records {
-        lappend lines $record
-    }
-    write_atomic $path [join $lines \n]\n
-}
-
-proc applysigma::nominal::read_records {path arity} {
-    if {![file readable $path]} {
-        fail nominal-9 "stage file $path is missing"
-    }
-    set records {}
-    set number 0
-    foreach line [split [kit::read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* $line]} continue
-        if {![string is list $line] || ![dict exists $arity [lindex $line 0]]
-                || [llength $line] != [dict get $arity [lindex $line 0]] + 1} {
-            fail nominal-10 "$path:$number: unreadable record '[string range $line 0 80]'"
-        }
-        lappend records $line
-    }
-    return $records
-}
-
-proc applysigma::nominal::numbers {path values} {
-    foreach value $values {
-        if {![liberty::decimal $value]} {
-            fail nominal-11 "$path: '$value' is not a number"
-        }
-    }
-    return $values
-}
-
-proc applysigma::nominal::write_capacitances {path caps} {
-    write_records $path "input capacitance in fF, CELL-PIN-EDGE" \
-        [lmap {name value} $caps {list capacitance $name [format %.6g $value]}]
-}
-
-proc applysigma::nominal::read_capacitances {path} {
-    set caps [dict create]
-    foreach record [read_records $path {capacitance 2}] {
-        lassign $record - name value
-        dict set caps $name [numbers $path $value]
-    }
-    if {![dict size $caps]} {
-        fail nominal-12 "$path holds no capacitance"
-    }
-    return $caps
-}
-
-proc applysigma::nominal::write_grid {path grid {comment ""}} {
-    set records [list [list slews [dict get $grid slews]]]
-    dict for {cell pins} [dict get $grid loads] {
-        dict for {pin loads} $pins {
-            lappend records [list loads $cell $pin $loads]
-        }
-    }
-    foreach key {largest least capacitance} {
-        lappend records [list $key [dict get $grid $key]]
-    }
-    if {[dict exists $grid templates]} {
-        foreach template [dict get $grid templates] {
-            lappend records [list template {*}$template]
-        }
-    }
-    if {$comment eq ""} {
-        set comment "index grid of the corner, loads a cell output, table templates"
-    }
-    write_records $path $comment $records
-}
-
-proc applysigma::nominal::read_grid {path} {
-    set grid [dict create loads {} templates {}]
-    foreach record [read_records $path {slews 1 loads 3 template 3 largest 1 least 1 capacitance 1}] {
-        switch -- [lindex $record 0] {
-            slews {dict set grid slews [numbers $path [lindex $record 1]]}
-            loads {dict set grid loads [lindex $record 1] [lindex $record 2] [numbers $path [lindex $record 3]]}
-            template {
-                lassign $record - name index1 index2
-                if {![regexp {^delay_template_(\d+)x(\d+)$} $name -> rows columns]
-                        || [llength [numbers $path $index1]] != $rows
-                        || [llength [numbers $path $index2]] != $columns} {
-                    fail nominal-20 "$path: template $name does not match its indices"
-                }
-                dict lappend grid templates [lrange $record 1 3]
-            }
-            default {dict set grid [lindex $record 0] [numbers $path [lindex $record 1]]}
-        }
-    }
-    foreach key {slews largest least capacitance} {
-        if {![dict exists $grid $key]} {
-            fail nominal-13 "$path has no $key"
-        }
-    }
-    return $grid
-}
-
-# corner runs
-proc applysigma::nominal::write_sides {path sides} {
-    write_records $path "every state of every arc edge at the grid's four corners, {delay transition} in ps" \
-        [lmap {name corners} $sides {list side $name $corners}]
-}
-
-proc applysigma::nominal::read_sides {path} {
-    set sides [dict create]
-    foreach record [read_records $path {side 2}] {
-        lassign $record - name corners
-        foreach pair $corners {
-            if {[llength [numbers $path $pair]] != 2} {
-                fail nominal-21 "$path: state $name has a corner run that is not {delay transition}"
-            }
-        }
-        dict set sides $name $corners
-    }
-    if {![dict size $sides]} {
-        fail nominal-22 "$path holds no state"
-    }
-    return $sides
-}
-
-# nominal tables for later stages
-proc applysigma::nominal::write_tables {path tables} {
-    set records {}
-    dict for {name data} $tables {
-        lappend records [list table $name [dict get $data slews] [dict get $data loads] \
-            [dict get $data delay] [dict get $data transition] [dict get $data worst] \
-            [dict get $data missed]]
-    }
-    write_records $path "arc edge, slews ps, loads fF, delay rows, transition rows,\
-        worst check point {ratio ps pct table slew load}, missed" $records
-}
-
-proc applysigma::nominal::read_tables {path} {
-    set tables [dict create]
-    foreach record [read_records $path {table 7}] {
-        lassign $record - name slews loads delay transition worst missed
-        numbers $path [concat $slews $loads {*}$delay {*}$transition]
-        foreach rows [list $delay $transition] {
-            if {[llength $rows] != [llength $slews]
-                    || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
-                    || [llength [lindex $rows 0]] != [llength $loads]} {
-                fail nominal-14 "$path: table $name is not [llength $slews] by [llength $loads]"
-            }
-        }
-        if {$missed ni {0 1} || [llength $worst] != 6} {
-            fail nominal-15 "$path: table $name has a garbled outcome"
-        }
-        dict set tables $name [dict create slews $slews loads $loads delay $delay \
-            transition $transition worst $worst missed $missed]
-    }
-    if {![dict size $tables]} {
-        fail nominal-16 "$path holds no table"
-    }
-    return $tables
+proc applysigma::nominal::run_pool {context stage jobs} {
+    pool::run "[dict get $context corner name] $stage" $jobs \
+        -jobs [dict get $context jobs] -cache [dict get $context cache]
 }
 
 # one corner
 proc applysigma::nominal::characterise {options} {
-    # decks include the netlists by path
-    dict set options build [file normalize [dict get $options build]]
+    set run [prepare $options]
+    pool::reset
+    set caps [stage_capacitances $run]
+    set grid [stage_grid $run $caps]
+    set choice [stage_states $run $grid]
+    set tables [stage_tables $run $grid $choice]
+    set report [write_cells $run $grid $choice $tables $caps]
+
+    set build [dict get $run build]
+    write_atomic [file join $build refinement.txt] [join $report \n]\n
+    budget::write_stats [file join $build stats.tcl] [pool::counts]
+    puts [join $report \n]
+    return [dict create report $report stats [pool::stats]]
+}
+
+# checks before the first job
+proc applysigma::nominal::prepare {options} {
+    set options [dict merge {jobs 1 cache {} grid {} cells {}} $options]
+    foreach key {corner limits spec out build} {
+        if {![dict exists $options $key] || [dict get $options $key] eq ""} {
+            fail nominal-24 "characterise needs the option $key"
+        }
+    }
+    if {![regexp {^[1-9][0-9]*$} [dict get $options jobs]]} {
+        fail nominal-25 "jobs is '[dict get $options jobs]', not a positive integer"
+    }
+
     set corner [kit::corner [dict get $options limits] [dict get $options corner]]
     set limits [kit::limits [dict get $options limits]]
-    set bound [dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]]
     set name [dict get $corner name]
     set all [kit::spec_cells [dict get $options spec]]
     set cells [dict get $options cells]
+    if {![llength $cells]} {
+        set cells $all
+    }
     foreach cell $cells {
         if {$cell ni $all} {
             fail nominal-17 "$cell is not named in [dict get $options spec]"
         }
     }
-    set build [file join [dict get $options build] $name]
+
+    # decks include the netlists by path
+    set build [file join [file normalize [dict get $options build]] $name]
+    set out [file join [dict get $options out] $name]
+    set cache [dict get $options cache]
+    foreach dir [concat [list $build $out] [expr {$cache eq "" ? {} : [list $cache]}]] {
+        writable $dir
+    }
+    set run [dict create name $name build $build out $out cells $cells \
+        bound [dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]] \
+        committed [dict get $options grid]]
+    if {[dict get $run committed] ne ""} {
+        set grid [records::read_grid [dict get $run committed]]
+        foreach cell $cells {
+            if {![dict exists $grid loads $cell]} {
+                fail nominal-23 "$cell has no load index in [dict get $run committed]"
+            }
+        }
+        dict set run grid $grid
+    }
+
     set fields [kit::header $all [dict get $corner process]]
-    set context [dict create corner $corner fields $fields build $build \
+    dict set run fields $fields
+    dict set run context [dict create corner $corner fields $fields build $build \
+        jobs [dict get $options jobs] cache $cache \
         thresholds [deck::thresholds $fields] \
         waveform [dict create rise [deck::waveform $fields rise] fall [deck::waveform $fields fall]]]
 
-    set infos {}
-    set chosen {}
     # prepared netlists in one place for every run, so that decks of make
     # lib and make sample are the same text and share the cache
+    set infos {}
+    set chosen {}
     foreach cell $all {
         set info [cell_info $cell $corner [file join $::applysigma::root build]]
         lappend infos $info
@@ -570,68 +462,76 @@ proc applysigma::nominal::characterise {options} {
             lappend chosen $info
         }
     }
-    set committed [dict get $options grid]
-    set out [file join [dict get $options out] $name]
+    dict set run infos $infos
+    dict set run chosen $chosen
+    return $run
+}
 
-    # capacitances
-    set capsFile [file join $build capacitance.tcl]
-    write_capacitances $capsFile [pincaps $context [expr {$committed eq "" ? $infos : $chosen}]]
-    set caps [read_capacitances $capsFile]
+# writable folder
+proc applysigma::nominal::writable {dir} {
+    set probe [file join $dir .applysigma.probe]
+    if {[catch {write_atomic $probe ""} message]} {
+        fail nominal-26 "cannot write in the folder $dir: [regsub {^.*: } $message {}]"
+    }
+    file delete -- $probe
+}
 
-    # grid
-    set gridFile [file join $build grid.tcl]
-    if {$committed eq ""} {
-        write_grid $gridFile [grid $context $infos $caps]
+# capacitances of every cell where the grid is searched, else of the chosen
+proc applysigma::nominal::stage_capacitances {run} {
+    set infos [dict get $run [expr {[dict exists $run grid] ? "chosen" : "infos"}]]
+    set path [file join [dict get $run build] capacitance.tcl]
+    records::write_capacitances $path [pincaps [dict get $run context] $infos]
+    return [records::read_capacitances $path]
+}
+
+# grid searched, or the committed one
+proc applysigma::nominal::stage_grid {run caps} {
+    set path [file join [dict get $run build] grid.tcl]
+    if {[dict exists $run grid]} {
+        records::write_grid $path [dict get $run grid]
     } else {
-        write_grid $gridFile [read_grid $committed]
+        records::write_grid $path [grid [dict get $run context] [dict get $run infos] $caps]
     }
-    set grid [read_grid $gridFile]
-    foreach info $chosen {
-        if {![dict exists $grid loads [dict get $info cell]]} {
-            fail nominal-23 "[dict get $info cell] has no load index in $gridFile"
-        }
-    }
-    puts "$name: slew index [lmap slew [dict get $grid slews] {format %.6g $slew}] ps,\
+    set grid [records::read_grid $path]
+    puts "[dict get $run name]: slew index [lmap slew [dict get $grid slews] {format %.6g $slew}] ps,\
         output transitions [format %.4g [dict get $grid least]] to [format %.4g [dict get $grid largest]] ps,\
         least input capacitance [format %.4g [dict get $grid capacitance]] fF"
+    return $grid
+}
 
-    # slowest states
+# slowest states
+proc applysigma::nominal::stage_states {run grid} {
+    set build [dict get $run build]
     set sidesFile [file join $build sides.tcl]
-    write_sides $sidesFile [sides $context $chosen $grid]
-    set choice [choose $chosen [read_sides $sidesFile] $bound]
+    records::write_sides $sidesFile [sides [dict get $run context] [dict get $run chosen] $grid]
+    set choice [choose [dict get $run chosen] [records::read_sides $sidesFile] [dict get $run bound]]
     set statesFile [file join $build states.tcl]
     arcs::write_states $statesFile [dict get $choice records]
-    set states [state_index [arcs::read_states $statesFile]]
+    dict set choice states [state_index [arcs::read_states $statesFile]]
+    return $choice
+}
 
-    set tablesFile [file join $build nominal.tcl]
-    write_tables $tablesFile [tables $context [arc_edges $chosen $states] $grid [dict get $choice probes] $bound]
-    set tables [read_tables $tablesFile]
+proc applysigma::nominal::stage_tables {run grid choice} {
+    set path [file join [dict get $run build] nominal.tcl]
+    records::write_tables $path [tables [dict get $run context] \
+        [arc_edges [dict get $run chosen] [dict get $choice states]] \
+        $grid [dict get $choice probes] [dict get $run bound]]
+    return [records::read_tables $path]
+}
 
-    # cells, or the reasons each is left out
+# cell files, header and searched grid
+proc applysigma::nominal::write_cells {run grid choice tables caps} {
     variable file_limit
-    file mkdir $out
+    set name [dict get $run name]
+    set out [dict get $run out]
     set report {}
-    foreach info $chosen {
+    set kept {}
+    foreach info [dict get $run chosen] {
         set cell [dict get $info cell]
-        set reasons {}
-        foreach arcName [lsort [dict keys $tables $cell-*]] {
-            set data [dict get $tables $arcName]
-            set gap [dict get $choice gaps $arcName]
-            lassign [dict get $data worst] ratio errorPs errorPct table slew load
-            lappend report [format "%-40s %3dx%-3d worst between points %.3g ps (%.3g%%, %.2f of the bound) %s at %.4g ps, %.4g fF, state gap %.2f and transition spread %.2f of the bound%s" \
-                $arcName [llength [dict get $data slews]] [llength [dict get $data loads]] \
-                $errorPs $errorPct $ratio $table $slew $load $gap [dict get $choice spreads $arcName] \
-                [expr {[dict get $data missed] ? " MISSED" : ""}][expr {$gap > 1.0 ? " CROSSED" : ""}]]
-            if {[dict get $data missed]} {
-                lappend reasons "$arcName missed between points"
-            }
-            if {$gap > 1.0} {
-                lappend reasons "$arcName has another state slower by [format %.2f $gap] of the bound"
-            }
-        }
-        set path [file join $out $cell.lib]
+        lassign [arc_report $cell $tables $choice] lines reasons
+        lappend report {*}$lines
         set text [liberty::write [list [cell::generated $name] \
-            [cell::cell $info $states $tables $caps [dict get $grid slews]]]]
+            [cell::cell $info [dict get $choice states] $tables $caps [dict get $grid slews]]]]
         set size [string length $text]
         lappend report [format "%-40s file %d bytes" $cell $size]
         if {$size >= $file_limit} {
@@ -639,46 +539,72 @@ proc applysigma::nominal::characterise {options} {
         }
         if {[llength $reasons]} {
             puts "$name: $cell left out: [join $reasons {; }]"
-            file delete $path
+            file delete [file join $out $cell.lib]
             continue
         }
-        write_atomic $path $text iso8859-1
+        dict set kept $cell $text
     }
 
-    # header and committed grid
-    set known [cell::known $fields]
-    if {$committed eq ""} {
-        set written {}
-        foreach path [lsort [glob -nocomplain -directory $out *.lib]] {
-            if {[file tail $path] eq "header.lib"} continue
-            lappend written {*}[lmap node [liberty::parse_file $path] {
-                if {[liberty::kind $node] ne "group"} continue
-                set node
-            }]
+    # Every cell file of the folder shapes the header's templates, in file
+    # name order, because a template takes the indices of its first table.
+    set files [dict keys $kept]
+    foreach path [glob -nocomplain -directory $out *.lib] {
+        set cell [file rootname [file tail $path]]
+        if {$cell ne "header" && $cell ni $files} {
+            lappend files $cell
         }
-        dict set grid templates [cell::shapes $written $known]
-    } else {
-        set written {}
-        foreach info $chosen {
-            set path [file join $out [dict get $info cell].lib]
-            if {[file exists $path]} {
-                lappend written {*}[lmap node [liberty::parse_file $path] {
-                    if {[liberty::kind $node] ne "group"} continue
-                    set node
-                }]
-            }
-        }
-        set recorded [lmap template [dict get $grid templates] {lindex $template 0}]
-        dict lappend grid templates {*}[cell::shapes $written [concat $known $recorded]]
     }
-    liberty::write_file [list [cell::generated $name] \
-        [cell::header $corner $fields [dict get $grid slews] [dict get $grid templates]]] [file join $out header.lib]
-    if {$committed eq ""} {
-        write_grid [file join $out grid.tcl] $grid \
+    set trees {}
+    foreach cell [lsort [lmap cell $files {string cat $cell .lib}]] {
+        set cell [file rootname $cell]
+        if {[dict exists $kept $cell]} {
+            lappend trees [liberty::parse_text [dict get $kept $cell] [file join $out $cell.lib]]
+        } else {
+            lappend trees [liberty::parse_file [file join $out $cell.lib]]
+        }
+    }
+    set cells [concat {*}[lmap tree $trees {
+        lmap node $tree {if {[liberty::kind $node] ne "group"} continue; set node}
+    }]]
+    set known [cell::known [dict get $run fields]]
+    set recorded [lmap template [dict get $grid templates] {lindex $template 0}]
+    dict lappend grid templates {*}[cell::shapes $cells [concat $known $recorded]]
+    set header [list [cell::generated $name] [cell::header [dict get $run context corner] \
+        [dict get $run fields] [dict get $grid slews] [dict get $grid templates]]]
+
+    set templates [edit::templates $header]
+    foreach cell $cells {
+        edit::check_cell $cell $templates [file join $out [liberty::unquote [lindex [liberty::args $cell] 0]].lib]
+    }
+    dict for {cell text} $kept {
+        write_atomic [file join $out $cell.lib] $text iso8859-1
+    }
+    liberty::write_file $header [file join $out header.lib]
+    if {![dict exists $run grid]} {
+        records::write_grid [file join $out grid.tcl] $grid \
             "generated by bin/applysigma characterise -corner $name; index grid of the corner, loads a cell output, table templates"
     }
-
-    write_atomic [file join $build refinement.txt] [join $report \n]\n
-    puts [join $report \n]
     return $report
+}
+
+# refinement lines and reasons to leave out
+proc applysigma::nominal::arc_report {cell tables choice} {
+    set lines {}
+    set reasons {}
+    foreach arcName [lsort [dict keys $tables $cell-*]] {
+        set data [dict get $tables $arcName]
+        set gap [dict get $choice gaps $arcName]
+        lassign [dict get $data worst] ratio errorPs errorPct table slew load
+        lappend lines [format "%-40s %3dx%-3d worst between points %.3g ps (%.3g%%, %.2f of the bound) %s at %.4g ps, %.4g fF, state gap %.2f and transition spread %.2f of the bound%s" \
+            $arcName [llength [dict get $data slews]] [llength [dict get $data loads]] \
+            $errorPs $errorPct $ratio $table $slew $load $gap [dict get $choice spreads $arcName] \
+            [expr {[dict get $data missed] ? " MISSED" : ""}][expr {$gap > 1.0 ? " CROSSED" : ""}]]
+        if {[dict get $data missed]} {
+            lappend reasons "$arcName missed between points"
+        }
+        if {$gap > 1.0} {
+            lappend reasons "$arcName has another state slower by [format %.2f $gap] of the bound"
+        }
+    }
+    return [list $lines $reasons]
 }

@@ -1,10 +1,6 @@
 namespace eval applysigma::pool {
-    namespace export run stats reset
+    namespace export run stats counts reset
 
-    variable jobs 2
-    variable launcher {}
-    # cache folder, empty for none
-    variable cache {}
     # counts a stage
     variable stats {}
     variable state
@@ -23,12 +19,24 @@ namespace eval applysigma::pool {
 }
 
 # run JOBS (dicts with name, dir, deck, points and reader) on the pool and
-# return a dict of name -> reader result; every failed job is named in the error
-proc applysigma::pool::run {stage joblist} {
-    variable jobs
+# return a dict of name -> reader result; every failed job is named in the error.
+# -cache is the cache folder, empty for none; -launcher goes in front of
+# the shell that starts ngspice.
+proc applysigma::pool::run {stage joblist args} {
     variable state
     variable times
-    variable cache
+    set options [dict create -jobs 1 -cache {} -launcher {}]
+    if {[llength $args] % 2} {
+        fail pool-10 "run: options '$args' are not pairs of -jobs, -cache and -launcher"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            fail pool-11 "run: '$option' is not -jobs, -cache or -launcher"
+        }
+        dict set options $option $value
+    }
+    set jobs [dict get $options -jobs]
+    set cache [dict get $options -cache]
     if {![regexp {^[1-9][0-9]*$} $jobs]} {
         fail pool-2 "jobs is '$jobs', not a positive integer"
     }
@@ -47,7 +55,8 @@ proc applysigma::pool::run {stage joblist} {
     array unset state
     array set state [list queue $joblist running 0 waiting 0 done 0 failed 0 \
         left [llength $joblist] results {} errors {} stage $stage \
-        leaders {} followers {} outcomes {}]
+        leaders {} followers {} outcomes {} \
+        cache $cache launcher [dict get $options -launcher]]
 
     # jobs are started here, never from the fileevent handler
     while {$state(running) > 0 || $state(waiting) > 0 || [llength $state(queue)]} {
@@ -80,11 +89,9 @@ proc applysigma::pool::run {stage joblist} {
 proc applysigma::pool::start {} {
     variable state
     variable script
-    variable launcher
-    variable cache
     set job [lindex $state(queue) 0]
     set state(queue) [lrange $state(queue) 1 end]
-    if {$cache ne ""} {
+    if {$state(cache) ne ""} {
         set job [admit $job]
         if {$job eq ""} {
             return
@@ -93,7 +100,7 @@ proc applysigma::pool::start {} {
     try {
         set dir [dict get $job dir]
         clear $dir
-        set command [list {*}$launcher sh -c $script run $dir [dict get $job deck]]
+        set command [list {*}$state(launcher) sh -c $script run $dir [dict get $job deck]]
         set channel [open |[concat $command [list 2>@1]] r]
         fconfigure $channel -blocking 0
         dict set job started [clock milliseconds]
@@ -149,7 +156,7 @@ proc applysigma::pool::clear {dir} {
 # job to run now, if any
 proc applysigma::pool::admit {job} {
     variable state
-    variable cache
+    set cache $state(cache)
     if {![dict exists $job key]} {
         try {
             dict set job key [cache::key $job]
@@ -226,12 +233,11 @@ proc applysigma::pool::leads {job} {
 # outcome for followers
 proc applysigma::pool::settle {sum outcome} {
     variable state
-    variable cache
     dict set state(outcomes) $sum $outcome
 
     # A lock left behind only delays other processes until this one ends,
     # so failing to remove it is reported and the run goes on.
-    if {[catch {cache::release $cache $sum} message]} {
+    if {[catch {cache::release $state(cache) $sum} message]} {
         puts stderr "pool: $message"
     }
     if {[dict exists $state(followers) $sum]} {
@@ -297,8 +303,7 @@ proc applysigma::pool::collect {channel job} {
     set value [{*}[dict get $job reader] $dir]
     write_atomic [file join $dir result.tcl] "[list set result $value]\n"
     if {[dict exists $job key]} {
-        variable cache
-        cache::store $cache [dict get $job key] $value
+        cache::store $state(cache) [dict get $job key] $value
     }
     return $value
 }
@@ -310,9 +315,7 @@ proc applysigma::pool::cpu_seconds {dir} {
     if {![file exists $path]} {
         return {}
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [read_text $path]] \n]
     set pattern {^(\d+)m(\d+(?:\.\d+)?)s\s+(\d+)m(\d+(?:\.\d+)?)s$}
     if {[llength $lines] != 2 || ![regexp $pattern [lindex $lines 1] -> userMinutes userSeconds \
             systemMinutes systemSeconds]} {
@@ -360,6 +363,12 @@ proc applysigma::pool::stats {} {
             [dict get $counts hits]]
     }
     return $lines
+}
+
+# counts a stage
+proc applysigma::pool::counts {} {
+    variable stats
+    return $stats
 }
 
 proc applysigma::pool::reset {} {

@@ -6,20 +6,25 @@ namespace eval applysigma::report {
     # bin width, percent
     variable bin_width 0.5
     variable gnuplot gnuplot
+
+    # columns of a group's CSV by source
+    variable columns {kit {cell arc table index error_pct} ngspice {cell item error_pct}}
 }
 
-# the delay and slew items of signoff's arcs check, each with its error
-# against ngspice; a missing or unreadable report fails
-proc applysigma::report::arc_errors {path} {
-    if {![file readable $path]} {
+# signoff's report.json as a dict
+proc applysigma::report::read_report {path} {
+    if {![file isfile $path]} {
         fail report-1 "no signoff report at $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {json::json2dict $text} report]} {
+    if {[catch {json::json2dict [read_text $path]} report]} {
         fail report-2 "$path is not JSON: [lindex [split $report \n] 0]"
     }
+    return $report
+}
+
+# arcs items with their errors
+proc applysigma::report::arc_errors {path} {
+    set report [read_report $path]
     if {![dict exists $report checks arcs items]} {
         fail report-3 "$path has no arcs items"
     }
@@ -97,7 +102,7 @@ proc applysigma::report::summary {path} {
     set items [arc_errors $path]
     set lines {}
     foreach corner [lsort -unique [lmap item $items {dict get $item corner}]] {
-        foreach flavour {R L SL} {
+        foreach flavour [flavours] {
             set ofFlavour [lmap item $items {
                 if {[dict get $item corner] ne $corner || [flavour [dict get $item cell] $path] ne $flavour} continue
                 set item
@@ -138,22 +143,26 @@ proc applysigma::report::summary {path} {
     return $lines
 }
 
-# flavour of a cell
+# the kit's flavours, in plot order
+proc applysigma::report::flavours {} {
+    dict keys $::applysigma::kit::flavours
+}
+
+# flavour by the kit's pattern
 proc applysigma::report::flavour {cell where} {
-    if {![regexp {_(R|L|SL)$} $cell -> flavour]} {
-        fail report-19 "cell '$cell' at $where has no flavour suffix _R, _L or _SL"
+    try {
+        return [kit::flavour $cell]
+    } trap {APPLYSIGMA KIT 8} {message} {
+        fail report-19 "$where: [regsub {^[a-z]+-[0-9]+: } $message {}]"
     }
-    return $flavour
 }
 
 # errors against the kit
 proc applysigma::report::kit_errors {path} {
-    if {![file isfile $path] || ![file readable $path]} {
+    if {![file isfile $path]} {
         fail report-13 "no reference file at $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     if {[string trim $text] eq ""} {
         fail report-18 "$path is empty"
     }
@@ -295,7 +304,7 @@ proc applysigma::report::plot {terminal png title series} {
     set clauses {}
     foreach pair $series {
         lassign $pair flavour path
-        set position [lsearch -exact {R L SL} $flavour]
+        set position [lsearch -exact [flavours] $flavour]
         lappend clauses [format {%s skip 1 using ($1 + %g):3 with boxes linecolor %d title %s} \
             [quote $path] [expr {($position + 0.5) * $width}] [expr {$position + 1}] [quote $flavour]]
     }
@@ -314,11 +323,19 @@ proc applysigma::report::plot {terminal png title series} {
     return $png
 }
 
-# histograms and summary
-proc applysigma::report::histograms {signoffDir outDir} {
-    variable bin_width
+# arcs bound from the limits file
+proc applysigma::report::arc_bound {path} {
+    set limits [kit::limits $path]
+    foreach key {arc_error_pct arc_error_ps} {
+        if {![dict exists $limits $key]} {
+            fail report-29 "$path has no $key in its \[limits\] table"
+        }
+    }
+    dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]
+}
 
-    # signoff's figures
+# read: entries by source and corner
+proc applysigma::report::read_groups {signoffDir} {
     set reportPath [file join $signoffDir report.json]
     set groups [dict create]
     foreach entry [ngspice_errors $reportPath] {
@@ -335,23 +352,93 @@ proc applysigma::report::histograms {signoffDir outDir} {
         if {$corner in $referenced} continue
         set corner
     }]
-    set channel [open $reportPath]
-    set run [json::json2dict [read $channel]]
-    close $channel
+    dict create run [read_report $reportPath] groups $groups unreferenced $unreferenced
+}
 
+# CSV: one group's entries
+proc applysigma::report::write_group {path source entries} {
+    variable columns
+    if {![dict exists $columns $source]} {
+        fail report-30 "no columns for entries of source '$source'"
+    }
+    set names [dict get $columns $source]
+    set lines [list [join $names ,]]
+    foreach entry $entries {
+        lappend lines [join [lmap name $names {
+            if {$name eq "error_pct"} {
+                format %.4f [dict get $entry $name]
+            } else {
+                dict get $entry $name
+            }
+        }] ,]
+    }
+    applysigma::write_atomic $path [join $lines \n]\n
+}
+
+# bins: one group's histogram
+proc applysigma::report::write_bins {path values} {
+    set lines [list low_pct,high_pct,count]
+    foreach bin [bins $values] {
+        lappend lines [format %g,%g,%d {*}$bin]
+    }
+    applysigma::write_atomic $path [join $lines \n]\n
+}
+
+# summary: one table row a group
+proc applysigma::report::statistics_row {source corner flavour values} {
+    set figures [statistics $values]
+    format "| %s | %s | %s | %d | %.3f | %.3f | %.3f | %.3f |" $source $corner $flavour \
+        {*}[lmap figure {count median median_abs p90_abs largest_abs} {dict get $figures $figure}]
+}
+
+# summary: the text of summary.md
+proc applysigma::report::summary_text {found signoffDir bound rows empty} {
+    variable bin_width
+    set run [dict get $found run]
+    set name [expr {[dict exists $run name] ? [dict get $run name] : "unnamed"}]
+    set version [expr {[dict exists $run version] ? [dict get $run version] : "unknown"}]
+    set lines [list "# Error histograms of $name" ""]
+    lappend lines "The figures are those of signoff $version in $signoffDir, whose verdict was\
+        [expr {[dict exists $run verdict] ? [dict get $run verdict] : "not given"}]. The kit error is\
+        (own_ps - kit_ps) / kit_ps from models/reference.CORNER.csv. The ngspice error is\
+        (table_ps - ngspice_ps) / ngspice_ps of the delay and slew items of the arcs check,\
+        taken against the nearer end of signoff's span of ngspice values. The median is signed. The 90th percentile is\
+        the nearest-rank value of |error|. Bins are $bin_width% wide. signoff's arcs bound is\
+        [dict get $bound pct]% or [dict get $bound ps] ps, whichever is larger, so a short delay at a light load can show a large\
+        relative error within it." ""
+    lappend lines "| Source | Corner | Flavour | Entries | Median (%) | Median abs (%) | P90 abs (%) | Largest abs (%) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    lappend lines {*}$rows
+    if {[llength $empty]} {
+        lappend lines "" "Groups with no entries, so no files: [join $empty {, }]."
+    }
+    set unreferenced [dict get $found unreferenced]
+    if {[llength $unreferenced]} {
+        lappend lines "" "Corners with no reference file from signoff: [join $unreferenced {, }]."
+    }
+    return [join $lines \n]\n
+}
+
+# histograms and summary
+proc applysigma::report::histograms {signoffDir outDir {limits ""}} {
+    if {$limits eq ""} {
+        set limits [file join $::applysigma::root signoff asap7.limits.toml]
+    }
+    set bound [arc_bound $limits]
+    set found [read_groups $signoffDir]
     if {[file exists $outDir] && ![file isdirectory $outDir]} {
         fail report-28 "$outDir is not a folder"
     }
     set terminal [terminal]
 
     # groups and plots
-    set columns {kit {cell arc table index error_pct} ngspice {cell item error_pct}}
+    set groups [dict get $found groups]
     set rows {}
     set empty {}
     foreach key [lsort -index 0 [lsort -index 1 [dict keys $groups]]] {
         lassign $key source corner
         set series {}
-        foreach flavour {R L SL} {
+        foreach flavour [flavours] {
             set group ${source}_${corner}_$flavour
             set entries [lmap entry [dict get $groups $key] {
                 if {[dict get $entry flavour] ne $flavour} continue
@@ -365,57 +452,17 @@ proc applysigma::report::histograms {signoffDir outDir} {
                 continue
             }
 
-            set lines [list [join [dict get $columns $source] ,]]
-            foreach entry $entries {
-                lappend lines [join [lmap column [dict get $columns $source] {
-                    if {$column eq "error_pct"} {
-                        format %.4f [dict get $entry $column]
-                    } else {
-                        dict get $entry $column
-                    }
-                }] ,]
-            }
-            applysigma::write_atomic [file join $outDir $group.csv] [join $lines \n]\n
-
+            write_group [file join $outDir $group.csv] $source $entries
             set values [lmap entry $entries {dict get $entry error_pct}]
-            set lines [list low_pct,high_pct,count]
-            foreach bin [bins $values] {
-                lappend lines [format %g,%g,%d {*}$bin]
-            }
-            set binsPath [file join $outDir $group.bins.csv]
-            applysigma::write_atomic $binsPath [join $lines \n]\n
+            set binsPath [write_bins [file join $outDir $group.bins.csv] $values]
             lappend series [list $flavour [file normalize $binsPath]]
-
-            set figures [statistics $values]
-            lappend rows [format "| %s | %s | %s | %d | %.3f | %.3f | %.3f | %.3f |" $source $corner $flavour \
-                {*}[lmap figure {count median median_abs p90_abs largest_abs} {dict get $figures $figure}]]
+            lappend rows [statistics_row $source $corner $flavour $values]
         }
         set title [expr {$source eq "kit" ? "own table against the kit" : "table against ngspice"}]
         plot $terminal [file normalize [file join $outDir ${source}_$corner.png]] "$title, $corner" $series
     }
 
-    # summary
-    set name [expr {[dict exists $run name] ? [dict get $run name] : "unnamed"}]
-    set version [expr {[dict exists $run version] ? [dict get $run version] : "unknown"}]
-    set lines [list "# Error histograms of $name" ""]
-    lappend lines "The figures are those of signoff $version in $signoffDir, whose verdict was\
-        [expr {[dict exists $run verdict] ? [dict get $run verdict] : "not given"}]. The kit error is\
-        (own_ps - kit_ps) / kit_ps from models/reference.CORNER.csv. The ngspice error is\
-        (table_ps - ngspice_ps) / ngspice_ps of the delay and slew items of the arcs check,\
-        taken against the nearer end of signoff's span of ngspice values. The median is signed. The 90th percentile is\
-        the nearest-rank value of |error|. Bins are $bin_width% wide. signoff's arcs bound is 5% or\
-        2 ps, whichever is larger, so a short delay at a light load can show a large\
-        relative error within it." ""
-    lappend lines "| Source | Corner | Flavour | Entries | Median (%) | Median abs (%) | P90 abs (%) | Largest abs (%) |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
-    lappend lines {*}$rows
-    if {[llength $empty]} {
-        lappend lines "" "Groups with no entries, so no files: [join $empty {, }]."
-    }
-    if {[llength $unreferenced]} {
-        lappend lines "" "Corners with no reference file from signoff: [join $unreferenced {, }]."
-    }
-    set text [join $lines \n]\n
+    set text [summary_text $found $signoffDir $bound $rows $empty]
     applysigma::write_atomic [file join $outDir summary.md] $text
     return $text
 }

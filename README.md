@@ -4,29 +4,26 @@ applysigma reads, edits and writes Liberty with nothing lost, and characterises 
 
 ## Set-up
 
-The project runs on a machine of the `chip` kind: Debian 13 with Tcl 8.6 and tcllib (cmdline, json, tcltest), ngspice 45, Yosys, OpenSTA (`sta`), the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`. Tcl and tcllib are Debian packages (`tcl8.6`, `tcllib`), and every make target that runs Tcl installs them with apt-get where they are missing. The tests also need Python 3 with its `venv` module (Debian's `python3-venv`), which `.ci/run` installs where it is missing, for the peer parser that `make test` fetches from PyPI. `make histograms` draws with gnuplot (Debian's `gnuplot-nox`), which `.ci/run` also installs where it is missing. Two commands do all the work on a fresh machine:
+The project runs on a machine of the `chip` kind: Debian 13 with Tcl 8.6 and tcllib (json, tcltest), ngspice 45, Yosys, OpenSTA (`sta`), the ASAP7 kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`. Tcl and tcllib are Debian packages (`tcl8.6`, `tcllib`), and every make target that runs Tcl installs them with apt-get where they are missing. The tests also need Python 3 with its `venv` module (Debian's `python3-venv`), which `.ci/run` installs where it is missing, for the peer parser that `make test` fetches from PyPI. `make histograms` draws with gnuplot (Debian's `gnuplot-nox`), which `.ci/run` also installs where it is missing. Two commands do all the work on a fresh machine:
 
 ```
 make sample   # characterise the CI sample at both corners into build/liberty/
 make test     # the tcltest suite
 ```
 
-The last line of `make test` is `N passed, N failed, N skipped`, and the command exits non-zero when any test fails or a test file stops with an error. A bare `make` only lists the targets, because `make lib` rewrites the committed files under liberty/.
+The last line of `make test` is `N passed, N failed`, after the count of skipped tests, and the command exits non-zero when any test fails or a test file stops with an error. A bare `make` only lists the targets, because `make lib` rewrites the committed files under liberty/.
 
 The project needs `signoff`, the sign-off command of the machine, to judge the written libraries. Its last line decides, and only `SIGNOFF PASS` is signed off. `make check` joins the committed cell files, maps designs/cmp4.v onto each library and runs `signoff run signoff/asap7.toml`.
+
+## Command line
+
+The command is bin/applysigma, started as `bin/applysigma SUBCOMMAND ...` or as `tclsh bin/applysigma SUBCOMMAND ...`, from any folder. `bin/applysigma help` lists the subcommands, and `bin/applysigma SUBCOMMAND -help` lists the options of one with their defaults. Options can stand before or after the files, and `--` ends them. An unknown option, an option given twice or without its value, and a value of the wrong form (`-jobs x`) each fail and name that option. A failed command prints `applysigma:` and its message on stderr and exits 1. The Tcl stack follows the message when the environment holds `APPLYSIGMA_TRACE=1`.
 
 ## Liberty editing
 
 A Liberty file is read into a tree that keeps every group, attribute, define and comment in the order of the file, known to the reader or not, with every value as the text that was read and its quoting. The writer indents by two spaces and writes one statement a line and one table row a line. A comment that stands inside a statement (after a colon, inside a value list or before a group's brace) is written on its own line ahead of that statement. Files ending in `.gz` are read and written through zlib. A syntax error stops the command with an id, the file, the line and the column (`liberty-41: x.lib:2:17: bad escape '\q' in a string`). Truncated files, unbalanced braces, backslashes that neither end a line nor escape a quote or a backslash, unterminated strings and comments, binary files (at their first NUL byte) and empty files are all refused this way. Output is written to a temporary name and renamed, only after every check has passed, so a failing command leaves no output file.
 
-```
-applysigma subset -in FILE -cells LIST -out FILE
-applysigma merge -out FILE ?-name NAME? ?-set {FIELD VALUE ...}? FILE FILE...
-applysigma scale -in FILE -out FILE -factor F -tables LIST
-applysigma split -in FILE -dir DIR
-applysigma join -dir DIR -out FILE
-applysigma roundtrip -dir DIR FILE...
-```
+The editing subcommands are these:
 
 | Command | Effect |
 |---|---|
@@ -35,9 +32,9 @@ applysigma roundtrip -dir DIR FILE...
 | scale | multiplies the `values` of every table group of the named types (`cell_rise fall_transition ...`), wherever it stands; indices stay as read |
 | split | writes header.lib (the library group without its cells, with any comments outside it) and one CELL.lib a cell, into a folder that holds no .lib file yet |
 | join | joins header.lib and the cell files of a folder, cells sorted by name in byte order, as `make merge` does for each corner |
-| roundtrip | parses each file, writes it to DIR under the same name and parses it again, and prints its bytes, groups, seconds and whether the two trees are identical |
+| roundtrip | parses each file, writes it to DIR under the same name and parses it again, and prints its bytes, groups, seconds and whether the two trees are identical. Two files of one base name are refused before any copy is written |
 
-The header fields that units and thresholds come from (`delay_model`, the six units, the four input and output thresholds, `slew_derate_from_library` and the four slew thresholds) and the normalized driver waveforms must be identical in every file given to merge, or the merge fails and names the field and both files. Templates are joined, and two templates of the same name with different contents fail. Every other header node, such as `date`, `voltage_map` or `default_max_transition` (320 in the kit's INVBUF files and 4000 in SIMPLE and AO), is kept only where every file holds it identically. Otherwise the merge fails and names it, unless the caller gives its value with `-set`. Nothing is taken from whichever file came first. A set value is quoted where the field was quoted or where it is more than one bare word, and units and thresholds cannot be set. `-name` names the merged library, and is needed where the files' library names differ. A cell found in two files fails. The kit's TT files of one family merge with `-set {date ...}`, but its FF R, L and SL files cannot be merged, because the R file (a link to the 250407 file) has another `operating_conditions` group than L and SL.
+The header fields that units and thresholds come from (`delay_model`, the six units, the four input and output thresholds, `slew_derate_from_library` and the four slew thresholds) and the normalized driver waveforms must be identical in every file given to merge, or the merge fails and names the field and both files. Templates are joined, and two templates of the same name with different contents fail. Every other header node, such as `date`, `voltage_map` or `default_max_transition` (320 in the kit's INVBUF and AO files and 4000 in SIMPLE), is kept only where every file holds it identically. Otherwise the merge fails and names it, unless the caller gives its value with `-set`. Nothing is taken from whichever file came first. A set value is quoted where the field was quoted or where it is more than one bare word, and units and thresholds cannot be set. `-name` names the merged library, and is needed where the files' library names differ. A cell found in two files fails. The kit's TT files of one family merge with `-set {date ...}`, but its FF R, L and SL files cannot be merged, because the R file (a link to the 250407 file) has another `operating_conditions` group than L and SL.
 
 Scaled values are written in the shortest form that reads back as the same double, so a scale by 2 doubles every value exactly (64.2117 gives 128.4234), and a value that the factor leaves unchanged keeps its text. Tables that applysigma characterises are written with four significant digits.
 
@@ -63,16 +60,7 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 
 `JOBS=N` sets the number of ngspice runs at once (default 2). For the run that reports/nominal-first-cells.md names, the two corners of `make lib` were run side by side, each as `make lib` runs it with four jobs, on an 8-core machine: 57 min and 13,059 CPU-seconds at 0.70 V, 60 min and 13,608 CPU-seconds at 0.50 V. A second `make lib JOBS=8` on the filled cache took 1 min 53 s, ran no transient and wrote the same files. Neither was timed on two cores.
 
-The characterisation commands are
-
-```
-applysigma characterise -corner NAME ?-cells LIST? ?-out DIR? ?-build DIR? ?-jobs N? ?-grid FILE? ?-cache DIR|none?
-applysigma budget -budget {GROUP COUNT ...} STATS...
-applysigma report ?-signoff FILE?
-applysigma histograms ?-signoff DIR? ?-out DIR?
-```
-
-`-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, as `make sample` does. A failed command prints `applysigma:` with the message and then the Tcl stack. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
+The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
 Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
 
@@ -98,7 +86,7 @@ The kit's Liberty is read from `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_
 
 The extracted netlists hold resistors down to 1e-5 ohm. Preparation raises every resistor below 0.05 ohm to 0.05 ohm, values with SPICE scale factors included, as the netlist that signoff simulates has them, because with the original values KLU found BUFx4 singular at its operating point and one BUFx4 transient took a million Newton iterations. ngspice always runs with `-n` and one thread (`set num_threads=1` in each deck).
 
-`gmin=1e-11`, ten times ngspice's default, is there because FAx1_R at 0.50 V with A, B and CI high found no operating point (gmin and source stepping failed on singular internal nodes). A 1e15 ohm `rshunt` from every node also found it, but made one INVx8_L transient at 0.70 V take 92 CPU-seconds instead of 0.55. With gmin at 1e-11 that transient moved by 0.006% against the default, and the FAx1 state took 0.57 s.
+`gmin=1e-11`, ten times ngspice's default, is there because FAx1_R at 0.50 V with A, B and CI high found no operating point (gmin and source stepping failed on singular internal nodes). A 1e15 ohm `rshunt` from every node also found it, but slowed the transients far more (doc/design_review.rst gives the measured figure). With gmin at 1e-11 one INVx8_L transient at 0.70 V moved by 0.006% against the default, and the FAx1 state took 0.57 s.
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 

@@ -76,33 +76,35 @@ proc tables_tree {{map {}}} {
 # faults of the table case
 set table_faults {
     short-row {{"5, 6, 8, 11"} {"5, 6, 8"}}
-    {edit-32: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 3 values in row 2, not 4}
+    {edit-32: *:62: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 3 values in row 2, not 4}
     long-row {{"3, 4, 6, 9"} {"3, 4, 6, 9, 12"}}
-    {edit-32: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 5 values in row 1, not 4}
+    {edit-32: *:62: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 5 values in row 1, not 4}
     missing-row {{values ("1.5, 2.5, 4.5", "2, 3, 5");} {values ("1.5, 2.5, 4.5");}}
-    {edit-31: *:53: rise_transition of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 1 row of values, not 2}
+    {edit-31: *:59: rise_transition of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 1 row of values, not 2}
     extra-row {{"5, 6", "7, 8"} {"5, 6", "7, 8", "9, 10"}}
-    {edit-31: *:87: rise_constraint of cell (DFFHQNx1_ASAP7_75t_R) pin (D) timing (related_pin CLK) has 5 rows of values, not 4}
+    {edit-31: *:93: rise_constraint of cell (DFFHQNx1_ASAP7_75t_R) pin (D) timing (related_pin CLK) has 5 rows of values, not 4}
     word {{"5, 6, 8");} {"5, x6, 8");}}
-    {liberty-11: *:47: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK), values row 2: 'x6' is not a decimal number in "5, x6, 8"}
+    {liberty-11: *:53: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK), values row 2: 'x6' is not a decimal number in "5, x6, 8"}
     empty-value {{"5, 6, 8");} {"5, , 8");}}
-    {liberty-11: *:47: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK), values row 2: '' is not a decimal number in "5, , 8"}
+    {liberty-11: *:53: cell_rise of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK), values row 2: '' is not a decimal number in "5, , 8"}
     infinite {1e-3 1e400}
-    {liberty-11: *:73: rise_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK), values row 1: '1e400' is not a decimal number in "0.25, 0.5, 1e400"}
+    {liberty-11: *:79: rise_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK), values row 1: '1e400' is not a decimal number in "0.25, 0.5, 1e400"}
     equal-index {{"1, 2, 4, 8"} {"1, 2, 2, 8"}}
-    {edit-33: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has index_2 "1, 2, 2, 8", which is not strictly increasing}
+    {edit-33: *:62: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has index_2 "1, 2, 2, 8", which is not strictly increasing}
     falling-index {{"1, 2, 4, 8"} {"1, 4, 2, 8"}}
-    {edit-33: *:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has index_2 "1, 4, 2, 8", which is not strictly increasing}
+    {edit-33: *:62: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has index_2 "1, 4, 2, 8", which is not strictly increasing}
     template-index {{index_3 ("1, 2");} {index_3 ("2, 1");}}
-    {edit-33: *:87: rise_constraint of cell (DFFHQNx1_ASAP7_75t_R) pin (D) timing (related_pin CLK) has index_3 of template constraint_template_2x2x2 "2, 1", which is not strictly increasing}
+    {edit-33: *:93: rise_constraint of cell (DFFHQNx1_ASAP7_75t_R) pin (D) timing (related_pin CLK) has index_3 of template constraint_template_2x2x2 "2, 1", which is not strictly increasing}
     word-index {{index_2 ("1.5");} {index_2 ("1.5x");}}
-    {liberty-11: *:62: vector of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) output_current_rise (), index_2: '1.5x' is not a decimal number in "1.5x"}
+    {liberty-11: *:68: vector of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) output_current_rise (), index_2: '1.5x' is not a decimal number in "1.5x"}
     no-index {{index_3 ("5.1, 5.5, 6, 7");} {}}
-    {edit-34: *:62: vector of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) output_current_rise () has no index_3, and template ccs_template gives none}
+    {edit-34: *:68: vector of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) output_current_rise () has no index_3, and template ccs_template gives none}
     unknown-template {{rise_power (passive_template_3)} {rise_power (passive_template_4)}}
-    {edit-6: *:73: rise_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK) uses template passive_template_4, which the library does not define}
+    {edit-6: *:79: rise_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK) uses template passive_template_4, which the library does not define}
     no-template {{fall_power (scalar)} {fall_power ()}}
-    {edit-37: *:77: fall_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK) names no template}
+    {edit-37: *:83: fall_power of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) internal_power (related_pin CLK) names no template}
+    noise-row {{"0.38, 0.61, 0.76, 0.61, 0.38"} {"0.38, 0.61, 0.76, 0.61"}}
+    {edit-32: *:99: vector of cell (DFFHQNx1_ASAP7_75t_R) pin (D) ccsn_first_stage () propagated_noise_low () has 4 values in row 1, not 5}
     header-table {{"0, 500, 1000"} {"0, 500"}}
     {edit-32: *:35: normalized_driver_waveform of library (liberty_tables) has 2 values in row 2, not 3}
 }
@@ -224,7 +226,7 @@ test edit-read-3 {the quick pass clears the table case and none of its faults} -
         lappend cleared $name [applysigma::edit::Quick $tree [applysigma::edit::templates $tree] 1]
     }
     set cleared
-} -result {1 short-row 0 long-row 0 missing-row 0 extra-row 0 word 0 empty-value 0 infinite 0 equal-index 0 falling-index 0 template-index 0 word-index 0 no-index 0 unknown-template 0 no-template 0 header-table 0}
+} -result {1 short-row 0 long-row 0 missing-row 0 extra-row 0 word 0 empty-value 0 infinite 0 equal-index 0 falling-index 0 template-index 0 word-index 0 no-index 0 unknown-template 0 no-template 0 noise-row 0 header-table 0}
 
 test edit-read-4 {a value with a three-digit exponent is left to the exact check, which takes it} -body {
     set tree [tables_tree {1e-3 1e-300}]
@@ -235,7 +237,7 @@ test edit-read-4 {a value with a three-digit exponent is left to the exact check
 test edit-read-5 {a second library group fails at its line} -body {
     applysigma::edit::read_library [makeFile "[case_text liberty_tables.lib]library (second) \{\n\}\n" \
         tables-second.lib [makeDirectory tables]]
-} -returnCodes error -match glob -result {liberty-10: */tables-second.lib:94: expected one library group, found 2}
+} -returnCodes error -match glob -result {liberty-10: */tables-second.lib:111: expected one library group, found 2}
 
 test edit-read-6 {a cell twice in a library fails at the second, and subset of it fails} -body {
     set text "library (dup) \{\n  cell (INVx1_ASAP7_75t_R) \{\n    area : 1 ;\n  \}\n  cell (BUFx2_ASAP7_75t_R) \{\n  \}\n  cell (INVx1_ASAP7_75t_R) \{\n    area : 2 ;\n  \}\n\}\n"
@@ -283,7 +285,7 @@ test edit-write-2 {a row that holds a line break of its own fails in a tree buil
 
 test edit-check-1 {templates gives each template's variables and indices} -body {
     applysigma::edit::templates [tables_tree]
-} -result {delay_template_2x3 {2 {1 {5, 10} 2 {1, 2, 4}}} constraint_template_2x2x2 {3 {1 {5, 10} 2 {5, 10} 3 {1, 2}}} passive_template_3 {1 {1 {5, 10, 20}}} ccs_template {3 {}} waveform_template {2 {1 {0, 1000} 2 {0, 0.5, 1}}}}
+} -result {delay_template_2x3 {2 {1 {5, 10} 2 {1, 2, 4}}} constraint_template_2x2x2 {3 {1 {5, 10} 2 {5, 10} 3 {1, 2}}} passive_template_3 {1 {1 {5, 10, 20}}} ccs_template {3 {}} waveform_template {2 {1 {0, 1000} 2 {0, 0.5, 1}}} ccsn_noise_template {4 {}}}
 
 test edit-check-2 {check_cell takes a good cell and names the source of a bad one} -body {
     set templates [applysigma::edit::templates [tables_tree]]

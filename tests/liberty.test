@@ -288,7 +288,7 @@ test liberty-6.3 {roundtrip of a file with a short row fails at the table's line
         [glob -nocomplain -tails -directory $dir *]
 } -cleanup {
     removeDirectory roundtrip-short
-} -match glob -result {1 {edit-32: */roundtrip-short/short.lib:56: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 3 values in row 2, not 4} short.lib}
+} -match glob -result {1 {edit-32: */roundtrip-short/short.lib:62: cell_fall of cell (DFFHQNx1_ASAP7_75t_R) pin (QN) timing (related_pin CLK) has 3 values in row 2, not 4} short.lib}
 
 # where
 

@@ -52,9 +52,9 @@ proc applysigma::edit::templates {tree} {
         set indices {}
         foreach child [lindex $node 3] {
             set kind [lindex $child 0]
-            if {$kind eq "simple" && [regexp {^variable_([1-3])$} [lindex $child 1] -> axis]} {
+            if {$kind eq "simple" && [regexp {^variable_([1-9][0-9]*)$} [lindex $child 1] -> axis]} {
                 set variables [expr {max($variables, $axis)}]
-            } elseif {$kind eq "complex" && [regexp {^index_([1-3])$} [lindex $child 1] -> axis]} {
+            } elseif {$kind eq "complex" && [regexp {^index_([1-9][0-9]*)$} [lindex $child 1] -> axis]} {
                 dict set indices $axis [join [lindex $child 2] ,]
             }
         }
@@ -164,7 +164,7 @@ proc applysigma::edit::Collect {nodes} {
 proc applysigma::edit::QuickShape {template kind others templates} {
     set own {}
     foreach kid $others {
-        if {[lindex $kid 0] eq "complex" && [lindex $kid 1] in {index_1 index_2 index_3}} {
+        if {[lindex $kid 0] eq "complex" && [regexp {^index_[1-9][0-9]*$} [lindex $kid 1]]} {
             dict set own [lindex $kid 1] [join [lindex $kid 2] ,]
         }
     }
@@ -206,7 +206,7 @@ proc applysigma::edit::Shape {template own templates owner} {
     }
 
     set axes $variables
-    foreach axis [concat [dict keys $given] [lmap name [dict keys $own] {string index $name end}]] {
+    foreach axis [concat [dict keys $given] [lmap name [dict keys $own] {string range $name 6 end}]] {
         set axes [expr {max($axes, $axis)}]
     }
     set sizes {}
@@ -260,7 +260,7 @@ proc applysigma::edit::CheckTable {node values ancestors templates owner place} 
     upvar 1 shapes shapes
     set own {}
     foreach kid [lindex $node 3] {
-        if {[lindex $kid 0] eq "complex" && [lindex $kid 1] in {index_1 index_2 index_3}} {
+        if {[lindex $kid 0] eq "complex" && [regexp {^index_[1-9][0-9]*$} [lindex $kid 1]]} {
             dict set own [lindex $kid 1] [join [lindex $kid 2] ,]
         }
     }

@@ -37,6 +37,12 @@ library (liberty_tables) {
     index_2 ("0, 0.5, 1");
     values ("0, 10, 20", "0, 500, 1000");
   }
+  ccsn_template (ccsn_noise_template) {
+    variable_1 : input_noise_height ;
+    variable_2 : input_noise_width ;
+    variable_3 : total_output_net_capacitance ;
+    variable_4 : time ;
+  }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916 ;
     pin (QN) {
@@ -86,6 +92,17 @@ library (liberty_tables) {
         timing_type : setup_rising ;
         rise_constraint (constraint_template_2x2x2) {
           values ("1, 2", "3, 4", "5, 6", "7, 8");
+        }
+      }
+      ccsn_first_stage () {
+        propagated_noise_low () {
+          vector (ccsn_noise_template) {
+            index_1 ("1.3");
+            index_2 ("4.2");
+            index_3 ("0.001");
+            index_4 ("2.07, 2.18, 2.32, 2.53, 2.62");
+            values ("0.38, 0.61, 0.76, 0.61, 0.38");
+          }
         }
       }
     }

@@ -42,7 +42,7 @@ proc header_of {tree} {
 }
 
 proc tables_of {tree} {
-    applysigma::edit::tables [applysigma::liberty::library $tree]
+    applysigma::cell::tables [applysigma::liberty::library $tree]
 }
 
 proc text {node} {
@@ -445,7 +445,7 @@ test edit-scale-1 {scale by 2 doubles the named tables exactly and leaves every 
     set tree [case_tree edit_cells.lib]
     set scaled [scale $tree 2 {cell_rise fall_transition}]
     set counts {doubled 0 same 0 wrong 0}
-    foreach {- old} [tables_of $tree] {- new} [tables_of $scaled] {
+    foreach old [tables_of $tree] new [tables_of $scaled] {
         if {[applysigma::liberty::type $old] ni {cell_rise fall_transition}} {
             dict incr counts [expr {[text $old] eq [text $new] ? "same" : "wrong"}]
             continue
@@ -510,7 +510,7 @@ test edit-scale-9 {a factor that is zero, negative or below the double range fai
 
 test edit-scale-10 {a product that underflows to 0 fails, and one just above it is kept} -body {
     set tree [case_tree edit_cells.lib]
-    foreach {- table} [tables_of [scale $tree 2e-323 rise_power]] {
+    foreach table [tables_of [scale $tree 2e-323 rise_power]] {
         if {[applysigma::liberty::type $table] eq "rise_power"} {
             set kept [applysigma::liberty::complex_values $table values]
         }

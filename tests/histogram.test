@@ -194,7 +194,7 @@ test histogram-histograms-outfile {an output path that is a file fails} -body {
     histograms $signoff [makeFile {} histogram-out-file]
 } -returnCodes error -match glob -result {report-28:*}
 
-# a limits file of the given lines
+# limits file
 proc limits_file {name lines} {
     makeFile [join [concat {{[limits]}} $lines] \n] histogram-$name.toml
 }

@@ -4,7 +4,7 @@ namespace eval review {
     namespace path ::applysigma
 }
 
-# rows of every list-table, each {line cells}
+# list-table rows
 proc review::rows {path} {
     set rows {}
     set state outside
@@ -59,7 +59,7 @@ proc review::rows {path} {
     return $rows
 }
 
-# every row as wide as the first, every literal closed
+# row shape
 proc review::CloseRow {path table} {
     set row [dict get $table row]
     if {$row eq ""} {
@@ -106,8 +106,7 @@ proc review::pending {path} {
     return $keys
 }
 
-# test ids by module, each a regular expression in which the variable
-# part of an id defined in a loop matches any text
+# defined test ids
 proc review::test_ids {dir} {
     set files [lsort [glob -nocomplain -directory $dir *.test]]
     if {![llength $files]} {
@@ -148,8 +147,7 @@ proc review::Escape {text} {
     regsub -all {[][\\.*+?(){}^$|]} $text {\\&}
 }
 
-# a cited id against the defined ones, where a cited * and a loop's
-# variable each stand for any text
+# cited id lookup
 proc review::defined {cited patterns} {
     set citedPattern [join [lmap part [split $cited *] {Escape $part}] .*]
     foreach pattern $patterns {
@@ -162,7 +160,7 @@ proc review::defined {cited patterns} {
     return 0
 }
 
-# every pending row and test id that a row cites, as a list of problems
+# citation problems
 # Every literal shaped like a test id is taken as one, so an id left without
 # its module's prefix is reported rather than passed over.
 proc review::check {rst pendingPath testsDir} {

@@ -17,7 +17,7 @@ proc applysigma::edit::read_library {path} {
     return $tree
 }
 
-# PATH is read again for the line of a fault where TEXT is not given
+# check of a parsed file
 proc applysigma::edit::check_library {tree path {text ""}} {
     set locate [list $path $path $text]
     set library [Library $tree $locate]
@@ -160,7 +160,7 @@ proc applysigma::edit::Collect {nodes} {
     return 1
 }
 
-# {ROWS LENGTH}, -1 rows for a fault
+# shape of one table kind
 proc applysigma::edit::QuickShape {template kind others templates} {
     set own {}
     foreach kid $others {
@@ -317,7 +317,7 @@ proc applysigma::edit::Table {node ancestors} {
     return $table
 }
 
-# LOCATE is {SOURCE PATH TEXT}, and a PATH adds the group's line
+# source and line
 proc applysigma::edit::Where {source path text ordinal} {
     if {$path eq ""} {
         return $source
@@ -371,7 +371,7 @@ proc applysigma::edit::join_cells {dir out} {
         fail edit-3 "no cell file next to $header"
     }
 
-    # a header cell with a file of its own
+    # header cells with files
     foreach node $children {
         if {[IsCell $node] && [dict exists $files [CellName $node]]} {
             fail edit-39 "$header holds cell ([CellName $node]), which\
@@ -406,21 +406,6 @@ proc applysigma::edit::cell_of {path name header templates} {
     }
     Verify $cells $templates $header [list $path $path ""] 1
     return [lindex $cells 0]
-}
-
-# tables with their paths
-proc applysigma::edit::tables {node {where {}}} {
-    set result {}
-    foreach child [liberty::children $node] {
-        if {[liberty::kind $child] ne "group"} continue
-        set inner [liberty::children $child]
-        if {[lsearch -exact -index 1 [lsearch -all -inline -exact -index 0 $inner complex] values] >= 0} {
-            lappend result [list {*}$where [Label $node]] $child
-        } else {
-            lappend result {*}[tables $child [list {*}$where [Label $node]]]
-        }
-    }
-    return $result
 }
 
 # timing and internal_power groups have no name, so they are told apart
@@ -532,7 +517,7 @@ proc applysigma::edit::NamedFields {settings name} {
     return $named
 }
 
-# files and their parts, as {PATHS TOPS HEADERS CELLS NAMES}
+# files and their parts
 proc applysigma::edit::Parts {sources} {
     set paths {}
     set tops {}

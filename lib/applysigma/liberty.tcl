@@ -533,8 +533,7 @@ proc applysigma::liberty::read_file {path} {
     return $text
 }
 
-# line of the opening brace of group ORDINAL, counted from 0 in header
-# order.  Braces in comments and strings open nothing.
+# line of group ORDINAL, from 0
 proc applysigma::liberty::group_line {text ordinal} {
     variable brace_pattern
     set count -1
@@ -790,7 +789,7 @@ proc applysigma::liberty::set_attr {node name value {quoted auto}} {
     return $node
 }
 
-# WHERE, such as FILE:LINE, stands in the message in place of the usage
+# the one library group
 proc applysigma::liberty::library {tree {where ""}} {
     set found {}
     foreach node $tree {
@@ -817,8 +816,7 @@ proc applysigma::liberty::decimal {text} {
         && abs([scan $text %g]) <= 1.7976931348623157e308}
 }
 
-# WHERE, such as FILE:LINE and the table, stands in the message in place of
-# the usage
+# decimals of a value list
 proc applysigma::liberty::numbers {text {where ""}} {
     variable blank
     set result {}

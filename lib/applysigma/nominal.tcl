@@ -476,7 +476,7 @@ proc applysigma::nominal::writable {dir} {
     file delete -- $probe
 }
 
-# capacitances of every cell where the grid is searched, else of the chosen
+# input capacitances
 proc applysigma::nominal::stage_capacitances {run} {
     set infos [dict get $run [expr {[dict exists $run grid] ? "chosen" : "infos"}]]
     set path [file join [dict get $run build] capacitance.tcl]
@@ -484,7 +484,7 @@ proc applysigma::nominal::stage_capacitances {run} {
     return [records::read_capacitances $path]
 }
 
-# grid searched, or the committed one
+# index grid
 proc applysigma::nominal::stage_grid {run caps} {
     set path [file join [dict get $run build] grid.tcl]
     if {[dict exists $run grid]} {
@@ -519,7 +519,7 @@ proc applysigma::nominal::stage_tables {run grid choice} {
     return [records::read_tables $path]
 }
 
-# cell files, header and searched grid
+# written files
 proc applysigma::nominal::write_cells {run grid choice tables caps} {
     variable file_limit
     set name [dict get $run name]
@@ -587,7 +587,7 @@ proc applysigma::nominal::write_cells {run grid choice tables caps} {
     return $report
 }
 
-# refinement lines and reasons to leave out
+# refinement report
 proc applysigma::nominal::arc_report {cell tables choice} {
     set lines {}
     set reasons {}

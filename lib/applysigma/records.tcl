@@ -2,7 +2,7 @@ namespace eval applysigma::records {
     namespace export *
 }
 
-# stage files, one record a line, read back as data and never sourced
+# stage file records
 
 proc applysigma::records::write_records {path comment records} {
     set lines [list "# $comment"]

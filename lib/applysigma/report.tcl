@@ -7,7 +7,7 @@ namespace eval applysigma::report {
     variable bin_width 0.5
     variable gnuplot gnuplot
 
-    # columns of a group's CSV by source
+    # CSV columns
     variable columns {kit {cell arc table index error_pct} ngspice {cell item error_pct}}
 }
 
@@ -143,7 +143,7 @@ proc applysigma::report::summary {path} {
     return $lines
 }
 
-# the kit's flavours, in plot order
+# flavours in plot order
 proc applysigma::report::flavours {} {
     dict keys $::applysigma::kit::flavours
 }
@@ -334,7 +334,7 @@ proc applysigma::report::arc_bound {path} {
     dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]
 }
 
-# read: entries by source and corner
+# read
 proc applysigma::report::read_groups {signoffDir} {
     set reportPath [file join $signoffDir report.json]
     set groups [dict create]
@@ -384,7 +384,7 @@ proc applysigma::report::write_bins {path values} {
     applysigma::write_atomic $path [join $lines \n]\n
 }
 
-# summary: one table row a group
+# summary row
 proc applysigma::report::statistics_row {source corner flavour values} {
     set figures [statistics $values]
     format "| %s | %s | %s | %d | %.3f | %.3f | %.3f | %.3f |" $source $corner $flavour \

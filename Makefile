@@ -54,7 +54,8 @@ lib: deps
 sample: deps
 	for corner in $(CORNERS); do \
 	    $(APPLYSIGMA) characterise -corner $$corner -cells "$(SAMPLE)" -out build/liberty \
-	        -grid liberty/$$corner/grid.tcl -build build/runs/sample -jobs $(JOBS); \
+	        -grid liberty/$$corner/grid.tcl -states liberty/$$corner/states.tcl \
+	        -build build/runs/sample -jobs $(JOBS); \
 	done
 
 budget: deps

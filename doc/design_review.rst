@@ -7,8 +7,9 @@ were recomputed, and only faults that a failing case shows were kept. Every late
 change of the architecture was reviewed the same way. R1 to R15 come from the first review, S1 to S4
 from four cases read from the plan, R16 to R20 from the review of the revised plan, L1 to L8 from the
 review of the Liberty core, G1 to G8 from that of the grid, stage-file and template changes, T1 to T13
-from that of the side-state search, the committed grid and the cache, and V1 to V5 from the review of
-the third revision. Each row gives the fix as it stands, and a part that is not built names its row of
+from that of the side-state search, the committed grid and the cache, V1 to V5 from the review of
+the third revision, and W1 to W16 from the review of step 4a (fastest-state groups, transitions at their
+own state and cells in several files). Each row gives the fix as it stands, and a part that is not built names its row of
 signoff/pending.
 
 .. list-table::
@@ -111,9 +112,10 @@ signoff/pending.
    * - S2. Min paths use the slowest side state. AOI222xp33_R at 0.50 V, A1 falling, 40 ps, 5.76 fF took
        197.0 ps in the slowest state and 132.8 ps in the fastest.
      - high
-     - Non-unate arcs are split by sense. A group at the fastest state is added where it is over 5% or
-       2 ps faster.
-     - tests/arcs.test ``arcs-groups-2``. Not built: ``applysigma:fastest_state``, ``applysigma:paths``.
+     - Non-unate arcs are split by sense. A group at the fastest state is added where it is more than
+       5% or 2 ps ahead at a grid corner, with both edges at its state (W6, W7).
+     - tests/arcs.test ``arcs-groups-2``, tests/nominal.test ``nominal-choose-8``, tests/cell.test
+       ``cell-6``, ``make lib`` at both corners. Not built: ``applysigma:paths``.
    * - S3. Sigma is never checked between its points. Read by value, the third points of a 2560 ps index
        leave a square-root growth interpolated 45% low.
      - medium
@@ -129,7 +131,8 @@ signoff/pending.
        (G2).
      - medium
      - Several files of one cell, by related pin, output pin and sense (V2), joined by ``make merge``.
-     - tests/library.test ``library-size-*``. Not built: ``applysigma:cell_split``.
+     - tests/library.test ``library-size-*``, tests/cell.test ``cell-files-1`` to ``cell-files-4``,
+       tests/edit.test ``edit-join-16`` to ``edit-join-26``.
    * - R17. OpenSTA 3.1 does not carry transition sigma into the next stage, so its path sigma of a
        NAND3xp33_R chain at 0.50 V comes out about 26% low.
      - high
@@ -235,9 +238,9 @@ signoff/pending.
    * - T3. The transition is taken at the delay's state. FAx1_SL A to SN rising (0.70 V, 640 ps,
        0.72 fF) has a transition 2.25 ps shorter there than at another state.
      - medium
-     - Not changed in step 3. AOI222xp33_SL A2 to Y falling (0.70 V, 10.69 ps, 0.513 fF) was later found
-       1.55 times the bound low, so step 4a takes each transition at its own state.
-     - tests/nominal.test ``nominal-choose-7``. Not built: ``applysigma:transition_state``.
+     - Step 4a takes the default group's transition at its own state (W2). AOI222xp33_SL A2 to Y
+       falling (0.70 V, 10.69 ps, 0.513 fF) was 1.55 of the bound low before it.
+     - tests/nominal.test ``nominal-choose-7``, tests/states.test ``states-offgrid-1``.
    * - T4. FAx1_R at 0.50 V with A, B and CI high found no operating point.
      - medium
      - ``gmin=1e-11``, ten times the default. A 1e15 ohm ``rshunt`` also found it, but one INVx8_L
@@ -263,8 +266,8 @@ signoff/pending.
      - signoff ``arcs`` in .ci/run.
    * - T9. No arc of the CI sample has more than one sensitising state.
      - low
-     - Not changed. The choice is tested on unequal delays in both orders.
-     - tests/arcs.test ``arcs-slowest-1``, tests/nominal.test ``nominal-choose-1``.
+     - Not changed. The choice is tested on unequal delays in both orders (W4).
+     - tests/arcs.test ``arcs-slowest-1``, ``arcs-choice-1``, tests/nominal.test ``nominal-choose-1``.
    * - T10. With no floor, a 2 ps error on a 3.5 ps delay (INVx8_R, 0.70 V, 5 ps, 0.30 fF) plots as 57%.
      - low
      - Not changed. The report states the 2 ps floor.
@@ -292,7 +295,7 @@ signoff/pending.
    * - V2. With sigma, FAx1's file for pin A holds five groups, 66.0 KB with 12 x 8 sigma tables.
      - medium
      - Split further by output pin and sense, about 27 KB a file.
-     - Not built, step 4a: ``applysigma:cell_split``.
+     - tests/cell.test ``cell-files-4`` (FAx1_SL at 0.50 V with eight 12 x 8 sigma tables a group).
    * - V3. Charge over the whole swing leaves max paths of six chains 2.6 to 11.0% slow and slows min
        paths, the unsafe side for hold.
      - high
@@ -309,6 +312,97 @@ signoff/pending.
      - Noise is taken from the perturbation differences at a tenth of ``reltol``, below a third of the
        sigma bound. It reached 1.34 of that at ``reltol`` 1e-4 and 0.30 at 1e-5, so sigma runs at 1e-5.
      - Not built, sigma step: ``applysigma:sigma_noise``.
+   * - W1. A sense group of FAx1's SN allows its fastest state too, so a checker that ran the table at
+       every allowed state would find it slow there by more than the bound.
+     - high
+     - Not changed. signoff holds a ``when`` group to the slowest state that its ``when`` allows, which
+       is the sense group's own, and OpenSTA takes the least over the live groups for min paths.
+     - signoff ``arcs`` on every FAx1 cell and corner of ``make lib``, 2628 of 2628 items passed in the run
+       of reports/nominal-first-cells.md.
+   * - W2. A transition taken from another state inside a ``when`` group is judged at the named state.
+       AOI222xp33_SL A2 to Y falling at 0.70 V, 10.69 ps and 0.513 fF: 15.32 ps against 18.42 ps.
+     - high
+     - A fastest-state group takes delay and transition at its named state. Only the default group
+       takes its transition at a state of its own. A state whose transition is past the groups' least
+       by more than the bound gets a group.
+     - tests/nominal.test ``nominal-choose-7``, ``nominal-choose-11``, tests/cell.test ``cell-6``.
+   * - W3. States are compared at the four grid corners only, and the two failing transitions lie off
+       them.
+     - high
+     - No state runs between the corners, because nine states of AOI222xp33 at every centre cost more
+       than its tables. The two points are simulated at every state against the committed groups.
+     - tests/states.test ``states-offgrid-1``, ``states-offgrid-2``.
+   * - W4. The CI sample has no arc of more than one state, and the input key leaves out the package's
+       own code.
+     - high
+     - The choice is tested in tcltest on unequal values in both orders, and ``make sample`` reads back
+       liberty/CORNER/states.tcl. The input key is not built.
+     - tests/nominal.test ``nominal-same-1``, tests/arcs.test ``arcs-choice-1``. Not built:
+       ``applysigma:input_key``.
+   * - W5. Transitions that cross between corners leave no single state within the bound, so a rule on
+       one state would drop cells.
+     - medium
+     - The groups of an arc are judged together, by their greatest in max analysis and their least in
+       min analysis, as OpenSTA takes them. A gap past the bound still leaves the cell out. In the run of
+       reports/nominal-first-cells.md none was, the largest gap being 1.00.
+     - tests/nominal.test ``nominal-choose-3``, ``nominal-choose-5``, ``make lib`` at both corners.
+   * - W6. The rising and the falling output have different fastest states on most arcs, and a group of
+       one edge loses the other edge once OpenSTA drops the default group under a true ``when``.
+     - medium
+     - One group for each distinct fastest state, both edges at its state. A group of one edge fails.
+     - tests/nominal.test ``nominal-choose-8``, tests/cell.test ``cell-6``, ``cell-7``.
+   * - W7. The base of the 5% rule is open. Slowest 100.0 ps against fastest 95.1 ps is 4.90% of the
+       slowest and 5.15% of the fastest.
+     - medium
+     - The lead is taken over the bound at the faster delay, the run that the slower table would be
+       judged by.
+     - tests/arcs.test ``arcs-choice-5``, ``arcs-choice-6``, tests/nominal.test ``nominal-choose-9``,
+       ``nominal-choose-10``.
+   * - W8. The 2 ps floor adds up on min paths. Ten stages each 1.9 ps ahead in an unwritten state
+       leave a min path 14.5% slow.
+     - medium
+     - Not changed in step 4a. The timed paths of step 4b measure it.
+     - Not built: ``applysigma:paths``.
+   * - W9. A fastest-state group that misses refinement would drop silently and leave min paths on the
+       slowest table.
+     - medium
+     - A miss in any group leaves the whole cell out and lists it.
+     - tests/nominal.test ``nominal-report-1``.
+   * - W10. What a part of a split cell holds is undefined, and a join in file order need not give the
+       writer's order.
+     - medium
+     - CELL.lib holds every pin with its attributes and no timing group. A part holds only output pins
+       with the timing groups its name says. The writer orders groups by related pin and sense, and the
+       join appends parts in byte order of their names.
+     - tests/cell.test ``cell-files-2``, tests/edit.test ``edit-join-16``, ``edit-join-20``,
+       ``edit-join-26``.
+   * - W11. 50 KB is shown on a 12 x 8 placeholder grid only, and refined grids may overflow a part of
+       one sense.
+     - medium
+     - Not changed. A file that still does not fit leaves its cell out with its size. The largest file
+       of the run of reports/nominal-first-cells.md is 43,059 bytes (FAx1_SL's part for B at 0.50 V).
+     - tests/cell.test ``cell-files-4``, tests/library.test ``library-size-*``.
+   * - W12. A stale part of a cell that is no longer split would be joined.
+     - medium
+     - Rebuilding a cell deletes all its old files first. Digests of a cell's files are not built.
+     - ``make lib``. Not built: ``applysigma:input_key``.
+   * - W13. A path bench drives one side vector a stage, while an edge may hold two states.
+     - low
+     - Not changed in step 4a. states.tcl names both for the benches of step 4b.
+     - Not built: ``applysigma:paths``.
+   * - W14. Side inputs held at a state without a group leave min analysis on the default group.
+     - low
+     - Not changed. The README states the limit.
+     - README.md.
+   * - W15. The state of the transition sigma is open where the transition has a state of its own.
+     - low
+     - Not changed in step 4a.
+     - Not built: ``applysigma:sigma``.
+   * - W16. After step 4b the default SN group carries a CON load and the fastest group none, so the
+       trigger would compare unlike loads.
+     - low
+     - Not changed in step 4a, where CON is unloaded in every run.
+     - Not built, step 4b: ``applysigma:paths``.
 
 tests/review.test fails when a row cites a pending row that signoff/pending does not hold, or a test id
 that no test file defines.

@@ -64,6 +64,100 @@ proc corner_dir {name {header_map {}} {cell_map {}} {cell INVx1_ASAP7_75t_R}} {
     return $dir
 }
 
+# dual-output case
+proc dual_arc {related out} {
+    set step [expr {[string first $related ABC] * 2 + [string first $out YZ] + 1}]
+    string map [list @PIN@ $related @STEP@ $step] {    timing () {
+      related_pin : "@PIN@" ;
+      timing_sense : positive_unate ;
+      cell_rise (delay_template_2x2) {
+        index_1 ("5, 10");
+        index_2 ("1, 2");
+        values ("@STEP@, 4", "5, 6");
+      }
+    }
+}
+}
+
+# arcs as pin pairs
+proc dual_timings {arcs pin} {
+    join [lmap arc $arcs {
+        if {[lindex $arc 1] ne $pin} continue
+        dual_arc {*}$arc
+    }] ""
+}
+
+proc dual_cell {pins {name DUAL}} {
+    set text "/* dual output case */\ncell ($name) \{\n"
+    foreach {pin body} $pins {
+        append text "  pin ($pin) \{\n$body  \}\n"
+    }
+    append text "\}\n"
+}
+
+proc dual_whole {arcs} {
+    set pins {}
+    foreach pin {A B C} {
+        lappend pins $pin "    direction : input ;\n"
+    }
+    foreach {pin function} {Y "A & B & C" Z "B | C"} {
+        lappend pins $pin "    direction : output ;\n    function : \"$function\" ;\n[dual_timings $arcs $pin]"
+    }
+    dual_cell $pins
+}
+
+proc dual_part {arcs {name DUAL}} {
+    set pins {}
+    foreach pin {Y Z} {
+        set body [dual_timings $arcs $pin]
+        if {$body ne ""} {
+            lappend pins $pin $body
+        }
+    }
+    dual_cell $pins $name
+}
+
+set dual_arcs {{A Y} {B Y} {C Y} {B Z} {C Z}}
+
+# corner folder of the dual case
+proc dual_dir {name files} {
+    set dir [makeDirectory join-dual-$name]
+    makeFile [case_text join_header.lib] header.lib $dir
+    dict for {file text} $files {
+        makeFile $text $file $dir
+    }
+    return $dir
+}
+
+# dual case in parts
+proc dual_split {name {changes {}}} {
+    dual_dir $name [dict merge [dict create DUAL.lib [dual_whole {}] \
+        DUAL.A.lib [dual_part {{A Y}}] DUAL.B.Y.lib [dual_part {{B Y}}] \
+        DUAL.B.Z.lib [dual_part {{B Z}}] DUAL.C.lib [dual_part {{C Y} {C Z}}]] $changes]
+}
+
+proc dual_join {dir} {
+    applysigma::liberty::parse_file [join_cells $dir [file join [makeDirectory join-out] [file tail $dir].lib]]
+}
+
+proc related_pins {tree pin} {
+    set cell [applysigma::liberty::find [applysigma::liberty::library $tree] cell DUAL]
+    lmap timing [applysigma::liberty::groups [applysigma::liberty::find $cell pin $pin] timing] {
+        applysigma::liberty::unquote [applysigma::liberty::attr $timing related_pin]
+    }
+}
+
+# text padded to SIZE bytes
+proc padded {text size} {
+    return "/*[string repeat x [expr {$size - [string length $text] - 6}]] */\n$text"
+}
+
+proc gzip_file {dir name text} {
+    set channel [open [file join $dir $name] wb]
+    puts -nonewline $channel [zlib gzip $text]
+    close $channel
+}
+
 # table case variant
 proc tables_file {name {map {}}} {
     makeFile [string map $map [case_text liberty_tables.lib]] tables-$name.lib [makeDirectory tables]
@@ -200,6 +294,93 @@ test edit-join-15 {a cell given both plain and gzipped fails} -body {
     close $channel
     join_cells $dir [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob -result {edit-38: */join-both holds cell INVx1_ASAP7_75t_R twice, as INVx1_ASAP7_75t_R.lib and INVx1_ASAP7_75t_R.lib.gz}
+
+test edit-join-16 {a cell in a cell file and four parts joins to the tree of the whole cell} -body {
+    set whole [dual_join [dual_dir whole [dict create DUAL.lib [dual_whole $dual_arcs]]]]
+    set dir [dual_split parts]
+    set joined [dual_join $dir]
+    list [expr {$whole eq $joined}] [related_pins $joined Y] [related_pins $joined Z] \
+        [llength [glob -directory $dir DUAL.*.lib]]
+} -result {1 {A B C} {B C} 4}
+
+test edit-join-17 {a part holding another cell fails and names the part} -body {
+    dual_join [dual_split renamed [dict create DUAL.C.lib [dual_part {{C Y} {C Z}} DUALx2]]]
+} -returnCodes error -match glob \
+    -result {edit-5: */join-dual-renamed/DUAL.C.lib holds cell (DUALx2); it must hold cell (DUAL) only}
+
+test edit-join-18 {a part of 50,000 bytes fails with its size, and one of 49,999 bytes joins} -body {
+    lmap size {49999 50000} {
+        set dir [dual_split size-$size [dict create DUAL.A.lib [padded [dual_part {{A Y}}] $size]]]
+        list [file size [file join $dir DUAL.A.lib]] [catch {dual_join $dir} message] \
+            [expr {$message eq [dual_join [dual_split parts]] ? "joined" : $message}]
+    }
+} -match glob -result {{49999 0 joined} {50000 1 {edit-43: */join-dual-size-50000/DUAL.A.lib is 50000 bytes, the limit for a cell in several files is 50000}}}
+
+test edit-join-19 {the cell file of a split cell is held to the limit, a whole cell file is not} -body {
+    set split [dual_split main-limit [dict create DUAL.lib [padded [dual_whole {}] 50000]]]
+    set whole [dual_dir whole-limit [dict create DUAL.lib [padded [dual_whole $dual_arcs] 50000]]]
+    list [file size [file join $split DUAL.lib]] [catch {dual_join $split} message] $message \
+        [file size [file join $whole DUAL.lib]] [related_pins [dual_join $whole] Y]
+} -match glob -result {50000 1 {edit-43: */join-dual-main-limit/DUAL.lib is 50000 bytes, *} 50000 {A B C}}
+
+test edit-join-20 {a part's pin holding an attribute or another group fails, and a comment joins} -body {
+    lmap {name line} {
+        comment {/* arcs from A */}
+        attribute {direction : output ;}
+        group {internal_power () { related_pin : "A" ; }}
+    } {
+        set text [string map [list "pin (Y) \{\n" "pin (Y) \{\n    $line\n"] [dual_part {{A Y}}]]
+        if {[catch {dual_join [dual_split pin-$name [dict create DUAL.A.lib $text]]} message]} {
+            set message
+        } else {
+            lsearch -inline -index 0 [applysigma::liberty::children [applysigma::liberty::find \
+                [applysigma::liberty::find [applysigma::liberty::library $message] cell DUAL] pin Y]] comment
+        }
+    }
+} -match glob -result {{comment {/\* arcs from A \*/}} {edit-44: */join-dual-pin-attribute/DUAL.A.lib holds a simple direction in pin (Y); the pin of a part holds only timing groups} {edit-44: */join-dual-pin-group/DUAL.A.lib holds a group internal_power in pin (Y); *}}
+
+test edit-join-21 {a part holding an attribute or a group other than a pin fails} -body {
+    lmap {name line} {
+        attribute {area : 1 ;}
+        group {leakage_power () { value : 1 ; }}
+    } {
+        set text [string map [list "cell (DUAL) \{\n" "cell (DUAL) \{\n  $line\n"] [dual_part {{A Y}}]]
+        catch {dual_join [dual_split cell-$name [dict create DUAL.A.lib $text]]} message
+        set message
+    }
+} -match glob -result {{edit-41: */join-dual-cell-attribute/DUAL.A.lib holds a simple area in cell (DUAL); a part holds only pin groups} {edit-41: */join-dual-cell-group/DUAL.A.lib holds a group leakage_power in cell (DUAL); *}}
+
+test edit-join-22 {a part holding a pin that the cell file lacks fails} -body {
+    dual_join [dual_split no-pin [dict create DUAL.C.lib [string map {"pin (Z)" "pin (W)"} [dual_part {{C Y} {C Z}}]]]]
+} -returnCodes error -match glob -result {edit-42: */join-dual-no-pin/DUAL.C.lib holds pin (W), which DUAL.lib does not have}
+
+test edit-join-26 {a part whose groups are not those its name says fails} -body {
+    list [catch {dual_join [dual_split wrong-related [dict create DUAL.C.lib [dual_part {{B Y} {C Z}}]]]} a] $a \
+        [catch {dual_join [dual_split wrong-output [dict create DUAL.B.Z.lib [dual_part {{B Y}}]]]} b] $b \
+        [catch {dual_join [dual_split wrong-sense [dict create DUAL.B.Z.positive.lib \
+            [string map {positive_unate negative_unate} [dual_part {{B Z}}]]]]} c] $c
+} -match glob -result {1 {edit-45: */DUAL.C.lib holds a timing group of related_pin B in pin (Y); its name says C} 1 {edit-45: */DUAL.B.Z.lib holds a timing group of pin Y in pin (Y); its name says Z} 1 {edit-45: */DUAL.B.Z.positive.lib holds a timing group of timing_sense negative in pin (Z); its name says positive}}
+
+test edit-join-23 {a gzipped part joins like a plain one, and a part given both ways fails} -body {
+    set dir [dual_split zipped-part]
+    file delete [file join $dir DUAL.A.lib]
+    gzip_file $dir DUAL.A.lib.gz [dual_part {{A Y}}]
+    set same [expr {[dual_join $dir] eq [dual_join [dual_split parts]]}]
+    set dir [dual_split both-part]
+    gzip_file $dir DUAL.A.lib.gz [dual_part {{A Y}}]
+    list $same [catch {dual_join $dir} message] $message
+} -match glob -result {1 1 {edit-38: */join-dual-both-part holds cell DUAL.A twice, as DUAL.A.lib and DUAL.A.lib.gz}}
+
+test edit-join-24 {a dotted file with no cell file of the first name is a cell of its own} -body {
+    set good [corner_dir dotted {} {INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R.B} INVx1_ASAP7_75t_R.B]
+    set bad [corner_dir dotted-bad {} {} INVx1_ASAP7_75t_R.B]
+    list [cell_names [applysigma::liberty::parse_file [join_cells $good [file join [makeDirectory join-out] dotted.lib]]]] \
+        [catch {join_cells $bad [file join [makeDirectory join-out] x.lib]} message] $message
+} -match glob -result {INVx1_ASAP7_75t_R.B 1 {edit-5: */join-dotted-bad/INVx1_ASAP7_75t_R.B.lib holds cell (INVx1_ASAP7_75t_R); it must hold cell (INVx1_ASAP7_75t_R.B) only}}
+
+test edit-join-25 {a short row in a part fails at the part's own line} -body {
+    dual_join [dual_split part-row [dict create DUAL.B.Z.lib [string map {{"5, 6"} {"5"}} [dual_part {{B Z}}]]]]
+} -returnCodes error -match glob -result {edit-32: */join-dual-part-row/DUAL.B.Z.lib:7: cell_rise of cell (DUAL) pin (Z) timing (related_pin B) has 1 value in row 2, not 2}
 
 # checks on reading and writing
 

@@ -10,11 +10,24 @@ proc cell_files {corner} {
     return [lsort [lsearch -all -inline -not $files */header.lib]]
 }
 
-proc cells_of {path} {
-    lmap node [parse_file $path] {
-        if {[kind $node] ne "group"} continue
-        set node
+# files of whole cells
+proc whole_files {corner} {
+    lmap path [cell_files $corner] {
+        set name [file rootname [file tail $path]]
+        if {[string first . $name] >= 0 && [file exists [file join [file dirname $path] [lindex [split $name .] 0].lib]]} {
+            continue
+        }
+        set path
     }
+}
+
+# cell with its parts joined
+proc cells_of {path} {
+    set dir [file dirname $path]
+    set name [file rootname [file tail $path]]
+    set header [file join $dir header.lib]
+    list [applysigma::edit::cell_of $path $name $header \
+        [applysigma::edit::templates [parse_file $header]] [glob -nocomplain -directory $dir $name.*.lib]]
 }
 
 # every table of a cell file, as {pin table-type index_1 index_2}
@@ -51,7 +64,7 @@ foreach corner $corners {
         set header [library [parse_file [file join $::root liberty $corner header.lib]]]
         set default [attr $header default_max_transition]
         set wrong {}
-        foreach path [cell_files $corner] {
+        foreach path [whole_files $corner] {
             set lastSlews {}
             set lastLoads {}
             foreach entry [tables_of $path] {
@@ -84,7 +97,7 @@ foreach corner $corners {
         set caps {}
         set transitions {}
         set firsts {}
-        foreach path [cell_files $corner] {
+        foreach path [whole_files $corner] {
             foreach cell [cells_of $path] {
                 foreach pin [groups $cell pin] {
                     if {[attr $pin direction] eq "input"} {
@@ -123,7 +136,7 @@ foreach corner $corners {
         set header [library [parse_file [file join $::root liberty $corner header.lib]]]
         set defined [lmap node [groups $header lu_table_template] {unquote [lindex [args $node] 0]}]
         set missing {}
-        foreach path [cell_files $corner] {
+        foreach path [whole_files $corner] {
             foreach cell [cells_of $path] {
                 foreach pin [groups $cell pin] {
                     foreach timing [groups $pin timing] {

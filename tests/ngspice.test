@@ -16,8 +16,11 @@ proc states_of {info} {
     foreach arc [dict get $info arcs] {
         set state [lindex [dict get $arc states] 0]
         foreach edge {rise fall} {
-            lappend records [list [dict get $info cell] [dict get $arc related] [dict get $arc output] \
-                $edge [dict get $state sense] [dict get $state side] [dict get $arc when]]
+            set key [applysigma::arcs::edge_name [dict get $info cell] [dict get $arc related] \
+                [dict get $arc output] [dict get $arc sense] [dict get $arc when] $edge]
+            lappend records [list $key [dict get $info cell] [dict get $arc related] [dict get $arc output] \
+                slowest $edge [dict get $state sense] [dict get $state side] [dict get $state side] \
+                [dict get $arc when]]
         }
     }
     state_index $records

@@ -81,18 +81,22 @@ set nand2 [dict create cell NAND2 pins {A {direction input} B {direction input} 
     arcs [list [dict create related A output Y sense negative_unate when "" \
         states [list [dict create side {B 1} sense negative_unate]]]]]
 
-test nominal-states-1 {arc edges take their side state and input edge from the states read back} -body {
+test nominal-states-1 {arc edges take their side states and input edge from the states read back} -body {
     set path [file join $dir states.tcl]
-    applysigma::arcs::write_states $path {{NAND2 A Y rise negative_unate {B 1} {}} {NAND2 A Y fall negative_unate {B 1} {}}}
+    applysigma::arcs::write_states $path {
+        {NAND2-A-Y-rise NAND2 A Y slowest rise negative_unate {B 1} {B 1} {}}
+        {NAND2-A-Y-fall NAND2 A Y slowest fall negative_unate {B 1} {B 1} {}}
+    }
     set edges [arc_edges [list $nand2] [state_index [applysigma::arcs::read_states $path]]]
     dict for {name item} $edges {
-        lappend result $name [dict get [lindex $item 1] side] [lindex $item 2]
+        lappend result $name [dict get [lindex $item 1] side] [lindex $item 2] [lindex $item 3]
     }
     set result
-} -result {NAND2-A-Y-rise {B 1} {rise fall} NAND2-A-Y-fall {B 1} {fall rise}}
+} -result {NAND2-A-Y-rise {B 1} {rise fall} {} NAND2-A-Y-fall {B 1} {fall rise} {}}
 
 test nominal-states-2 {an arc edge missing from the states fails} -body {
-    arc_edges [list $nand2] [dict create NAND2-A-Y-rise {sense negative_unate side {B 1} when {}}]
+    arc_edges [list $nand2] [dict create NAND2-A-Y-rise {cell NAND2 related A output Y group slowest
+        edge rise sense negative_unate delay {B 1} transition {B 1} when {}}]
 } -returnCodes error -match glob -result {nominal-3:*NAND2-A-Y-fall*}
 
 # a carry with two states of one sense on its A arc, and an XOR whose A arc
@@ -104,6 +108,17 @@ set xor [dict create cell XOR pins {A {direction input} B {direction input} Y {d
     arcs [applysigma::arcs::groups [dict create related A output Y sense non_unate \
         states [list [dict create side {B 0} sense positive_unate] [dict create side {B 1} sense negative_unate]]]]]
 
+test nominal-states-5 {a transition of its own state is a second run of the same edge} -body {
+    set states [dict create \
+        CARRY-A-Y-rise {cell CARRY related A output Y group slowest edge rise sense negative_unate
+            delay {B 1 C 0} transition {B 0 C 1} when {}} \
+        CARRY-A-Y-fall {cell CARRY related A output Y group slowest edge fall sense negative_unate
+            delay {B 0 C 1} transition {B 0 C 1} when {}}]
+    dict map {name item} [arc_edges [list $carry] $states] {
+        list [dict get [lindex $item 1] side] [expr {[lindex $item 3] eq "" ? "" : [dict get [lindex $item 3] side]}]
+    }
+} -result {CARRY-A-Y-rise {{B 1 C 0} {B 0 C 1}} CARRY-A-Y-fall {{B 0 C 1} {}}}
+
 test nominal-states-3 {every state of an arc edge is a run, each with the input edge of its sense} -body {
     dict map {name item} [state_edges [list $xor $carry]] {lindex $item 2}
 } -result {XOR-A-Y-positive-rise-s0 {rise rise} XOR-A-Y-positive-fall-s0 {fall fall} XOR-A-Y-negative-rise-s0 {rise fall} XOR-A-Y-negative-fall-s0 {fall rise} CARRY-A-Y-rise-s0 {rise fall} CARRY-A-Y-fall-s0 {fall rise} CARRY-A-Y-rise-s1 {rise fall} CARRY-A-Y-fall-s1 {fall rise}}
@@ -113,49 +128,60 @@ proc corners {delays} {
     lmap delay $delays {list $delay [expr {$delay / 2.0}]}
 }
 
-test nominal-choose-1 {each edge is taken from its slowest state} -body {
+# records without key and cell
+proc chosen {choice} {
+    lmap record [dict get $choice records] {lrange $record 4 end}
+}
+
+proc gaps {choice key} {
+    lmap gap [dict get $choice gaps $key] {format %.2f $gap}
+}
+
+test nominal-choose-1 {each edge is taken from its slowest state, no group where the fastest is inside the bound} -body {
     set sides [dict create \
-        CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {12 24 36 48}] \
-        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+        CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {11 21 31 41}] \
+        CARRY-A-Y-fall-s0 [corners {12 22 32 42}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
     set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
-    list [dict get $choice records] [dict get $choice probes]
-} -result {{{CARRY A Y rise negative_unate {B 1 C 0} {}} {CARRY A Y fall negative_unate {B 0 C 1} {}}} {CARRY-A-Y-rise {48 24.0} CARRY-A-Y-fall {45 22.5}}}
+    list [chosen $choice] [dict get $choice probes] [dict keys [dict get $choice leads]]
+} -result {{{slowest rise negative_unate {B 1 C 0} {B 1 C 0} {}} {slowest fall negative_unate {B 0 C 1} {B 0 C 1} {}}} {CARRY-A-Y-rise {41 20.5} CARRY-A-Y-fall {42 21.0}} {}}
 
 test nominal-choose-6 {a non-unate arc writes both edges of each sense from that sense's state, with its condition} -body {
     set sides [dict create \
         XOR-A-Y-positive-rise-s0 [corners {10 20 30 40}] XOR-A-Y-positive-fall-s0 [corners {11 21 31 41}] \
         XOR-A-Y-negative-rise-s0 [corners {12 24 36 48}] XOR-A-Y-negative-fall-s0 [corners {15 25 35 45}]]
-    dict get [choose [list $xor] $sides {pct 5.0 ps 2.0}] records
-} -result {{XOR A Y rise positive_unate {B 0} (!B)} {XOR A Y fall positive_unate {B 0} (!B)} {XOR A Y rise negative_unate {B 1} (B)} {XOR A Y fall negative_unate {B 1} (B)}}
+    lmap record [dict get [choose [list $xor] $sides {pct 5.0 ps 2.0}] records] {
+        list [lindex $record 0] {*}[lrange $record 4 end]
+    }
+} -result {{XOR-A-Y-positive-rise slowest rise positive_unate {B 0} {B 0} (!B)} {XOR-A-Y-positive-fall slowest fall positive_unate {B 0} {B 0} (!B)} {XOR-A-Y-negative-rise slowest rise negative_unate {B 1} {B 1} (B)} {XOR-A-Y-negative-fall slowest fall negative_unate {B 1} {B 1} (B)}}
 
-test nominal-choose-2 {a state slower at every corner leaves no gap} -body {
+test nominal-choose-2 {gaps of the groups: nothing past the slowest, the fastest half a bound ahead} -body {
     set sides [dict create \
-        CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {13 24 36 48}] \
-        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
-    set gaps [dict get [choose [list $carry] $sides {pct 5.0 ps 2.0}] gaps]
-    list [format %.2f [dict get $gaps CARRY-A-Y-rise]] [format %.2f [dict get $gaps CARRY-A-Y-fall]]
-} -result {0.00 0.00}
+        CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {11 21 31 41}] \
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {15 25 35 45}]]
+    set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
+    list [gaps $choice CARRY-A-Y-rise] [gaps $choice CARRY-A-Y-fall]
+} -result {{0.00 0.50 0.00 0.25} {0.00 0.00 0.00 0.00}}
 
 test nominal-choose-5 {a gap just inside and just past the bound} -body {
-    # s0 ahead of the chosen s1 at the first corner by 1.9 and 2.1 ps, over 2 ps
+    # s0 ahead of the chosen s1 at the first corner by 1.9 and 2.1 ps, over
+    # 2 ps, and 1 ps behind it elsewhere, so no fastest group
     lmap first {11.9 12.1} {
         set sides [dict create \
-            CARRY-A-Y-rise-s0 [corners [list $first 20 30 40]] CARRY-A-Y-rise-s1 [corners {10 24 36 48}] \
-            CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+            CARRY-A-Y-rise-s0 [corners [list $first 20 30 40]] CARRY-A-Y-rise-s1 [corners {10 21 31 41}] \
+            CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {15 25 35 45}]]
         set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
-        list [lindex [dict get $choice records] 0 5] [format %.2f [dict get $choice gaps CARRY-A-Y-rise]]
+        list [lindex [chosen $choice] 0 3] [lindex [gaps $choice CARRY-A-Y-rise] 0] [llength [chosen $choice]]
     }
-} -result {{{B 1 C 0} 0.95} {{B 1 C 0} 1.05}}
+} -result {{{B 1 C 0} 0.95 2} {{B 1 C 0} 1.05 2}}
 
-test nominal-choose-3 {states that cross between corners: the gap says by how much} -body {
-    # s1 is slower at three corners, s0 at the first by 16 ps against 10 ps,
-    # 6 ps over 2 ps
+test nominal-choose-3 {states that cross between corners are both written, so the groups reach every state} -body {
+    # s1 is slower at three corners, s0 at the first by 16 ps against 10 ps
     set sides [dict create \
         CARRY-A-Y-rise-s0 [corners {16 20 30 40}] CARRY-A-Y-rise-s1 [corners {10 24 36 48}] \
-        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {15 25 35 45}]]
     set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
-    list [lindex [dict get $choice records] 0 5] [format %.2f [dict get $choice gaps CARRY-A-Y-rise]]
-} -result {{B 1 C 0} 3.00}
+    list [lmap record [dict get $choice records] {lindex $record 0}] [gaps $choice CARRY-A-Y-rise]
+} -result {{CARRY-A-Y-rise CARRY-A-Y-fall CARRY-A-Y-fast0-rise CARRY-A-Y-fast0-fall} {0.00 0.00 0.00 0.00}}
 
 test nominal-choose-4 {a state without its corner runs, or with three, fails} -body {
     set sides [dict create CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {12 24 36}]]
@@ -163,16 +189,53 @@ test nominal-choose-4 {a state without its corner runs, or with three, fails} -b
         [catch {choose [list $carry] $sides {pct 5.0 ps 2.0}} b] [lindex [split $b :] 0]
 } -result {1 nominal-18 1 nominal-19}
 
-test nominal-choose-7 {the transition spread is how far another state's transition runs past the chosen one's} -body {
+test nominal-choose-7 {the transition takes its own state where that is the slowest transition} -body {
     # s1 is chosen on delay; at the third corner s0's transition is 20 ps
-    # against 18 ps, 2 ps over the 2 ps floor, 1.0
+    # against 18 ps
     set sides [dict create \
-        CARRY-A-Y-rise-s0 {{10 5} {20 10} {30 20} {40 20}} CARRY-A-Y-rise-s1 {{12 5} {24 10} {36 18} {48 20}} \
+        CARRY-A-Y-rise-s0 {{10 5} {20 10} {30 20} {40 20}} CARRY-A-Y-rise-s1 {{11 5.5} {21 10.5} {31 18} {41 20.5}} \
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {15 25 35 45}]]
+    set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
+    list [lindex [chosen $choice] 0] [dict get $choice probes CARRY-A-Y-rise-t] [gaps $choice CARRY-A-Y-rise]
+} -result {{slowest rise negative_unate {B 1 C 0} {B 0 C 1} {}} {40 20} {0.00 0.50 0.25 1.00}}
+
+test nominal-choose-8 {each edge's fastest state is a group of its own, with both edges at that state} -body {
+    set sides [dict create \
+        CARRY-A-Y-rise-s0 [corners {10 20 30 40}] CARRY-A-Y-rise-s1 [corners {12 24 36 48}] \
         CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {11 21 31 41}]]
     set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
-    list [lindex [dict get $choice records] 0 5] [format %.2f [dict get $choice spreads CARRY-A-Y-rise]] \
-        [format %.2f [dict get $choice spreads CARRY-A-Y-fall]]
-} -result {{B 1 C 0} 1.00 0.00}
+    list [lmap record [dict get $choice records] {list [lindex $record 0] {*}[lrange $record 7 end]}] \
+        [dict get $choice leads]
+} -result {{{CARRY-A-Y-rise {B 1 C 0} {B 1 C 0} {}} {CARRY-A-Y-fall {B 0 C 1} {B 0 C 1} {}} {CARRY-A-Y-fast0-rise {B 0 C 1} {B 0 C 1} {(!B * C)}} {CARRY-A-Y-fast0-fall {B 0 C 1} {B 0 C 1} {(!B * C)}} {CARRY-A-Y-fast1-rise {B 1 C 0} {B 1 C 0} {(B * !C)}} {CARRY-A-Y-fast1-fall {B 1 C 0} {B 1 C 0} {(B * !C)}}} {CARRY-A-Y-fast0-rise {4.0 3 48 40} CARRY-A-Y-fast1-fall {2.0 0 15 11}}}
+
+test nominal-choose-9 {a fastest state 4.9% ahead gives no group, 5.1% gives one} -body {
+    # 5% of 100 ps is above the 2 ps floor
+    lmap slow {104.9 105.1} {
+        set sides [dict create \
+            CARRY-A-Y-rise-s0 [corners {100 100 100 100}] CARRY-A-Y-rise-s1 [corners [lrepeat 4 $slow]] \
+            CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {15 25 35 45}]]
+        llength [dict get [choose [list $carry] $sides {pct 5.0 ps 2.0}] records]
+    }
+} -result {2 4}
+
+test nominal-choose-10 {where 2 ps is the larger bound, 1.9 ps ahead gives no group, 2.1 ps gives one} -body {
+    lmap slow {11.9 12.1} {
+        set sides [dict create \
+            CARRY-A-Y-rise-s0 [corners {10 10 10 10}] CARRY-A-Y-rise-s1 [corners [lrepeat 4 $slow]] \
+            CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {15 25 35 45}]]
+        llength [dict get [choose [list $carry] $sides {pct 5.0 ps 2.0}] records]
+    }
+} -result {2 4}
+
+test nominal-choose-11 {a transition far below the written groups' adds its state's group} -body {
+    # equal delays, and s0's transition 20 ps against 30 ps at the last corner
+    set sides [dict create \
+        CARRY-A-Y-rise-s0 {{10 5} {20 10} {30 15} {40 20}} CARRY-A-Y-rise-s1 {{10 5} {20 10} {30 15} {40 30}} \
+        CARRY-A-Y-fall-s0 [corners {15 25 35 45}] CARRY-A-Y-fall-s1 [corners {15 25 35 45}]]
+    set choice [choose [list $carry] $sides {pct 5.0 ps 2.0}]
+    list [lmap record [dict get $choice records] {lindex $record 0}] [gaps $choice CARRY-A-Y-rise] \
+        [dict keys [dict get $choice leads]]
+} -result {{CARRY-A-Y-rise CARRY-A-Y-fall CARRY-A-Y-fast0-rise CARRY-A-Y-fast0-fall} {0.00 0.00 0.00 0.00} {}}
 
 test nominal-sides-1 {corner runs round trip through their stage file, a garbled one fails} -body {
     set path [file join $dir sides.tcl]
@@ -267,5 +330,48 @@ test nominal-early-4 {a committed grid without the cell's loads fails before the
 test nominal-early-5 {a job count that is not a positive integer is refused} -body {
     list [catch {characterise [early nominal-early-5 jobs 0]} a] $a [catch {characterise [early nominal-early-5 jobs x]} b] $b
 } -result {1 {nominal-25: jobs is '0', not a positive integer} 1 {nominal-25: jobs is 'x', not a positive integer}}
+
+test nominal-early-6 {a missing or garbled committed states file fails before the first job} -body {
+    set garbled [written early-states.tcl "state INVx8_ASAP7_75t_R-A-Y-rise INVx8_ASAP7_75t_R A Y\n"]
+    list [stopped [early nominal-early-6 states /nonexistent/states.tcl]] \
+        [lrange [stopped [early nominal-early-6b states $garbled]] 0 0] \
+        [string match arcs-8:* [lindex [stopped [early nominal-early-6c states $garbled]] 1]]
+} -match glob -result {{1 {applysigma-6: cannot read /nonexistent/states.tcl: no such file or directory} 0} 1 1}
+
+test nominal-early-7 {a committed state that the cell's function does not sensitise fails by name} -body {
+    set wrong [written early-wrong.tcl "state NAND2xp33_ASAP7_75t_R-A-Y-rise NAND2xp33_ASAP7_75t_R A Y slowest rise negative_unate {B 0} {B 0} {}\n"]
+    lindex [stopped [early nominal-early-7 states $wrong]] 1
+} -match glob -result {arcs-24: *NAND2xp33_ASAP7_75t_R A to Y is not negative_unate with {B 0}*}
+
+set committed {
+    {CARRY-A-Y-rise CARRY A Y slowest rise negative_unate {B 1 C 0} {B 1 C 0} {}}
+    {CARRY-A-Y-fall CARRY A Y slowest fall negative_unate {B 0 C 1} {B 0 C 1} {}}
+    {INV-A-Y-rise INV A Y slowest rise negative_unate {} {} {}}
+}
+
+test nominal-same-1 {states chosen again must be the committed ones of the same cells} -body {
+    set changed [lreplace [lrange $committed 0 1] 1 1 \
+        {CARRY-A-Y-fall CARRY A Y slowest fall negative_unate {B 0 C 1} {B 1 C 0} {}}]
+    list [same_states [lrange $committed 0 1] $committed states.tcl] \
+        [catch {same_states $changed $committed states.tcl} m] $m \
+        [catch {same_states [lrange $committed 0 0] $committed states.tcl} m] $m \
+        [catch {same_states [concat $committed {{INV-A-Y-fall INV A Y slowest fall negative_unate {} {} {}}}] \
+            $committed states.tcl} m] $m
+} -result {{} 1 {nominal-29: CARRY-A-Y-fall: chosen {slowest fall negative_unate {B 0 C 1} {B 1 C 0} {}}, states.tcl has {slowest fall negative_unate {B 0 C 1} {B 0 C 1} {}}} 1 {nominal-30: states.tcl has CARRY-A-Y-fall, which are not chosen here} 1 {nominal-28: INV-A-Y-fall is chosen here and is not in states.tcl}}
+
+test nominal-report-1 {a missed fastest-state group or a gap past the bound gives its cell a reason to be left out} -body {
+    set table {slews {5 10} loads {0.3 0.6} delay {{1 2} {3 4}} transition {{1 2} {3 4}}
+        worst {0.5 0.1 1.0 delay 7.5 0.45} missed 0}
+    set states [dict create \
+        CARRY-A-Y-rise {delay {B 1 C 0} transition {B 1 C 0}} \
+        CARRY-A-Y-fast0-rise {delay {B 0 C 1} transition {B 0 C 1}}]
+    set choice [dict create states $states gaps {CARRY-A-Y-rise {0.2 0.3 0.4 0.5}} leads {}]
+    set clean [dict create CARRY-A-Y-rise $table CARRY-A-Y-fast0-rise $table]
+    set missed [dict replace $clean CARRY-A-Y-fast0-rise [dict replace $table missed 1]]
+    set crossed [dict replace $choice gaps {CARRY-A-Y-rise {0.2 1.01 0.4 0.5}}]
+    list [lindex [arc_report CARRY $clean $choice] 1] \
+        [lindex [arc_report CARRY $missed $choice] 1] \
+        [lindex [arc_report CARRY $clean $crossed] 1]
+} -result {{} {{CARRY-A-Y-fast0-rise missed between points}} {{CARRY-A-Y-rise: another state runs past the groups' delay on the fast side by 1.01 of the bound}}}
 
 cleanupTests

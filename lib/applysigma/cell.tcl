@@ -1,5 +1,5 @@
 namespace eval applysigma::cell {
-    namespace export table cell timing header shapes template generated
+    namespace export table cell timings timing files header shapes template generated
 }
 
 proc applysigma::cell::Row {values format} {
@@ -48,9 +48,8 @@ proc applysigma::cell::cell {info states tables caps slews} {
             lappend body [liberty::simple function [dict get $data function] 1] \
                 [liberty::simple max_capacitance [format %.6g [lindex [dict get $data loads] end]] 0] \
                 [liberty::simple max_transition $last 0]
-            foreach arc [dict get $info arcs] {
-                if {[dict get $arc output] ne $pin} continue
-                lappend body [timing $name $arc $states $tables]
+            foreach arc [Ordered [dict get $info arcs] $pin] {
+                lappend body {*}[timings $name $arc $states $tables]
             }
         }
         lappend children [liberty::group pin [list $pin] $body]
@@ -58,27 +57,68 @@ proc applysigma::cell::cell {info states tables caps slews} {
     return [liberty::group cell [list $name] $children]
 }
 
-# timing group
-proc applysigma::cell::timing {name arc states tables} {
-    set sense [dict get $arc sense]
-    set edges {}
-    foreach outEdge {rise fall} {
-        set key [arcs::edge_name $name [dict get $arc related] [dict get $arc output] $sense \
-            [dict get $arc when] $outEdge]
-        if {![dict exists $states $key] || ![dict exists $tables $key]} {
-            fail cell-2 "arc edge $key has no chosen state or no table"
-        }
-        lappend edges $outEdge $key
-        if {[dict get $states $key sense] ne $sense} {
-            fail cell-3 "$key is $sense by its function and [dict get $states $key sense] in its chosen state"
+# arcs in join order
+proc applysigma::cell::Ordered {arcs output} {
+    set keyed {}
+    foreach arc $arcs {
+        if {[dict get $arc output] eq $output} {
+            lappend keyed [list [dict get $arc related] [dict get $arc sense] $arc]
         }
     }
+    lmap item [lsort -index 0 [lsort -index 1 $keyed]] {lindex $item 2}
+}
 
+# timing groups of one arc
+proc applysigma::cell::timings {name arc states tables} {
+    set sense [dict get $arc sense]
+    set groups {}
+    foreach fast [concat {{}} [::applysigma::nominal::Numbers [llength [dict get $arc states]]]] {
+        set edges {}
+        set side {}
+        foreach outEdge {rise fall} {
+            set key [arcs::edge_name $name [dict get $arc related] [dict get $arc output] $sense \
+                [dict get $arc when] $outEdge $fast]
+            if {![dict exists $states $key]} {
+                if {$fast eq ""} {
+                    fail cell-2 "arc edge $key has no chosen state"
+                }
+                continue
+            }
+            if {![dict exists $tables $key]} {
+                fail cell-6 "arc edge $key has no table"
+            }
+            set state [dict get $states $key]
+            if {[dict get $state sense] ne $sense} {
+                fail cell-3 "$key is $sense by its function and [dict get $state sense] in its chosen state"
+            }
+            lappend edges $outEdge $key
+            set when [dict get $state when]
+            if {$fast ne ""} {
+                set side [dict get $state delay]
+            }
+        }
+        if {$fast ne "" && [llength $edges] == 2} {
+            fail cell-7 "the fastest-state group $fast of [lindex $edges 1] has one edge; it needs both"
+        }
+        if {[llength $edges]} {
+            lappend groups [timing $arc $sense $when $edges $side $tables]
+        }
+    }
+    return $groups
+}
+
+# one timing group
+proc applysigma::cell::timing {arc sense when edges side tables} {
     set body [list [liberty::simple related_pin [dict get $arc related] 1] \
         [liberty::simple timing_sense $sense 0] \
         [liberty::simple timing_type combinational 0]]
-    if {[dict get $arc when] ne ""} {
-        lappend body [liberty::simple when [dict get $arc when] 1]
+    if {$when ne ""} {
+        set states [expr {$side eq "" ? [lmap state [dict get $arc states] {
+            if {[dict get $state sense] ne $sense} continue
+            set state
+        }] : [list [dict create side $side]]}]
+        lappend body [liberty::simple when $when 1] \
+            [liberty::simple sdf_cond [arcs::sdf_condition $states] 1]
     }
     foreach {outEdge key} $edges {
         set data [dict get $tables $key]
@@ -89,6 +129,62 @@ proc applysigma::cell::timing {name arc states tables} {
             [table ${outEdge}_transition $template $slews $loads [dict get $data transition]]
     }
     return [liberty::group timing {} $body]
+}
+
+# cell files under LIMIT bytes
+proc applysigma::cell::files {cell limit comment} {
+    set name [liberty::unquote [lindex [liberty::args $cell] 0]]
+    set whole [liberty::write [list $comment $cell]]
+    if {[string length $whole] < $limit} {
+        return [dict create $name.lib $whole]
+    }
+
+    set children {}
+    set timings {}
+    foreach child [liberty::children $cell] {
+        if {[liberty::kind $child] ne "group" || [liberty::type $child] ne "pin"} {
+            lappend children $child
+            continue
+        }
+        set pin [liberty::unquote [lindex [liberty::args $child] 0]]
+        set body {}
+        foreach node [liberty::children $child] {
+            if {[liberty::kind $node] eq "group" && [liberty::type $node] eq "timing"} {
+                lappend timings [list [liberty::unquote [liberty::attr $node related_pin]] $pin \
+                    [lindex [split [liberty::attr $node timing_sense] _] 0] $node]
+            } else {
+                lappend body $node
+            }
+        }
+        lappend children [liberty::with_children $child $body]
+    }
+    set result [dict create $name.lib [liberty::write [list $comment [liberty::with_children $cell $children]]]]
+    foreach related [lsort -unique [lmap item $timings {lindex $item 0}]] {
+        set result [dict merge $result [Part $cell $name $comment $limit \
+            [lsearch -all -inline -exact -index 0 $timings $related] [list $related] 1]]
+    }
+    return $result
+}
+
+# one part or its splits
+proc applysigma::cell::Part {cell name comment limit timings path level} {
+    set pins {}
+    foreach item $timings {
+        dict lappend pins [lindex $item 1] [lindex $item 3]
+    }
+    set text [liberty::write [list $comment [liberty::with_children $cell [lmap {pin nodes} $pins {
+        liberty::group pin [list $pin] $nodes
+    }]]]]
+    if {[string length $text] < $limit || $level > 2} {
+        return [dict create $name.[join $path .].lib $text]
+    }
+    set result [dict create]
+    foreach value [lsort -unique [lmap item $timings {lindex $item $level}]] {
+        set result [dict merge $result [Part $cell $name $comment $limit \
+            [lsearch -all -inline -exact -index $level $timings $value] [list {*}$path $value] \
+            [expr {$level + 1}]]]
+    }
+    return $result
 }
 
 # added templates, each with its first table's indices

@@ -7,6 +7,9 @@ namespace eval applysigma::edit {
     # left to the exact check.
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]{1,2})?}
     variable row_pattern
+
+    # split-cell file limit, bytes
+    variable file_limit 50000
 }
 
 # reading and writing
@@ -356,7 +359,7 @@ proc applysigma::edit::join_cells {dir out} {
         fail edit-2 "$header has no time_unit"
     }
 
-    # cell files, plain or gzipped
+    # cell files and their parts
     set files {}
     foreach path [lsort [glob -nocomplain -directory $dir *.lib *.lib.gz]] {
         if {$path eq $header} continue
@@ -366,6 +369,14 @@ proc applysigma::edit::join_cells {dir out} {
             fail edit-38 "$dir holds cell $name twice, as [file tail [dict get $files $name]] and $tail"
         }
         dict set files $name $path
+    }
+    set parts [dict create]
+    dict for {name path} $files {
+        set cell [lindex [::split $name .] 0]
+        if {$cell ne $name && [dict exists $files $cell]} {
+            dict lappend parts $cell $path
+            dict unset files $name
+        }
     }
     if {![dict size $files]} {
         fail edit-3 "no cell file next to $header"
@@ -381,16 +392,77 @@ proc applysigma::edit::join_cells {dir out} {
 
     set templates [templates $library]
     foreach name [lsort [dict keys $files]] {
-        lappend children [cell_of [dict get $files $name] $name $header $templates]
+        set paths [expr {[dict exists $parts $name] ? [dict get $parts $name] : {}}]
+        lappend children [cell_of [dict get $files $name] $name $header $templates $paths]
     }
     liberty::write_file [WithLibrary $top [liberty::with_children $library $children]] $out
     return $out
 }
 
-# the cell group of PATH
-proc applysigma::edit::cell_of {path name header templates} {
+# cell group with its parts
+proc applysigma::edit::cell_of {path name header templates {parts {}}} {
+    variable file_limit
+    set cell [Cell $path $name [expr {[llength $parts] ? $file_limit : 0}]]
+    Verify [list $cell] $templates $header [list $path $path ""] 1
+    foreach part [lsort $parts] {
+        set partCell [Cell $part $name $file_limit]
+
+        # tables of each file alone
+        Verify [list $partCell] $templates $header [list $part $part ""] 1
+        set children [liberty::children $cell]
+        foreach pin [liberty::children $partCell] {
+            if {[liberty::kind $pin] eq "comment"} continue
+            if {[liberty::kind $pin] ne "group" || [liberty::type $pin] ne "pin"} {
+                fail edit-41 "$part holds a [liberty::kind $pin] [liberty::type $pin] in cell ($name);\
+                    a part holds only pin groups"
+            }
+            set pinName [liberty::unquote [lindex [liberty::args $pin] 0]]
+            foreach node [liberty::children $pin] {
+                if {[liberty::kind $node] eq "comment"} continue
+                if {[liberty::kind $node] ne "group" || [liberty::type $node] ne "timing"} {
+                    fail edit-44 "$part holds a [liberty::kind $node] [liberty::type $node] in pin ($pinName);\
+                        the pin of a part holds only timing groups"
+                }
+                PartName $part $name $pinName $node
+            }
+            set at [lsearch -exact [lmap child $children {
+                expr {[liberty::kind $child] eq "group" && [liberty::type $child] eq "pin"
+                    ? [liberty::unquote [lindex [liberty::args $child] 0]] : ""}
+            }] $pinName]
+            if {$at < 0} {
+                fail edit-42 "$part holds pin ($pinName), which [file tail $path] does not have"
+            }
+            set target [lindex $children $at]
+            lset children $at [liberty::with_children $target \
+                [concat [liberty::children $target] [liberty::children $pin]]]
+        }
+        set cell [liberty::with_children $cell $children]
+    }
+    return $cell
+}
+
+# part name against its groups
+proc applysigma::edit::PartName {part name pin timing} {
+    set tail [file tail $part]
+    regsub {\.lib(\.gz)?$} [string range $tail [string length $name.] end] {} rest
+    lassign [::split $rest .] related output sense
+    set found [list [liberty::unquote [liberty::attr_or $timing related_pin ""]] $pin \
+        [lindex [::split [liberty::attr_or $timing timing_sense ""] _] 0]]
+    foreach want [list $related $output $sense] have $found what {related_pin pin timing_sense} {
+        if {$want ne "" && $want ne $have} {
+            fail edit-45 "$part holds a timing group of $what $have in pin ($pin); its name says $want"
+        }
+    }
+}
+
+# one cell group of a file
+proc applysigma::edit::Cell {path name limit} {
+    set text [liberty::read_file $path]
+    if {$limit && [string length $text] >= $limit} {
+        fail edit-43 "$path is [string length $text] bytes, the limit for a cell in several files is $limit"
+    }
     set cells {}
-    foreach node [liberty::parse_file $path] {
+    foreach node [liberty::parse_text $text $path] {
         if {[liberty::kind $node] eq "comment"} continue
         if {[liberty::kind $node] ne "group" || [liberty::type $node] ne "cell"} {
             fail edit-1 "$path holds a [liberty::kind $node] [liberty::type $node], not only cell groups"
@@ -404,7 +476,6 @@ proc applysigma::edit::cell_of {path name header templates} {
     if {$found ne [list $name]} {
         fail edit-5 "$path holds cell ([join $found {), cell (}]); it must hold cell ($name) only"
     }
-    Verify $cells $templates $header [list $path $path ""] 1
     return [lindex $cells 0]
 }
 

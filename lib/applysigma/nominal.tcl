@@ -6,8 +6,6 @@ namespace eval applysigma::nominal {
     variable probe_ps 20000.0
     # pin-capacitance window past the ramp
     variable pincap_after_ps 2020.0
-    # largest cell file, bytes
-    variable file_limit 50000
 }
 
 # cells: pins, functions, kit grids and arcs
@@ -75,34 +73,57 @@ proc applysigma::nominal::input_edge {sense outEdge} {
     return [expr {$outEdge eq "rise" ? "fall" : "rise"}]
 }
 
-# states by arc edge
+# states by group edge
 proc applysigma::nominal::state_index {records} {
     set result [dict create]
     foreach record $records {
-        lassign $record cell related output outEdge sense side when
-        dict set result [arcs::edge_name $cell $related $output $sense $when $outEdge] \
-            [dict create sense $sense side $side when $when]
+        lassign $record key cell related output group edge sense delay transition when
+        dict set result $key [dict create cell $cell related $related output $output group $group \
+            edge $edge sense $sense delay $delay transition $transition when $when]
     }
     return $result
 }
 
-# arc edges with their states
+# functions by cell and output
+proc applysigma::nominal::functions {infos} {
+    set result [dict create]
+    foreach info $infos {
+        dict for {pin data} [dict get $info pins] {
+            if {[dict exists $data function]} {
+                dict set result [dict get $info cell] $pin [dict get $data function]
+            }
+        }
+    }
+    return $result
+}
+
+# table runs by group edge
 proc applysigma::nominal::arc_edges {infos states} {
     set result [dict create]
     foreach info $infos {
+        set cell [dict get $info cell]
         foreach arc [dict get $info arcs] {
             foreach outEdge {rise fall} {
-                set name [arc_name [dict get $info cell] $arc $outEdge]
+                set name [arc_name $cell $arc $outEdge]
                 if {![dict exists $states $name]} {
                     fail nominal-3 "arc edge $name has no chosen state"
                 }
-                set state [dict get $states $name]
-                set inEdge [input_edge [dict get $state sense] $outEdge]
-                dict set result $name [list $info \
-                    [dict create related [dict get $arc related] output [dict get $arc output] \
-                        side [dict get $state side]] \
-                    [list $outEdge $inEdge]]
             }
+        }
+        dict for {key state} $states {
+            if {[dict get $state cell] ne $cell} continue
+            set outEdge [dict get $state edge]
+            set edge [list $outEdge [input_edge [dict get $state sense] $outEdge]]
+            set runs {}
+            foreach quantity {delay transition} {
+                lappend runs [dict create related [dict get $state related] \
+                    output [dict get $state output] side [dict get $state $quantity]]
+            }
+            lassign $runs delay transition
+            if {[dict get $state transition] eq [dict get $state delay]} {
+                set transition {}
+            }
+            dict set result $key [list $info $delay $edge $transition]
         }
     }
     return $result
@@ -231,20 +252,21 @@ proc applysigma::nominal::sides {context infos grid} {
     return [simulate $context sides $work]
 }
 
-# slowest state of every arc edge
+# slowest and fastest states
+# A fastest-state group holds both edges, because OpenSTA drops the default
+# group for both edges once a condition holds.
 proc applysigma::nominal::choose {infos sides bound} {
     set records {}
     set probes [dict create]
     set gaps [dict create]
-    set spreads [dict create]
+    set leads [dict create]
     foreach info $infos {
         set cell [dict get $info cell]
         foreach arc [dict get $info arcs] {
             set states [dict get $arc states]
+            set runs [dict create]
             foreach outEdge {rise fall} {
                 set name [arc_name $cell $arc $outEdge]
-                set delays {}
-                set transitions {}
                 for {set index 0} {$index < [llength $states]} {incr index} {
                     if {![dict exists $sides $name-s$index]} {
                         fail nominal-18 "state $index of arc edge $name has no corner runs"
@@ -253,33 +275,125 @@ proc applysigma::nominal::choose {infos sides bound} {
                     if {[llength $corners] != 4} {
                         fail nominal-19 "state $index of arc edge $name has [llength $corners] corner runs, not 4"
                     }
-                    lappend delays [lmap pair $corners {lindex $pair 0}]
-                    lappend transitions [lmap pair $corners {lindex $pair 1}]
+                    dict lappend runs $outEdge $corners
                 }
-                lassign [arcs::slowest $bound $delays] index gap
-                set state [lindex $states $index]
+            }
+            set delays [dict map {outEdge rows} $runs {lmap row $rows {lmap pair $row {lindex $pair 0}}}]
+            set transitions [dict map {outEdge rows} $runs {lmap row $rows {lmap pair $row {lindex $pair 1}}}]
 
-                dict set spreads $name [arcs::gap $bound $transitions $index]
-                lappend records [list $cell [dict get $arc related] [dict get $arc output] \
-                    $outEdge [dict get $state sense] [dict get $state side] [dict get $arc when]]
-                dict set probes $name [lindex [dict get $sides $name-s$index] 3]
-                dict set gaps $name $gap
+            # default group
+            set slow [dict create]
+            foreach outEdge {rise fall} {
+                dict set slow $outEdge [list [lindex [arcs::slowest $bound [dict get $delays $outEdge]] 0] \
+                    [lindex [arcs::slowest $bound [dict get $transitions $outEdge]] 0]]
+            }
+
+            # fastest-state groups
+            set fast {}
+            foreach outEdge {rise fall} {
+                set rows [dict get $delays $outEdge]
+                set index [lindex [arcs::fastest $bound $rows] 0]
+                set slowest [lindex $rows [lindex [dict get $slow $outEdge] 0]]
+                if {[arcs::faster $bound $slowest [lindex $rows $index]] > 1.0} {
+                    if {$index ni $fast} {
+                        lappend fast $index
+                    }
+                    dict set leads [arcs::edge_name $cell [dict get $arc related] [dict get $arc output] \
+                        [dict get $arc sense] [dict get $arc when] $outEdge $index] \
+                        [Lead $bound $slowest [lindex $rows $index]]
+                }
+            }
+            foreach outEdge {rise fall} {
+                set rows [dict get $transitions $outEdge]
+                set written [lmap index [list [lindex [dict get $slow $outEdge] 1] {*}$fast] {lindex $rows $index}]
+                if {[arcs::envelope $bound $rows $written least] > 1.0} {
+                    set index [lindex [arcs::fastest $bound $rows] 0]
+                    if {$index ni $fast} {
+                        lappend fast $index
+                    }
+                }
+            }
+
+            # gaps of the groups
+            foreach outEdge {rise fall} {
+                lassign [dict get $slow $outEdge] delay transition
+                set key [arc_name $cell $arc $outEdge]
+                set gap {}
+                foreach quantity {delays transitions} own [list $delay $transition] {
+                    set rows [dict get [set $quantity] $outEdge]
+                    set written [lmap index [list $own {*}$fast] {lindex $rows $index}]
+                    foreach extreme {greatest least} {
+                        lappend gap [arcs::envelope $bound $rows $written $extreme]
+                    }
+                }
+                dict set gaps $key $gap
+
+                set state [lindex $states $delay]
+                lappend records [list $key $cell [dict get $arc related] [dict get $arc output] \
+                    slowest $outEdge [dict get $state sense] [dict get $state side] \
+                    [dict get [lindex $states $transition] side] [dict get $arc when]]
+                dict set probes $key [lindex [dict get $runs $outEdge] $delay 3]
+                if {$transition != $delay} {
+                    dict set probes $key-t [lindex [dict get $runs $outEdge] $transition 3]
+                }
+            }
+            foreach index $fast {
+                set state [lindex $states $index]
+                set when [arcs::condition [list $state]]
+                foreach outEdge {rise fall} {
+                    set key [arcs::edge_name $cell [dict get $arc related] [dict get $arc output] \
+                        [dict get $arc sense] [dict get $arc when] $outEdge $index]
+                    lappend records [list $key $cell [dict get $arc related] [dict get $arc output] \
+                        fastest $outEdge [dict get $state sense] [dict get $state side] \
+                        [dict get $state side] $when]
+                    dict set probes $key [lindex [dict get $runs $outEdge] $index 3]
+                }
             }
         }
     }
-    return [dict create records $records probes $probes gaps $gaps spreads $spreads]
+    return [dict create records $records probes $probes gaps $gaps leads $leads]
 }
 
-# nominal tables of every arc edge: simulate the grid and its check points,
-# refine, at most PASSES times
+proc applysigma::nominal::Numbers {count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result $index
+    }
+    return $result
+}
+
+# largest lead and its corner
+proc applysigma::nominal::Lead {bound slow fast} {
+    set best {0.0 0 0 0}
+    set corner 0
+    foreach a $slow b $fast {
+        set lead [arcs::faster $bound [list $a] [list $b]]
+        if {$lead > [lindex $best 0]} {
+            set best [list $lead $corner $a $b]
+        }
+        incr corner
+    }
+    return $best
+}
+
+# nominal tables, refined
 proc applysigma::nominal::tables {context edges grid probes bound} {
     variable passes
     set slews [dict get $grid slews]
     set open [dict create]
     dict for {name item} $edges {
-        lassign $item info arc edge
+        lassign $item info arc edge other
         set loads [dict get $grid loads [dict get $info cell] [dict get $arc output]]
-        dict set open $name [dict create item $item slews $slews loads $loads cache {}]
+        set runs [list $name [list $info $arc $edge]]
+        if {$other ne ""} {
+            lappend runs $name-t [list $info $other $edge]
+        }
+        foreach {run -} $runs {
+            if {![dict exists $probes $run]} {
+                fail nominal-27 "run $run has no probe"
+            }
+        }
+        dict set open $name [dict create runs $runs slews $slews loads $loads cache {}]
     }
 
     set done [dict create]
@@ -287,7 +401,6 @@ proc applysigma::nominal::tables {context edges grid probes bound} {
         set work {}
         dict for {name state} $open {
             set cache [dict get $state cache]
-            set probe [dict get $probes $name]
             set points {}
             set gridPoints {}
             foreach slew [dict get $state slews] {
@@ -297,19 +410,26 @@ proc applysigma::nominal::tables {context edges grid probes bound} {
             }
             foreach point [concat $gridPoints [grid::check_points [dict get $state slews] [dict get $state loads]]] {
                 if {![dict exists $cache $point]} {
-                    lappend points [list {*}$point [window $context [lindex $point 0] $probe]]
+                    lappend points $point
                 }
             }
             dict set open $name points $points
-            dict set work $name [list {*}[dict get $state item] $points]
+            foreach {run item} [dict get $state runs] {
+                set probe [dict get $probes $run]
+                dict set work $run [list {*}$item [lmap point $points {
+                    list {*}$point [window $context [lindex $point 0] $probe]
+                }]]
+            }
         }
 
         set results [simulate $context pass-$pass $work]
         foreach name [dict keys $open] {
             set state [dict get $open $name]
             set cache [dict get $state cache]
-            foreach point [dict get $state points] values [dict get $results $name] {
-                dict set cache [lrange $point 0 1] $values
+            set runs [dict keys [dict get $state runs]]
+            foreach point [dict get $state points] delay [dict get $results [lindex $runs 0]] \
+                    transition [dict get $results [lindex $runs end]] {
+                dict set cache $point [list [lindex $delay 0] [lindex $transition 1]]
             }
             set outcome [grid::refine $bound [dict get $state slews] [dict get $state loads] $cache]
             if {![dict get $outcome refined] || $pass == $passes} {
@@ -400,7 +520,7 @@ proc applysigma::nominal::characterise {options} {
 
 # checks before the first job
 proc applysigma::nominal::prepare {options} {
-    set options [dict merge {jobs 1 cache {} grid {} cells {}} $options]
+    set options [dict merge {jobs 1 cache {} grid {} states {} cells {}} $options]
     foreach key {corner limits spec out build} {
         if {![dict exists $options $key] || [dict get $options $key] eq ""} {
             fail nominal-24 "characterise needs the option $key"
@@ -433,7 +553,7 @@ proc applysigma::nominal::prepare {options} {
     }
     set run [dict create name $name build $build out $out cells $cells \
         bound [dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]] \
-        committed [dict get $options grid]]
+        committed [dict get $options grid] committed_states [dict get $options states]]
     if {[dict get $run committed] ne ""} {
         set grid [records::read_grid [dict get $run committed]]
         foreach cell $cells {
@@ -464,6 +584,9 @@ proc applysigma::nominal::prepare {options} {
     }
     dict set run infos $infos
     dict set run chosen $chosen
+    if {[dict get $run committed_states] ne ""} {
+        dict set run states [arcs::read_states [dict get $run committed_states] [functions $infos]]
+    }
     return $run
 }
 
@@ -499,7 +622,7 @@ proc applysigma::nominal::stage_grid {run caps} {
     return $grid
 }
 
-# slowest states
+# slowest and fastest states
 proc applysigma::nominal::stage_states {run grid} {
     set build [dict get $run build]
     set sidesFile [file join $build sides.tcl]
@@ -507,8 +630,37 @@ proc applysigma::nominal::stage_states {run grid} {
     set choice [choose [dict get $run chosen] [records::read_sides $sidesFile] [dict get $run bound]]
     set statesFile [file join $build states.tcl]
     arcs::write_states $statesFile [dict get $choice records]
-    dict set choice states [state_index [arcs::read_states $statesFile]]
+    set records [arcs::read_states $statesFile [functions [dict get $run chosen]]]
+    if {[dict exists $run states]} {
+        same_states $records [dict get $run states] [dict get $run committed_states]
+    }
+    dict set choice records $records
+    dict set choice states [state_index $records]
     return $choice
+}
+
+# states against the committed ones
+proc applysigma::nominal::same_states {records committed path} {
+    set cells [lsort -unique [lmap record $records {lindex $record 1}]]
+    set theirs [dict create]
+    foreach record $committed {
+        if {[lindex $record 1] in $cells} {
+            dict set theirs [lindex $record 0] $record
+        }
+    }
+    foreach record $records {
+        set key [lindex $record 0]
+        if {![dict exists $theirs $key]} {
+            fail nominal-28 "$key is chosen here and is not in $path"
+        }
+        if {[dict get $theirs $key] ne $record} {
+            fail nominal-29 "$key: chosen {[lrange $record 4 end]}, $path has {[lrange [dict get $theirs $key] 4 end]}"
+        }
+        dict unset theirs $key
+    }
+    if {[dict size $theirs]} {
+        fail nominal-30 "$path has [join [dict keys $theirs] {, }], which are not chosen here"
+    }
 }
 
 proc applysigma::nominal::stage_tables {run grid choice} {
@@ -521,65 +673,79 @@ proc applysigma::nominal::stage_tables {run grid choice} {
 
 # written files
 proc applysigma::nominal::write_cells {run grid choice tables caps} {
-    variable file_limit
+    set limit $::applysigma::edit::file_limit
     set name [dict get $run name]
     set out [dict get $run out]
     set report {}
     set kept {}
+    set written {}
     foreach info [dict get $run chosen] {
         set cell [dict get $info cell]
         lassign [arc_report $cell $tables $choice] lines reasons
         lappend report {*}$lines
-        set text [liberty::write [list [cell::generated $name] \
-            [cell::cell $info [dict get $choice states] $tables $caps [dict get $grid slews]]]]
-        set size [string length $text]
-        lappend report [format "%-40s file %d bytes" $cell $size]
-        if {$size >= $file_limit} {
-            lappend reasons "its file is $size bytes, the limit is $file_limit"
+        set node [cell::cell $info [dict get $choice states] $tables $caps [dict get $grid slews]]
+        set files [cell::files $node $limit [cell::generated $name]]
+        set sizes [dict map {tail text} $files {string length $text}]
+        lappend report [format "%-40s %s" $cell [join [dict values [dict map {tail size} $sizes {
+            string cat "$tail $size bytes"}]] {, }]]
+        dict for {tail size} $sizes {
+            if {$size >= $limit} {
+                lappend reasons "$tail is $size bytes, the limit is $limit"
+            }
         }
         if {[llength $reasons]} {
             puts "$name: $cell left out: [join $reasons {; }]"
-            file delete [file join $out $cell.lib]
             continue
         }
-        dict set kept $cell $text
+        lappend kept $cell
+        set written [dict merge $written $files]
     }
 
     # Every cell file of the folder shapes the header's templates, in file
     # name order, because a template takes the indices of its first table.
-    set files [dict keys $kept]
+    set rebuilt [lmap info [dict get $run chosen] {dict get $info cell}]
+    set tails [dict keys $written]
     foreach path [glob -nocomplain -directory $out *.lib] {
-        set cell [file rootname [file tail $path]]
-        if {$cell ne "header" && $cell ni $files} {
-            lappend files $cell
+        set tail [file tail $path]
+        if {$tail ne "header.lib" && $tail ni $tails && [lindex [split $tail .] 0] ni $rebuilt} {
+            lappend tails $tail
         }
     }
-    set trees {}
-    foreach cell [lsort [lmap cell $files {string cat $cell .lib}]] {
-        set cell [file rootname $cell]
-        if {[dict exists $kept $cell]} {
-            lappend trees [liberty::parse_text [dict get $kept $cell] [file join $out $cell.lib]]
+    set cells {}
+    foreach tail [lsort $tails] {
+        set path [file join $out $tail]
+        if {[dict exists $written $tail]} {
+            set tree [liberty::parse_text [dict get $written $tail] $path]
         } else {
-            lappend trees [liberty::parse_file [file join $out $cell.lib]]
+            set tree [liberty::parse_file $path]
+        }
+        foreach node $tree {
+            if {[liberty::kind $node] eq "group"} {
+                lappend cells [list $path $node]
+            }
         }
     }
-    set cells [concat {*}[lmap tree $trees {
-        lmap node $tree {if {[liberty::kind $node] ne "group"} continue; set node}
-    }]]
     set known [cell::known [dict get $run fields]]
     set recorded [lmap template [dict get $grid templates] {lindex $template 0}]
-    dict lappend grid templates {*}[cell::shapes $cells [concat $known $recorded]]
+    dict lappend grid templates {*}[cell::shapes [lmap pair $cells {lindex $pair 1}] [concat $known $recorded]]
     set header [list [cell::generated $name] [cell::header [dict get $run context corner] \
         [dict get $run fields] [dict get $grid slews] [dict get $grid templates]]]
 
     set templates [edit::templates $header]
-    foreach cell $cells {
-        edit::check_cell $cell $templates [file join $out [liberty::unquote [lindex [liberty::args $cell] 0]].lib]
+    foreach pair $cells {
+        lassign $pair path node
+        edit::check_cell $node $templates $path
     }
-    dict for {cell text} $kept {
-        write_atomic [file join $out $cell.lib] $text iso8859-1
+    foreach cell $rebuilt {
+        foreach path [cell_files $out $cell] {
+            file delete -- $path
+        }
+    }
+    dict for {tail text} $written {
+        write_atomic [file join $out $tail] $text iso8859-1
     }
     liberty::write_file $header [file join $out header.lib]
+    write_states $run $kept [dict get $choice records]
     if {![dict exists $run grid]} {
         records::write_grid [file join $out grid.tcl] $grid \
             "generated by bin/applysigma characterise -corner $name; index grid of the corner, loads a cell output, table templates"
@@ -587,23 +753,81 @@ proc applysigma::nominal::write_cells {run grid choice tables caps} {
     return $report
 }
 
+# files of one cell
+proc applysigma::nominal::cell_files {dir cell} {
+    lmap path [glob -nocomplain -directory $dir *.lib] {
+        set tail [file tail $path]
+        if {$tail ne "$cell.lib" && ![string match $cell.*.lib $tail]} continue
+        set path
+    }
+}
+
+# states file of the folder
+proc applysigma::nominal::write_states {run kept records} {
+    set path [file join [dict get $run out] states.tcl]
+    set rebuilt [lmap info [dict get $run chosen] {dict get $info cell}]
+    set others {}
+    if {[file exists $path]} {
+        foreach record [arcs::read_states $path [functions [dict get $run infos]]] {
+            if {[lindex $record 1] ni $rebuilt} {
+                lappend others $record
+            }
+        }
+    }
+    set all [concat $others [lmap record $records {
+        if {[lindex $record 1] ni $kept} continue
+        set record
+    }]]
+    set order [lmap info [dict get $run infos] {dict get $info cell}]
+    set sorted [lsort -command [list ::applysigma::nominal::ByCell $order] $all]
+    if {![llength $sorted]} {
+        file delete -- $path
+        return
+    }
+    arcs::write_states $path $sorted "generated by bin/applysigma characterise -corner [dict get $run name];\
+        the chosen state of the delay and of the transition of every group edge"
+}
+
+proc applysigma::nominal::ByCell {order a b} {
+    expr {[lsearch -exact $order [lindex $a 1]] - [lsearch -exact $order [lindex $b 1]]}
+}
+
 # refinement report
 proc applysigma::nominal::arc_report {cell tables choice} {
     set lines {}
     set reasons {}
-    foreach arcName [lsort [dict keys $tables $cell-*]] {
-        set data [dict get $tables $arcName]
-        set gap [dict get $choice gaps $arcName]
+    foreach key [lsort [dict keys $tables $cell-*]] {
+        set data [dict get $tables $key]
+        set state [dict get $choice states $key]
         lassign [dict get $data worst] ratio errorPs errorPct table slew load
-        lappend lines [format "%-40s %3dx%-3d worst between points %.3g ps (%.3g%%, %.2f of the bound) %s at %.4g ps, %.4g fF, state gap %.2f and transition spread %.2f of the bound%s" \
-            $arcName [llength [dict get $data slews]] [llength [dict get $data loads]] \
-            $errorPs $errorPct $ratio $table $slew $load $gap [dict get $choice spreads $arcName] \
-            [expr {[dict get $data missed] ? " MISSED" : ""}][expr {$gap > 1.0 ? " CROSSED" : ""}]]
-        if {[dict get $data missed]} {
-            lappend reasons "$arcName missed between points"
+        set notes ""
+        if {[dict exists $choice gaps $key]} {
+            set gaps [dict get $choice gaps $key]
+            lassign $gaps maxDelay minDelay maxTransition minTransition
+            append notes [format ", gaps of the groups: delay %.2f slow and %.2f fast, transition %.2f slow and %.2f fast" \
+                $maxDelay $minDelay $maxTransition $minTransition]
+            foreach gap $gaps what {{delay slow} {delay fast} {transition slow} {transition fast}} {
+                if {$gap > 1.0} {
+                    lappend reasons "$key: another state runs past the groups' [lindex $what 0] on the\
+                        [lindex $what 1] side by [format %.2f $gap] of the bound"
+                }
+            }
         }
-        if {$gap > 1.0} {
-            lappend reasons "$arcName has another state slower by [format %.2f $gap] of the bound"
+        if {[dict get $state transition] ne [dict get $state delay]} {
+            append notes ", transition at its own state"
+        }
+        if {[dict exists $choice leads $key]} {
+            lassign [dict get $choice leads $key] ahead corner slow fast
+            append notes [format ", fastest %.4g ps against slowest %.4g ps at the %s (%.2f of the bound)" \
+                $fast $slow [lindex {{first slew and load} {first slew and last load}
+                    {last slew and first load} {last slew and load}} $corner] $ahead]
+        }
+        lappend lines [format "%-48s %3dx%-3d worst between points %.3g ps (%.3g%%, %.2f of the bound) %s at %.4g ps, %.4g fF%s%s" \
+            $key [llength [dict get $data slews]] [llength [dict get $data loads]] \
+            $errorPs $errorPct $ratio $table $slew $load $notes \
+            [expr {[dict get $data missed] ? " MISSED" : ""}]]
+        if {[dict get $data missed]} {
+            lappend reasons "$key missed between points"
         }
     }
     return [list $lines $reasons]

@@ -47,9 +47,9 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 | Target | What it does |
 |---|---|
 | `make lib` | characterises the cells of spec/cells.tcl at every corner of signoff/asap7.limits.toml into liberty/CORNER/, searches each corner's grid and writes it to liberty/CORNER/grid.tcl, with run folders and stage files in build/CORNER/ |
-| `make sample` | characterises the CI sample afresh on the committed grid into build/liberty/CORNER/, with run folders in build/runs/sample/ |
+| `make sample` | characterises the CI sample afresh on the committed grid into build/liberty/CORNER/, with run folders in build/runs/sample/, and fails where a state it chooses is not the one in liberty/CORNER/states.tcl |
 | `make budget` | prints the sample's ngspice decks, transients and CPU-seconds a stage group against `BUDGET` in the Makefile, and fails when a count is over it or a stage group has no budget |
-| `make merge` | joins liberty/CORNER/header.lib and the cell files into build/lib/CORNER/applysigma_asap7_CORNER.lib |
+| `make merge` | joins liberty/CORNER/header.lib and the cell files, a split cell's parts included, into build/lib/CORNER/applysigma_asap7_CORNER.lib |
 | `make map` | maps designs/cmp4.v with `abc -liberty` onto each joined library; any Yosys or ABC error fails |
 | `make check` | merge, map and `signoff run signoff/asap7.toml` |
 | `make histograms` | per-flavour error histograms from signoff's last run, into build/histograms/ |
@@ -58,9 +58,9 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 | `make dcalc` | report_dcalc and write_liberty on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies |
 | `make bench-parse` | parse times and peak memory of applysigma, the peer and OpenSTA, report in reports/bench-parse.md |
 
-`JOBS=N` sets the number of ngspice runs at once (default 2). For the run that reports/nominal-first-cells.md names, the two corners of `make lib` were run side by side, each as `make lib` runs it with four jobs, on an 8-core machine: 57 min and 13,059 CPU-seconds at 0.70 V, 60 min and 13,608 CPU-seconds at 0.50 V. A second `make lib JOBS=8` on the filled cache took 1 min 53 s, ran no transient and wrote the same files. Neither was timed on two cores.
+`JOBS=N` sets the number of ngspice runs at once (default 2). For the run that reports/nominal-first-cells.md names, the two corners of `make lib` were run side by side, each as `make lib` runs it with four jobs, on an 8-core machine: 2 h 7 min and 29,136 CPU-seconds at 0.70 V, 2 h 3 min and 27,761 CPU-seconds at 0.50 V. Its pin-capacitance, grid and side-state transients and the tables of the CI sample's cells came from the cache of an earlier run, and those stages took about 1,500 CPU-seconds a corner when they last ran. It was not timed on two cores.
 
-The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
+The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, and `-states` a committed states file that every state chosen again must match, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
 Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
 
@@ -92,7 +92,18 @@ The input edge is the library's normalized driver waveform scaled to each slew. 
 
 Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output only, so SN's tables hold CON unloaded. SN is driven from the carry node and slows with a load on CON: signoff, which loads both outputs, spans 205.6 to 588 ps for B to SN falling at 0.50 V, 20 ps and 11.52 fF, and the table gives 205.5 ps. A path through a loaded CON and then SN is therefore timed optimistically, and the kit's CON to SN arc, which would carry it, is the one left out.
 
-Each group's edge is characterised at its slowest side state. Every sensitising state is simulated at the four corners of the grid (first and last slew with first and last load), and the state kept is the one that lies least behind the slowest state over the four corners, each distance counted in units of the arc bound at that corner (5% of the slowest delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other. The transition table comes from the same state. The gap of an arc edge is the farthest that another state of its group runs ahead of the chosen one at a corner, in the same units. A gap above 1 means that no single state is the slowest at all four corners, and the cell is left out and listed. Input capacitance is measured at the first sensitising state of each pin's first arc, because the grid needs the capacitances before the states are chosen.
+Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
+
+| Group | `when` | Delay | Transition |
+|---|---|---|---|
+| default | none, or the sense's states for a non-unate arc | the state least behind the slowest over the four corners | the state least behind the slowest transition, simulated on the same grid where it differs from the delay's |
+| fastest state | `when` and `sdf_cond` naming one state, in the kit's spelling (`(B * !CI)` and `(B & ~CI)`) | that state | that state |
+
+A fastest-state group is written where the fastest state's delay on either edge runs ahead of the default group's by more than the bound at a corner, the bound being taken at the faster delay, which is the run that the slower table would be judged by. It holds both edges at its own state, because OpenSTA drops the default group for both edges once a `when` holds under constants, and a group of one edge would leave the other edge without an arc. Where the rising and the falling output have different fastest states, each state gets its group. A state whose transition runs ahead of the least transition of the groups by more than the bound also gets a group, because OpenSTA takes the least slew over the groups in min analysis. AOI222xp33_R at 0.50 V, A1 falling, 40 ps and 5.76 fF takes 197.0 ps in the slowest state and 132.8 ps with A2 high and every other side input low. Side inputs held at a state that has no group of its own (tie cells, or `set_case_analysis`) leave min analysis on the default group, up to the bound ahead of that state at the grid's corners.
+
+The groups of an arc are judged together, as OpenSTA takes the greatest of them in max analysis and the least in min analysis. For each edge the gap is the farthest that any state runs past the groups' greatest delay, least delay, greatest transition or least transition at a corner, over the bound, and a gap above 1 leaves the cell out and lists it. Input capacitance is measured at the first sensitising state of each pin's first arc, because the grid needs the capacitances before the states are chosen.
+
+liberty/CORNER/states.tcl holds the chosen states of every group edge of the written cells, one line each with its key, cell, pins, group (`slowest` or `fastest`), edge, sense, the state of its delay and of its transition, and its condition. It is written by `make lib`, names its generator in its first line, and is committed. It is read as data and never sourced, and every state in it must sensitise its arc in its sense by the cell's function, or reading it fails and names the line. `make sample` reads it back with `-states`, and the timed-path benches of a later step drive these states.
 
 The stages hand their results on through files in the run folder, and each stage reads back the file of the one before:
 
@@ -101,16 +112,16 @@ The stages hand their results on through files in the run folder, and each stage
 | CORNER/capacitance.tcl | the input capacitance of every pin and edge |
 | CORNER/grid.tcl | the slew index, each output's load index and the added table templates |
 | CORNER/sides.tcl | the delay and transition of every state of every arc edge at the four corners of the grid |
-| CORNER/states.tcl | the chosen side state, sense and condition of every arc edge, for the path benches of a later step |
+| CORNER/states.tcl | the chosen states of every group edge, as liberty/CORNER/states.tcl holds them |
 | CORNER/nominal.tcl | the axes and the delay and transition rows of every arc edge, with its worst check point |
-| CORNER/refinement.txt | one line an arc edge with its size, worst check point and state gap, and one line a cell with its file size |
+| CORNER/refinement.txt | one line a group edge with its size, worst check point, the gaps of its arc's groups and a fastest state's lead, and one line a cell with its files and their sizes |
 | CORNER/stats.tcl | ngspice decks, transients, CPU-seconds and cache hits of every stage |
 
-For `make lib` these are build/CORNER/, so the chosen states are in build/CORNER/states.tcl.
+For `make lib` these are build/CORNER/.
 
 The index grid of a corner is searched by `make lib` over every cell of spec/cells.tcl and every state of every arc, and written to liberty/CORNER/grid.tcl, a generated file that is committed. `make sample` reads it instead of searching, so a sample that is a subset of the cells starts from the same grid as the committed files. The load index of each output reaches down to the smallest input capacitance of any cell, and the slew index down to the smallest output transition at its first point, each by one point at that value rounded down to two digits. OpenSTA extrapolates outside a table, and in the design that Yosys maps every INVx8 drives 0.3 to 0.7 fF, far below the kit's first load of 5.76 fF. Upward, the slew index is doubled until it covers the largest output transition of any cell, with matching driver-waveform rows. FAx1's SN transition at its last load takes the slew index to 2560 ps at 0.70 V and 5120 ps at 0.50 V. The stop time of every transient follows from the chosen state's run at the grid's last corner, and a crossing outside the window fails the job.
 
-After a table is built, the interval centres along each axis and the centres of the grid's cells are simulated and compared with bilinear interpolation. Where the error exceeds the arc bound of the locked limits file (`arc_error_pct` or `arc_error_ps`, whichever is larger), the midpoint is added to that axis, for at most three passes. The worst point is the one with the largest error over its bound. An arc that still misses leaves its cell out of the written library, and the cell stands on signoff/pending with its error. Values have four significant digits. A cell file must stay under 50,000 bytes, and a cell whose file would not is left out and listed with its size. Each corner's header.lib is written from the kit's fields and the grid file alone: it defines a template for every table size that the committed cell files use, each with the indices of the first table of that size, recorded in liberty/CORNER/grid.tcl by `make lib`, so that the sample writes the same header.
+After a table is built, the interval centres along each axis and the centres of the grid's cells are simulated and compared with bilinear interpolation. Where the error exceeds the arc bound of the locked limits file (`arc_error_pct` or `arc_error_ps`, whichever is larger), the midpoint is added to that axis, for at most three passes. The worst point is the one with the largest error over its bound. An arc that still misses leaves its cell out of the written library, and the cell stands on signoff/pending with its error. Values have four significant digits. A cell file must stay under 50,000 bytes. A cell whose file would reach it is written as CELL.lib, holding the cell's attributes and every pin with its attributes but no timing group, and one part a related pin, CELL.PIN.lib, split further by output pin (CELL.PIN.OUT.lib) and then by sense (CELL.PIN.OUT.negative.lib) where a part still does not fit. A part holds the cell group with only the output pins that its timing groups belong to, so each file parses alone. Inside a pin the timing groups are ordered by related pin and then sense, and `join` appends each part's groups to CELL.lib's pins in byte order of the part names, which gives back the one-file cell. `join` fails on a part that holds anything but such pins and timing groups, on a pin that CELL.lib lacks, and on any file of a split cell of 50,000 bytes or more. A cell that still does not fit is left out and listed with its size. Rebuilding a cell deletes all its old files first. Each corner's header.lib is written from the kit's fields and the grid file alone: it defines a template for every table size that the committed cell files use, each with the indices of the first table of that size, recorded in liberty/CORNER/grid.tcl by `make lib`, so that the sample writes the same header.
 
 ## Sign-off and open items
 

@@ -5,14 +5,14 @@ The figures are those of signoff 1.6c in build/signoff/asap7, whose verdict was 
 
 | Source | Corner | Flavour | Entries | Median (%) | Median abs (%) | P90 abs (%) | Largest abs (%) |
 |---|---|---|---|---|---|---|---|
-| kit | tt_0p70v_25c | R | 5110 | 3.278 | 3.797 | 11.737 | 65.609 |
-| kit | tt_0p70v_25c | L | 5222 | 2.289 | 2.934 | 12.927 | 525.813 |
-| kit | tt_0p70v_25c | SL | 5320 | 1.295 | 2.404 | 13.916 | 2425.941 |
-| ngspice | tt_0p50v_25c | R | 208 | -0.172 | 0.459 | 2.153 | 6.022 |
-| ngspice | tt_0p50v_25c | L | 208 | -0.181 | 0.479 | 2.365 | 12.239 |
-| ngspice | tt_0p50v_25c | SL | 208 | -0.187 | 0.364 | 2.146 | 32.472 |
-| ngspice | tt_0p70v_25c | R | 208 | -0.141 | 0.430 | 2.179 | 6.286 |
-| ngspice | tt_0p70v_25c | L | 208 | -0.154 | 0.417 | 2.055 | 7.834 |
-| ngspice | tt_0p70v_25c | SL | 208 | -0.078 | 0.349 | 1.928 | 38.405 |
+| kit | tt_0p70v_25c | R | 10402 | 3.375 | 4.064 | 13.056 | 65.609 |
+| kit | tt_0p70v_25c | L | 10416 | 2.454 | 3.045 | 15.740 | 525.813 |
+| kit | tt_0p70v_25c | SL | 11074 | 1.360 | 2.506 | 16.745 | 2425.941 |
+| ngspice | tt_0p50v_25c | R | 408 | -0.172 | 0.340 | 2.119 | 6.884 |
+| ngspice | tt_0p50v_25c | L | 416 | -0.184 | 0.409 | 1.992 | 12.239 |
+| ngspice | tt_0p50v_25c | SL | 424 | -0.170 | 0.338 | 1.785 | 32.472 |
+| ngspice | tt_0p70v_25c | R | 424 | -0.153 | 0.353 | 2.034 | 7.501 |
+| ngspice | tt_0p70v_25c | L | 416 | -0.186 | 0.346 | 1.824 | 8.716 |
+| ngspice | tt_0p70v_25c | SL | 432 | -0.105 | 0.275 | 1.650 | 38.405 |
 
 Corners with no reference file from signoff: tt_0p50v_25c.

@@ -144,10 +144,8 @@ proc applysigma::arcs::enumerate {output function} {
             foreach pin $sides bit [bits $code [llength $sides]] {
                 dict set state $pin $bit
             }
-            set low [Value $tree [dict merge $state [list $related 0]]]
-            set high [Value $tree [dict merge $state [list $related 1]]]
-            if {$low == $high} continue
-            set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+            set sense [Sense $tree $related $state]
+            if {$sense eq "none"} continue
             lappend states [dict create side $state sense $sense]
             if {$sense ni $senses} {
                 lappend senses $sense
@@ -402,7 +400,8 @@ proc applysigma::arcs::Sensitised {path number functions cell related output sen
 
 # sense in one side state
 proc applysigma::arcs::sensitises {function related side} {
-    set pins [inputs $function]
+    set tree [expression $function]
+    set pins [Pins $tree {}]
     if {$related ni $pins || [dict exists $side $related]} {
         return none
     }
@@ -416,8 +415,13 @@ proc applysigma::arcs::sensitises {function related side} {
             return none
         }
     }
-    set low [evaluate $function [dict merge $side [list $related 0]]]
-    set high [evaluate $function [dict merge $side [list $related 1]]]
+    Sense $tree $related $side
+}
+
+# sense of RELATED with the other pins at SIDE
+proc applysigma::arcs::Sense {tree related side} {
+    set low [Value $tree [dict merge $side [list $related 0]]]
+    set high [Value $tree [dict merge $side [list $related 1]]]
     if {$low == $high} {
         return none
     }

@@ -72,7 +72,11 @@ proc applysigma::cell::Ordered {arcs output} {
 proc applysigma::cell::timings {name arc states tables} {
     set sense [dict get $arc sense]
     set groups {}
-    foreach fast [concat {{}} [::applysigma::nominal::Numbers [llength [dict get $arc states]]]] {
+    set numbers {{}}
+    for {set index 0} {$index < [llength [dict get $arc states]]} {incr index} {
+        lappend numbers $index
+    }
+    foreach fast $numbers {
         set edges {}
         set side {}
         foreach outEdge {rise fall} {

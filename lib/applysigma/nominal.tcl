@@ -354,14 +354,6 @@ proc applysigma::nominal::choose {infos sides bound} {
     return [dict create records $records probes $probes gaps $gaps leads $leads]
 }
 
-proc applysigma::nominal::Numbers {count} {
-    set result {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend result $index
-    }
-    return $result
-}
-
 # largest lead and its corner
 proc applysigma::nominal::Lead {bound slow fast} {
     set best {0.0 0 0 0}

@@ -4,8 +4,8 @@ SHELL := /bin/bash
 CORNERS := tt_0p70v_25c tt_0p50v_25c
 # CI sample, as signoff/asap7.toml's [[rebuilt]] entries name it
 SAMPLE := INVx8_ASAP7_75t_R INVx8_ASAP7_75t_SL NAND2xp33_ASAP7_75t_R NAND3xp33_ASAP7_75t_SL
-# transients of the sample over both corners
-BUDGET := pincap 28 grid 0 sides 112 tables 12000
+# transients of the sample over both corners, and of the timed paths and receiver bench
+BUDGET := pincap 28 grid 0 sides 112 tables 12000 paths 100
 JOBS ?= 2
 
 # abc hangs where TMPDIR is long
@@ -15,16 +15,20 @@ APPLYSIGMA := tclsh bin/applysigma
 # the Python liberty-parser, the peer that the round-trip tests compare with
 PEER := build/peer/bin/python
 
-.PHONY: help deps peer lib sample budget merge map test check histograms roundtrip-all dcalc bench-parse clean
+# report of make paths; reports/paths.md is written by make paths PATHS_REPORT=reports/paths.md
+PATHS_REPORT ?= build/paths/paths.md
+
+.PHONY: help deps peer lib sample budget merge map paths test check histograms roundtrip-all dcalc bench-parse clean
 
 # a bare make only prints the targets, because lib rewrites committed files
 help:
 	@echo "make test     the tcltest suite"
 	@echo "make lib      characterise every cell of spec/cells.tcl into liberty/ (rewrites committed files)"
 	@echo "make sample   characterise the CI sample into build/liberty/ on the committed grid"
-	@echo "make budget   the sample's simulation counts against BUDGET"
+	@echo "make budget   the simulation counts of the sample and of make paths against BUDGET"
 	@echo "make merge    join each corner's files into build/lib/CORNER/"
 	@echo "make map      map designs/cmp4.v onto each joined library"
+	@echo "make paths    time the chains of designs/ in OpenSTA and ngspice on the joined libraries"
 	@echo "make check    merge, map and signoff run signoff/asap7.toml"
 	@echo "make histograms  per-flavour error histograms from signoff's last run, into build/histograms/"
 	@echo "make roundtrip-all  round trip of every shipped ASAP7 Liberty file, report in reports/"
@@ -59,7 +63,8 @@ sample: deps
 	done
 
 budget: deps
-	$(APPLYSIGMA) budget -budget "$(BUDGET)" $(foreach corner,$(CORNERS),build/runs/sample/$(corner)/stats.tcl)
+	$(APPLYSIGMA) budget -budget "$(BUDGET)" $(foreach corner,$(CORNERS),build/runs/sample/$(corner)/stats.tcl) \
+	    build/paths/stats.tcl
 
 merge: deps
 	for corner in $(CORNERS); do \
@@ -76,6 +81,9 @@ map: merge
 	    fi; \
 	    grep -q 'ASAP7_75t' build/map/cmp4_$$corner.v || { echo "map: $$corner: no cell mapped"; exit 1; }; \
 	done
+
+paths: merge
+	$(APPLYSIGMA) paths -jobs $(JOBS) -report $(PATHS_REPORT)
 
 test: deps peer
 	tclsh tests/all.tcl

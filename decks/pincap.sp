@@ -15,6 +15,7 @@ pre_osdi @OSDI@
 set num_threads=1
 tran 0.1p @STOP@ 0 @MAXSTEP@
 meas tran charge integ i(vin_@PIN@) from=0 to=@STOP@
+meas tran charge_half integ i(vin_@PIN@) from=0 to=@HALF@
 @SETTLED@
 quit
 .endc

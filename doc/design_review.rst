@@ -8,8 +8,9 @@ change of the architecture was reviewed the same way. R1 to R15 come from the fi
 from four cases read from the plan, R16 to R20 from the review of the revised plan, L1 to L8 from the
 review of the Liberty core, G1 to G8 from that of the grid, stage-file and template changes, T1 to T13
 from that of the side-state search, the committed grid and the cache, V1 to V5 from the review of
-the third revision, and W1 to W16 from the review of step 4a (fastest-state groups, transitions at their
-own state and cells in several files). Each row gives the fix as it stands, and a part that is not built names its row of
+the third revision, W1 to W16 from the review of step 4a (fastest-state groups, transitions at their
+own state and cells in several files), X1 to X3 from the causes measured for step 4b (timed paths), X4
+to X9 from the review of step 4b as built, and X10 to X12 from its first runs. Each row gives the fix as it stands, and a part that is not built names its row of
 signoff/pending.
 
 .. list-table::
@@ -36,8 +37,8 @@ signoff/pending.
        took 187 ps at the slowest side state and 122 ps with every side input low.
      - high
      - The chosen states are committed (S4), and the path benches drive them.
-     - tests/nominal.test ``nominal-states-1``, tests/arcs.test ``arcs-states-2``. Not built:
-       ``applysigma:paths``.
+     - tests/nominal.test ``nominal-states-1``, tests/arcs.test ``arcs-states-2``,
+       tests/paths.test ``paths-sides-1`` to ``paths-sides-4``, ``make paths`` in .ci/run.
    * - R4. The Monte Carlo gate on ``sqrt((early^2 + late^2)/2)`` cannot see swapped early and late, nor
        unsquared sensitivities in the variances it draws from.
      - high
@@ -115,7 +116,7 @@ signoff/pending.
      - Non-unate arcs are split by sense. A group at the fastest state is added where it is more than
        5% or 2 ps ahead at a grid corner, with both edges at its state (W6, W7).
      - tests/arcs.test ``arcs-groups-2``, tests/nominal.test ``nominal-choose-8``, tests/cell.test
-       ``cell-6``, ``make lib`` at both corners. Not built: ``applysigma:paths``.
+       ``cell-6``, ``make lib`` at both corners, min paths of ``make paths``.
    * - S3. Sigma is never checked between its points. Read by value, the third points of a 2560 ps index
        leave a square-root growth interpolated 45% low.
      - medium
@@ -125,7 +126,7 @@ signoff/pending.
      - high
      - Committed states, paths in .ci/run, and every cell tied to a Monte Carlo report by file digest
        and input key.
-     - Not built: ``applysigma:paths``, ``applysigma:montecarlo_ci``.
+     - ``make paths`` in .ci/run. Not built: ``applysigma:montecarlo_ci``.
    * - R16 and G2, one case. AOI222xp33 and FAx1 cannot fit a 50 KB file. AOI222xp33_R at 0.50 V on a
        10 x 8 grid needs about 93 KB with sigma, and FAx1's pin A after one refinement pass 117.8 KB
        (G2).
@@ -285,13 +286,16 @@ signoff/pending.
    * - T13. Found by signoff. FAx1's SN slows with a load on CON (B to SN falling at 0.50 V, 20 ps and
        11.52 fF, 205.6 to 588 ps), and its tables hold CON unloaded.
      - medium
-     - Not changed in step 3, and the README states it. Step 4b loads CON (V1).
-     - Not built: ``applysigma:paths``.
+     - Step 4b loads CON (V1).
+     - As V1.
    * - V1. A fixed CON load fails signoff. FAx1_R at 0.50 V, A falling, 10 ps and 0.3 fF on SN takes
        57.6 ps with CON unloaded, 67.1 ps at 0.3 fF and 92.0 ps at one CI input (1.13 fF).
      - high
-     - CON carries the smaller of the point's own load and one CI input.
-     - Not built, step 4b: ``applysigma:paths``.
+     - SN's default group is characterised with CON carrying the smaller of the point's own load and
+       one CI input of the same cell (its greater edge, whole swing), and its fastest-state groups
+       with CON unloaded.
+     - tests/nominal.test ``nominal-carry-1`` to ``nominal-carry-5``, signoff ``arcs`` on every FAx1
+       cell of ``make lib``, chain2 (u5, CI to SN with CON driving one CI) in ``make paths``.
    * - V2. With sigma, FAx1's file for pin A holds five groups, 66.0 KB with 12 x 8 sigma tables.
      - medium
      - Split further by output pin and sense, about 27 KB a file.
@@ -300,7 +304,8 @@ signoff/pending.
        paths, the unsafe side for hold.
      - high
      - ``rise_capacitance_range`` and ``fall_capacitance_range``, from charge to 50% to the whole swing.
-     - Not built, step 4b: ``applysigma:paths``.
+     - tests/deck.test ``deck-pincap-5`` (a second simulation), tests/cell.test ``cell-8``, min
+       paths of ``make paths``.
    * - V4. Sigma of the old CI sample takes about 66,000 transients, and a card check at every sigma
        point about a million more.
      - medium
@@ -361,8 +366,8 @@ signoff/pending.
    * - W8. The 2 ps floor adds up on min paths. Ten stages each 1.9 ps ahead in an unwritten state
        leave a min path 14.5% slow.
      - medium
-     - Not changed in step 4a. The timed paths of step 4b measure it.
-     - Not built: ``applysigma:paths``.
+     - Not changed. The timed paths measure it.
+     - Min paths of ``make paths``.
    * - W9. A fastest-state group that misses refinement would drop silently and leave min paths on the
        slowest table.
      - medium
@@ -388,8 +393,9 @@ signoff/pending.
      - ``make lib``. Not built: ``applysigma:input_key``.
    * - W13. A path bench drives one side vector a stage, while an edge may hold two states.
      - low
-     - Not changed in step 4a. states.tcl names both for the benches of step 4b.
-     - Not built: ``applysigma:paths``.
+     - The bench drives the delay state, the one the path delay is judged by, and OpenSTA's stage
+       slew then comes from the default group's transition state.
+     - ``make paths``, whose report gives each stage's slew from OpenSTA beside the transistor run.
    * - W14. Side inputs held at a state without a group leave min analysis on the default group.
      - low
      - Not changed. The README states the limit.
@@ -401,8 +407,94 @@ signoff/pending.
    * - W16. After step 4b the default SN group carries a CON load and the fastest group none, so the
        trigger would compare unlike loads.
      - low
-     - Not changed in step 4a, where CON is unloaded in every run.
-     - Not built, step 4b: ``applysigma:paths``.
+     - Not changed. The states are chosen on runs with CON unloaded, so a loaded default group sits
+       further behind its fastest state than the choice saw, which only widens a lead that already
+       gave a group.
+     - ``make lib`` at both corners, with no FAx1 cell left out.
+   * - X1. OpenSTA 3.1.0 merges into an output's slew the slews of arcs from pins held constant by
+       ``set_case_analysis`` and of ``when`` groups that the constants make false. An XOR2xp5 output
+       carried 58.1 ps from its constant B input's arc against 33.6 ps from its live arc.
+     - high
+     - sta/paths.tcl disables every timing edge whose pin is constant or whose ``when`` is false, and the
+       default group that OpenSTA flags once a ``when`` holds, with ``set_disable_timing`` on the edge of
+       that instance, and leaves the library unchanged. ``report_dcalc`` of every live group shows that
+       each stage's input slew is its driver's live slew.
+     - tests/timing.test ``timing-21`` (designs/dead_arc.v at 0.50 V, the NAND2xp33 input at 15.98 ps
+       with the handling and 32.80 ps without), ``timing-live-groups-1`` to ``timing-live-groups-9``,
+       ``make paths`` in .ci/run.
+   * - X2. Charge over the whole swing overstates what a driver sees up to its 50% point where the
+       receiver draws its charge late (INVx8: 2.7 to 3.6 fF over the first half of the swing, 5.3 to
+       5.9 fF over the second). AOI222xp33_R B2 into an INVx8 input at 0.50 V was 27% slow on its own stage.
+     - high
+     - As V3. The receiver bench of ``make paths`` measures the stage into the real input and into both
+       capacitances, and the README states the limit with its figures.
+     - tests/deck.test ``deck-pincap-5``, the receiver bench in reports/paths.md.
+   * - X3. FAx1's SN was characterised with CON unloaded, and the CON to SN arc draws OpenSTA's Warning
+       1212. A B to SN stage with CON driving two inputs (0.80 fF) at 0.50 V was timed 35.4 ps against
+       42.4 ps.
+     - high
+     - As V1.
+     - tests/nominal.test ``nominal-carry-1`` to ``nominal-carry-5``, chain2 in ``make paths``.
+   * - X4. The stress chains stand partly outside the 10% gate, and the gated chains pass partly because
+       each holds at most one weak cell into an INVx8 input. With the whole swing as the greater end of
+       the range, weak cells into several INVx8 inputs came out up to 11.8% slow on max paths at 0.50 V
+       (stress3).
+     - high
+     - Not changed in the model. The greater end of the range stays the whole swing, as the
+       specification sets it. Every stress chain is timed in CI and reported, and designs/chains.tcl holds
+       the path types that it can meet to the limit (the min paths of stress1, stress3, stress4 and
+       stress5, the max paths of stress6). The README states the limit with the receiver bench.
+     - ``make paths`` (reports/paths.md, stress chains), README.md.
+   * - X5. The carried CON load times FAx1's SN wrong wherever CON's load differs from the table's. FAx1_R
+       at 0.50 V, A falling, 10 ps and 0.3 fF on SN: 58.7 ps with CON open and 68.3 ps with CON at 0.3 fF,
+       against 92.0 ps with CON into one CI. A CON left open is timed slow on max paths (stress4, 16.5%
+       at 0.70 V), and a switching CON into one CI fast on min paths, where the fastest-state group holds
+       CON open (stress6, 12.3% at 0.70 V; chain4's FAx1 stage 30.4% fast on its own, its path 9.8%).
+     - medium
+     - Not changed. No single NLDM table serves both signoff's loading of the other output and a
+       ripple-carry chain (V1). The README gives these figures.
+     - ``make paths`` (stress4, stress6, chain4), README.md.
+   * - X6. Where the default group takes its transition at another state than its delay, the bench
+       drives the delay state and OpenSTA carries the other state's slew (FAx1_R CI to SN positive,
+       rising, 0.50 V: 129.1 ps against 111.6 ps).
+     - medium
+     - Not changed (W2, W13). The slower slew leaves max paths slow, on the safe side.
+     - ``make paths``, whose stage table gives OpenSTA's slew beside the transistor run's.
+   * - X7. The check could pass while OpenSTA 3.1.0 without the dead-arc handling times the library
+       more than 10% off.
+     - medium
+     - ``make paths`` also times every path without the handling and reports both.
+     - reports/paths.md.
+   * - X8. The chain's operating point could settle with a net away from its logic level, and the
+       nodesets reach no node inside a cell.
+     - low
+     - Every net of the path is read before the edge and must be within 10% of the supply of its
+       logic level, or the run fails by name.
+     - tests/paths.test ``paths-reader-2``.
+   * - X9. Only whole paths are gated, so errors of opposite sign on two stages can cancel.
+     - low
+     - Not gated. The stage table of the worst path marks every stage more than 15% off.
+     - reports/paths.md.
+   * - X10. Found in the first runs. A whole chain's operating point failed with gmin and source
+       stepping (chain2 at 0.50 V, stress1 at 0.70 V) where the cells off the path held their other
+       inputs low and left stack nodes floating (``singular matrix`` at xr6.n_6_1, a NAND2xp33_R with B
+       low).
+     - high
+     - Cells off the path hold their other inputs at the state their input capacitance was measured in,
+       and every net has a ``.nodeset`` at its logic level. All 64 chain runs of each corner then
+       converged with the one numerical setup.
+     - tests/paths.test ``paths-receivers-1``, ``paths-receivers-2``, ``paths-levels-1``,
+       ``paths-levels-2``, ``make paths``.
+   * - X11. Found in the first runs. At 9 of 216 pin edges the charge to the 50% point is larger than
+       over the whole swing (XOR2xp5 B rising, FAx1 A and CI rising, up to 8.6% at 0.70 V).
+     - low
+     - The range is written with the smaller value first, so max analysis takes the larger.
+     - tests/cell.test ``cell-9``.
+   * - X12. Found in the first runs. At FAx1's fastest state a sense group and a full-state group both
+       hold, and a first script disabled the one that allows more states.
+     - medium
+     - Every group whose ``when`` holds stays live, as OpenSTA uses the library (W1).
+     - tests/timing.test ``timing-live-groups-1``.
 
 tests/review.test fails when a row cites a pending row that signoff/pending does not hold, or a test id
 that no test file defines.

@@ -10,7 +10,7 @@ set states [dict create INV_TEST-A-Y-rise {sense negative_unate delay {} transit
 set data [dict create slews {5 10} loads {0.18 0.36 0.72} \
     delay {{1 2 3} {4 5 6}} transition {{7 8 9} {10 11 12}}]
 set tables [dict create INV_TEST-A-Y-rise $data INV_TEST-A-Y-fall $data]
-set caps {INV_TEST-A-rise 0.31 INV_TEST-A-fall 0.33}
+set caps {INV_TEST-A-rise {0.31 0.2} INV_TEST-A-fall {0.33 0.25}}
 
 test cell-1 {a cell group takes the larger edge as its capacitance and names its template} -body {
     set cell [cell::cell $info $states $tables $caps {5 10}]
@@ -21,12 +21,12 @@ test cell-1 {a cell group takes the larger edge as its capacitance and names its
 } -result {0.33 0.33 negative_unate delay_template_2x3}
 
 test cell-2 {the capacitance is the larger edge in either order} -body {
-    set a [cell::cell $info $states $tables {INV_TEST-A-rise 0.33 INV_TEST-A-fall 0.31} {5 10}]
+    set a [cell::cell $info $states $tables {INV_TEST-A-rise {0.33 0.2} INV_TEST-A-fall {0.31 0.2}} {5 10}]
     liberty::attr [liberty::find $a pin A] capacitance
 } -result 0.33
 
 test cell-3 {an edge without a capacitance or a table fails} -body {
-    list [catch {cell::cell $info $states $tables {INV_TEST-A-rise 0.31} {5 10}} a] \
+    list [catch {cell::cell $info $states $tables {INV_TEST-A-rise {0.31 0.2}} {5 10}} a] \
         [catch {cell::cell $info $states [dict remove $tables INV_TEST-A-Y-fall] $caps {5 10}} b] \
         [lindex [split $a :] 0] [lindex [split $b :] 0]
 } -result {1 1 cell-1 cell-6}
@@ -51,7 +51,7 @@ test cell-5 {each sense of a non-unate arc is a group with its condition and its
     set other [dict replace $data delay {{11 12 13} {14 15 16}}]
     set xorTables [dict create XOR_TEST-A-Y-positive-rise $data XOR_TEST-A-Y-positive-fall $data \
         XOR_TEST-A-Y-negative-rise $other XOR_TEST-A-Y-negative-fall $data]
-    set cell [cell::cell $xor $chosen $xorTables {XOR_TEST-A-rise 0.3 XOR_TEST-A-fall 0.3 XOR_TEST-B-rise 0.3 XOR_TEST-B-fall 0.3} {5 10}]
+    set cell [cell::cell $xor $chosen $xorTables {XOR_TEST-A-rise {0.3 0.2} XOR_TEST-A-fall {0.3 0.2} XOR_TEST-B-rise {0.3 0.2} XOR_TEST-B-fall {0.3 0.2}} {5 10}]
     lmap timing [liberty::groups [liberty::find $cell pin Y] timing] {
         list [liberty::attr $timing timing_sense] [liberty::unquote [liberty::attr $timing when]] \
             [liberty::unquote [liberty::attr $timing sdf_cond]] \
@@ -73,8 +73,8 @@ set carryStates [dict create \
 set fast [dict replace $data delay {{0.5 1 2} {3 4 5}}]
 set carryTables [dict create CARRY_TEST-A-Y-rise $data CARRY_TEST-A-Y-fall $data \
     CARRY_TEST-A-Y-fast1-rise $fast CARRY_TEST-A-Y-fast1-fall $fast]
-set carryCaps {CARRY_TEST-A-rise 0.3 CARRY_TEST-A-fall 0.3 CARRY_TEST-B-rise 0.3 CARRY_TEST-B-fall 0.3
-    CARRY_TEST-C-rise 0.3 CARRY_TEST-C-fall 0.3}
+set carryCaps {CARRY_TEST-A-rise {0.3 0.2} CARRY_TEST-A-fall {0.3 0.2} CARRY_TEST-B-rise {0.3 0.2}
+    CARRY_TEST-B-fall {0.3 0.2} CARRY_TEST-C-rise {0.3 0.2} CARRY_TEST-C-fall {0.3 0.2}}
 
 test cell-6 {a fastest-state group follows the default one, both edges at its state, when and sdf_cond naming it} -body {
     set cell [cell::cell $carry $carryStates $carryTables $carryCaps {5 10}]
@@ -88,6 +88,39 @@ test cell-6 {a fastest-state group follows the default one, both edges at its st
 test cell-7 {a fastest-state group with one edge fails} -body {
     cell::cell $carry [dict remove $carryStates CARRY_TEST-A-Y-fast1-fall] $carryTables $carryCaps {5 10}
 } -returnCodes error -match glob -result {cell-7:*fast*}
+
+# ranges of input A
+proc ranges {caps} {
+    set pin [liberty::find [cell::cell $::info $::states $::tables $caps {5 10}] pin A]
+    lmap name {rise_capacitance_range fall_capacitance_range} {
+        liberty::complex_values $pin $name
+    }
+}
+
+test cell-8 {the range holds the charge to 50% and the whole swing, the smaller first, with a half below the whole} -body {
+    ranges {INV_TEST-A-rise {0.31234 0.2} INV_TEST-A-fall {0.33 0.25}}
+} -result {{0.2 0.3123} {0.25 0.33}}
+
+test cell-9 {a half above the whole is written second} -body {
+    ranges {INV_TEST-A-rise {0.31 0.33678} INV_TEST-A-fall {0.33 0.331}}
+} -result {{0.31 0.3368} {0.33 0.331}}
+
+test cell-10 {a garbled or missing charge to 50% fails} -body {
+    lmap given {{INV_TEST-A-rise {0.31 nan} INV_TEST-A-fall {0.33 0.25}}
+            {INV_TEST-A-rise {0.31 0.2} INV_TEST-A-fall {0.33 0x10}}
+            {INV_TEST-A-rise {0.31 0.2} INV_TEST-A-fall {0.33}}} {
+        catch {cell::cell $info $states $tables $given {5 10}} message
+        set message
+    }
+} -result {{cell-8: rise_capacitance_range of INV_TEST A is (nan, 0.31), not two numbers} {cell-8: fall_capacitance_range of INV_TEST A is (0x10, 0.33), not two numbers} {cell-8: fall_capacitance_range of INV_TEST A is (, 0.33), not two numbers}}
+
+test cell-11 {a garbled whole-swing value fails by its id} -body {
+    lmap given {{INV_TEST-A-rise {0x10 0.2} INV_TEST-A-fall {0.33 0.25}}
+            {INV_TEST-A-rise {nan 0.2} INV_TEST-A-fall {0.33 0.25}}} {
+        catch {cell::cell $info $states $tables $given {5 10}} message
+        lindex [split $message :] 0
+    }
+} -result {cell-8 cell-8}
 
 
 test cell-header-1 {the header defines every template its cells use, with that table's index} -body {

@@ -44,7 +44,7 @@ test cli-table-1 {the parser and the help read one table} -setup {
 test cli-table-2 {every subcommand has its proc, and main holds no option table} -body {
     list [lmap name [dict keys $commands] {llength [info procs command_$name]}] \
         [expr {[llength [split [info body main] \n]] < 30}] [string match *switch* [info body main]]
-} -result {{1 1 1 1 1 1 1 1 1 1} 1 0}
+} -result {{1 1 1 1 1 1 1 1 1 1 1} 1 0}
 
 # help
 test cli-help-1 {a bare command, help, -help and --help print one line a subcommand on stdout} -body {
@@ -69,7 +69,7 @@ test cli-help-2 {SUBCOMMAND -help and --help print its options from its table} -
         list $name $code $code2 [expr {$out eq $out2 && $out eq "[usage $name]\n"}] $err \
             [expr {[lsearch -exact $named 0] < 0}]
     }
-} -result {{characterise 0 0 1 {} 1} {budget 0 0 1 {} 1} {join 0 0 1 {} 1} {subset 0 0 1 {} 1} {merge 0 0 1 {} 1} {scale 0 0 1 {} 1} {split 0 0 1 {} 1} {roundtrip 0 0 1 {} 1} {report 0 0 1 {} 1} {histograms 0 0 1 {} 1}}
+} -result {{characterise 0 0 1 {} 1} {budget 0 0 1 {} 1} {join 0 0 1 {} 1} {subset 0 0 1 {} 1} {merge 0 0 1 {} 1} {scale 0 0 1 {} 1} {split 0 0 1 {} 1} {roundtrip 0 0 1 {} 1} {report 0 0 1 {} 1} {histograms 0 0 1 {} 1} {paths 0 0 1 {} 1}}
 
 test cli-help-3 {help SUBCOMMAND is SUBCOMMAND -help, and -help wins over missing options} -body {
     set expected [list 0 "[usage subset]\n" {}]
@@ -347,5 +347,11 @@ test cli-docs-1 {the README and make help point to the help instead of copying t
     list [string match "*`bin/applysigma help`*" $readme] [string match "*`tclsh bin/applysigma *" $readme] \
         [string match "*tclsh bin/applysigma help*" $makefile] $copied [string match "*92 CPU-seconds*" $readme]
 } -result {1 1 1 0 0}
+
+test cli-paths-1 {paths takes -jobs as a positive integer and names a missing library before any run} -body {
+    lassign [run paths -jobs 0] code out err
+    lassign [run paths -corners tt_0p50v_25c -lib [file join [makeDirectory cli-nolib] none] -jobs 1] code2 out2 err2
+    list $code [lindex [split $err :] 1] $code2 [string match "*paths-39: tt_0p50v_25c: no file *none/tt_0p50v_25c/applysigma_asap7_tt_0p50v_25c.lib*" $err2]
+} -result {1 { cli-19} 1 1}
 
 cleanupTests

@@ -42,26 +42,148 @@ test deck-results-7 {a value past the double range fails} -body {
 } -returnCodes error -match glob -result {deck-4: measurement d0 is '1e400'*}
 
 # pin capacitance at 0.5 V, output Y expected low: 1% of VDD is 5 mV
-test deck-pincap-1 {an output 4.9 mV from its rail passes and gives charge over swing} -body {
-    applysigma::deck::pincap_reader 0.5 {Y 0} [log_dir "charge = -1.5e-16\nsettled_Y = 0.0049"]
-} -result 0.3
+test deck-pincap-1 {an output 4.9 mV from its rail passes and gives charge over swing and to 50%} -body {
+    lmap value [applysigma::deck::pincap_reader 0.5 {Y 0} \
+        [log_dir "charge = -1.5e-16\ncharge_half = -5e-17\nsettled_Y = 0.0049"]] {format %.6g $value}
+} -result {0.3 0.2}
 
 test deck-pincap-2 {an output 5.1 mV from its rail fails, high or low} -body {
-    list [catch {applysigma::deck::pincap_reader 0.5 {Y 0} [log_dir "charge = 1.5e-16\nsettled_Y = 0.0051"]} a] \
-        [catch {applysigma::deck::pincap_reader 0.5 {Y 1} [log_dir "charge = 1.5e-16\nsettled_Y = 0.4949"]} b] \
+    list [catch {applysigma::deck::pincap_reader 0.5 {Y 0} [log_dir "charge = 1.5e-16\ncharge_half = 5e-17\nsettled_Y = 0.0051"]} a] \
+        [catch {applysigma::deck::pincap_reader 0.5 {Y 1} [log_dir "charge = 1.5e-16\ncharge_half = 5e-17\nsettled_Y = 0.4949"]} b] \
         [string match deck-12:* $a] [string match deck-12:* $b]
 } -result {1 1 1 1}
 
 test deck-pincap-3 {a missing or garbled settled value fails} -body {
-    list [catch {applysigma::deck::pincap_reader 0.5 {Y 0} [log_dir "charge = 1.5e-16"]} a] \
-        [catch {applysigma::deck::pincap_reader 0.5 {Y 0} [log_dir "charge = 1.5e-16\nsettled_Y = 0x10"]} b] \
+    list [catch {applysigma::deck::pincap_reader 0.5 {Y 0} [log_dir "charge = 1.5e-16\ncharge_half = 5e-17"]} a] \
+        [catch {applysigma::deck::pincap_reader 0.5 {Y 0} [log_dir "charge = 1.5e-16\ncharge_half = 5e-17\nsettled_Y = 0x10"]} b] \
         [string match deck-3:* $a] [string match deck-4:* $b]
 } -result {1 1 1 1}
 
 test deck-pincap-4 {each output of a two-output cell is checked} -body {
     applysigma::deck::pincap_reader 0.5 {CON 1 SN 0} \
-        [log_dir "charge = 1.5e-16\nsettled_CON = 0.5\nsettled_SN = 0.25"]
+        [log_dir "charge = 1.5e-16\ncharge_half = 5e-17\nsettled_CON = 0.5\nsettled_SN = 0.25"]
 } -returnCodes error -match glob -result {deck-12: output SN*}
+
+# driver waveform share
+test deck-crossing-1 {a two-point waveform crosses a share in proportion, from the start of the edge} -body {
+    set ramp {times {0 1} levels {0 1} name ramp:rise}
+    lmap share {0.5 1.0 0.0} {applysigma::deck::crossing_ps $ramp 40.0 $share}
+} -result {30.0 50.0 10.0}
+
+test deck-crossing-2 {a waveform that never reaches the share fails} -body {
+    applysigma::deck::crossing_ps {times {0 1} levels {0 0.49} name short:rise} 40.0 0.5
+} -returnCodes error -match glob -result {deck-14: the driver waveform short:rise does not cross 0.5*}
+
+# rows {time current input} of a wrdata file
+proc wrdata_rows {path} {
+    set rows {}
+    foreach line [lrange [split [string trim [applysigma::read_text $path]] \n] 1 end] {
+        if {[llength $line] != 3 || ![tcl::mathop::& {*}[lmap value $line {applysigma::liberty::decimal $value}]]} {
+            error "unparsed line in $path: $line"
+        }
+        lappend rows [lmap value $line {scan $value %g}]
+    }
+    if {[llength $rows] < 2} {
+        error "fewer than two rows in $path"
+    }
+    return $rows
+}
+
+# charge from the first row up to stop, trapezoid rule, current
+# interpolated at stop
+proc charge_to {rows stop} {
+    set charge 0.0
+    lassign [lindex $rows 0] before current
+    foreach row [lrange $rows 1 end] {
+        lassign $row time next
+        if {$time > $stop} {
+            set next [expr {$current + ($next - $current) * ($stop - $before) / ($time - $before)}]
+            set time $stop
+        }
+        set charge [expr {$charge + 0.5 * ($current + $next) * ($time - $before)}]
+        if {$time >= $stop} {
+            return $charge
+        }
+        set before $time
+        set current $next
+    }
+    error "the rows end at $before s, before $stop s"
+}
+
+# first time the input reaches a level, interpolated
+proc input_at {rows level} {
+    lassign [lindex $rows 0] before - low
+    foreach row [lrange $rows 1 end] {
+        lassign $row time - high
+        if {$low < $level && $high >= $level} {
+            return [expr {$before + ($level - $low) / ($high - $low) * ($time - $before)}]
+        }
+        set before $time
+        set low $high
+    }
+    error "the input never reaches $level V"
+}
+
+proc near {a b pct} {
+    expr {abs($a - $b) <= $pct / 100.0 * abs($b)}
+}
+
+test deck-pincap-5 {INVx8_R A rising at 0.50 V: charge integrated from a second run of the bench gives the reader's values and the library's range} -body {
+    set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p50v_25c]
+    set fields [applysigma::kit::header INVx8_ASAP7_75t_R tt]
+    set build [makeDirectory deck-pincap-build]
+    set context [dict create corner $corner fields $fields build $build jobs 2 cache {} \
+        thresholds [applysigma::deck::thresholds $fields] \
+        waveform [dict create rise [applysigma::deck::waveform $fields rise] \
+            fall [applysigma::deck::waveform $fields fall]]]
+    set info [applysigma::nominal::cell_info INVx8_ASAP7_75t_R $corner $build]
+    set caps [applysigma::nominal::pincaps $context [list $info]]
+    lassign [dict get $caps INVx8_ASAP7_75t_R-A-rise] whole half
+
+    # the same deck, writing the source current and the input
+    set dir [makeDirectory deck-pincap-second]
+    set data [file join $dir current.txt]
+    set text [applysigma::read_text [file join $build runs pincap INVx8_ASAP7_75t_R-A-rise pincap.sp]]
+    set second [string map [list "\nquit\n" "\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata $data i(vin_A) v(A)\nquit\n"] $text]
+    if {$second eq $text} {
+        error "no quit line in the pincap deck"
+    }
+    applysigma::write_atomic [file join $dir pincap.sp] $second
+    exec ngspice -n -b [file join $dir pincap.sp] >& [file join $dir ngspice.log]
+    set rows [wrdata_rows $data]
+
+    set vdd [dict get $corner vdd]
+    set stop [lindex $rows end 0]
+    set middle [input_at $rows [expr {0.5 * $vdd}]]
+    set secondWhole [expr {abs([charge_to $rows $stop]) / $vdd * 1e15}]
+    set secondHalf [expr {abs([charge_to $rows $middle]) / (0.5 * $vdd) * 1e15}]
+    if {![regexp -line {^meas tran charge_half integ i\(vin_A\) from=0 to=(\S+)p$} $text -> crossing]} {
+        error "no charge_half measurement in the pincap deck"
+    }
+
+    # the range written by the rebuild, at four digits
+    set path [file join $::root liberty tt_0p50v_25c INVx8_ASAP7_75t_R.lib]
+    set cell {}
+    foreach node [applysigma::liberty::parse_file $path] {
+        if {[applysigma::liberty::kind $node] eq "group"} {
+            set cell $node
+        }
+    }
+    set range [applysigma::liberty::complex_values [applysigma::liberty::find $cell pin A] rise_capacitance_range]
+    lassign [applysigma::liberty::numbers [join $range ,] $path] smaller greater
+
+    set result {}
+    if {abs($middle * 1e12 - $crossing) > 0.01} {
+        lappend result [format "input at 50%% at %.6g ps, the deck integrates to %.6g ps" [expr {$middle * 1e12}] $crossing]
+    }
+    foreach name {whole half} own [list $secondWhole $secondHalf] read [list $whole $half] \
+            written [list $greater $smaller] {
+        if {![near $own $read 0.5] || ![near $own $written 0.5] || [format %.4g $read] != $written} {
+            lappend result [format "%s: second run %.6g fF, reader %.6g fF, library %s fF" $name $own $read $written]
+        }
+    }
+    set result
+} -result {}
 
 # header fields as kit::header returns them
 proc fields {args} {
@@ -122,7 +244,8 @@ test deck-templates-1 {every deck template starts with a title line and sets one
         if {[string index $text 0] in {* . " " ""}} {
             lappend wrong "[file tail $path]: no title line"
         }
-        foreach needed {pre_osdi {set num_threads=1} @OPTIONS@ @MODELS@ @NETLIST@ xdut} {
+        set cells [expr {[file tail $path] eq "path.sp" ? {@NETLISTS@ @INSTANCES@} : {@NETLIST@ xdut}}]
+        foreach needed [list pre_osdi {set num_threads=1} @OPTIONS@ @MODELS@ {*}$cells] {
             if {[string first $needed $text] < 0} {
                 lappend wrong "[file tail $path]: no $needed"
             }

@@ -26,9 +26,29 @@ proc states_of {info} {
     state_index $records
 }
 
+# committed input capacitances at 0.50 V, whole swing for both parts
+proc committed_caps {cell} {
+    set caps {}
+    foreach node [applysigma::liberty::parse_file [file join $::root liberty tt_0p50v_25c $cell.lib]] {
+        if {[applysigma::liberty::kind $node] eq "group"} {
+            set group $node
+        }
+    }
+    foreach pin [applysigma::liberty::groups $group pin] {
+        if {[applysigma::liberty::attr $pin direction] ne "input"} continue
+        set name [applysigma::liberty::unquote [lindex [applysigma::liberty::args $pin] 0]]
+        foreach edge {rise fall} {
+            set value [applysigma::liberty::attr $pin ${edge}_capacitance]
+            dict set caps $cell-$name-$edge [list $value $value]
+        }
+    }
+    return $caps
+}
+
 # the first arc edge of a cell: {arc edge}
 proc first_arc {info} {
-    set item [lindex [dict values [arc_edges [list $info] [states_of $info]]] 0]
+    set caps [committed_caps [dict get $info cell]]
+    set item [lindex [dict values [arc_edges [list $info] [states_of $info] $caps]] 0]
     return [lrange $item 1 2]
 }
 
@@ -129,7 +149,7 @@ test ngspice-pincap-1 {input capacitance by charge over swing within 10% of an A
     set info [cell_info NAND2xp33_ASAP7_75t_R $corner $build]
     set vdd [dict get $corner vdd]
     set caps [pincaps $context [list $info]]
-    set transient [dict get $caps NAND2xp33_ASAP7_75t_R-A-rise]
+    set transient [lindex [dict get $caps NAND2xp33_ASAP7_75t_R-A-rise] 0]
 
     set steps 20
     set runs {}

@@ -71,11 +71,13 @@ test nominal-grid-3 {a template whose name does not match its indices fails} -bo
 
 test nominal-capacitance-1 {capacitances round trip and a garbled one fails} -body {
     set path [file join $dir caps.tcl]
-    write_capacitances $path {INV-A-rise 0.3078 INV-A-fall 0.3017}
+    write_capacitances $path {INV-A-rise {0.3078 0.25} INV-A-fall {0.3017 0.21}}
     list [read_capacitances $path] \
-        [catch {read_capacitances [written badcap.tcl "capacitance INV-A-rise nan\n"]} m] \
-        [lindex [split $m :] 0]
-} -result {{INV-A-rise 0.3078 INV-A-fall 0.3017} 1 records-2}
+        [catch {read_capacitances [written badcap.tcl "capacitance INV-A-rise nan 0.2\n"]} m] \
+        [lindex [split $m :] 0] \
+        [catch {read_capacitances [written shortcap.tcl "capacitance INV-A-rise 0.3\n"]} m2] \
+        [lindex [split $m2 :] 0]
+} -result {{INV-A-rise {0.3078 0.25} INV-A-fall {0.3017 0.21}} 1 records-2 1 records-1}
 
 set nand2 [dict create cell NAND2 pins {A {direction input} B {direction input} Y {direction output}} \
     arcs [list [dict create related A output Y sense negative_unate when "" \
@@ -122,6 +124,92 @@ test nominal-states-5 {a transition of its own state is a second run of the same
 test nominal-states-3 {every state of an arc edge is a run, each with the input edge of its sense} -body {
     dict map {name item} [state_edges [list $xor $carry]] {lindex $item 2}
 } -result {XOR-A-Y-positive-rise-s0 {rise rise} XOR-A-Y-positive-fall-s0 {fall fall} XOR-A-Y-negative-rise-s0 {rise fall} XOR-A-Y-negative-fall-s0 {fall rise} CARRY-A-Y-rise-s0 {rise fall} CARRY-A-Y-fall-s0 {fall rise} CARRY-A-Y-rise-s1 {rise fall} CARRY-A-Y-fall-s1 {fall rise}}
+
+# a full adder whose SN default group carries CON at CI's capacitance
+proc adder {cell} {
+    dict create cell $cell \
+        pins {A {direction input} B {direction input} CI {direction input}
+            CON {direction output} SN {direction output}} \
+        netlist [file join [configure -tmpdir] $cell.sp] ports {VSS VDD A B CI CON SN} \
+        arcs [list [dict create related A output SN sense negative_unate when "" \
+                states [list [dict create side {B 0 CI 1} sense negative_unate] \
+                    [dict create side {B 1 CI 0} sense negative_unate]]] \
+            [dict create related A output CON sense negative_unate when "" \
+                states [list [dict create side {B 0 CI 1} sense negative_unate]]]]
+}
+
+# slowest SN rise with its transition at its own state, a fastest-state SN
+# group, and slowest CON
+proc adder_states {cell} {
+    set states {}
+    foreach {name group edge output delay transition when} {
+        A-SN-rise slowest rise SN {B 0 CI 1} {B 1 CI 0} {}
+        A-SN-fall slowest fall SN {B 0 CI 1} {B 0 CI 1} {}
+        A-SN-fast1-rise fastest rise SN {B 1 CI 0} {B 1 CI 0} {(B * !CI)}
+        A-SN-fast1-fall fastest fall SN {B 1 CI 0} {B 1 CI 0} {(B * !CI)}
+        A-CON-rise slowest rise CON {B 0 CI 1} {B 0 CI 1} {}
+        A-CON-fall slowest fall CON {B 0 CI 1} {B 0 CI 1} {}
+    } {
+        dict set states $cell-$name [dict create cell $cell related A output $output group $group \
+            edge $edge sense negative_unate delay $delay transition $transition when $when]
+    }
+    return $states
+}
+
+# carry of each edge's delay and transition run, - for none
+proc carries {edges} {
+    dict map {name item} $edges {
+        lmap run [list [lindex $item 1] [lindex $item 3]] {
+            expr {$run eq "" ? "" : [dict exists $run carry] ? [dict get $run carry] : "-"}
+        }
+    }
+}
+
+test nominal-carry-1 {only the slowest SN runs of FAx1 carry CON, delay and transition, at the greater whole-swing CI edge} -body {
+    set caps {FAx1_TEST-CI-rise {1.12934 2.5} FAx1_TEST-CI-fall {1.0512 2.6}}
+    carries [arc_edges [list [adder FAx1_TEST]] [adder_states FAx1_TEST] $caps]
+} -result {FAx1_TEST-A-SN-rise {{CON 1.129} {CON 1.129}} FAx1_TEST-A-SN-fall {{CON 1.129} {}} FAx1_TEST-A-SN-fast1-rise {- {}} FAx1_TEST-A-SN-fast1-fall {- {}} FAx1_TEST-A-CON-rise {- {}} FAx1_TEST-A-CON-fall {- {}}}
+
+test nominal-carry-2 {the ceiling is the greater CI edge in either order} -body {
+    lmap caps {{FAx1_TEST-CI-rise {1.12934 0.9} FAx1_TEST-CI-fall {1.0512 0.9}}
+            {FAx1_TEST-CI-rise {1.0512 0.9} FAx1_TEST-CI-fall {1.12934 0.9}}} {
+        dict get [lindex [dict get [arc_edges [list [adder FAx1_TEST]] [adder_states FAx1_TEST] $caps] \
+            FAx1_TEST-A-SN-fall] 1] carry
+    }
+} -result {{CON 1.129} {CON 1.129}}
+
+test nominal-carry-3 {a CI input without one of its edges, or with none, fails} -body {
+    list [catch {arc_edges [list [adder FAx1_TEST]] [adder_states FAx1_TEST] {FAx1_TEST-CI-rise {1.1 0.9}}} a] $a \
+        [catch {arc_edges [list [adder FAx1_TEST]] [adder_states FAx1_TEST] {FAx1_TEST-CI-fall {1.1 0.9}}} b] $b \
+        [catch {arc_edges [list [adder FAx1_TEST]] [adder_states FAx1_TEST]} c] [lindex [split $c :] 0]
+} -result {1 {nominal-31: FAx1_TEST: SN carries CON at one CI input, and CI has no fall capacitance} 1 {nominal-31: FAx1_TEST: SN carries CON at one CI input, and CI has no rise capacitance} 1 nominal-31}
+
+test nominal-carry-4 {a cell of another function with the same pins carries nothing} -body {
+    set caps {HAxp5_TEST-CI-rise {1.1 0.9} HAxp5_TEST-CI-fall {1.1 0.9}}
+    carries [arc_edges [list [adder HAxp5_TEST]] [adder_states HAxp5_TEST] $caps]
+} -result {HAxp5_TEST-A-SN-rise {- -} HAxp5_TEST-A-SN-fall {- {}} HAxp5_TEST-A-SN-fast1-rise {- {}} HAxp5_TEST-A-SN-fast1-fall {- {}} HAxp5_TEST-A-CON-rise {- {}} HAxp5_TEST-A-CON-fall {- {}}}
+
+# arc bench context at 0.50 V
+proc bench_context {} {
+    set fields [applysigma::kit::header INVx8_ASAP7_75t_R tt]
+    dict create corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p50v_25c] \
+        fields $fields thresholds [applysigma::deck::thresholds $fields] \
+        waveform [dict create rise [applysigma::deck::waveform $fields rise] \
+            fall [applysigma::deck::waveform $fields fall]]
+}
+
+test nominal-carry-5 {the SN bench loads CON at 0.3 fF under a 1.129 fF ceiling and at the ceiling over it, and without carry has no CON load} -body {
+    set info [adder FAx1_TEST]
+    set caps {FAx1_TEST-CI-rise {1.12934 0.9} FAx1_TEST-CI-fall {1.0512 0.9}}
+    lassign [dict get [arc_edges [list $info] [adder_states FAx1_TEST] $caps] FAx1_TEST-A-SN-rise] - run edge
+    set points {{10 0.3 200} {10 5.76 200}}
+    set context [bench_context]
+    set carried [applysigma::deck::arc $context $info $run $edge $points]
+    set plain [applysigma::deck::arc $context $info [dict remove $run carry] $edge $points]
+    set others [join [lsearch -all -inline -not [split $carried \n] *cload_CON*] \n]
+    list [regexp -all -inline -line {^.*cload_CON.*$} $carried] \
+        [regexp -all -line {cload_CON} $plain] [expr {$others eq $plain}]
+} -result {{{cload_CON CON 0 1f} {alter cload_CON 0.3f} {alter cload_CON 1.129f}} 0 1}
 
 # four corners {delay transition}, the last setting the window
 proc corners {delays} {

@@ -93,7 +93,7 @@ proc applysigma::write_atomic {path data {translation auto}} {
     return $path
 }
 
-foreach file {liberty kit deck cache pool arcs grid cell records nominal edit report budget} {
+foreach file {liberty kit deck cache pool arcs grid cell records nominal edit report budget timing paths} {
     source [file join [file dirname [info script]] $file.tcl]
 }
 

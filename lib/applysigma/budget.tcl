@@ -2,7 +2,7 @@ namespace eval applysigma::budget {
     namespace export group write_stats read_stats check
 
     # stage groups
-    variable groups {pincap grid sides tables}
+    variable groups {pincap grid sides tables paths}
 }
 
 # group of a stage
@@ -13,6 +13,7 @@ proc applysigma::budget::group {stage} {
         {^probe-(last|first)-\d+$} {return grid}
         {^sides$} {return sides}
         {^pass-\d+$} {return tables}
+        {^(paths|receiver)$} {return paths}
     }
     fail budget-1 "stage '$stage' belongs to no budget group"
 }

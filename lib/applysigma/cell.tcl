@@ -38,12 +38,14 @@ proc applysigma::cell::cell {info states tables caps slews} {
                     fail cell-1 "no $edge capacitance of $name $pin"
                 }
             }
-            set rise [dict get $caps $name-$pin-rise]
-            set fall [dict get $caps $name-$pin-fall]
+            lassign [dict get $caps $name-$pin-rise] rise riseHalf
+            lassign [dict get $caps $name-$pin-fall] fall fallHalf
+            set ranges [list [Range rise_capacitance_range $name $pin $riseHalf $rise] \
+                [Range fall_capacitance_range $name $pin $fallHalf $fall]]
             lappend body [liberty::simple capacitance [format %.4g [grid::greatest [list $rise $fall]]] 0] \
                 [liberty::simple rise_capacitance [format %.4g $rise] 0] \
                 [liberty::simple fall_capacitance [format %.4g $fall] 0] \
-                [liberty::simple max_transition $last 0]
+                {*}$ranges [liberty::simple max_transition $last 0]
         } else {
             lappend body [liberty::simple function [dict get $data function] 1] \
                 [liberty::simple max_capacitance [format %.6g [lindex [dict get $data loads] end]] 0] \
@@ -55,6 +57,17 @@ proc applysigma::cell::cell {info states tables caps slews} {
         lappend children [liberty::group pin [list $pin] $body]
     }
     return [liberty::group cell [list $name] $children]
+}
+
+# The range holds the charge to the 50% point and the charge over the whole
+# swing, the smaller first. The first is the smaller at most pins; at XOR2xp5's
+# B and FAx1's A and CI rising it came out up to 8.6% larger (0.70 V).
+proc applysigma::cell::Range {attribute cell pin half whole} {
+    if {![liberty::decimal $half] || ![liberty::decimal $whole]} {
+        fail cell-8 "$attribute of $cell $pin is ($half, $whole), not two numbers"
+    }
+    liberty::complex $attribute [list [format %.4g [expr {min($half, $whole)}]] \
+        [format %.4g [expr {max($half, $whole)}]]] {0 0}
 }
 
 # arcs in join order

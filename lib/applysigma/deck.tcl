@@ -1,6 +1,6 @@
 namespace eval applysigma::deck {
     namespace export fill write results template thresholds waveform pwl ramp_ps ramp_end_ps \
-        arc arc_reader pincap pincap_reader
+        arc arc_reader pincap pincap_reader crossing_ps
 
     # start of every input edge
     variable start_ps 10.0
@@ -183,11 +183,22 @@ proc applysigma::deck::arc {context info arc edge points} {
     set high [expr {[dict get $limits slew_upper_threshold_pct_$outEdge] / 100.0 * $vdd}]
     lassign [expr {$outEdge eq "rise" ? [list $low $high] : [list $high $low]}] first second
 
+    # another output loaded at the smaller of the point's load and a ceiling
+    set carry [expr {[dict exists $arc carry] ? [dict get $arc carry] : {}}]
+    set sides [sources $info $related {} [dict get $arc side] $vdd]
+    dict for {pin ceiling} $carry {
+        append sides "\ncload_$pin $pin 0 1f"
+    }
+
     set runs {}
     set k 0
     foreach point $points {
         lassign $point slew load window
-        lappend runs "alter cload [format %.6g $load]f" \
+        lappend runs "alter cload [format %.6g $load]f"
+        dict for {pin ceiling} $carry {
+            lappend runs "alter cload_$pin [format %.6g [expr {min($load, $ceiling)}]]f"
+        }
+        lappend runs \
             "alter @vin_$related\[pwl\] = \[ [pwl $waveform $slew $vdd $rising] \]" \
             [format "tran 0.1p %.6gp 0 %.6gp" $window [expr {$window / 20.0}]] \
             "meas tran d$k trig v($related) val=$inLevel $inEdge=1 targ v($output) val=$outLevel $outEdge=LAST" \
@@ -203,7 +214,7 @@ proc applysigma::deck::arc {context info arc edge points} {
         MODELS [kit::models [dict get $corner process]] NETLIST [dict get $info netlist] \
         TEMP [dict get $corner temp] VDD $vdd \
         INPUT "pwl(0 $start 1n $start)" \
-        SIDES [sources $info $related {} [dict get $arc side] $vdd] \
+        SIDES $sides \
         PORTS [dict get $info ports] OSDI [kit::osdi] POINTS [join $runs \n]]]
 }
 
@@ -220,10 +231,27 @@ proc applysigma::deck::arc_reader {count dir} {
     return $result
 }
 
-# pin-capacitance bench
+# time of a share of the swing in a driver waveform
+proc applysigma::deck::crossing_ps {waveform slew share} {
+    variable start_ps
+    set times [dict get $waveform times]
+    set levels [dict get $waveform levels]
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        set a [lindex $levels $k-1]
+        set b [lindex $levels $k]
+        if {$a <= $share && $share <= $b && $b > $a} {
+            set t [expr {[lindex $times $k-1] + ($share - $a) / ($b - $a) * ([lindex $times $k] - [lindex $times $k-1])}]
+            return [expr {$start_ps + $t * $slew}]
+        }
+    }
+    fail deck-14 "the driver waveform [dict get $waveform name] does not cross $share of the swing"
+}
+
+# pin-capacitance bench: charge over the whole swing, and up to the input's 50% point
 proc applysigma::deck::pincap {context info pin side edge loads after} {
     variable pincap_slew_ps
     set stop [expr {[ramp_end_ps [dict get $context waveform rise] $pincap_slew_ps] + $after}]
+    set half [crossing_ps [dict get $context waveform $edge] $pincap_slew_ps 0.5]
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
     set rising [expr {$edge eq "rise"}]
@@ -243,14 +271,16 @@ proc applysigma::deck::pincap {context info pin side edge loads after} {
         SOURCES [sources $info $pin $source $side $vdd] LOADS [join $lines \n] \
         PORTS [dict get $info ports] OSDI [kit::osdi] \
         STOP [format %.6gp $stop] MAXSTEP [format %.6gp [expr {$stop / 20.0}]] \
-        SETTLED [join $measures \n]]]
+        HALF [format %.6gp $half] SETTLED [join $measures \n]]]
 }
 
+# {whole half}: charge over the whole swing over VDD, and charge up to the
+# 50% point over half of VDD, in fF
 # An output away from the rail that its function gives means the charge
 # was taken before the cell settled, so the job fails.
 proc applysigma::deck::pincap_reader {vdd levels dir} {
     variable settle_pct
-    set names [list charge {*}[lmap name [dict keys $levels] {string cat settled_ $name}]]
+    set names [list charge charge_half {*}[lmap name [dict keys $levels] {string cat settled_ $name}]]
     set values [results $dir $names]
     dict for {name level} $levels {
         set volts [dict get $values settled_$name]
@@ -260,5 +290,6 @@ proc applysigma::deck::pincap_reader {vdd levels dir} {
                 $settle_pct% of $expected V, in $dir"
         }
     }
-    return [expr {abs([dict get $values charge]) / $vdd * 1e15}]
+    return [list [expr {abs([dict get $values charge]) / $vdd * 1e15}] \
+        [expr {abs([dict get $values charge_half]) / (0.5 * $vdd) * 1e15}]]
 }

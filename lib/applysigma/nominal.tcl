@@ -6,6 +6,10 @@ namespace eval applysigma::nominal {
     variable probe_ps 20000.0
     # pin-capacitance window past the ramp
     variable pincap_after_ps 2020.0
+    # Outputs whose default group loads another output of the cell: FAx1's
+    # SN carries CON at the smaller of the point's own load and one CI input
+    # of the same cell, CON's load in a ripple-carry chain (case V1).
+    variable carried {FAx1 {SN {CON CI}}}
 }
 
 # cells: pins, functions, kit grids and arcs
@@ -98,10 +102,11 @@ proc applysigma::nominal::functions {infos} {
 }
 
 # table runs by group edge
-proc applysigma::nominal::arc_edges {infos states} {
+proc applysigma::nominal::arc_edges {infos states {caps {}}} {
     set result [dict create]
     foreach info $infos {
         set cell [dict get $info cell]
+        set carry [Carried $cell $caps]
         foreach arc [dict get $info arcs] {
             foreach outEdge {rise fall} {
                 set name [arc_name $cell $arc $outEdge]
@@ -115,9 +120,14 @@ proc applysigma::nominal::arc_edges {infos states} {
             set outEdge [dict get $state edge]
             set edge [list $outEdge [input_edge [dict get $state sense] $outEdge]]
             set runs {}
+            set output [dict get $state output]
             foreach quantity {delay transition} {
-                lappend runs [dict create related [dict get $state related] \
-                    output [dict get $state output] side [dict get $state $quantity]]
+                set run [dict create related [dict get $state related] output $output \
+                    side [dict get $state $quantity]]
+                if {[dict get $state group] eq "slowest" && [dict exists $carry $output]} {
+                    dict set run carry [dict get $carry $output]
+                }
+                lappend runs $run
             }
             lassign $runs delay transition
             if {[dict get $state transition] eq [dict get $state delay]} {
@@ -125,6 +135,28 @@ proc applysigma::nominal::arc_edges {infos states} {
             }
             dict set result $key [list $info $delay $edge $transition]
         }
+    }
+    return $result
+}
+
+# {OUTPUT {OTHER CEILING}} of a cell, the ceiling that input's capacitance
+proc applysigma::nominal::Carried {cell caps} {
+    variable carried
+    set function [lindex [split $cell _] 0]
+    if {![dict exists $carried $function]} {
+        return {}
+    }
+    set result [dict create]
+    dict for {output rule} [dict get $carried $function] {
+        lassign $rule other input
+        set edges {}
+        foreach edge {rise fall} {
+            if {![dict exists $caps $cell-$input-$edge]} {
+                fail nominal-31 "$cell: $output carries $other at one $input input, and $input has no $edge capacitance"
+            }
+            lappend edges [lindex [dict get $caps $cell-$input-$edge] 0]
+        }
+        dict set result $output [dict create $other [format %.4g [grid::greatest $edges]]]
     }
     return $result
 }
@@ -192,7 +224,7 @@ proc applysigma::nominal::probe {context edges slews loads end stage} {
 # Both axes reach down as well as up, because OpenSTA extrapolates outside a
 # table and a mapped design drives INVx8 with 0.3 fF against the kit's 5.76 fF.
 proc applysigma::nominal::grid {context infos caps} {
-    set smallest [grid::least [dict values $caps]]
+    set smallest [grid::least [lmap value [dict values $caps] {lindex $value 0}]]
     set loads [dict create]
     foreach info $infos {
         dict for {pin data} [dict get $info pins] {
@@ -500,7 +532,7 @@ proc applysigma::nominal::characterise {options} {
     set caps [stage_capacitances $run]
     set grid [stage_grid $run $caps]
     set choice [stage_states $run $grid]
-    set tables [stage_tables $run $grid $choice]
+    set tables [stage_tables $run $grid $choice $caps]
     set report [write_cells $run $grid $choice $tables $caps]
 
     set build [dict get $run build]
@@ -655,10 +687,10 @@ proc applysigma::nominal::same_states {records committed path} {
     }
 }
 
-proc applysigma::nominal::stage_tables {run grid choice} {
+proc applysigma::nominal::stage_tables {run grid choice caps} {
     set path [file join [dict get $run build] nominal.tcl]
     records::write_tables $path [tables [dict get $run context] \
-        [arc_edges [dict get $run chosen] [dict get $choice states]] \
+        [arc_edges [dict get $run chosen] [dict get $choice states] $caps] \
         $grid [dict get $choice probes] [dict get $run bound]]
     return [records::read_tables $path]
 }

@@ -37,15 +37,15 @@ proc applysigma::records::numbers {path values} {
 }
 
 proc applysigma::records::write_capacitances {path caps} {
-    write_records $path "input capacitance in fF, CELL-PIN-EDGE" \
-        [lmap {name value} $caps {list capacitance $name [format %.6g $value]}]
+    write_records $path "input capacitance in fF, CELL-PIN-EDGE WHOLE-SWING TO-50%" \
+        [lmap {name value} $caps {list capacitance $name {*}[lmap part $value {format %.6g $part}]}]
 }
 
 proc applysigma::records::read_capacitances {path} {
     set caps [dict create]
-    foreach record [read_records $path {capacitance 2}] {
-        lassign $record - name value
-        dict set caps $name [numbers $path $value]
+    foreach record [read_records $path {capacitance 3}] {
+        lassign $record - name whole half
+        dict set caps $name [numbers $path [list $whole $half]]
     }
     if {![dict size $caps]} {
         fail records-3 "$path holds no capacitance"

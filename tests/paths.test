@@ -1,0 +1,273 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+namespace import applysigma::paths::error_pct applysigma::paths::misses applysigma::paths::read_chains \
+    applysigma::paths::read_verilog applysigma::paths::walk applysigma::paths::sides applysigma::paths::receivers
+
+# path comparison
+
+test paths-compare-1 {a path 10.1% off fails and 9.9% passes, above and below} -body {
+    list [misses 110.1 100.0] [misses 109.9 100.0] [misses 89.9 100.0] [misses 90.1 100.0]
+} -result {1 0 1 0}
+
+test paths-compare-2 {the error is signed, OpenSTA against ngspice} -body {
+    list [format %.3f [error_pct 55.0 50.0]] [format %.3f [error_pct 45.0 50.0]]
+} -result {10.000 -10.000}
+
+test paths-compare-3 {a garbled or non-positive path delay fails} -body {
+    list [catch {error_pct 12x 50.0} a] [lindex [split $a :] 0] \
+        [catch {error_pct 50.0 nan} b] [lindex [split $b :] 0] \
+        [catch {error_pct 50.0 0.0} c] [lindex [split $c :] 0]
+} -result {1 paths-32 1 paths-32 1 paths-33}
+
+# chains and netlists
+
+test paths-chains-1 {the committed chains file reads, with its stress chains and the receiver bench} -body {
+    set chains [read_chains [file join $::root designs chains.tcl]]
+    lmap kind {chain stress receiver} {llength [lsearch -all -index 1 $chains $kind]}
+} -result {6 5 1}
+
+test paths-chains-2 {an unknown option, a missing load, garbled text or no chain fails} -body {
+    set result {}
+    foreach text {
+        "chain c1 -slew 20 -load 2 -fanout 3"
+        "chain c1 -slew 20"
+        "chain c1 -slew 20 -load \{"
+        "receiver r1 -slew 20 -load 2 -driver u1 -receiver u2"
+        "chain c1 -slew 20 -load 2 -senses {u1 both}"
+        "chain c1 -slew -5 -load 2"
+        "stress s1 -slew 20 -load 2 -gated {min typ}"
+        "chain c1 -slew 20 -load 2 -gated min"
+    } {
+        catch {read_chains [makeFile $text chains.tcl]} message
+        lappend result [lindex [split $message :] 0]
+    }
+    set result
+} -result {paths-4 paths-8 paths-1 paths-9 paths-7 paths-5 paths-46 paths-4}
+
+set three {
+module three (in, sa, sb, sc, sd, out);
+  input in, sa, sb, sc, sd;
+  output out;
+  wire n1, n2;
+  NAND2_T u1 (.A(in), .B(sa), .Y(n1));
+  FA_T u2 (.A(sb), .B(sc), .CI(n1), .CON(c2), .SN(n2));
+  NAND2_T u3 (.A(sd), .B(n2), .Y(out));
+endmodule
+}
+set directions {NAND2_T {A input B input Y output} FA_T {A input B input CI input CON output SN output}}
+
+test paths-verilog-1 {the stages of a three-stage chain, in order} -body {
+    set design [read_verilog [makeFile $three three.v] three]
+    lmap stage [walk $design $directions in out] {
+        list [dict get $stage instance] [dict get $stage pin] [dict get $stage output]
+    }
+} -result {{u1 A Y} {u2 CI SN} {u3 B Y}}
+
+test paths-verilog-2 {a statement that is not a declaration or an instance fails} -body {
+    catch {read_verilog [makeFile [string map {"endmodule" "assign out = n2;\nendmodule"} $three] bad.v] three} message
+    lindex [split $message :] 0
+} -result paths-15
+
+test paths-verilog-3 {a net that reaches the end through two pins fails} -body {
+    set text [string map {".A(sd)" ".A(n1)"} $three]
+    set design [read_verilog [makeFile $text fork.v] three]
+    catch {walk $design $directions in out} message
+    set message
+} -match glob -result {paths-18: three: net n1 reaches out through 2 pins*}
+
+# side values, worked by hand
+# u1 and u3 are negative unate with one state each; u2 is taken in its
+# positive sense, slowest at A=1 B=0 rising and A=0 B=1 falling, with a
+# fastest-state group at each state. The written tables make A=0 B=1 the
+# fastest for a rising SN and A=1 B=0 for a falling one.
+set records {
+    {NAND2_T-A-Y-rise NAND2_T A Y slowest rise negative_unate {B 1} {B 1} {}}
+    {NAND2_T-A-Y-fall NAND2_T A Y slowest fall negative_unate {B 1} {B 1} {}}
+    {NAND2_T-B-Y-rise NAND2_T B Y slowest rise negative_unate {A 1} {A 1} {}}
+    {NAND2_T-B-Y-fall NAND2_T B Y slowest fall negative_unate {A 1} {A 1} {}}
+    {FA_T-CI-SN-positive-rise FA_T CI SN slowest rise positive_unate {A 1 B 0} {A 1 B 0} {(!A * B) + (A * !B)}}
+    {FA_T-CI-SN-positive-fall FA_T CI SN slowest fall positive_unate {A 0 B 1} {A 0 B 1} {(!A * B) + (A * !B)}}
+    {FA_T-CI-SN-positive-fast0-rise FA_T CI SN fastest rise positive_unate {A 0 B 1} {A 0 B 1} {(!A * B)}}
+    {FA_T-CI-SN-positive-fast0-fall FA_T CI SN fastest fall positive_unate {A 0 B 1} {A 0 B 1} {(!A * B)}}
+    {FA_T-CI-SN-positive-fast1-rise FA_T CI SN fastest rise positive_unate {A 1 B 0} {A 1 B 0} {(A * !B)}}
+    {FA_T-CI-SN-positive-fast1-fall FA_T CI SN fastest fall positive_unate {A 1 B 0} {A 1 B 0} {(A * !B)}}
+    {FA_T-CI-SN-negative-rise FA_T CI SN slowest rise negative_unate {A 0 B 0} {A 0 B 0} {(!A * !B) + (A * B)}}
+    {FA_T-CI-SN-negative-fall FA_T CI SN slowest fall negative_unate {A 1 B 1} {A 1 B 1} {(!A * !B) + (A * B)}}
+}
+set tables {
+    NAND2_T-A-Y-rise {rise {{1 1} {1 1}}} NAND2_T-A-Y-fall {fall {{1 1} {1 1}}}
+    NAND2_T-B-Y-rise {rise {{1 1} {1 1}}} NAND2_T-B-Y-fall {fall {{1 1} {1 1}}}
+    FA_T-CI-SN-positive-rise {rise {{50 50} {50 50}}} FA_T-CI-SN-positive-fall {fall {{50 50} {50 50}}}
+    FA_T-CI-SN-positive-fast0-rise {rise {{10 10} {20 20}}} FA_T-CI-SN-positive-fast0-fall {fall {{25 25} {25 25}}}
+    FA_T-CI-SN-positive-fast1-rise {rise {{10 20} {20 45}}} FA_T-CI-SN-positive-fast1-fall {fall {{10 10} {20 30}}}
+}
+
+proc vector_of {type edge} {
+    set design [read_verilog [makeFile $::three three.v] three]
+    set stages [walk $design $::directions in out]
+    set chosen [sides $design $stages $::records {u2 positive_unate} $type $edge $::tables]
+    list [lsort -stride 2 [dict get $chosen vector]] [lmap stage [dict get $chosen stages] {dict get $stage key}]
+}
+
+test paths-sides-1 {max path, input rising: SN falls, so u2 at its slowest falling state} -body {
+    vector_of max rise
+} -result {{sa 1 sb 0 sc 1 sd 1} {NAND2_T-A-Y-fall FA_T-CI-SN-positive-fall NAND2_T-B-Y-rise}}
+
+test paths-sides-2 {max path, input falling: SN rises, so u2 at its slowest rising state} -body {
+    vector_of max fall
+} -result {{sa 1 sb 1 sc 0 sd 1} {NAND2_T-A-Y-rise FA_T-CI-SN-positive-rise NAND2_T-B-Y-fall}}
+
+test paths-sides-3 {min path, input rising: the falling fast group of the least table, A=1 B=0} -body {
+    vector_of min rise
+} -result {{sa 1 sb 1 sc 0 sd 1} {NAND2_T-A-Y-fall FA_T-CI-SN-positive-fast1-fall NAND2_T-B-Y-rise}}
+
+test paths-sides-4 {min path, input falling: the rising fast group of the least table, A=0 B=1} -body {
+    vector_of min fall
+} -result {{sa 1 sb 0 sc 1 sd 1} {NAND2_T-A-Y-rise FA_T-CI-SN-positive-fast0-rise NAND2_T-B-Y-fall}}
+
+test paths-sides-5 {a side port that two stages need at both levels fails, naming the state} -body {
+    set design [read_verilog [makeFile [string map {".A(sd)" ".A(sb)"} $three] shared.v] three]
+    set stages [walk $design $directions in out]
+    set changed [lmap record $records {
+        if {[lindex $record 1] eq "NAND2_T" && [lindex $record 2] eq "B"} {
+            lset record 7 {A 1}
+        }
+        set record
+    }]
+    catch {sides $design $stages $changed {u2 positive_unate} max rise $tables} message
+    set message
+} -match glob -result {paths-27: three max rise: no side vector reaches NAND2_T-B-Y-rise at u3, because sb=1 there and sb=0 at u2*}
+
+test paths-sides-6 {a non-unate stage without a named sense fails} -body {
+    set design [read_verilog [makeFile $three three.v] three]
+    catch {sides $design [walk $design $directions in out] $records {} max rise $tables} message
+    lindex [split $message :] 0
+} -result paths-22
+
+# cells off the path
+set four [string map {"endmodule" "  NAND2_T r1 (.A(ra), .B(n1), .Y(o1));\n  FA_T r2 (.A(rb), .B(rc), .CI(n2), .CON(o2), .SN(o3));\nendmodule"} $three]
+set four [string map {"input in, sa, sb, sc, sd;" "input in, sa, sb, sc, sd, ra, rb, rc;" "(in, sa, sb, sc, sd, out)" "(in, sa, sb, sc, sd, ra, rb, rc, out)"} $four]
+set infos [dict create \
+    NAND2_T [dict create pins {A {direction input} B {direction input} Y {direction output function "!(A * B)"}} \
+        arcs {{related A output Y states {{side {B 1}}}} {related B output Y states {{side {A 1}}}}}] \
+    FA_T [dict create pins {A {direction input} B {direction input} CI {direction input}
+            CON {direction output function "!((A * B) + (CI * (A + B)))"}
+            SN {direction output function "!((A ^ B) ^ CI)"}} \
+        arcs {{related CI output CON states {{side {A 1 B 0}} {side {A 0 B 1}}}}
+            {related CI output SN states {{side {A 0 B 0}} {side {A 1 B 1}}}}}]]
+
+test paths-receivers-1 {a cell off the path holds the first state of its receiving pin's first arc} -body {
+    set design [read_verilog [makeFile $four four.v] three]
+    set stages [walk $design $directions in out]
+    set chosen [receivers $design $stages $infos [dict create vector {sa 1} stages {}]]
+    lsort -stride 2 [dict get $chosen vector]
+} -result {ra 1 rb 1 rc 0 sa 1}
+
+test paths-receivers-2 {a receiver that needs a side port at the other level, or receives two nets, fails} -body {
+    set design [read_verilog [makeFile $four four.v] three]
+    set stages [walk $design $directions in out]
+    catch {receivers $design $stages $infos [dict create vector {rb 0} stages {}]} a
+    set twice [read_verilog [makeFile [string map {".A(rb)" ".A(n1)"} $four] twice.v] three]
+    catch {receivers $twice $stages $infos [dict create vector {} stages {}]} b
+    list [lindex [split $a :] 0] [lindex [split $b :] 0]
+} -result {paths-44 paths-43}
+
+test paths-levels-1 {every net before the edge, from the ports through the functions} -body {
+    set design [read_verilog [makeFile $four four.v] three]
+    lsort -stride 2 [applysigma::paths::Levels $design $infos {in 0 sa 1 sb 1 sc 0 sd 1 ra 1 rb 1 rc 0}]
+} -result {c2 0 in 0 n1 1 n2 1 o1 0 o2 0 o3 1 out 0 ra 1 rb 1 rc 0 sa 1 sb 1 sc 0 sd 1}
+
+test paths-levels-2 {a net that no port reaches fails} -body {
+    set design [read_verilog [makeFile [string map {".B(sa)" ".B(o3)"} $four] loop.v] three]
+    catch {applysigma::paths::Levels $design $infos {in 0 sb 1 sc 0 sd 1 ra 1 rb 1 rc 0}} message
+    lindex [split $message :] 0
+} -result paths-42
+
+# bench results
+proc bench_log {name text} {
+    set dir [makeDirectory $name]
+    applysigma::write_atomic [file join $dir ngspice.log] $text
+    return $dir
+}
+
+test paths-reader-1 {delays and transitions in ps, transitions over the derate, nets at their levels} -body {
+    set dir [bench_log bench-ok "dpath = 3e-11\nd0 = 1e-11\nt0 = 1.2e-11\nd1 = 2e-11\nt1 = 2.4e-11\nl0 = 0.001\nl1 = 0.499\nl2 = 0.002"]
+    lassign [applysigma::paths::reader 2 0.5 0.5 {in 0.0 n1 0.5 out 0.0} $dir] path stages
+    list [format %.3f $path] [lmap pair $stages {lmap value $pair {format %.3f $value}}]
+} -result {30.000 {{10.000 24.000} {20.000 48.000}}}
+
+test paths-reader-2 {a net that starts 10% of the supply off its level fails, in either direction; 9% passes} -body {
+    set result {}
+    foreach level {0.051 0.449 0.045} expected {0.0 0.5 0.0} {
+        set dir [bench_log bench-level "dpath = 3e-11\nd0 = 1e-11\nt0 = 1.2e-11\nl0 = 0.0\nl1 = $level"]
+        lappend result [catch {applysigma::paths::reader 1 0.5 0.5 [list in 0.0 n1 $expected] $dir} message] \
+            [lindex [split [lindex $message 0] :] 0]
+    }
+    set result
+} -result {1 paths-45 1 paths-45 0 30.0}
+
+# report
+proc report_case {chain error} {
+    set stage [dict create instance u1 cell INV_T pin A output Y out_edge fall state {}]
+    dict create corner tt_0p50v_25c chain $chain type max edge rise kind chain gated 1 missed 0 \
+        error $error plain 100.0 simulated 100.0 simulated_stages {{10.0 20.0}} \
+        timed [dict create arrival [expr {100.0 + $error}] stages [list [dict create delay 10.0 slew 20.0]]] \
+        chosen [dict create stages [list $stage]]
+}
+
+test paths-report-1 {the stage table is that of the path furthest off, fast or slow, in either order} -body {
+    set a [report_case c1 -9.0]
+    set b [report_case c2 5.0]
+    lmap order [list [list $a $b] [list $b $a]] {
+        regexp -line {^(c\d), max path} [applysigma::paths::report $order {} test] -> worst
+        set worst
+    }
+} -result {c1 c1}
+
+test paths-report-2 {a report without a gated path fails} -body {
+    set case [dict replace [report_case c1 1.0] gated 0 kind stress]
+    catch {applysigma::paths::report [list $case] {} test} message
+    lindex [split $message :] 0
+} -result paths-41
+
+# one stage that the report prints, simulated alone with the chain's input
+# slew and a lumped load of its fan-out's written capacitance
+test paths-stage-1 {chain1 u2 at 0.50 V, max path, input rising: OpenSTA's stage delay within the arc bound of a lone run} -body {
+    set corner tt_0p50v_25c
+    set joined [file join [makeDirectory paths-lib] applysigma_asap7_$corner.lib]
+    applysigma::edit::join_cells [file join $::root liberty $corner] $joined
+    set build [makeDirectory paths-stage]
+    set run [applysigma::paths::prepare [dict create corner $corner \
+        limits [file join $::root signoff asap7.limits.toml] liberty $joined \
+        states [file join $::root liberty $corner states.tcl] chains [file join $::root designs chains.tcl] \
+        build $build jobs 1]]
+    foreach item [dict get $run chains] {
+        if {[dict get $item name] eq "chain1"} {
+            set chain $item
+        }
+    }
+    set design [dict get $run designs chain1]
+    set stages [walk $design [dict get $run directions] in out]
+    set chosen [receivers $design $stages [dict get $run infos] \
+        [sides $design $stages [dict get $run records] [dict get $chain senses] max rise [dict get $run tables]]]
+    set case [dict get $chosen vector]
+    set timed [applysigma::timing::run [dict create liberty $joined netlist [dict get $chain netlist] top chain1 \
+        from in to out edge rise delay max slew [dict get $chain slew] load [dict get $chain load] \
+        case $case dead keep] [file join $build sta]]
+
+    # u2 NAND2xp33_L A to Y rising drives u3's A1 alone, so its load is that pin's rising maximum
+    lassign [dict get $timed stages] first second
+    set stage [lindex [dict get $chosen stages] 1]
+    set caps [applysigma::paths::input_capacitance [dict get $run library] AOI222xp33_ASAP7_75t_SL A1]
+    set load [lindex [dict get $caps rise] 1]
+    set context [dict get $run context]
+    set info [dict get $run infos NAND2xp33_ASAP7_75t_L]
+    set arc [dict create related A output Y side [dict get $stage state]]
+    set alone [applysigma::nominal::simulate $context stage [dict create u2 [list $info $arc {rise fall} \
+        [list [list [dict get $first slew] $load 2000.0]]]]]
+    set delay [lindex [dict get $alone u2] 0 0]
+    set ratio [applysigma::grid::ratio {pct 5 ps 2} $delay [dict get $second delay]]
+    list [dict get $second instance] [expr {abs([dict get $second load] - $load) < 1e-3}] \
+        [expr {$ratio <= 1.0}] [format "%.2f ps alone, %.2f ps in OpenSTA" $delay [dict get $second delay]]
+} -match glob -result {u2 1 1 *}
+
+cleanupTests

@@ -48,9 +48,10 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 |---|---|
 | `make lib` | characterises the cells of spec/cells.tcl at every corner of signoff/asap7.limits.toml into liberty/CORNER/, searches each corner's grid and writes it to liberty/CORNER/grid.tcl, with run folders and stage files in build/CORNER/ |
 | `make sample` | characterises the CI sample afresh on the committed grid into build/liberty/CORNER/, with run folders in build/runs/sample/, and fails where a state it chooses is not the one in liberty/CORNER/states.tcl |
-| `make budget` | prints the sample's ngspice decks, transients and CPU-seconds a stage group against `BUDGET` in the Makefile, and fails when a count is over it or a stage group has no budget |
+| `make budget` | prints the ngspice decks, transients and CPU-seconds of the sample a stage group, and of `make paths`, against `BUDGET` in the Makefile, and fails when a count is over it or a stage group has no budget |
 | `make merge` | joins liberty/CORNER/header.lib and the cell files, a split cell's parts included, into build/lib/CORNER/applysigma_asap7_CORNER.lib |
 | `make map` | maps designs/cmp4.v with `abc -liberty` onto each joined library; any Yosys or ABC error fails |
+| `make paths` | times the chains of designs/chains.tcl in OpenSTA and simulates them whole in ngspice on the joined libraries, runs the receiver bench, writes build/paths/paths.md (`PATHS_REPORT=reports/paths.md` for the committed report) and fails when a chain's path is more than 10% off |
 | `make check` | merge, map and `signoff run signoff/asap7.toml` |
 | `make histograms` | per-flavour error histograms from signoff's last run, into build/histograms/ |
 | `make test` | tests/all.tcl, after `make peer` |
@@ -58,11 +59,11 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 | `make dcalc` | report_dcalc and write_liberty on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies |
 | `make bench-parse` | parse times and peak memory of applysigma, the peer and OpenSTA, report in reports/bench-parse.md |
 
-`JOBS=N` sets the number of ngspice runs at once (default 2). For the run that reports/nominal-first-cells.md names, the two corners of `make lib` were run side by side, each as `make lib` runs it with four jobs, on an 8-core machine: 2 h 7 min and 29,136 CPU-seconds at 0.70 V, 2 h 3 min and 27,761 CPU-seconds at 0.50 V. Its pin-capacitance, grid and side-state transients and the tables of the CI sample's cells came from the cache of an earlier run, and those stages took about 1,500 CPU-seconds a corner when they last ran. It was not timed on two cores.
+`JOBS=N` sets the number of ngspice runs at once (default 2). A full `make lib`, with the two corners run side by side and four jobs each on an 8-core machine, last took 2 h 7 min and 29,136 CPU-seconds at 0.70 V and 2 h 3 min and 27,761 CPU-seconds at 0.50 V, with its pin-capacitance, grid and side-state stages from the cache. reports/nominal-first-cells.md names the run that made the committed files and its cost. It was not timed on two cores.
 
 The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, and `-states` a committed states file that every state chosen again must match, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
-Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
+Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners, and that of `make paths` 100 transients. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
 
 ### Simulation cache
 
@@ -81,7 +82,8 @@ The kit's Liberty is read from `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_
 | Deck | Measures |
 |---|---|
 | decks/arc.sp | delay and output transition of one arc edge at many slew and load points, in one `.control` loop |
-| decks/pincap.sp | input capacitance, as charge over swing, with each output checked at the rail its function gives at the end |
+| decks/pincap.sp | input capacitance, as charge over the whole swing and as charge up to the input's 50% point, with each output checked at the rail its function gives at the end |
+| decks/path.sp | one transient of a whole chain of cells, each stage's delay and transition and the path delay |
 | decks/options.sp | the one numerical setup: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.15`, KLU, `gmin=1e-11`, a maximum step of a twentieth of the window |
 
 The extracted netlists hold resistors down to 1e-5 ohm. Preparation raises every resistor below 0.05 ohm to 0.05 ohm, values with SPICE scale factors included, as the netlist that signoff simulates has them, because with the original values KLU found BUFx4 singular at its operating point and one BUFx4 transient took a million Newton iterations. ngspice always runs with `-n` and one thread (`set num_threads=1` in each deck).
@@ -90,7 +92,7 @@ The extracted netlists hold resistors down to 1e-5 ohm. Preparation raises every
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
-Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output only, so SN's tables hold CON unloaded. SN is driven from the carry node and slows with a load on CON: signoff, which loads both outputs, spans 205.6 to 588 ps for B to SN falling at 0.50 V, 20 ps and 11.52 fF, and the table gives 205.5 ps. A path through a loaded CON and then SN is therefore timed optimistically, and the kit's CON to SN arc, which would carry it, is the one left out.
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in its default group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. The fastest-state groups of SN hold CON unloaded, so min analysis keeps the faster figure. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling, 10 ps and 0.3 fF on SN takes 57.6 ps with CON unloaded, 67.1 ps at 0.3 fF and 92.0 ps at 1.13 fF. The table is right where CON drives one CI input and SN's own load is at least that. A CON left open is timed slow (stress4 below, a max path 16.5% slow at 0.70 V), and a switching CON into one CI at a lighter SN load is timed fast, most of all on min paths, whose fastest-state group holds CON open (stress6, a min path 12.3% fast at 0.70 V). The states of SN are chosen on runs with CON unloaded.
 
 Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
 
@@ -103,7 +105,19 @@ A fastest-state group is written where the fastest state's delay on either edge 
 
 The groups of an arc are judged together, as OpenSTA takes the greatest of them in max analysis and the least in min analysis. For each edge the gap is the farthest that any state runs past the groups' greatest delay, least delay, greatest transition or least transition at a corner, over the bound, and a gap above 1 leaves the cell out and lists it. Input capacitance is measured at the first sensitising state of each pin's first arc, because the grid needs the capacitances before the states are chosen.
 
-liberty/CORNER/states.tcl holds the chosen states of every group edge of the written cells, one line each with its key, cell, pins, group (`slowest` or `fastest`), edge, sense, the state of its delay and of its transition, and its condition. It is written by `make lib`, names its generator in its first line, and is committed. It is read as data and never sourced, and every state in it must sensitise its arc in its sense by the cell's function, or reading it fails and names the line. `make sample` reads it back with `-states`, and the timed-path benches of a later step drive these states.
+`capacitance`, `rise_capacitance` and `fall_capacitance` hold the charge over the whole swing over the supply, the kit's definition. Each input pin also carries `rise_capacitance_range` and `fall_capacitance_range`, whose smaller value is the charge drawn up to the input's 50% point over half the supply and whose greater value is the whole swing. OpenSTA 3.1.0 takes the smaller in min analysis and the greater in max analysis. A large receiver draws most of its charge late, so its whole-swing capacitance overstates the load that its driver sees up to the driver's 50% point (INVx8_R at 0.50 V: 2.879 to 2.945 fF up to the 50% point against 4.147 to 4.148 fF over the whole swing, at 0.70 V: 3.331 to 3.354 fF against 4.537 fF). At 9 of 216 pin edges (XOR2xp5 B rising, FAx1 A and CI rising) the charge to 50% comes out larger, by up to 8.6% at 0.70 V, and the range is then written with the two values in order.
+
+NLDM gives a driver's table one capacitance for its load, and no single value serves a receiver that draws its charge unevenly over the swing. The receiver bench of `make paths` drives AOI222xp33_R (B2, slowest state) into a real INVx8_R input and into capacitors of INVx8_R's written capacitance and of its range minimum, with these figures from the run of reports/paths.md:
+
+| Corner | Output edge | Real input | Written capacitance | Range minimum |
+|---|---|---|---|---|
+| tt_0p50v_25c | fall | 82.7 ps, 182.5 ps transition | 105.7 ps (+27.8%), 172.9 ps (-5.2%) | 81.7 ps (-1.2%), 127.8 ps (-30.0%) |
+| tt_0p50v_25c | rise | 118.2 ps, 261.3 ps transition | 148.4 ps (+25.5%), 251.3 ps (-3.9%) | 115.8 ps (-2.1%), 188.4 ps (-27.9%) |
+| tt_0p70v_25c | fall | 46.4 ps, 101.0 ps transition | 56.3 ps (+21.2%), 98.1 ps (-2.8%) | 45.6 ps (-1.9%), 76.1 ps (-24.7%) |
+| tt_0p70v_25c | rise | 61.4 ps, 136.6 ps transition | 73.7 ps (+20.0%), 134.3 ps (-1.7%) | 59.3 ps (-3.4%), 103.7 ps (-24.1%) |
+ Max analysis, on the whole swing, therefore times a weak cell into a large receiver slow, and min analysis, on the charge to 50%, times its delay close and its transition short.
+
+liberty/CORNER/states.tcl holds the chosen states of every group edge of the written cells, one line each with its key, cell, pins, group (`slowest` or `fastest`), edge, sense, the state of its delay and of its transition, and its condition. It is written by `make lib`, names its generator in its first line, and is committed. It is read as data and never sourced, and every state in it must sensitise its arc in its sense by the cell's function, or reading it fails and names the line. `make sample` reads it back with `-states`, and the timed-path benches drive these states.
 
 The stages hand their results on through files in the run folder, and each stage reads back the file of the one before:
 
@@ -123,8 +137,23 @@ The index grid of a corner is searched by `make lib` over every cell of spec/cel
 
 After a table is built, the interval centres along each axis and the centres of the grid's cells are simulated and compared with bilinear interpolation. Where the error exceeds the arc bound of the locked limits file (`arc_error_pct` or `arc_error_ps`, whichever is larger), the midpoint is added to that axis, for at most three passes. The worst point is the one with the largest error over its bound. An arc that still misses leaves its cell out of the written library, and the cell stands on signoff/pending with its error. Values have four significant digits. A cell file must stay under 50,000 bytes. A cell whose file would reach it is written as CELL.lib, holding the cell's attributes and every pin with its attributes but no timing group, and one part a related pin, CELL.PIN.lib, split further by output pin (CELL.PIN.OUT.lib) and then by sense (CELL.PIN.OUT.negative.lib) where a part still does not fit. A part holds the cell group with only the output pins that its timing groups belong to, so each file parses alone. Inside a pin the timing groups are ordered by related pin and then sense, and `join` appends each part's groups to CELL.lib's pins in byte order of the part names, which gives back the one-file cell. `join` fails on a part that holds anything but such pins and timing groups, on a pin that CELL.lib lacks, and on any file of a split cell of 50,000 bytes or more. A cell that still does not fit is left out and listed with its size. Rebuilding a cell deletes all its old files first. Each corner's header.lib is written from the kit's fields and the grid file alone: it defines a template for every table size that the committed cell files use, each with the indices of the first table of that size, recorded in liberty/CORNER/grid.tcl by `make lib`, so that the sample writes the same header.
 
+## Timed paths
+
+designs/chains.tcl names six chains of six or seven cells on the path (designs/chain1.v to chain6.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition and 2.88 fF at its end, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
+
+| Path | Side inputs of each stage |
+|---|---|
+| max | the delay state of the default group of the edge that the stage sees, from liberty/CORNER/states.tcl |
+| min | the state of the fastest-state group of that edge whose written delay table has the least sum over its four corners, or the default group's state where the arc has none |
+
+A chain may therefore need other side values for its rising and its falling input, and two stages that need one port at both levels fail by name. A non-unate stage takes the sense that designs/chains.tcl names. Cells off the path hold their other inputs at the state their input capacitance was measured in, because with those inputs low a stack node of theirs floated and the chain's operating point failed. Every net is given a `.nodeset` at its logic level before the edge. The bench includes the kit's netlists as the cell benches do, drives the input with the library's driver waveform at the chain's slew, and measures each stage at its output's last crossing.
+
+OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose pin is held constant by `set_case_analysis` and of `when` groups that the constants make false, and delay calculation honours only `set_disable_timing`. sta/paths.tcl therefore disables every such timing edge on its instance, leaving the library as it is, and checks with `report_dcalc` that each stage's input slew is the slew of its live groups. On designs/dead_arc.v at 0.50 V the NAND2xp33 after an XOR2xp5 with a constant B sees 15.98 ps with the handling and 32.80 ps without it (tests/timing.test). Groups whose `when` holds all stay live, and OpenSTA takes the greatest of them in max analysis and the least in min analysis.
+
+Five stress chains (designs/stress1.v, stress3.v, stress4.v, stress5.v and stress6.v, each from a draft of the chain of its number) are timed and reported beside the chains, and only the path types that designs/chains.tcl names for each are held to the limit. stress1, stress3 and stress5 drive INVx8 inputs from weak cells, and their max paths, on the whole-swing capacitance, came out up to 11.8% slow at 0.50 V. stress4 leaves an FAx1's CON open, and its max path, on SN's default group with CON at one CI input, came out 16.5% slow at 0.70 V. stress6 runs FAx1 CI to SN in its positive sense at a light SN load with CON into one CI, and its min path, on a fastest-state group with CON open, came out 12.3% fast at 0.70 V. These are the limits of one NLDM table a group, and every min path of the first three and of stress4 and every max path of stress6 are held to the limit. reports/paths.md gives every path of the run that made it, the stages of the worst chain and the receiver bench. `make paths` adds 88 path and 12 receiver transients over both corners (one each) and 88 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
+
 ## Sign-off and open items
 
 signoff/asap7.toml includes the locked signoff/asap7.limits.toml (a copy of the specification's lock, never edited here) and names all 21 cells of the library (seven functions in R, L and SL). Its `[[rebuilt]]` entries compare the CI sample and each corner's header.lib with the committed files, one entry a file, because signoff's `[[rebuilt]]` fails when the committed and the built glob hold different sets of files. The sample is INVx8 in R and SL, NAND2xp33 in R and NAND3xp33 in SL, at both corners, as `SAMPLE` in the Makefile names it. signoff/pending lists every figure not met and every part of the requirements not built yet.
 
-`.ci/run` installs what it uses, runs the tests, characterises the sample afresh on the committed grid, prints its ngspice counts against the budget and fails over it, maps the design, runs signoff whole on the merged libraries of every committed cell, prints the worst errors and the histograms' summary, and prints signoff/pending.
+`.ci/run` installs what it uses, runs the tests, characterises the sample afresh on the committed grid, maps the design, runs the timed paths on the merged committed libraries, prints the ngspice counts of the sample and the paths against the budget and fails over it, runs signoff whole on the merged libraries of every committed cell, prints the worst errors and the histograms' summary, and prints signoff/pending. A timed path past its limit fails the run after these prints.

@@ -97,12 +97,9 @@ proc condition {instance when} {
 }
 
 # dead groups
-# OpenSTA 3.1.0 merges into an output's slew the slews of arcs from constant
-# pins and of groups whose when is false, although the search drops them.
-# Only set_disable_timing keeps them out of delay calculation, so in keep
-# mode every such edge is disabled on its instance and the library stays.
-# Every group whose when holds stays live, as OpenSTA takes the greatest of
-# them for max paths and the least for min paths.
+# OpenSTA 3.1.0 merges the slews of arcs from constant pins and of false when
+# groups into an output's slew, and delay calculation honours only
+# set_disable_timing, so keep mode disables those edges on the instance.
 set dead {}
 if {$setting(dead) eq "keep"} {
     foreach instance [lsort -dictionary [lmap cell [get_cells *] {get_full_name $cell}]] {

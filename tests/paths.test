@@ -74,11 +74,9 @@ test paths-verilog-3 {a net that reaches the end through two pins fails} -body {
     set message
 } -match glob -result {paths-18: three: net n1 reaches out through 2 pins*}
 
-# side values, worked by hand
-# u1 and u3 are negative unate with one state each; u2 is taken in its
-# positive sense, slowest at A=1 B=0 rising and A=0 B=1 falling, with a
-# fastest-state group at each state. The written tables make A=0 B=1 the
-# fastest for a rising SN and A=1 B=0 for a falling one.
+# side values of a three-stage chain
+# u2 is taken in its positive sense, slowest at A=1 B=0 rising and A=0 B=1
+# falling; the tables make A=0 B=1 the fastest rising and A=1 B=0 falling.
 set records {
     {NAND2_T-A-Y-rise NAND2_T A Y slowest rise negative_unate {B 1} {B 1} {}}
     {NAND2_T-A-Y-fall NAND2_T A Y slowest fall negative_unate {B 1} {B 1} {}}

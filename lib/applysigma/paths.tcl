@@ -281,9 +281,9 @@ proc applysigma::paths::sides {design stages records senses type edge {tables {}
     return [dict create stages $chosen vector $vector]
 }
 
-# side values of the cells off the path, at the state that their input
-# capacitance was measured in (the first state of the receiving pin's first
-# arc), which also keeps no stack node of theirs floating
+# side values of the cells off the path
+# They hold the state their input capacitance was measured in, which also
+# leaves no stack node floating at the operating point.
 proc applysigma::paths::receivers {design stages infos chosen} {
     set path [lmap stage $stages {dict get $stage instance}]
     set vector [dict get $chosen vector]
@@ -334,20 +334,24 @@ proc applysigma::paths::Corners {tables record} {
     return $sum
 }
 
-# written delay tables by group key
-proc applysigma::paths::group_tables {library records} {
-    set cells [dict create]
+# the cell group of a parsed library, or none
+proc applysigma::paths::Cell {library cell} {
     foreach node $library {
-        if {[liberty::kind $node] ne "group" || [lindex $node 1] ne "library"} continue
-        foreach cell [liberty::groups $node cell] {
-            dict set cells [liberty::unquote [lindex [liberty::args $cell] 0]] $cell
+        if {[liberty::kind $node] eq "group" && [lindex $node 1] eq "library"} {
+            return [lindex [liberty::groups $node cell $cell] 0]
         }
     }
+    return {}
+}
+
+# written delay tables by group key
+proc applysigma::paths::group_tables {library records} {
     set result [dict create]
     foreach record $records {
         lassign $record key cell related output group edge sense - - when
-        if {![dict exists $cells $cell]} continue
-        set pin [liberty::find [dict get $cells $cell] pin $output]
+        set node [Cell $library $cell]
+        if {$node eq ""} continue
+        set pin [liberty::find $node pin $output]
         set match {}
         foreach timing [liberty::groups $pin timing] {
             if {[liberty::unquote [liberty::attr $timing related_pin]] ne $related} continue
@@ -510,6 +514,11 @@ proc applysigma::paths::Nets {stages} {
     list [dict get [lindex $stages 0] in] {*}[lmap stage $stages {dict get $stage out}]
 }
 
+# {NET VOLTS ...} of nets at their logic levels
+proc applysigma::paths::Expected {levels nets vdd} {
+    concat {*}[lmap net $nets {list $net [expr {[dict get $levels $net] ? $vdd : 0.0}]}]
+}
+
 # bench results in ps
 proc applysigma::paths::reader {count derate vdd expected dir} {
     variable level_share
@@ -600,15 +609,7 @@ proc applysigma::paths::prepare {options} {
         jobs [expr {[dict exists $options jobs] ? [dict get $options jobs] : 1}] \
         thresholds [deck::thresholds $fields] \
         waveform [dict create rise [deck::waveform $fields rise] fall [deck::waveform $fields fall]]]
-    set functions [dict create]
-    dict for {cell info} $infos {
-        dict for {pin data} [dict get $info pins] {
-            if {[dict exists $data function]} {
-                dict set functions $cell $pin [dict get $data function]
-            }
-        }
-    }
-    set records [arcs::read_states [dict get $options states] $functions]
+    set records [arcs::read_states [dict get $options states] [nominal::functions [dict values $infos]]]
     set library [liberty::parse_file [dict get $options liberty]]
     return [dict create corner $corner context $context chains $chains designs $designs \
         infos $infos directions $directions records $records library $library \
@@ -642,15 +643,12 @@ proc applysigma::paths::run {run} {
                         dict set case $port 0
                     }
                 }
-                set timed [timing::run [dict create liberty [dict get $run liberty] \
-                    netlist [dict get $chain netlist] top $name from in to out edge $edge delay $type \
-                    slew [dict get $chain slew] load [dict get $chain load] case $case dead keep] \
-                    [file join $build sta $id]]
+                set settings [dict create liberty [dict get $run liberty] netlist [dict get $chain netlist] \
+                    top $name from in to out edge $edge delay $type slew [dict get $chain slew] \
+                    load [dict get $chain load] case $case dead keep]
+                set timed [timing::run $settings [file join $build sta $id]]
                 Same $id $chosen $timed
-                set plain [timing::run [dict create liberty [dict get $run liberty] \
-                    netlist [dict get $chain netlist] top $name from in to out edge $edge delay $type \
-                    slew [dict get $chain slew] load [dict get $chain load] case $case dead plain] \
-                    [file join $build sta $id-plain]]
+                set plain [timing::run [dict replace $settings dead plain] [file join $build sta $id-plain]]
 
                 set ramp [deck::ramp_end_ps [dict get $context waveform rise] [dict get $chain slew]]
                 set stop [expr {$ramp + $window_factor * [dict get $timed arrival] + $window_ps}]
@@ -659,7 +657,7 @@ proc applysigma::paths::run {run} {
                 set text [deck $context $design [dict get $run infos] $chosen $edge \
                     [dict get $chain slew] [dict get $chain load] $stop $levels]
                 set vdd [dict get $context corner vdd]
-                set expected [concat {*}[lmap net [Nets $stages] {list $net [expr {[dict get $levels $net] ? $vdd : 0.0}]}]]
+                set expected [Expected $levels [Nets $stages] $vdd]
                 lappend jobs [dict create name $id dir $dir deck [deck::write $dir path.sp $text] points 1 \
                     reader [list ::applysigma::paths::reader [llength $stages] \
                         [dict get $context thresholds slew_derate_from_library] $vdd $expected]]
@@ -700,24 +698,21 @@ proc applysigma::paths::Same {id chosen timed} {
 
 # written input capacitance
 proc applysigma::paths::input_capacitance {library cell pin} {
-    foreach node $library {
-        if {[liberty::kind $node] ne "group" || [lindex $node 1] ne "library"} continue
-        foreach group [liberty::groups $node cell] {
-            if {[liberty::unquote [lindex [liberty::args $group] 0]] ne $cell} continue
-            set node [liberty::find $group pin $pin]
-            set result [dict create whole [liberty::attr $node capacitance]]
-            foreach edge {rise fall} {
-                set range [liberty::complex_values $node ${edge}_capacitance_range]
-                if {[llength $range] != 2 || ![liberty::decimal [lindex $range 0]]
-                        || ![liberty::decimal [lindex $range 1]]} {
-                    fail paths-36 "$cell $pin: ${edge}_capacitance_range is ($range)"
-                }
-                dict set result $edge $range
-            }
-            return $result
-        }
+    set group [Cell $library $cell]
+    if {$group eq ""} {
+        fail paths-37 "no cell $cell in the library"
     }
-    fail paths-37 "no cell $cell in the library"
+    set node [liberty::find $group pin $pin]
+    set result [dict create whole [liberty::attr $node capacitance]]
+    foreach edge {rise fall} {
+        set range [liberty::complex_values $node ${edge}_capacitance_range]
+        if {[llength $range] != 2 || ![liberty::decimal [lindex $range 0]]
+                || ![liberty::decimal [lindex $range 1]]} {
+            fail paths-36 "$cell $pin: ${edge}_capacitance_range is ($range)"
+        }
+        dict set result $edge $range
+    }
+    return $result
 }
 
 # driver into real and lumped loads
@@ -762,7 +757,7 @@ proc applysigma::paths::receiver {run bench} {
                 set count 1
                 set nets [Nets [lrange $stages 0 0]]
             }
-            set expected [concat {*}[lmap net $nets {list $net [expr {[dict get $levels $net] ? $vdd : 0.0}]}]]
+            set expected [Expected $levels $nets $vdd]
             set dir [file join [dict get $context build] runs $id]
             lappend jobs [dict create name $id dir $dir deck [deck::write $dir path.sp $text] points 1 \
                 reader [list ::applysigma::paths::reader $count $derate $vdd $expected]]

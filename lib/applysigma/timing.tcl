@@ -4,9 +4,8 @@ namespace eval applysigma::timing {
     variable keys {liberty netlist top from to edge delay slew load case dead}
 
     # CPU seconds for one sta run
-    # sta reads no input (stdin is /dev/null and -exit ends the script), so it
-    # can only hang in a busy loop, which this CPU-time limit ends; there is no
-    # wall-clock limit, as a loaded host must not fail a run.
+    # A CPU-time limit and no wall-clock limit, because a loaded host must not
+    # fail a run and sta, reading no input, can only hang in a busy loop.
     variable cpu_limit 300
 
     # delays, slews (ps) and loads (fF) printed with 4 digits agree to this
@@ -68,9 +67,6 @@ proc applysigma::timing::run {settings dir} {
 }
 
 # report against the settings
-# The first stage sees the set input slew. With dead arcs kept out, an output
-# pin carries the greatest slew of its stage's live groups on a max path and
-# the least on a min path, and the next stage sees that slew.
 proc applysigma::timing::Agree {report settings log} {
     variable tolerance
     foreach {key setting} {type delay from from to to edge edge} {
@@ -295,8 +291,7 @@ proc applysigma::timing::read_report {text} {
 }
 
 # one row of the path table
-# Every number must end where its column's title ends, so a shifted or split
-# number is never read into the wrong column.
+# A number must end where its column's title ends, so none is read into the wrong column.
 proc applysigma::timing::Row {line columns timeEnd} {
     set row [dict create cap "" slew "" delay "" time "" line $line]
     set description ""

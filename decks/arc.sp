@@ -10,6 +10,7 @@ vin_@RELATED@ @RELATED@ 0 @INPUT@
 @SIDES@
 xdut @PORTS@ @CELL@
 cload @OUTPUT@ 0 1f
+@NODESETS@
 
 * each point sets the load and the input edge, runs one transient and
 * measures the delay (d) and the output transition (t)

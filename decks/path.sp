@@ -16,6 +16,9 @@ vss vss 0 0
 .control
 pre_osdi @OSDI@
 set num_threads=1
+* where Newton, gmin and source stepping find no operating point, 1 us of
+* settling in 100 ps steps; the default 100 ns steps stop on the step size
+optran 1 1 1 100p 1u 0
 tran 0.1p @STOP@ 0 @MAXSTEP@
 @MEASURES@
 quit

@@ -9,6 +9,7 @@ vss vss 0 0
 @SOURCES@
 xdut @PORTS@ @CELL@
 @LOADS@
+@NODESETS@
 
 .control
 pre_osdi @OSDI@

@@ -10,7 +10,7 @@ review of the Liberty core, G1 to G8 from that of the grid, stage-file and templ
 from that of the side-state search, the committed grid and the cache, V1 to V5 from the review of
 the third revision, W1 to W16 from the review of step 4a (fastest-state groups, transitions at their
 own state and cells in several files), X1 to X3 from the causes measured for step 4b (timed paths), X4
-to X9 from the review of step 4b as built, and X10 to X12 from its first runs. Each row gives the fix as it stands, and a part that is not built names its row of
+to X9 from the review of step 4b as built, X10 to X12 from its first runs, and X13 from a written transition that missed a run of its own state. Each row gives the fix as it stands, and a part that is not built names its row of
 signoff/pending.
 
 .. list-table::
@@ -233,8 +233,8 @@ signoff/pending.
      - tests/arcs.test ``arcs-groups-3``, tests/cell.test ``cell-5``.
    * - T2. The slew index ends at 2560 ps at 0.70 V and 5120 ps at 0.50 V, and the files grow with it.
      - high
-     - A cell of 50,000 bytes or more is left out and listed. The largest file, FAx1_ASAP7_75t_SL at
-       0.50 V, has 42,437 bytes.
+     - A cell of 50,000 bytes or more is left out and listed. The largest file, FAx1_ASAP7_75t_SL.B.lib
+       at 0.50 V, has 43,101 bytes (reports/nominal-first-cells.md).
      - tests/library.test ``library-size-*``.
    * - T3. The transition is taken at the delay's state. FAx1_SL A to SN rising (0.70 V, 640 ps,
        0.72 fF) has a transition 2.25 ps shorter there than at another state.
@@ -244,9 +244,11 @@ signoff/pending.
      - tests/nominal.test ``nominal-choose-7``, tests/states.test ``states-offgrid-1``.
    * - T4. FAx1_R at 0.50 V with A, B and CI high found no operating point.
      - medium
-     - ``gmin=1e-11``, ten times the default. A 1e15 ohm ``rshunt`` also found it, but one INVx8_L
-       transient at 0.70 V took 92 CPU-seconds with it against 0.55 without.
-     - ``make lib`` runs every state of every arc at both corners.
+     - Every bench sets a ``.nodeset`` on each output at its level before the edge, and gmin stays at the
+       default (X13). A 1e15 ohm ``rshunt`` also found it, but one INVx8_L transient at 0.70 V took
+       92 CPU-seconds with it against 0.55 without.
+     - ``make lib`` runs every state of every arc at both corners; tests/nominal.test
+       ``nominal-nodeset-1``, ``nominal-nodeset-2``.
    * - T5. The first line of ``ngspice -v`` names no release, and spinit loads code models no deck
        names.
      - medium
@@ -481,8 +483,9 @@ signoff/pending.
        low).
      - high
      - Cells off the path hold their other inputs at the state their input capacitance was measured in,
-       and every net has a ``.nodeset`` at its logic level. All 64 chain runs of each corner then
-       converged with the one numerical setup.
+       and every net has a ``.nodeset`` at its logic level. Every chain run of both corners converges,
+       stress3's min path with its input falling at 0.50 V through ngspice's transient operating point
+       (``optran``, 1 us in 100 ps steps).
      - tests/paths.test ``paths-receivers-1``, ``paths-receivers-2``, ``paths-levels-1``,
        ``paths-levels-2``, ``make paths``.
    * - X11. Found in the first runs. At 9 of 216 pin edges the charge to the 50% point is larger than
@@ -495,6 +498,11 @@ signoff/pending.
      - medium
      - Every group whose ``when`` holds stays live, as OpenSTA uses the library (W1).
      - tests/timing.test ``timing-live-groups-1``.
+   * - X13. FAx1_R at 0.70 V, CI to SN when ``(A * B)``: rise_transition 8% above its state's run
+       (210.8 against 195.2 ps at 2560 ps, 0.32 fF).
+     - medium
+     - gmin back at its default; 1e-11 drew the transition out.
+     - tests/written.test ``written-1``, ``written-2``.
 
 tests/review.test fails when a row cites a pending row that signoff/pending does not hold, or a test id
 that no test file defines.

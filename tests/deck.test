@@ -75,6 +75,14 @@ test deck-crossing-2 {a waveform that never reaches the share fails} -body {
 } -returnCodes error -match glob -result {deck-14: the driver waveform short:rise does not cross 0.5*}
 
 # rows {time current input} of a wrdata file
+test deck-nodesets-1 {an output without a function fails} -body {
+    applysigma::deck::nodesets {cell X pins {A {direction input} Y {direction output}}} {A 1} 0.5
+} -returnCodes error -match glob -result {deck-15: output Y of X has no function}
+
+test deck-nodesets-2 {a state without a level for an input of the function fails} -body {
+    applysigma::deck::nodesets {cell X pins {A {direction input} B {direction input} Y {direction output function "(A * B)"}}} {A 1} 0.5
+} -returnCodes error -match glob -result {arcs-4: no value for pin B*}
+
 proc wrdata_rows {path} {
     set rows {}
     foreach line [lrange [split [string trim [applysigma::read_text $path]] \n] 1 end] {

@@ -129,7 +129,8 @@ test nominal-states-3 {every state of an arc edge is a run, each with the input 
 proc adder {cell} {
     dict create cell $cell \
         pins {A {direction input} B {direction input} CI {direction input}
-            CON {direction output} SN {direction output}} \
+            CON {direction output function "(!A * !B) + (!A * !CI) + (!B * !CI)"}
+            SN {direction output function "(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)"}} \
         netlist [file join [configure -tmpdir] $cell.sp] ports {VSS VDD A B CI CON SN} \
         arcs [list [dict create related A output SN sense negative_unate when "" \
                 states [list [dict create side {B 0 CI 1} sense negative_unate] \
@@ -210,6 +211,26 @@ test nominal-carry-5 {the SN bench loads CON at 0.3 fF under a 1.129 fF ceiling 
     list [regexp -all -inline -line {^.*cload_CON.*$} $carried] \
         [regexp -all -line {cload_CON} $plain] [expr {$others eq $plain}]
 } -result {{{cload_CON CON 0 1f} {alter cload_CON 0.3f} {alter cload_CON 1.129f}} 0 1}
+
+test nominal-nodeset-1 {each output's .nodeset is its level before the input edge: A falling with B low and CI high leaves CON low and SN high, A rising CON high and SN low} -body {
+    set info [adder FAx1_TEST]
+    set caps {FAx1_TEST-CI-rise {1.12934 0.9} FAx1_TEST-CI-fall {1.0512 0.9}}
+    set edges [arc_edges [list $info] [adder_states FAx1_TEST] $caps]
+    set context [bench_context]
+    lmap name {FAx1_TEST-A-SN-rise FAx1_TEST-A-SN-fall} {
+        lassign [dict get $edges $name] - run edge
+        regexp -all -inline -line {^\.nodeset.*$} [applysigma::deck::arc $context $info $run $edge {{10 0.3 200}}]
+    }
+} -result {{{.nodeset v(CON)=0} {.nodeset v(SN)=0.5}} {{.nodeset v(CON)=0.5} {.nodeset v(SN)=0}}}
+
+test nominal-nodeset-2 {the pin-capacitance bench sets each output's .nodeset at its level before the edge, for A rising and falling with B low and CI high} -body {
+    set info [adder FAx1_TEST]
+    set context [bench_context]
+    lmap edge {rise fall} {
+        regexp -all -inline -line {^\.nodeset.*$} \
+            [applysigma::deck::pincap $context $info A {B 0 CI 1} $edge {CON 0.3 SN 0.3} 2020.0]
+    }
+} -result {{{.nodeset v(CON)=0.5} {.nodeset v(SN)=0}} {{.nodeset v(CON)=0} {.nodeset v(SN)=0.5}}}
 
 # four corners {delay transition}, the last setting the window
 proc corners {delays} {

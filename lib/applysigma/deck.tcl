@@ -161,6 +161,20 @@ proc applysigma::deck::sources {info related source side vdd} {
     return [join $lines \n]
 }
 
+# nodesets of the outputs
+proc applysigma::deck::nodesets {info state vdd} {
+    set lines {}
+    foreach {pin data} [dict get $info pins] {
+        if {[dict get $data direction] ne "output"} continue
+        if {![dict exists $data function]} {
+            fail deck-15 "output $pin of [dict get $info cell] has no function"
+        }
+        set level [arcs::evaluate [dict get $data function] $state]
+        lappend lines [format ".nodeset v(%s)=%s" $pin [expr {$level ? $vdd : 0}]]
+    }
+    return [join $lines \n]
+}
+
 # arc bench, d<k> and t<k> a point
 # The output is measured at its last crossing of each threshold, because
 # at a fast input edge the coupling from the input lifts XOR2xp5's output
@@ -215,6 +229,7 @@ proc applysigma::deck::arc {context info arc edge points} {
         TEMP [dict get $corner temp] VDD $vdd \
         INPUT "pwl(0 $start 1n $start)" \
         SIDES $sides \
+        NODESETS [nodesets $info [dict merge [dict get $arc side] [list $related [expr {!$rising}]]] $vdd] \
         PORTS [dict get $info ports] OSDI [kit::osdi] POINTS [join $runs \n]]]
 }
 
@@ -269,6 +284,7 @@ proc applysigma::deck::pincap {context info pin side edge loads after} {
         MODELS [kit::models [dict get $corner process]] NETLIST [dict get $info netlist] \
         TEMP [dict get $corner temp] VDD $vdd \
         SOURCES [sources $info $pin $source $side $vdd] LOADS [join $lines \n] \
+        NODESETS [nodesets $info [dict merge $side [list $pin [expr {!$rising}]]] $vdd] \
         PORTS [dict get $info ports] OSDI [kit::osdi] \
         STOP [format %.6gp $stop] MAXSTEP [format %.6gp [expr {$stop / 20.0}]] \
         HALF [format %.6gp $half] SETTLED [join $measures \n]]]

@@ -59,7 +59,7 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 | `make dcalc` | report_dcalc and write_liberty on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies |
 | `make bench-parse` | parse times and peak memory of applysigma, the peer and OpenSTA, report in reports/bench-parse.md |
 
-`JOBS=N` sets the number of ngspice runs at once (default 2). A full `make lib`, with the two corners run side by side and four jobs each on an 8-core machine, last took 2 h 7 min and 29,136 CPU-seconds at 0.70 V and 2 h 3 min and 27,761 CPU-seconds at 0.50 V, with its pin-capacitance, grid and side-state stages from the cache. reports/nominal-first-cells.md names the run that made the committed files and its cost. It was not timed on two cores.
+`JOBS=N` sets the number of ngspice runs at once (default 2). A full `make lib`, with the two corners run side by side and four jobs each on an 8-core machine from an empty cache, last took 1 h 59 min and 27,495 ngspice CPU-seconds at 0.70 V and 1 h 58 min and 26,770 at 0.50 V. reports/nominal-first-cells.md names the run that made the committed files and its cost. It was not timed on two cores.
 
 The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, and `-states` a committed states file that every state chosen again must match, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
@@ -84,11 +84,11 @@ The kit's Liberty is read from `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_
 | decks/arc.sp | delay and output transition of one arc edge at many slew and load points, in one `.control` loop |
 | decks/pincap.sp | input capacitance, as charge over the whole swing and as charge up to the input's 50% point, with each output checked at the rail its function gives at the end |
 | decks/path.sp | one transient of a whole chain of cells, each stage's delay and transition and the path delay |
-| decks/options.sp | the one numerical setup: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.15`, KLU, `gmin=1e-11`, a maximum step of a twentieth of the window |
+| decks/options.sp | the one numerical setup: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.15`, KLU, ngspice's default `gmin` of 1e-12, a maximum step of a twentieth of the window |
 
 The extracted netlists hold resistors down to 1e-5 ohm. Preparation raises every resistor below 0.05 ohm to 0.05 ohm, values with SPICE scale factors included, as the netlist that signoff simulates has them, because with the original values KLU found BUFx4 singular at its operating point and one BUFx4 transient took a million Newton iterations. ngspice always runs with `-n` and one thread (`set num_threads=1` in each deck).
 
-`gmin=1e-11`, ten times ngspice's default, is there because FAx1_R at 0.50 V with A, B and CI high found no operating point (gmin and source stepping failed on singular internal nodes). A 1e15 ohm `rshunt` from every node also found it, but slowed the transients far more (doc/design_review.rst gives the measured figure). With gmin at 1e-11 one INVx8_L transient at 0.70 V moved by 0.006% against the default, and the FAx1 state took 0.57 s.
+Every output of a cell bench has a `.nodeset` at its logic level before the edge, because FAx1_R at 0.50 V with A, B and CI high found no operating point without one (gmin and source stepping failed on singular internal nodes). gmin stays at its default: with 1e-11 the SN rise of FAx1_R at 0.70 V with A and B high, CI falling at 2560 ps and 0.32 fF on SN, took a 210.8 ps transition, against 195.4 ps at the default and 195.2 ps at 1e-13 and 1e-14, in runs of that one point's bench. tests/written.test runs this state at 1e-14 at that point and at one point off the grid, and compares the written table with the arc bound.
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
@@ -146,7 +146,7 @@ designs/chains.tcl names six chains of six or seven cells on the path (designs/c
 | max | the delay state of the default group of the edge that the stage sees, from liberty/CORNER/states.tcl |
 | min | the state of the fastest-state group of that edge whose written delay table has the least sum over its four corners, or the default group's state where the arc has none |
 
-A chain may therefore need other side values for its rising and its falling input, and two stages that need one port at both levels fail by name. A non-unate stage takes the sense that designs/chains.tcl names. Cells off the path hold their other inputs at the state their input capacitance was measured in, because with those inputs low a stack node of theirs floated and the chain's operating point failed. Every net is given a `.nodeset` at its logic level before the edge. The bench includes the kit's netlists as the cell benches do, drives the input with the library's driver waveform at the chain's slew, and measures each stage at its output's last crossing.
+A chain may therefore need other side values for its rising and its falling input, and two stages that need one port at both levels fail by name. A non-unate stage takes the sense that designs/chains.tcl names. Cells off the path hold their other inputs at the state their input capacitance was measured in, because with those inputs low a stack node of theirs floated and the chain's operating point failed. Every net is given a `.nodeset` at its logic level before the edge. Where Newton iteration, gmin stepping and source stepping still find no operating point (stress3's min path with its input falling at 0.50 V), ngspice settles the chain by a transient of 1 us in 100 ps steps (`optran` in decks/path.sp), whose default 100 ns steps failed on the step size. The bench includes the kit's netlists as the cell benches do, drives the input with the library's driver waveform at the chain's slew, and measures each stage at its output's last crossing.
 
 OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose pin is held constant by `set_case_analysis` and of `when` groups that the constants make false, and delay calculation honours only `set_disable_timing`. sta/paths.tcl therefore disables every such timing edge on its instance, leaving the library as it is, and checks with `report_dcalc` that each stage's input slew is the slew of its live groups. On designs/dead_arc.v at 0.50 V the NAND2xp33 after an XOR2xp5 with a constant B sees 15.98 ps with the handling and 32.80 ps without it (tests/timing.test). Groups whose `when` holds all stay live, and OpenSTA takes the greatest of them in max analysis and the least in min analysis.
 

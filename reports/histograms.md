@@ -5,14 +5,14 @@ The figures are those of signoff 1.6c in build/signoff/asap7, whose verdict was 
 
 | Source | Corner | Flavour | Entries | Median (%) | Median abs (%) | P90 abs (%) | Largest abs (%) |
 |---|---|---|---|---|---|---|---|
-| kit | tt_0p70v_25c | R | 10402 | 3.389 | 3.960 | 11.591 | 65.423 |
-| kit | tt_0p70v_25c | L | 10444 | 2.483 | 3.004 | 14.584 | 525.813 |
+| kit | tt_0p70v_25c | R | 10402 | 3.382 | 3.940 | 11.591 | 65.423 |
+| kit | tt_0p70v_25c | L | 10444 | 2.487 | 3.005 | 14.584 | 525.813 |
 | kit | tt_0p70v_25c | SL | 11116 | 1.422 | 2.487 | 16.174 | 2425.941 |
-| ngspice | tt_0p50v_25c | R | 408 | -0.174 | 0.344 | 2.235 | 24.587 |
+| ngspice | tt_0p50v_25c | R | 408 | -0.175 | 0.344 | 2.235 | 24.587 |
 | ngspice | tt_0p50v_25c | L | 416 | -0.196 | 0.423 | 2.223 | 49.882 |
 | ngspice | tt_0p50v_25c | SL | 424 | -0.170 | 0.352 | 1.825 | 69.539 |
-| ngspice | tt_0p70v_25c | R | 424 | -0.153 | 0.371 | 2.196 | 38.116 |
-| ngspice | tt_0p70v_25c | L | 416 | -0.189 | 0.359 | 1.920 | 46.725 |
+| ngspice | tt_0p70v_25c | R | 424 | -0.155 | 0.373 | 2.196 | 38.116 |
+| ngspice | tt_0p70v_25c | L | 416 | -0.188 | 0.357 | 1.920 | 46.725 |
 | ngspice | tt_0p70v_25c | SL | 432 | -0.102 | 0.297 | 1.815 | 41.669 |
 
 Corners with no reference file from signoff: tt_0p50v_25c.

@@ -1,6 +1,6 @@
 # Nominal tables of the first cells
 
-Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. `make lib` was started with both corners side by side, four jobs each, and stopped in its first table pass, after its pin-capacitance, grid and side-state stages. Each corner was then finished by the same stage procedures (`nominal::tables` and `nominal::write_cells`, run from a script that is not committed): the 36 group edges a corner whose default group carries a load on FAx1's CON were simulated, 13 and 14 of their decks from the cache of the stopped run, and the tables of the other 282 group edges at 0.70 V and 276 at 0.50 V were read from the stage files (build/CORNER/nominal.tcl) of the full `make lib` of the commit before, whose decks have the same text. Four of those group edges at 0.70 V (NAND2xp33_R A to Y rising, NAND2xp33_L B to Y falling, XOR2xp5_SL A to Y negative rising, AOI222xp33_R C1 to Y falling in a fastest-state group) were simulated again through refinement and gave identical tables. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. The committed cell files, headers, grid files and states files under liberty/ are the ones this run wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (2628 of 2628) passed.
+Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. The command of `make lib` for each corner (`bin/applysigma characterise -corner CORNER -out liberty -build build -jobs 4`) ran with both corners side by side from an empty cache, through every stage: pin capacitance, grid search, side states, and tables with their refinement. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. The committed cell files, headers, grid files and states files under liberty/ are the ones this run wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (2628 of 2628) passed.
 
 Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. Every one was written at both corners, and none was left out. AOI222xp33 and FAx1 are written in several files at both corners, and every other cell in one.
 
@@ -17,16 +17,18 @@ From signoff's report.json, read by `bin/applysigma report`. The worst error is 
 | tt_0p50v_25c | L | 4.87% (1.44 ps), FAx1 slew A-CON@(!B&CI) fall | 3.92% (2.16 ps), FAx1 slew A-CON@(!B&CI) rise |
 | tt_0p50v_25c | SL | 4.98% (2.40 ps), FAx1 slew B-CON@(A&!CI) fall | 5.50% (0.55 ps), INVx8 delay A-Y rise, inside the 2 ps floor |
 
-The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 3.28% over 31,962 entries, against a bound of 25%, with FAx1_ASAP7_75t_R furthest at 4.98%. signoff compares the fastest-state groups with the kit's tables too. The reduced-supply corner has no kit tables. reports/histograms.md gives the error histograms of each flavour.
+The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 3.27% over 31,962 entries, against a bound of 25%, with FAx1_ASAP7_75t_R furthest at 4.97%. signoff compares the fastest-state groups with the kit's tables too. The reduced-supply corner has no kit tables. reports/histograms.md gives the error histograms of each flavour.
 
 ## Grid and states
 
 | Corner | Slew index (ps) | Least input capacitance | Largest file |
 |---|---|---|---|
-| tt_0p70v_25c | 1.4, then 5 to 2560 (11 points) | 0.3285 fF | FAx1_ASAP7_75t_SL.CI.lib, 38,854 bytes |
-| tt_0p50v_25c | 1.7, then 5 to 5120 (12 points) | 0.3017 fF | FAx1_ASAP7_75t_SL.B.lib, 43,096 bytes |
+| tt_0p70v_25c | 1.4, then 5 to 2560 (11 points) | 0.3285 fF | FAx1_ASAP7_75t_SL.CI.lib, 38,860 bytes |
+| tt_0p50v_25c | 1.7, then 5 to 5120 (12 points) | 0.3017 fF | FAx1_ASAP7_75t_SL.B.lib, 43,101 bytes |
 
-The grid search ran again and gave the same indices as the run before. Refinement added points to 34 of 318 group edges at 0.70 V and to 37 of 312 at 0.50 V (tables larger than the grid's own indices). The largest between-point miss that characterisation found was 1.00 of the bound (FAx1_ASAP7_75t_SL CI to SN rising, positive sense, at 0.70 V, 2.02 ps at 2240 ps and 1.26 fF, and FAx1_ASAP7_75t_SL A to SN rising in its fastest-state group at 0.50 V, 2.09 ps at 3840 ps and 2.16 fF).
+The grid search ran again and gave the same indices as the run before, and every state chosen was the one that liberty/CORNER/states.tcl held before. Refinement added points to 34 of 318 group edges at 0.70 V and to 37 of 312 at 0.50 V (tables larger than the grid's own indices). The largest between-point miss that characterisation found was 1.00 of the bound (FAx1_ASAP7_75t_SL CI to SN rising, positive sense, at 0.70 V, 2.02 ps at 2240 ps and 1.26 fF, and FAx1_ASAP7_75t_SL A to SN rising in its fastest-state group at 0.50 V, 2.09 ps at 3840 ps and 2.16 fF).
+
+Against the files of the commit before, whose benches ran with gmin at 1e-11, one group moved by more than 0.05 of the bound: FAx1_ASAP7_75t_R CI to SN when `(A * B)` at 0.70 V. Its rise_transition came out up to 12.9% shorter (from 60.06 to 53.18 ps at 320 ps and 0.32 fF, 2.59 of the bound), with 14 of its 88 entries moved by more than the bound, and its cell_rise moved by up to 0.16 of the bound. Every other entry, of 58,156 at 0.70 V and 63,340 at 0.50 V, moved by at most 0.05 of the bound. The entries were compared with the old tables interpolated at the new indices, by a script that is not committed.
 
 A fastest-state group was written for 81 states at 0.70 V and 78 at 0.50 V, on AOI222xp33 and FAx1 alone. The arcs of the other cells have one sensitising state each, or one a sense (XOR2xp5). The lead is the farthest that the fastest state's delay ran ahead of the default group's at one of the grid's four corners, over the bound at the faster delay:
 
@@ -55,13 +57,11 @@ Judged together as OpenSTA takes them, the groups of an arc left every state wit
 
 | Corner | Stage | Decks | Transients | ngspice CPU-seconds |
 |---|---|---|---|---|
-| tt_0p70v_25c | pincap | 108, from the cache of a run earlier in the session | 108 | 25 |
-| tt_0p70v_25c | grid probes and side states | 3,486 and 498 | 3,486 and 1,992 | 1,094 and 596 |
-| tt_0p70v_25c | tables of the stopped `make lib` | 89 finished | not counted | about 9,690 |
-| tt_0p70v_25c | tables of the carried CON load | 39, 13 cache hits | 10,373 | 4,823 |
-| tt_0p50v_25c | pincap | 108, from the cache of a run earlier in the session | 108 | 25 |
-| tt_0p50v_25c | grid probes and side states | 3,486 and 498 | 3,486 and 1,992 | 1,016 and 533 |
-| tt_0p50v_25c | tables of the stopped `make lib` | 87 finished | not counted | about 9,480 |
-| tt_0p50v_25c | tables of the carried CON load | 41, 14 cache hits | 11,484 | 4,842 |
+| tt_0p70v_25c | pincap | 108 | 108 | 14 |
+| tt_0p70v_25c | grid probes and side states | 3,486 and 498 | 3,486 and 1,992 | 628 and 381 |
+| tt_0p70v_25c | tables, passes 1 and 2 | 319 and 38, 34 cache hits | 100,485 and 4,472 | 25,513 and 958 |
+| tt_0p50v_25c | pincap | 108 | 108 | 14 |
+| tt_0p50v_25c | grid probes and side states | 3,486 and 498 | 3,486 and 1,992 | 565 and 328 |
+| tt_0p50v_25c | tables, passes 1 to 3 | 311, 41 and 3, 31 cache hits | 107,295, 6,644 and 358 | 23,996, 1,839 and 28 |
 
-The CPU-seconds of the stopped run are summed from its run folders. The tables of the carried load took 21 min at each corner with four jobs. The stage files that gave the other tables were made by the full run of the commit before, 29,038 and 27,660 table CPU-seconds. The CI sample was characterised again here and wrote files identical to the committed ones. `BUDGET` in the Makefile allows 28 pin-capacitance, 112 side-state and 12,000 table transients, and the sample's counts with `-cache none` are those of .ci/run.
+The cache hits are jobs of one key within the run, as the cache was empty at its start. The corners took 1 h 59 min and 1 h 58 min with four jobs each, 27,495 and 26,770 ngspice CPU-seconds. The CI sample was characterised again here and wrote files identical to the committed ones. `BUDGET` in the Makefile allows 28 pin-capacitance, 112 side-state and 12,000 table transients, and the sample's counts with `-cache none` are those of .ci/run.

@@ -1,8 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Written tables against runs of their own state with gmin at 1e-14, a
-# hundredth of the benches' default, where FAx1_R's SN rise at 0.70 V no
-# longer moves with gmin (195.2 ps at 1e-13 and 1e-14, 2560 ps and 0.32 fF)
+# Reference runs at gmin 1e-14; 1e-13 gives the same 195.2 ps at the grid point.
 set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p70v_25c]
 set cells [applysigma::kit::spec_cells [file join $::root spec cells.tcl]]
 set build [makeDirectory written-build]
@@ -11,11 +9,12 @@ set context [dict create corner $corner fields $fields build $build jobs 2 cache
     thresholds [applysigma::deck::thresholds $fields] \
     waveform [dict create rise [applysigma::deck::waveform $fields rise] \
         fall [applysigma::deck::waveform $fields fall]]]
-set bound [dict create pct 5.0 ps 2.0]
+set limits [applysigma::kit::limits [file join $::root signoff asap7.limits.toml]]
+set bound [dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]]
 
-# one table of a written timing group: {index_1 index_2 values}
+# one written table
 proc written_table {path cell related output when type} {
-    # a cell file holds the cell group alone
+    # the cell group
     set node {}
     foreach top [applysigma::liberty::parse_file $path] {
         if {[applysigma::liberty::kind $top] eq "group" && [applysigma::liberty::type $top] eq "cell"} {
@@ -36,7 +35,7 @@ proc written_table {path cell related output when type} {
     return [list [dict get $table index_1] [dict get $table index_2] [dict get $table values]]
 }
 
-# {delay transition} a point of one state, with gmin at 1e-14
+# {delay transition} a point
 proc reference_runs {context info arc edge points} {
     set text [applysigma::deck::arc $context $info $arc $edge $points]
     if {![regsub -line {^(\.include ".*options\.sp")$} $text "\\1\n.options gmin=1e-14" text]} {
@@ -51,8 +50,7 @@ proc reference_runs {context info arc edge points} {
     }
 }
 
-# FAx1_R CI falling to SN rising with A and B high, the group when (A * B):
-# a grid point and a point off the grid, in the interval of 80 to 160 ps
+# FAx1_R, group (A * B)
 set cell FAx1_ASAP7_75t_R
 set info [applysigma::nominal::cell_info $cell $corner $build]
 set points {{2560 0.32} {136 0.44}}

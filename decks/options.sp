@@ -4,4 +4,4 @@
 .options method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15 klu
 .options itl1=500 itl4=50
 * gmin at its default 1e-12: 1e-11 made the SN rise transition of FAx1_R at 0.70 V with A and B
-* high 8% long; the benches' .nodeset on the outputs finds the operating points that needed it
+* high up to 13% long; the benches' .nodeset on the outputs finds the operating points that needed it

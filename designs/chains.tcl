@@ -7,16 +7,26 @@ chain chain4 -slew 20 -load 2.88 -senses {u4 positive_unate}
 chain chain5 -slew 20 -load 2.88 -senses {u4 negative_unate}
 chain chain6 -slew 20 -load 2.88 -senses {u1 positive_unate u2 negative_unate}
 
-# stress chains, timed and reported, with only the path types of -gated held to the limit
-# weak cells into INVx8 inputs, where a single input capacitance cannot serve the driver
-stress stress1 -slew 20 -load 2.88 -senses {u5 positive_unate} -gated min
-stress stress3 -slew 20 -load 2.88 -senses {u5 positive_unate} -gated min
-stress stress5 -slew 20 -load 2.88 -senses {u4 positive_unate} -gated min
+# stress chains
+# weak cells into INVx8 inputs
+stress stress1 -slew 20 -load 2.88 -senses {u5 positive_unate}
+stress stress3 -slew 20 -load 2.88 -senses {u5 positive_unate}
+stress stress5 -slew 20 -load 2.88 -senses {u4 positive_unate}
 
-# FAx1's SN default group carries CON at one CI input, and its fastest-state groups CON open:
-# a CON left open is timed slow on max paths, and a switching CON into one CI fast on min paths
-stress stress4 -slew 20 -load 2.88 -senses {u4 positive_unate} -gated min
-stress stress6 -slew 20 -load 2.88 -senses {u4 positive_unate} -gated max
+# FAx1 CON open or into one CI
+stress stress4 -slew 20 -load 2.88 -senses {u4 positive_unate}
+stress stress6 -slew 20 -load 2.88 -senses {u4 positive_unate}
+
+# side inputs held by -case
+stress held1 -slew 20 -load 0 -case {s3_b 1 s4_b 1 s4_c 1 s5_a2 1 s5_b1 1 s5_b2 0 s5_c1 1 s5_c2 0 s6_b 1
+    s7_b 0 s7_ci 1 r1_b 1 r2_b 1 r2_c 1 r3_b 0 r4_a 1 r4_b 0}
+stress held2 -slew 20 -load 0 -case {s3_b 1 s4_b 1 s4_c 1 s5_a2 1 s5_b1 1 s5_b2 0 s5_c1 0 s5_c2 0 s6_b 1
+    s7_b 0 s7_ci 1 r1_b 1 r2_b 1 r2_c 1 r3_b 0 r4_a 1 r4_b 0}
+stress sum1 -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0}
+stress sum2 -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0}
+stress sum3 -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0}
+stress carry4 -slew 20 -load 0 -case {s1_a 1 s1_ci 0 s2_a 1 s2_b 0 s3_a 0 s3_b 1 s4_a 1 s4_b 0}
+stress fan8 -slew 20 -load 0
 
 # receiver bench, timed by ngspice alone: the driver into the real input and into lumped capacitors
 receiver receiver -slew 20 -load 2.88 -driver u1 -receiver u2

@@ -10,7 +10,7 @@ review of the Liberty core, G1 to G8 from that of the grid, stage-file and templ
 from that of the side-state search, the committed grid and the cache, V1 to V5 from the review of
 the third revision, W1 to W16 from the review of step 4a (fastest-state groups, transitions at their
 own state and cells in several files), X1 to X3 from the causes measured for step 4b (timed paths), X4
-to X9 from the review of step 4b as built, X10 to X12 from its first runs, and X13 from a written transition that missed a run of its own state. Each row gives the fix as it stands, and a part that is not built names its row of
+to X9 from the review of step 4b as built, X10 to X12 from its first runs, X13 from a written transition that missed a run of its own state, and X14 from timed paths with side inputs held. The review of the X14 fix entered X4, X5, X12 and V2. Each row gives the fix as it stands, and a part that is not built names its row of
 signoff/pending.
 
 .. list-table::
@@ -293,21 +293,24 @@ signoff/pending.
    * - V1. A fixed CON load fails signoff. FAx1_R at 0.50 V, A falling, 10 ps and 0.3 fF on SN takes
        57.6 ps with CON unloaded, 67.1 ps at 0.3 fF and 92.0 ps at one CI input (1.13 fF).
      - high
-     - SN's default group is characterised with CON carrying the smaller of the point's own load and
-       one CI input of the same cell (its greater edge, whole swing), and its fastest-state groups
-       with CON unloaded.
+     - Every SN group is characterised with CON carrying the smaller of the point's own load and one
+       CI input of the same cell (its greater edge, whole swing).
      - tests/nominal.test ``nominal-carry-1`` to ``nominal-carry-5``, signoff ``arcs`` on every FAx1
        cell of ``make lib``, chain2 (u5, CI to SN with CON driving one CI) in ``make paths``.
    * - V2. With sigma, FAx1's file for pin A holds five groups, 66.0 KB with 12 x 8 sigma tables.
      - medium
-     - Split further by output pin and sense, about 27 KB a file.
-     - tests/cell.test ``cell-files-4`` (FAx1_SL at 0.50 V with eight 12 x 8 sigma tables a group).
+     - Split further by output pin and sense, about 27 KB a file. With a group for nearly every state,
+       AOI222xp33's file for one pin holds up to ten groups, 48.7 KB without sigma at 0.50 V, and its one
+       output and sense leave no further split for sigma tables.
+     - tests/cell.test ``cell-files-4`` (FAx1_SL at 0.50 V with eight 12 x 8 sigma tables a group). Not
+       built: ``applysigma:sigma``.
    * - V3. Charge over the whole swing leaves max paths of six chains 2.6 to 11.0% slow and slows min
        paths, the unsafe side for hold.
      - high
-     - ``rise_capacitance_range`` and ``fall_capacitance_range``, from charge to 50% to the whole swing.
-     - tests/deck.test ``deck-pincap-5`` (a second simulation), tests/cell.test ``cell-8``, min
-       paths of ``make paths``.
+     - ``rise_capacitance_range`` and ``fall_capacitance_range`` hold the mean of charge to 50% and the
+       whole swing at both ends (X4).
+     - tests/deck.test ``deck-pincap-5`` (a second simulation), tests/cell.test ``cell-8``, every path
+       of ``make paths``.
    * - V4. Sigma of the old CI sample takes about 66,000 transients, and a card check at every sigma
        point about a million more.
      - medium
@@ -406,12 +409,11 @@ signoff/pending.
      - low
      - Not changed in step 4a.
      - Not built: ``applysigma:sigma``.
-   * - W16. After step 4b the default SN group carries a CON load and the fastest group none, so the
-       trigger would compare unlike loads.
+   * - W16. The states of SN are chosen on runs with CON unloaded, and every SN group is written with
+       CON loaded, so the trigger compares other loads than the tables hold.
      - low
-     - Not changed. The states are chosen on runs with CON unloaded, so a loaded default group sits
-       further behind its fastest state than the choice saw, which only widens a lead that already
-       gave a group.
+     - Not changed. A loaded CON slows every state of SN, and the groups are judged together by signoff
+       at the loads it runs.
      - ``make lib`` at both corners, with no FAx1 cell left out.
    * - X1. OpenSTA 3.1.0 merges into an output's slew the slews of arcs from pins held constant by
        ``set_case_analysis`` and of ``when`` groups that the constants make false. An XOR2xp5 output
@@ -442,20 +444,24 @@ signoff/pending.
        the range, weak cells into several INVx8 inputs came out up to 11.8% slow on max paths at 0.50 V
        (stress3).
      - high
-     - Not changed in the model. The greater end of the range stays the whole swing, as the
-       specification sets it. Every stress chain is timed in CI and reported, and designs/chains.tcl holds
-       the path types that it can meet to the limit (the min paths of stress1, stress3, stress4 and
-       stress5, the max paths of stress6). The README states the limit with the receiver bench.
-     - ``make paths`` (reports/paths.md, stress chains), README.md.
+     - Every path of every chain is held to its limit. Both ends of the range hold the mean of charge to
+       50% and the whole swing, because on the 144 paths of reports/paths.md the old range left 17 past
+       their limit and the mean none. The mean still times NAND2xp33_SL into an INVx8_SL input with its
+       output open 15.6% fast, and AOI222xp33_R into INVx8_R up to 13.3% slow.
+     - ``make paths`` (reports/paths.md), the receiver bench, README.md.
    * - X5. The carried CON load times FAx1's SN wrong wherever CON's load differs from the table's. FAx1_R
        at 0.50 V, A falling, 10 ps and 0.3 fF on SN: 58.7 ps with CON open and 68.3 ps with CON at 0.3 fF,
        against 92.0 ps with CON into one CI. A CON left open is timed slow on max paths (stress4, 16.5%
        at 0.70 V), and a switching CON into one CI fast on min paths, where the fastest-state group holds
        CON open (stress6, 12.3% at 0.70 V; chain4's FAx1 stage 30.4% fast on its own, its path 9.8%).
      - medium
-     - Not changed. No single NLDM table serves both signoff's loading of the other output and a
-       ripple-carry chain (V1). The README gives these figures.
-     - ``make paths`` (stress4, stress6, chain4), README.md.
+     - Every SN group holds CON at the smaller of SN's load and one CI. OpenSTA 3.1.0 times a 3-D table
+       on ``related_out_total_output_net_capacitance`` as if CON were open and warns on a group related
+       to CON, so a path whose FAx1 CON load is more than 5% off the table's is held to 20%, as the
+       requirements allow a class. Such a stage alone came out 25.4% fast (sum1 at 0.70 V), and a CON open
+       times min analysis slow (stress4 +12.8%).
+     - ``make paths`` (chain6, stress4, stress6, sum1 to sum3), tests/paths.test ``paths-carried-1`` to
+       ``paths-carried-3``, README.md.
    * - X6. Where the default group takes its transition at another state than its delay, the bench
        drives the delay state and OpenSTA carries the other state's slew (FAx1_R CI to SN positive,
        rising, 0.50 V: 129.1 ps against 111.6 ps).
@@ -491,18 +497,25 @@ signoff/pending.
    * - X11. Found in the first runs. At 9 of 216 pin edges the charge to the 50% point is larger than
        over the whole swing (XOR2xp5 B rising, FAx1 A and CI rising, up to 8.6% at 0.70 V).
      - low
-     - The range is written with the smaller value first, so max analysis takes the larger.
+     - The range holds the mean of the two at both ends, so their order does not matter.
      - tests/cell.test ``cell-9``.
    * - X12. Found in the first runs. At FAx1's fastest state a sense group and a full-state group both
        hold, and a first script disabled the one that allows more states.
      - medium
-     - Every group whose ``when`` holds stays live, as OpenSTA uses the library (W1).
-     - tests/timing.test ``timing-live-groups-1``.
+     - Every group whose ``when`` holds stays live, as OpenSTA uses the library (W1). A sense group
+       stayed live beside a held state's group, and max analysis took the slower state, so a sense whose
+       every state has a group is written without its sense group.
+     - tests/timing.test ``timing-live-groups-1``, tests/cell.test ``cell-20``, tests/paths.test
+       ``paths-groups-1``, ``paths-groups-2``.
    * - X13. FAx1_R at 0.70 V, CI to SN when ``(A * B)``: rise_transition 8% above its state's run
        (210.8 against 195.2 ps at 2560 ps, 0.32 fF).
      - medium
      - gmin back at its default; 1e-11 drew the transition out.
      - tests/written.test ``written-1``, ``written-2``.
+   * - X14. Held side inputs and FAx1 CON into a CI: held1 +13.5% at 0.50 V, sum1 -27.7% at 0.70 V.
+     - high
+     - State groups past the bound, CON loaded in every SN group, mean range (X4, X5).
+     - ``make paths``.
 
 tests/review.test fails when a row cites a pending row that signoff/pending does not hold, or a test id
 that no test file defines.

@@ -59,6 +59,36 @@ test cell-5 {each sense of a non-unate arc is a group with its condition and its
     }
 } -result {{negative_unate (B) (B) {11.0 12.0 13.0}} {positive_unate (!B) (~B) {1.0 2.0 3.0}}}
 
+# a sense of two states, each with a state group
+proc sum_groups {keys} {
+    set arc [dict create related A output S sense positive_unate when "(!B * CI) + (B * !CI)" states [list \
+        [dict create side {B 0 CI 1} sense positive_unate] [dict create side {B 1 CI 0} sense positive_unate]]]
+    set sum [dict create cell SUM_TEST area 0.1 \
+        pins {A {direction input} B {direction input} CI {direction input}
+            S {direction output function "(A ^ B) ^ CI" loads {0.18 0.36 0.72}}} arcs [list $arc]]
+    set chosen [dict create]
+    set tables [dict create]
+    foreach {suffix side when} {"" {B 0 CI 1} "(!B * CI) + (B * !CI)" -fast0 {B 0 CI 1} "(!B * CI)" -fast1 {B 1 CI 0} "(B * !CI)"} {
+        if {$suffix ni $keys} continue
+        foreach edge {rise fall} {
+            dict set chosen SUM_TEST-A-S-positive$suffix-$edge [dict create sense positive_unate delay $side when $when]
+            dict set tables SUM_TEST-A-S-positive$suffix-$edge $::data
+        }
+    }
+    set caps {}
+    foreach pin {A B CI} {
+        lappend caps SUM_TEST-$pin-rise {0.3 0.2} SUM_TEST-$pin-fall {0.3 0.2}
+    }
+    set cell [cell::cell $sum $chosen $tables $caps {5 10}]
+    lmap timing [liberty::groups [liberty::find $cell pin S] timing] {
+        liberty::unquote [liberty::attr $timing when]
+    }
+}
+
+test cell-20 {a sense whose two states both have a state group gets no sense group; with one, it keeps it} -body {
+    list [sum_groups {"" -fast0 -fast1}] [sum_groups {"" -fast0}]
+} -result {{{(!B * CI)} {(B * !CI)}} {{(!B * CI) + (B * !CI)} {(!B * CI)}}}
+
 # carry with a fastest-state group
 set carry [dict create cell CARRY_TEST area 0.1 \
     pins {A {direction input} B {direction input} C {direction input}
@@ -97,13 +127,15 @@ proc ranges {caps} {
     }
 }
 
-test cell-8 {the range holds the charge to 50% and the whole swing, the smaller first, with a half below the whole} -body {
+# (0.31234 + 0.2) / 2 = 0.25617, (0.33 + 0.25) / 2 = 0.29
+test cell-8 {both ends of the range hold the mean of the charge to 50% and the whole swing, with a half below the whole} -body {
     ranges {INV_TEST-A-rise {0.31234 0.2} INV_TEST-A-fall {0.33 0.25}}
-} -result {{0.2 0.3123} {0.25 0.33}}
+} -result {{0.2562 0.2562} {0.29 0.29}}
 
-test cell-9 {a half above the whole is written second} -body {
+# (0.31 + 0.33678) / 2 = 0.32339, (0.33 + 0.331) / 2 = 0.3305
+test cell-9 {a half above the whole gives the same mean} -body {
     ranges {INV_TEST-A-rise {0.31 0.33678} INV_TEST-A-fall {0.33 0.331}}
-} -result {{0.31 0.3368} {0.33 0.331}}
+} -result {{0.3234 0.3234} {0.3305 0.3305}}
 
 test cell-10 {a garbled or missing charge to 50% fails} -body {
     lmap given {{INV_TEST-A-rise {0.31 nan} INV_TEST-A-fall {0.33 0.25}}

@@ -136,7 +136,7 @@ proc near {a b pct} {
     expr {abs($a - $b) <= $pct / 100.0 * abs($b)}
 }
 
-test deck-pincap-5 {INVx8_R A rising at 0.50 V: charge integrated from a second run of the bench gives the reader's values and the library's range} -body {
+test deck-pincap-5 {INVx8_R A rising at 0.50 V: charge integrated from a second run of the bench gives the reader's values, and the library's range their mean at both ends} -body {
     set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p50v_25c]
     set fields [applysigma::kit::header INVx8_ASAP7_75t_R tt]
     set build [makeDirectory deck-pincap-build]
@@ -184,10 +184,15 @@ test deck-pincap-5 {INVx8_R A rising at 0.50 V: charge integrated from a second 
     if {abs($middle * 1e12 - $crossing) > 0.01} {
         lappend result [format "input at 50%% at %.6g ps, the deck integrates to %.6g ps" [expr {$middle * 1e12}] $crossing]
     }
-    foreach name {whole half} own [list $secondWhole $secondHalf] read [list $whole $half] \
-            written [list $greater $smaller] {
-        if {![near $own $read 0.5] || ![near $own $written 0.5] || [format %.4g $read] != $written} {
-            lappend result [format "%s: second run %.6g fF, reader %.6g fF, library %s fF" $name $own $read $written]
+    foreach name {whole half} own [list $secondWhole $secondHalf] read [list $whole $half] {
+        if {![near $own $read 0.5]} {
+            lappend result [format "%s: second run %.6g fF, reader %.6g fF" $name $own $read]
+        }
+    }
+    set mean [expr {($secondWhole + $secondHalf) / 2.0}]
+    foreach written [list $smaller $greater] {
+        if {![near $mean $written 0.5] || [format %.4g [expr {($whole + $half) / 2.0}]] != $written} {
+            lappend result [format "range %s fF, mean of the second run %.6g fF" $written $mean]
         }
     }
     set result

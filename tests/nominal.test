@@ -125,7 +125,7 @@ test nominal-states-3 {every state of an arc edge is a run, each with the input 
     dict map {name item} [state_edges [list $xor $carry]] {lindex $item 2}
 } -result {XOR-A-Y-positive-rise-s0 {rise rise} XOR-A-Y-positive-fall-s0 {fall fall} XOR-A-Y-negative-rise-s0 {rise fall} XOR-A-Y-negative-fall-s0 {fall rise} CARRY-A-Y-rise-s0 {rise fall} CARRY-A-Y-fall-s0 {fall rise} CARRY-A-Y-rise-s1 {rise fall} CARRY-A-Y-fall-s1 {fall rise}}
 
-# a full adder whose SN default group carries CON at CI's capacitance
+# a full adder whose SN groups carry CON at CI's capacitance
 proc adder {cell} {
     dict create cell $cell \
         pins {A {direction input} B {direction input} CI {direction input}
@@ -166,10 +166,10 @@ proc carries {edges} {
     }
 }
 
-test nominal-carry-1 {only the slowest SN runs of FAx1 carry CON, delay and transition, at the greater whole-swing CI edge} -body {
+test nominal-carry-1 {every SN run of FAx1 carries CON, slowest and fastest-state groups, delay and transition, at the greater whole-swing CI edge; CON runs carry nothing} -body {
     set caps {FAx1_TEST-CI-rise {1.12934 2.5} FAx1_TEST-CI-fall {1.0512 2.6}}
     carries [arc_edges [list [adder FAx1_TEST]] [adder_states FAx1_TEST] $caps]
-} -result {FAx1_TEST-A-SN-rise {{CON 1.129} {CON 1.129}} FAx1_TEST-A-SN-fall {{CON 1.129} {}} FAx1_TEST-A-SN-fast1-rise {- {}} FAx1_TEST-A-SN-fast1-fall {- {}} FAx1_TEST-A-CON-rise {- {}} FAx1_TEST-A-CON-fall {- {}}}
+} -result {FAx1_TEST-A-SN-rise {{CON 1.129} {CON 1.129}} FAx1_TEST-A-SN-fall {{CON 1.129} {}} FAx1_TEST-A-SN-fast1-rise {{CON 1.129} {}} FAx1_TEST-A-SN-fast1-fall {{CON 1.129} {}} FAx1_TEST-A-CON-rise {- {}} FAx1_TEST-A-CON-fall {- {}}}
 
 test nominal-carry-2 {the ceiling is the greater CI edge in either order} -body {
     lmap caps {{FAx1_TEST-CI-rise {1.12934 0.9} FAx1_TEST-CI-fall {1.0512 0.9}}
@@ -345,6 +345,32 @@ test nominal-choose-11 {a transition far below the written groups' adds its stat
     list [lmap record [dict get $choice records] {lindex $record 0}] [gaps $choice CARRY-A-Y-rise] \
         [dict keys [dict get $choice leads]]
 } -result {{CARRY-A-Y-rise CARRY-A-Y-fall CARRY-A-Y-fast0-rise CARRY-A-Y-fast0-fall} {0.00 0.00 0.00 0.00} {}}
+
+# five states of one arc, alike at every corner
+# s4 at 95.1 ps runs 4.9 ps (5.2%) and s3 at 96 ps 4.0 ps (4.2%) ahead of 100 ps
+proc choice_of {delays} {
+    set states [lmap side {{B 0 C 0 D 0} {B 1 C 0 D 0} {B 0 C 1 D 0} {B 1 C 1 D 0} {B 0 C 0 D 1}} {
+        dict create side $side sense negative_unate
+    }]
+    set info [dict create cell TRI_T arcs [list [dict create related A output Y sense negative_unate when "" \
+        states $states]]]
+    set sides [dict create]
+    foreach edge {rise fall} {
+        set index 0
+        foreach delay $delays {
+            dict set sides TRI_T-A-Y-$edge-s$index [lrepeat 4 [list $delay 50.0]]
+            incr index
+        }
+    }
+    set choice [choose [list $info] $sides {pct 5 ps 2}]
+    lsort -unique [lmap record [dict get $choice records] {
+        list [lindex $record 4] [lindex $record 0]
+    }]
+}
+
+test nominal-choose-12 {besides the fastest state, every state more than the bound ahead of the default group gets a group, in either order} -body {
+    list [choice_of {60 100 90 96 95.1}] [choice_of {95.1 96 90 100 60}]
+} -result {{{fastest TRI_T-A-Y-fast0-fall} {fastest TRI_T-A-Y-fast0-rise} {fastest TRI_T-A-Y-fast2-fall} {fastest TRI_T-A-Y-fast2-rise} {fastest TRI_T-A-Y-fast4-fall} {fastest TRI_T-A-Y-fast4-rise} {slowest TRI_T-A-Y-fall} {slowest TRI_T-A-Y-rise}} {{fastest TRI_T-A-Y-fast0-fall} {fastest TRI_T-A-Y-fast0-rise} {fastest TRI_T-A-Y-fast2-fall} {fastest TRI_T-A-Y-fast2-rise} {fastest TRI_T-A-Y-fast4-fall} {fastest TRI_T-A-Y-fast4-rise} {slowest TRI_T-A-Y-fall} {slowest TRI_T-A-Y-rise}}}
 
 test nominal-sides-1 {corner runs round trip through their stage file, a garbled one fails} -body {
     set path [file join $dir sides.tcl]

@@ -1,11 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace import applysigma::paths::error_pct applysigma::paths::misses applysigma::paths::read_chains \
-    applysigma::paths::read_verilog applysigma::paths::walk applysigma::paths::sides applysigma::paths::receivers
+    applysigma::paths::read_verilog applysigma::paths::walk applysigma::paths::sides applysigma::paths::receivers \
+    applysigma::paths::held applysigma::paths::carried_stages
 
 # path comparison
 
 test paths-compare-1 {a path 10.1% off fails and 9.9% passes, above and below} -body {
     list [misses 110.1 100.0] [misses 109.9 100.0] [misses 89.9 100.0] [misses 90.1 100.0]
+} -result {1 0 1 0}
+
+test paths-compare-4 {in the class of 20% a path 20.1% off fails and 19.9% passes, above and below} -body {
+    list [misses 120.1 100.0 20.0] [misses 119.9 100.0 20.0] [misses 79.9 100.0 20.0] [misses 80.1 100.0 20.0]
 } -result {1 0 1 0}
 
 test paths-compare-2 {the error is signed, OpenSTA against ngspice} -body {
@@ -23,7 +28,7 @@ test paths-compare-3 {a garbled or non-positive path delay fails} -body {
 test paths-chains-1 {the committed chains file reads, with its stress chains and the receiver bench} -body {
     set chains [read_chains [file join $::root designs chains.tcl]]
     lmap kind {chain stress receiver} {llength [lsearch -all -index 1 $chains $kind]}
-} -result {6 5 1}
+} -result {6 12 1}
 
 test paths-chains-2 {an unknown option, a missing load, garbled text or no chain fails} -body {
     set result {}
@@ -34,14 +39,22 @@ test paths-chains-2 {an unknown option, a missing load, garbled text or no chain
         "receiver r1 -slew 20 -load 2 -driver u1 -receiver u2"
         "chain c1 -slew 20 -load 2 -senses {u1 both}"
         "chain c1 -slew -5 -load 2"
-        "stress s1 -slew 20 -load 2 -gated {min typ}"
-        "chain c1 -slew 20 -load 2 -gated min"
+        "stress s1 -slew 20 -load 2 -gated min"
+        "chain c1 -slew 20 -load -0.1"
+        "chain c1 -slew 20 -load 2 -case {sa 1 sb}"
+        "chain c1 -slew 20 -load 2 -case {sa 2}"
+        "chain c1 -slew 20 -load 2 -case {in 1}"
     } {
         catch {read_chains [makeFile $text chains.tcl]} message
         lappend result [lindex [split $message :] 0]
     }
     set result
-} -result {paths-4 paths-8 paths-1 paths-9 paths-7 paths-5 paths-46 paths-4}
+} -result {paths-4 paths-8 paths-1 paths-9 paths-7 paths-5 paths-4 paths-49 paths-46 paths-50 paths-50}
+
+test paths-chains-3 {a chain with -case and no end load reads} -body {
+    set chain [lindex [read_chains [makeFile "chain c1 -slew 20 -load 0 -case {sa 1 sb 0}" chains.tcl]] 0]
+    list [dict get $chain load] [dict get $chain case]
+} -result {0 {sa 1 sb 0}}
 
 set three {
 module three (in, sa, sb, sc, sd, out);
@@ -169,6 +182,37 @@ test paths-receivers-2 {a receiver that needs a side port at the other level, or
     list [lindex [split $a :] 0] [lindex [split $b :] 0]
 } -result {paths-44 paths-43}
 
+# side inputs held by -case
+test paths-held-1 {A=1 B=0 puts u2 in its positive sense at the state of its fastest-state group} -body {
+    set design [read_verilog [makeFile $three three.v] three]
+    set chosen [held $design [walk $design $directions in out] $records $infos {} {sa 1 sb 1 sc 0 sd 1} rise]
+    lmap stage [dict get $chosen stages] {list [dict get $stage key] [dict get $stage state]}
+} -result {{NAND2_T-A-Y-fall {B 1}} {FA_T-CI-SN-positive-fast1-fall {A 1 B 0}} {NAND2_T-B-Y-rise {A 1}}}
+
+test paths-held-2 {A=0 B=0 has no group of its own: the default group of the negative sense, at the held state} -body {
+    set design [read_verilog [makeFile $three three.v] three]
+    set chosen [held $design [walk $design $directions in out] $records $infos {} {sa 1 sb 0 sc 0 sd 1} rise]
+    lmap stage [dict get $chosen stages] {list [dict get $stage key] [dict get $stage out_edge] [dict get $stage state]}
+} -result {{NAND2_T-A-Y-fall fall {B 1}} {FA_T-CI-SN-negative-rise rise {A 0 B 0}} {NAND2_T-B-Y-fall fall {A 1}}}
+
+test paths-held-4 {a receiver keeps a port that the case holds, at the case's level} -body {
+    set design [read_verilog [makeFile $four four.v] three]
+    set stages [walk $design $directions in out]
+    set chosen [receivers $design $stages $infos [dict create vector {rb 0 rc 0} stages {}] {rb 0 rc 0}]
+    lsort -stride 2 [dict get $chosen vector]
+} -result {ra 1 rb 0 rc 0}
+
+test paths-held-3 {a side pin off the case, a state that holds the output, or a named sense the state does not give, fails} -body {
+    set design [read_verilog [makeFile $three three.v] three]
+    set stages [walk $design $directions in out]
+    set result {}
+    foreach {senses case} {{} {sa 1 sb 1 sc 0} {} {sa 0 sb 1 sc 0 sd 1} {u2 negative_unate} {sa 1 sb 1 sc 0 sd 1}} {
+        catch {held $design $stages $records $infos $senses $case rise} message
+        lappend result [lindex [split $message :] 0]
+    }
+    set result
+} -result {paths-47 paths-48 paths-51}
+
 test paths-levels-1 {every net before the edge, from the ports through the functions} -body {
     set design [read_verilog [makeFile $four four.v] three]
     lsort -stride 2 [applysigma::paths::Levels $design $infos {in 0 sa 1 sb 1 sc 0 sd 1 ra 1 rb 1 rc 0}]
@@ -179,6 +223,88 @@ test paths-levels-2 {a net that no port reaches fails} -body {
     catch {applysigma::paths::Levels $design $infos {in 0 sb 1 sc 0 sd 1 ra 1 rb 1 rc 0}} message
     lindex [split $message :] 0
 } -result paths-42
+
+# FAx1 stages outside SN's tables
+set carryLib {library (carry_test) {
+  cell (FAx1_T) {
+    pin (A) { direction : input ; capacitance : 0.6 ; rise_capacitance_range (0.5, 0.5); fall_capacitance_range (0.5, 0.5); }
+    pin (B) { direction : input ; capacitance : 0.6 ; rise_capacitance_range (0.5, 0.5); fall_capacitance_range (0.5, 0.5); }
+    pin (CI) { direction : input ; capacitance : 1.0 ; rise_capacitance_range (0.8, 0.8); fall_capacitance_range (0.8, 0.8); }
+    pin (CON) { direction : output ; function : "!((A * B) + (CI * (A + B)))" ; }
+    pin (SN) { direction : output ; function : "!((A ^ B) ^ CI)" ; }
+  }
+}}
+set carryNet {
+module carry1 (in, sa, sb, out);
+  input in, sa, sb;
+  output out;
+  wire c1, o1, o2;
+  FAx1_T u1 (.A(sa), .B(sb), .CI(in), .CON(c1), .SN(out));
+  FAx1_T r1 (.A(sa), .B(sb), .CI(c1), .CON(o1), .SN(o2));
+endmodule
+}
+
+# {instance CON-load table-load} of each stage outside the tables
+proc carried_of {text load} {
+    set library [applysigma::liberty::parse_text $::carryLib]
+    set design [read_verilog [makeFile $text carry1.v] carry1]
+    set stages [walk $design {FAx1_T {A input B input CI input CON output SN output}} in out]
+    lmap stage [carried_stages $library $design $stages $load] {
+        list [dict get $stage instance] [format %.4g [dict get $stage load]] [format %.4g [dict get $stage table]]
+    }
+}
+
+test paths-carried-1 {CON into one CI with SN loaded past one CI is the table's case} -body {
+    carried_of $carryNet 2.0
+} -result {}
+
+test paths-carried-2 {CON into one CI at a lighter SN load, or CON open, is outside the tables} -body {
+    list [carried_of $carryNet 0.5] [carried_of [string map {"  FAx1_T r1" "  // FAx1_T r1"} $carryNet] 2.0]
+} -result {{{u1 1 0.5}} {{u1 0 1}}}
+
+test paths-carried-3 {a CON load 5.1% past the table's is outside, 4.9% is not} -body {
+    list [carried_of $carryNet [expr {1.0 / 1.051}]] [carried_of $carryNet [expr {1.0 / 1.049}]]
+} -result {{{u1 1 0.9515}} {}}
+
+# a sense without its sense group
+set sumLib {library (sum_test) {
+  cell (SUM_T) {
+    pin (S) {
+      direction : output ;
+      timing () {
+        related_pin : "A" ; timing_sense : positive_unate ; when : "(!B * CI)" ;
+        cell_rise (t) { index_1 ("5, 10"); index_2 ("1, 2"); values ("1, 2", "3, 4"); }
+        cell_fall (t) { index_1 ("5, 10"); index_2 ("1, 2"); values ("5, 6", "7, 8"); }
+      }
+      timing () {
+        related_pin : "A" ; timing_sense : positive_unate ; when : "(B * !CI)" ;
+        cell_rise (t) { index_1 ("5, 10"); index_2 ("1, 2"); values ("11, 12", "13, 14"); }
+        cell_fall (t) { index_1 ("5, 10"); index_2 ("1, 2"); values ("15, 16", "17, 18"); }
+      }
+    }
+  }
+}}
+
+test paths-groups-1 {a slowest record whose sense group is not written takes its state's own group, on each edge} -body {
+    set records {
+        {SUM_T-A-S-positive-rise SUM_T A S slowest rise positive_unate {B 1 CI 0} {B 1 CI 0} {(!B * CI) + (B * !CI)}}
+        {SUM_T-A-S-positive-fall SUM_T A S slowest fall positive_unate {B 0 CI 1} {B 0 CI 1} {(!B * CI) + (B * !CI)}}
+        {SUM_T-A-S-positive-fast0-rise SUM_T A S fastest rise positive_unate {B 0 CI 1} {B 0 CI 1} {(!B * CI)}}
+        {SUM_T-A-S-positive-fast0-fall SUM_T A S fastest fall positive_unate {B 0 CI 1} {B 0 CI 1} {(!B * CI)}}
+        {SUM_T-A-S-positive-fast1-rise SUM_T A S fastest rise positive_unate {B 1 CI 0} {B 1 CI 0} {(B * !CI)}}
+        {SUM_T-A-S-positive-fast1-fall SUM_T A S fastest fall positive_unate {B 1 CI 0} {B 1 CI 0} {(B * !CI)}}
+    }
+    set tables [applysigma::paths::group_tables [applysigma::liberty::parse_text $sumLib] $records]
+    list [dict get $tables SUM_T-A-S-positive-rise rise] [dict get $tables SUM_T-A-S-positive-fall fall]
+} -result {{{11.0 12.0} {13.0 14.0}} {{5.0 6.0} {7.0 8.0}}}
+
+test paths-groups-2 {a slowest record with neither its sense group nor its state's group fails} -body {
+    set records {
+        {SUM_T-A-S-positive-rise SUM_T A S slowest rise positive_unate {B 1 CI 1} {B 1 CI 1} {(!B * CI) + (B * !CI)}}
+    }
+    catch {applysigma::paths::group_tables [applysigma::liberty::parse_text $sumLib] $records} message
+    lindex [split $message :] 0
+} -result paths-29
 
 # bench results
 proc bench_log {name text} {
@@ -204,9 +330,9 @@ test paths-reader-2 {a net that starts 10% of the supply off its level fails, in
 } -result {1 paths-45 1 paths-45 0 30.0}
 
 # report
-proc report_case {chain error} {
+proc report_case {chain error {limit 10.0}} {
     set stage [dict create instance u1 cell INV_T pin A output Y out_edge fall state {}]
-    dict create corner tt_0p50v_25c chain $chain type max edge rise kind chain gated 1 missed 0 \
+    dict create corner tt_0p50v_25c chain $chain type max edge rise kind chain limit $limit carried {} missed 0 \
         error $error plain 100.0 simulated 100.0 simulated_stages {{10.0 20.0}} \
         timed [dict create arrival [expr {100.0 + $error}] stages [list [dict create delay 10.0 slew 20.0]]] \
         chosen [dict create stages [list $stage]]
@@ -221,9 +347,17 @@ test paths-report-1 {the stage table is that of the path furthest off, fast or s
     }
 } -result {c1 c1}
 
-test paths-report-2 {a report without a gated path fails} -body {
-    set case [dict replace [report_case c1 1.0] gated 0 kind stress]
-    catch {applysigma::paths::report [list $case] {} test} message
+test paths-report-3 {against their limits, 9% of 10% is nearer than -15% of 20%, in either order} -body {
+    set a [report_case c1 9.0]
+    set b [report_case c2 -15.0 20.0]
+    lmap order [list [list $a $b] [list $b $a]] {
+        regexp -line {^(c\d), max path} [applysigma::paths::report $order {} test] -> worst
+        set worst
+    }
+} -result {c1 c1}
+
+test paths-report-2 {a report without a path fails} -body {
+    catch {applysigma::paths::report {} {} test} message
     lindex [split $message :] 0
 } -result paths-41
 

@@ -50,12 +50,14 @@ proc reference_runs {context info arc edge points} {
     }
 }
 
-# FAx1_R, group (A * B)
+# FAx1_R, group (A * B), with CON loaded as in every SN group
 set cell FAx1_ASAP7_75t_R
 set info [applysigma::nominal::cell_info $cell $corner $build]
 set points {{2560 0.32} {136 0.44}}
 set ramp [dict get $context waveform fall]
-set runs [reference_runs $context $info [dict create related CI output SN side {A 1 B 1}] {rise fall} \
+set ci [applysigma::liberty::attr [applysigma::liberty::find [lindex [applysigma::liberty::parse_file \
+    [file join $::root liberty tt_0p70v_25c $cell.lib]] end] pin CI] capacitance]
+set runs [reference_runs $context $info [dict create related CI output SN side {A 1 B 1} carry [list CON $ci]] {rise fall} \
     [lmap point $points {list {*}$point [expr {[applysigma::deck::ramp_end_ps $ramp [lindex $point 0]] + 2000.0}]}]]
 lassign [written_table [file join $::root liberty tt_0p70v_25c $cell.CI.lib] $cell CI SN "(A * B)" rise_transition] \
     slews loads rows

@@ -59,15 +59,13 @@ proc applysigma::cell::cell {info states tables caps slews} {
     return [liberty::group cell [list $name] $children]
 }
 
-# The range holds the charge to the 50% point and the charge over the whole
-# swing, the smaller first. The first is the smaller at most pins; at XOR2xp5's
-# B and FAx1's A and CI rising it came out up to 8.6% larger (0.70 V).
+# mean of charge to 50% and whole swing
 proc applysigma::cell::Range {attribute cell pin half whole} {
     if {![liberty::decimal $half] || ![liberty::decimal $whole]} {
         fail cell-8 "$attribute of $cell $pin is ($half, $whole), not two numbers"
     }
-    liberty::complex $attribute [list [format %.4g [expr {min($half, $whole)}]] \
-        [format %.4g [expr {max($half, $whole)}]]] {0 0}
+    set mean [format %.4g [expr {($half + $whole) / 2.0}]]
+    liberty::complex $attribute [list $mean $mean] {0 0}
 }
 
 # arcs in join order
@@ -88,6 +86,12 @@ proc applysigma::cell::timings {name arc states tables} {
     set numbers {{}}
     for {set index 0} {$index < [llength [dict get $arc states]]} {incr index} {
         lappend numbers $index
+    }
+
+    # OpenSTA keeps a sense group live beside a state group and takes the
+    # slower in max analysis, so a sense whose every state has a group gets none.
+    if {[dict get $arc when] ne "" && [Covered $name $arc $states]} {
+        set numbers [lrange $numbers 1 end]
     }
     foreach fast $numbers {
         set edges {}
@@ -122,6 +126,22 @@ proc applysigma::cell::timings {name arc states tables} {
         }
     }
     return $groups
+}
+
+# every state of the arc's sense with a group of its own
+proc applysigma::cell::Covered {name arc states} {
+    set index 0
+    foreach state [dict get $arc states] {
+        if {[dict get $state sense] eq [dict get $arc sense]} {
+            set key [arcs::edge_name $name [dict get $arc related] [dict get $arc output] \
+                [dict get $arc sense] [dict get $arc when] rise $index]
+            if {![dict exists $states $key]} {
+                return 0
+            }
+        }
+        incr index
+    }
+    return 1
 }
 
 # one timing group

@@ -6,9 +6,9 @@ namespace eval applysigma::nominal {
     variable probe_ps 20000.0
     # pin-capacitance window past the ramp
     variable pincap_after_ps 2020.0
-    # Outputs whose default group loads another output of the cell: FAx1's
-    # SN carries CON at the smaller of the point's own load and one CI input
-    # of the same cell, CON's load in a ripple-carry chain (case V1).
+    # Outputs whose groups load another output of the cell: FAx1's SN
+    # carries CON at the smaller of the point's own load and one CI input of
+    # the same cell, CON's load in a ripple-carry chain (case V1).
     variable carried {FAx1 {SN {CON CI}}}
 }
 
@@ -124,7 +124,7 @@ proc applysigma::nominal::arc_edges {infos states {caps {}}} {
             foreach quantity {delay transition} {
                 set run [dict create related [dict get $state related] output $output \
                     side [dict get $state $quantity]]
-                if {[dict get $state group] eq "slowest" && [dict exists $carry $output]} {
+                if {[dict exists $carry $output]} {
                     dict set run carry [dict get $carry $output]
                 }
                 lappend runs $run
@@ -285,7 +285,7 @@ proc applysigma::nominal::sides {context infos grid} {
 }
 
 # slowest and fastest states
-# A fastest-state group holds both edges, because OpenSTA drops the default
+# A state group holds both edges, because OpenSTA drops the default
 # group for both edges once a condition holds.
 proc applysigma::nominal::choose {infos sides bound} {
     set records {}
@@ -320,7 +320,7 @@ proc applysigma::nominal::choose {infos sides bound} {
                     [lindex [arcs::slowest $bound [dict get $transitions $outEdge]] 0]]
             }
 
-            # fastest-state groups
+            # fastest state
             set fast {}
             foreach outEdge {rise fall} {
                 set rows [dict get $delays $outEdge]
@@ -342,6 +342,22 @@ proc applysigma::nominal::choose {infos sides bound} {
                     set index [lindex [arcs::fastest $bound $rows] 0]
                     if {$index ni $fast} {
                         lappend fast $index
+                    }
+                }
+            }
+
+            # other states ahead of the default group
+            for {set index 0} {$index < [llength $states]} {incr index} {
+                if {$index in $fast} continue
+                foreach outEdge {rise fall} {
+                    lassign [dict get $slow $outEdge] delay transition
+                    set delayRows [dict get $delays $outEdge]
+                    set transitionRows [dict get $transitions $outEdge]
+                    if {[arcs::faster $bound [lindex $delayRows $delay] [lindex $delayRows $index]] > 1.0
+                            || [arcs::faster $bound [lindex $transitionRows $transition] [lindex $transitionRows $index]] > 1.0} {
+                        if {$index ni $fast} {
+                            lappend fast $index
+                        }
                     }
                 }
             }

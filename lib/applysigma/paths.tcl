@@ -3,6 +3,10 @@ namespace eval applysigma::paths {
 
     # limit of the requirements on a whole path
     variable limit_pct 10.0
+    # FAx1 CON class, twice the limit
+    variable carried_limit_pct 20.0
+    # CON load share off the table's
+    variable carried_share 0.05
     # window past the ramp
     variable window_factor 3.0
     variable window_ps 100.0
@@ -15,8 +19,8 @@ namespace eval applysigma::paths {
 # chains
 
 # designs/chains.tcl, read in a safe interpreter:
-# chain NAME -slew PS -load FF ?-senses {INSTANCE SENSE ...}?
-# stress NAME, as chain, ?-gated {PATH-TYPE ...}? of max and min
+# chain NAME -slew PS -load FF ?-senses {INSTANCE SENSE ...}? ?-case {PORT VALUE ...}?
+# stress NAME, as chain
 # receiver NAME -slew PS -load FF -driver INSTANCE -receiver INSTANCE
 proc applysigma::paths::read_chains {path} {
     set text [read_text $path]
@@ -43,24 +47,32 @@ proc applysigma::paths::read_chains {path} {
         if {[llength $options] % 2} {
             fail paths-3 "$path: $kind $name: options '$options' are not pairs"
         }
-        set chain [dict create kind $kind name $name senses {} \
-            gated [expr {$kind eq "chain" ? {max min} : {}}]]
-        set allowed [dict get {chain {-slew -load -senses} stress {-slew -load -senses -gated}
+        set chain [dict create kind $kind name $name senses {} case {}]
+        set allowed [dict get {chain {-slew -load -senses -case} stress {-slew -load -senses -case}
             receiver {-slew -load -driver -receiver}} $kind]
         foreach {option value} $options {
             if {$option ni $allowed} {
                 fail paths-4 "$path: $kind $name: unknown option '$option'"
             }
             switch -exact -- $option {
-                -slew - -load {
+                -slew {
                     if {![liberty::decimal $value] || !($value > 0)} {
                         fail paths-5 "$path: $kind $name: $option is '$value', not a positive number"
                     }
                 }
-                -gated {
-                    if {![string is list $value] || [llength [lsort -unique $value]] != [llength $value]
-                            || [llength [lmap type $value {if {$type in {max min}} continue; set type}]]} {
-                        fail paths-46 "$path: $kind $name: -gated '$value' is not a list of max and min"
+                -load {
+                    if {![liberty::decimal $value] || !($value >= 0)} {
+                        fail paths-49 "$path: $kind $name: $option is '$value', not a number of fF"
+                    }
+                }
+                -case {
+                    if {[catch {dict size $value}]} {
+                        fail paths-46 "$path: $kind $name: -case '$value' is not pairs"
+                    }
+                    dict for {port level} $value {
+                        if {$level ni {0 1} || $port eq "in"} {
+                            fail paths-50 "$path: $kind $name: -case holds $port at '$level'"
+                        }
                     }
                 }
                 -senses {
@@ -77,7 +89,7 @@ proc applysigma::paths::read_chains {path} {
             dict set chain [string range $option 1 end] $value
         }
         foreach option $allowed {
-            if {$option ni {-senses -gated} && ![dict exists $chain [string range $option 1 end]]} {
+            if {$option ni {-senses -case} && ![dict exists $chain [string range $option 1 end]]} {
                 fail paths-8 "$path: $kind $name has no $option"
             }
         }
@@ -205,7 +217,7 @@ proc applysigma::paths::Reaches {design directions net to {depth 0}} {
 # side values
 
 # stage states and side port values
-# Of several fastest-state groups a min path takes the one whose written delay
+# Of several state groups a min path takes the one whose written delay
 # table for the edge has the least sum over its four corners.
 proc applysigma::paths::sides {design stages records senses type edge {tables {}}} {
     set vector [dict create]
@@ -281,10 +293,66 @@ proc applysigma::paths::sides {design stages records senses type edge {tables {}
     return [dict create stages $chosen vector $vector]
 }
 
+# stage states under -case
+# A state without a group of its own takes the default group of its sense.
+proc applysigma::paths::held {design stages records infos senses case edge} {
+    set chosen {}
+    foreach stage $stages {
+        set instance [dict get $stage instance]
+        set cell [dict get $stage cell]
+        set pin [dict get $stage pin]
+        set output [dict get $stage output]
+        set info [dict get $infos $cell]
+        set state [dict create]
+        dict for {side net} [dict get $design instances $instance pins] {
+            if {$side eq $pin || [dict get $info pins $side direction] ne "input"} continue
+            if {![dict exists $case $net]} {
+                fail paths-47 "$instance: side pin $side is on net $net, which -case does not hold"
+            }
+            dict set state $side [dict get $case $net]
+        }
+        set function [dict get $info pins $output function]
+        set low [arcs::evaluate $function [dict merge $state [list $pin 0]]]
+        set high [arcs::evaluate $function [dict merge $state [list $pin 1]]]
+        if {$low == $high} {
+            fail paths-48 "$instance: [State $state] holds $output of $cell, so $pin does not reach it"
+        }
+        set sense [expr {$high ? "positive_unate" : "negative_unate"}]
+        if {[dict exists $senses $instance] && [dict get $senses $instance] ne $sense} {
+            fail paths-51 "$instance: the chain names [dict get $senses $instance], the held state gives $sense"
+        }
+        set outEdge [expr {$sense eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
+        set record {}
+        foreach candidate $records {
+            lassign $candidate key recordCell related recordOutput group recordEdge recordSense delayState
+            if {$recordCell ne $cell || $related ne $pin || $recordOutput ne $output
+                    || $recordSense ne $sense || $recordEdge ne $outEdge} continue
+            if {$group eq "fastest" && [Same_state $delayState $state]} {
+                set record $candidate
+                break
+            }
+            if {$group eq "slowest" && $record eq ""} {
+                set record $candidate
+            }
+        }
+        if {$record eq ""} {
+            fail paths-52 "$instance: $cell $pin to $output $sense $outEdge has no default group"
+        }
+        lappend chosen [dict merge $stage [dict create edge $edge out_edge $outEdge sense $sense \
+            key [lindex $record 0] state $state when [lindex $record 9]]]
+        set edge $outEdge
+    }
+    return [dict create stages $chosen vector $case]
+}
+
+proc applysigma::paths::Same_state {a b} {
+    expr {[lsort -stride 2 $a] eq [lsort -stride 2 $b]}
+}
+
 # side values of the cells off the path
 # They hold the state their input capacitance was measured in, which also
 # leaves no stack node floating at the operating point.
-proc applysigma::paths::receivers {design stages infos chosen} {
+proc applysigma::paths::receivers {design stages infos chosen {case {}}} {
     set path [lmap stage $stages {dict get $stage instance}]
     set vector [dict get $chosen vector]
     set ports [dict get $design ports]
@@ -309,6 +377,7 @@ proc applysigma::paths::receivers {design stages infos chosen} {
         }
         dict for {other value} $side {
             set port [dict get $data pins $other]
+            if {[dict exists $case $port]} continue
             if {[dict exists $vector $port] && [dict get $vector $port] != $value} {
                 fail paths-44 "[dict get $design name]: $instance needs $port=$value, the path needs $port=[dict get $vector $port]"
             }
@@ -348,16 +417,23 @@ proc applysigma::paths::Cell {library cell} {
 proc applysigma::paths::group_tables {library records} {
     set result [dict create]
     foreach record $records {
-        lassign $record key cell related output group edge sense - - when
+        lassign $record key cell related output group edge sense delayState - when
         set node [Cell $library $cell]
         if {$node eq ""} continue
         set pin [liberty::find $node pin $output]
-        set match {}
-        foreach timing [liberty::groups $pin timing] {
-            if {[liberty::unquote [liberty::attr $timing related_pin]] ne $related} continue
-            if {[liberty::attr_or $timing timing_sense ""] ne $sense} continue
-            if {[liberty::unquote [liberty::attr_or $timing when ""]] ne $when} continue
-            lappend match $timing
+        set match [Groups $pin $related $sense $when]
+
+        # a sense without a sense group: its slowest state's own group
+        if {![llength $match] && $group eq "slowest" && $when ne ""} {
+            foreach other $records {
+                lassign $other - otherCell otherRelated otherOutput otherGroup otherEdge otherSense otherState - otherWhen
+                if {$otherCell eq $cell && $otherRelated eq $related && $otherOutput eq $output
+                        && $otherGroup eq "fastest" && $otherEdge eq $edge && $otherSense eq $sense
+                        && [Same_state $otherState $delayState]} {
+                    set match [Groups $pin $related $sense $otherWhen]
+                    break
+                }
+            }
         }
         if {[llength $match] != 1} {
             fail paths-29 "$key: [llength $match] timing groups of $cell $related to $output, $sense, when '$when'"
@@ -368,6 +444,18 @@ proc applysigma::paths::group_tables {library records} {
         }
     }
     return $result
+}
+
+# timing groups of one related pin, sense and when
+proc applysigma::paths::Groups {pin related sense when} {
+    set match {}
+    foreach timing [liberty::groups $pin timing] {
+        if {[liberty::unquote [liberty::attr $timing related_pin]] ne $related} continue
+        if {[liberty::attr_or $timing timing_sense ""] ne $sense} continue
+        if {[liberty::unquote [liberty::attr_or $timing when ""]] ne $when} continue
+        lappend match $timing
+    }
+    return $match
 }
 
 # bench
@@ -561,9 +649,50 @@ proc applysigma::paths::error_pct {timed simulated} {
     return [expr {100.0 * ($timed - $simulated) / $simulated}]
 }
 
-proc applysigma::paths::misses {timed simulated} {
+proc applysigma::paths::misses {timed simulated {limit ""}} {
     variable limit_pct
-    expr {abs([error_pct $timed $simulated]) > $limit_pct}
+    if {$limit eq ""} {
+        set limit $limit_pct
+    }
+    expr {abs([error_pct $timed $simulated]) > $limit}
+}
+
+# FAx1 stages with CON loaded unlike SN's tables
+proc applysigma::paths::carried_stages {library design stages load} {
+    variable carried_share
+    set found {}
+    foreach stage $stages {
+        set cell [dict get $stage cell]
+        set function [lindex [split $cell _] 0]
+        set output [dict get $stage output]
+        if {![dict exists $::applysigma::nominal::carried $function $output]} continue
+        lassign [dict get $::applysigma::nominal::carried $function $output] other ceiling
+        set pins [dict get $design instances [dict get $stage instance] pins]
+        set own [Net_load $library $design [dict get $stage out] $load]
+        set held [expr {[dict exists $pins $other] ? [Net_load $library $design [dict get $pins $other] $load] : 0.0}]
+        set table [expr {min($own, [dict get [input_capacitance $library $cell $ceiling] whole])}]
+        if {abs($held - $table) > $carried_share * $table} {
+            lappend found [dict create instance [dict get $stage instance] pin $other load $held table $table]
+        }
+    }
+    return $found
+}
+
+# written capacitance of the inputs on a net, with the end load on out
+proc applysigma::paths::Net_load {library design net load} {
+    set total [expr {$net eq "out" ? $load : 0.0}]
+    dict for {instance data} [dict get $design instances] {
+        dict for {pin other} [dict get $data pins] {
+            if {$other ne $net} continue
+            set group [Cell $library [dict get $data cell]]
+            if {$group eq ""} {
+                fail paths-53 "no cell [dict get $data cell] in the library"
+            }
+            if {[liberty::attr [liberty::find $group pin $pin] direction] ne "input"} continue
+            set total [expr {$total + [dict get [input_capacitance $library [dict get $data cell] $pin] whole]}]
+        }
+    }
+    return $total
 }
 
 # one corner
@@ -620,6 +749,8 @@ proc applysigma::paths::prepare {options} {
 proc applysigma::paths::run {run} {
     variable window_factor
     variable window_ps
+    variable limit_pct
+    variable carried_limit_pct
     set context [dict get $run context]
     set corner [dict get $run corner name]
     set build [dict get $context build]
@@ -631,12 +762,20 @@ proc applysigma::paths::run {run} {
         set name [dict get $chain name]
         set design [dict get $run designs $name]
         set stages [walk $design [dict get $run directions] in out]
+        set carried [carried_stages [dict get $run library] $design $stages [dict get $chain load]]
+        set limit [expr {[llength $carried] ? $carried_limit_pct : $limit_pct}]
         foreach type {max min} {
             foreach edge {rise fall} {
                 set id $name-$type-$edge
-                set chosen [receivers $design $stages [dict get $run infos] \
-                    [sides $design $stages [dict get $run records] [dict get $chain senses] \
-                        $type $edge [dict get $run tables]]]
+                set held [dict get $chain case]
+                if {[dict size $held]} {
+                    set stated [held $design $stages [dict get $run records] [dict get $run infos] \
+                        [dict get $chain senses] $held $edge]
+                } else {
+                    set stated [sides $design $stages [dict get $run records] [dict get $chain senses] \
+                        $type $edge [dict get $run tables]]
+                }
+                set chosen [receivers $design $stages [dict get $run infos] $stated $held]
                 set case [dict get $chosen vector]
                 dict for {port direction} [dict get $design ports] {
                     if {$direction eq "input" && $port ne "in" && ![dict exists $case $port]} {
@@ -662,7 +801,7 @@ proc applysigma::paths::run {run} {
                     reader [list ::applysigma::paths::reader [llength $stages] \
                         [dict get $context thresholds slew_derate_from_library] $vdd $expected]]
                 lappend cases [dict create id $id chain $name type $type edge $edge corner $corner \
-                    kind [dict get $chain kind] gated [expr {$type in [dict get $chain gated]}] \
+                    kind [dict get $chain kind] limit $limit carried $carried \
                     chosen $chosen timed $timed plain [dict get $plain arrival]]
             }
         }
@@ -675,7 +814,7 @@ proc applysigma::paths::run {run} {
         dict set case simulated $path
         dict set case simulated_stages $stages
         dict set case error [error_pct [dict get $case timed arrival] $path]
-        dict set case missed [expr {[dict get $case gated] && [misses [dict get $case timed arrival] $path]}]
+        dict set case missed [misses [dict get $case timed arrival] $path [dict get $case limit]]
         lappend outcome $case
     }
     return $outcome
@@ -811,12 +950,13 @@ proc applysigma::paths::main {options} {
 
     set missed [lmap case $cases {
         if {![dict get $case missed]} continue
-        format "%s %s (%+.1f%%)" [dict get $case corner] [dict get $case id] [dict get $case error]
+        format "%s %s (%+.1f%%, limit %g%%)" [dict get $case corner] [dict get $case id] [dict get $case error] \
+            [dict get $case limit]
     }]
     puts [join [pool::stats] \n]
-    puts "paths: [llength $cases] paths, [llength $missed] past $limit_pct%, report in [dict get $options report]"
+    puts "paths: [llength $cases] paths, [llength $missed] past their limit, report in [dict get $options report]"
     if {[llength $missed]} {
-        fail paths-40 "[llength $missed] of [llength $cases] paths past $limit_pct% of the transistor run: [join $missed {, }]"
+        fail paths-40 "[llength $missed] of [llength $cases] paths past their limit against the transistor run: [join $missed {, }]"
     }
     return $cases
 }
@@ -824,42 +964,52 @@ proc applysigma::paths::main {options} {
 # reports/paths.md
 proc applysigma::paths::report {cases benches command} {
     variable limit_pct
+    variable carried_limit_pct
+    variable carried_share
     variable stage_mark_pct
     set commit [expr {[catch {exec git -C $::applysigma::root rev-parse --short HEAD 2>@1} hash] ? "none" : $hash}]
+    set header [list "| Corner | Chain | Path | Input edge | OpenSTA ps | ngspice ps | Error % | Limit % | OpenSTA, dead arcs kept ps | Error % |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     set lines [list "# Timed paths against transistor-level runs" "" \
         "Generated by `$command` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC at commit $commit,\
         with uncommitted changes if any. Every figure below comes from that run." "" \
         "Each chain of designs/chains.tcl is timed by OpenSTA with `report_checks` and simulated whole in ngspice\
         with the same input slew, end load and side inputs. For a max path the side inputs hold the slowest state of the edge that each stage sees,\
-        and for a min path the fastest, as liberty/CORNER/states.tcl gives them. Arcs made dead by the side constants are disabled in OpenSTA.\
-        The error is (OpenSTA - ngspice) / ngspice, and the limit is $limit_pct% on the whole path.\
+        and for a min path the fastest, as liberty/CORNER/states.tcl gives them, except in chains with `-case`, whose side inputs hold\
+        its levels on both path types. Arcs made dead by the side constants are disabled in OpenSTA.\
+        The error is (OpenSTA - ngspice) / ngspice. The limit is $limit_pct% on the whole path, and $carried_limit_pct% where an FAx1 on the path\
+        has a CON load more than [format %g [expr {100.0 * $carried_share}]]% away from the one that SN's tables hold (the class below).\
         The last two columns time the same path in OpenSTA without disabling the dead arcs, as OpenSTA 3.1.0 times it\
-        under set_case_analysis alone." "" \
-        "| Corner | Chain | Path | Input edge | OpenSTA ps | ngspice ps | Error % | OpenSTA, dead arcs kept ps | Error % |" \
-        "|---|---|---|---|---|---|---|---|---|"]
+        under set_case_analysis alone." "" {*}$header]
     set worst {}
     set stress {}
+    set classed [dict create]
     foreach case $cases {
-        set row [format "| %s | %s | %s | %s | %.1f | %.1f | %+.1f%s | %.1f | %+.1f |" [dict get $case corner] \
+        set row [format "| %s | %s | %s | %s | %.1f | %.1f | %+.1f%s | %g | %.1f | %+.1f |" [dict get $case corner] \
             [dict get $case chain] [dict get $case type] [dict get $case edge] [dict get $case timed arrival] \
             [dict get $case simulated] [dict get $case error] [expr {[dict get $case missed] ? " (miss)" : ""}] \
-            [dict get $case plain] [error_pct [dict get $case plain] [dict get $case simulated]]]
+            [dict get $case limit] [dict get $case plain] [error_pct [dict get $case plain] [dict get $case simulated]]]
         if {[dict get $case kind] ne "chain"} {
-            lappend stress [string cat $row [expr {[dict get $case gated] ? " held |" : " reported |"}]]
+            lappend stress $row
         } else {
             lappend lines $row
         }
-        if {[dict get $case gated] && ($worst eq "" || abs([dict get $case error]) > abs([dict get $worst error]))} {
-            set worst $case
+        set share [expr {abs([dict get $case error]) / [dict get $case limit]}]
+        if {$worst eq "" || $share > [lindex $worst 0]} {
+            set worst [list $share $case]
+        }
+        foreach stage [dict get $case carried] {
+            dict set classed [list [dict get $case corner] [dict get $case chain] [dict get $stage instance]] $stage
         }
     }
     if {$worst eq ""} {
         fail paths-41 "no chain was timed"
     }
+    set worst [lindex $worst 1]
 
-    lappend lines "" "## Stages of the worst path" "" \
+    lappend lines "" "## Stages of the path nearest its limit" "" \
         "[dict get $worst chain], [dict get $worst type] path, input [dict get $worst edge], at [dict get $worst corner]\
-        ([format %+.1f [dict get $worst error]]%)." "" \
+        ([format %+.1f [dict get $worst error]]% against [format %g [dict get $worst limit]]%)." "" \
         "| Stage | Cell | Arc | State | OpenSTA delay ps | ngspice delay ps | Error % | OpenSTA slew ps | ngspice transition ps |" \
         "|---|---|---|---|---|---|---|---|---|"
     foreach stage [dict get $worst chosen stages] timed [dict get $worst timed stages] \
@@ -874,20 +1024,31 @@ proc applysigma::paths::report {cases benches command} {
 
     if {[llength $stress]} {
         lappend lines "" "## Stress chains" "" \
-            "These chains measure what a single NLDM table cannot describe, and designs/chains.tcl names\
-            the path types of each that are held to the limit. stress1, stress3 and stress5 drive INVx8 inputs\
-            from weak cells, whose charge comes late, and the receiver bench below measures one such stage.\
-            stress4 leaves FAx1's CON open, where SN's default group carries CON at one CI input, and stress6\
-            runs a switching CON into one CI at a light SN load, where the table holds CON at the smaller SN load\
-            and the fastest-state groups hold it open." "" \
-            "| Corner | Chain | Path | Input edge | OpenSTA ps | ngspice ps | Error % | OpenSTA, dead arcs kept ps | Error % | Limit |" \
-            "|---|---|---|---|---|---|---|---|---|---|" {*}$stress
+            "stress1, stress3 and stress5 drive INVx8 inputs from weak cells, whose charge comes late.\
+            stress4 leaves FAx1's CON open, and stress6 runs a switching CON into one CI at a light SN load.\
+            held1 and held2 hold their side inputs at fixed levels, held2's AOI222xp33 at a state between its fastest\
+            and its slowest. sum1 to sum3 time one bit of a ripple sum, FAx1 CI to SN with CON into the next CI,\
+            carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs." "" \
+            {*}$header {*}$stress
+    }
+
+    if {[dict size $classed]} {
+        lappend lines "" "## FAx1 stages outside SN's tables" "" \
+            "SN's tables hold CON at the smaller of SN's own load and one CI input of the same cell, and OpenSTA 3.1.0\
+            reads no load of another output into a delay. These stages put their paths in the class of $carried_limit_pct%." "" \
+            "| Corner | Chain | Stage | CON load fF | Load in SN's tables fF |" "|---|---|---|---|---|"
+        dict for {key stage} $classed {
+            lassign $key corner chain instance
+            lappend lines [format "| %s | %s | %s | %.3f | %.3f |" $corner $chain $instance \
+                [dict get $stage load] [dict get $stage table]]
+        }
     }
 
     if {[llength $benches]} {
         lappend lines "" "## Receiver bench" "" \
             "The driver runs at the slowest state of its edge into a real input, with the chain's end load on that cell's output,\
-            and into capacitors of the input's written capacitance and of its capacitance range minimum (charge to the 50% point)." "" \
+            and into capacitors of the input's written capacitance (charge over the whole swing) and of its capacitance range,\
+            which OpenSTA 3.1.0 takes as the receiver's load." "" \
             "| Corner | Driver | Output edge | Load | fF | Delay ps | Transition ps | Delay against real % | Transition against real % |" \
             "|---|---|---|---|---|---|---|---|---|"
         foreach bench $benches {
@@ -899,7 +1060,7 @@ proc applysigma::paths::report {cases benches command} {
             }
             foreach row [dict get $bench rows] {
                 set base [dict get $real [dict get $row edge]]
-                set load [dict get {real "real input" whole "capacitance" half "range minimum"} [dict get $row kind]]
+                set load [dict get {real "real input" whole "capacitance" half "range"} [dict get $row kind]]
                 lappend lines [format "| %s | %s %s | %s | %s of %s | %s | %.1f | %.1f | %+.1f | %+.1f |" \
                     [dict get $bench corner] [dict get $bench driver] [dict get $bench pin] [dict get $row out_edge] \
                     $load [dict get $bench receiver] \

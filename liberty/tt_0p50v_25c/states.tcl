@@ -18,30 +18,114 @@ state AOI222xp33_ASAP7_75t_R-A1-Y-rise AOI222xp33_ASAP7_75t_R A1 Y slowest rise 
 state AOI222xp33_ASAP7_75t_R-A1-Y-fall AOI222xp33_ASAP7_75t_R A1 Y slowest fall negative_unate {B1 1 C1 1 C2 0 B2 0 A2 1} {B1 1 C1 1 C2 0 B2 0 A2 1} {}
 state AOI222xp33_ASAP7_75t_R-A1-Y-fast0-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 0 C1 0 C2 0 B2 0 A2 1} {B1 0 C1 0 C2 0 B2 0 A2 1} {(!B1 * !C1 * !C2 * !B2 * A2)}
 state AOI222xp33_ASAP7_75t_R-A1-Y-fast0-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 0 C1 0 C2 0 B2 0 A2 1} {B1 0 C1 0 C2 0 B2 0 A2 1} {(!B1 * !C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast1-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 0 C1 0 C2 0 B2 1 A2 1} {B1 0 C1 0 C2 0 B2 1 A2 1} {(!B1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast1-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 0 C1 0 C2 0 B2 1 A2 1} {B1 0 C1 0 C2 0 B2 1 A2 1} {(!B1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast2-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 0 C1 0 C2 1 B2 0 A2 1} {B1 0 C1 0 C2 1 B2 0 A2 1} {(!B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast2-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 0 C1 0 C2 1 B2 0 A2 1} {B1 0 C1 0 C2 1 B2 0 A2 1} {(!B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast3-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 0 C1 0 C2 1 B2 1 A2 1} {B1 0 C1 0 C2 1 B2 1 A2 1} {(!B1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast3-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 0 C1 0 C2 1 B2 1 A2 1} {B1 0 C1 0 C2 1 B2 1 A2 1} {(!B1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast4-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 0 C1 1 C2 0 B2 0 A2 1} {B1 0 C1 1 C2 0 B2 0 A2 1} {(!B1 * C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast4-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 0 C1 1 C2 0 B2 0 A2 1} {B1 0 C1 1 C2 0 B2 0 A2 1} {(!B1 * C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast5-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 0 C1 1 C2 0 B2 1 A2 1} {B1 0 C1 1 C2 0 B2 1 A2 1} {(!B1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast5-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 0 C1 1 C2 0 B2 1 A2 1} {B1 0 C1 1 C2 0 B2 1 A2 1} {(!B1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast6-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 1 C1 0 C2 0 B2 0 A2 1} {B1 1 C1 0 C2 0 B2 0 A2 1} {(B1 * !C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast6-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 1 C1 0 C2 0 B2 0 A2 1} {B1 1 C1 0 C2 0 B2 0 A2 1} {(B1 * !C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast7-rise AOI222xp33_ASAP7_75t_R A1 Y fastest rise negative_unate {B1 1 C1 0 C2 1 B2 0 A2 1} {B1 1 C1 0 C2 1 B2 0 A2 1} {(B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-A1-Y-fast7-fall AOI222xp33_ASAP7_75t_R A1 Y fastest fall negative_unate {B1 1 C1 0 C2 1 B2 0 A2 1} {B1 1 C1 0 C2 1 B2 0 A2 1} {(B1 * !C1 * C2 * !B2 * A2)}
 state AOI222xp33_ASAP7_75t_R-B1-Y-rise AOI222xp33_ASAP7_75t_R B1 Y slowest rise negative_unate {A1 1 C1 1 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-B1-Y-fall AOI222xp33_ASAP7_75t_R B1 Y slowest fall negative_unate {A1 0 C1 1 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-B1-Y-fast0-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 0 C1 0 C2 0 B2 1 A2 0} {(!A1 * !C1 * !C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-B1-Y-fast0-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 0 C1 0 C2 0 B2 1 A2 0} {(!A1 * !C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast1-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 0 C1 0 C2 0 B2 1 A2 1} {A1 0 C1 0 C2 0 B2 1 A2 1} {(!A1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast1-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 1} {A1 0 C1 0 C2 0 B2 1 A2 1} {(!A1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast2-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 0 C1 0 C2 1 B2 1 A2 0} {A1 0 C1 0 C2 1 B2 1 A2 0} {(!A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast2-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 0 C1 0 C2 1 B2 1 A2 0} {A1 0 C1 0 C2 1 B2 1 A2 0} {(!A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast3-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 0 C1 0 C2 1 B2 1 A2 1} {A1 0 C1 0 C2 1 B2 1 A2 1} {(!A1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast3-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 0 C1 0 C2 1 B2 1 A2 1} {A1 0 C1 0 C2 1 B2 1 A2 1} {(!A1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast4-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 0 C1 1 C2 0 B2 1 A2 0} {A1 0 C1 1 C2 0 B2 1 A2 0} {(!A1 * C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast4-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 0 C1 1 C2 0 B2 1 A2 0} {A1 0 C1 1 C2 0 B2 1 A2 0} {(!A1 * C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast5-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 0 C1 1 C2 0 B2 1 A2 1} {A1 0 C1 1 C2 0 B2 1 A2 1} {(!A1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast5-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 0 C1 1 C2 0 B2 1 A2 1} {A1 0 C1 1 C2 0 B2 1 A2 1} {(!A1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast6-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 1 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 0 C2 0 B2 1 A2 0} {(A1 * !C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast6-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 1 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 0 C2 0 B2 1 A2 0} {(A1 * !C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast7-rise AOI222xp33_ASAP7_75t_R B1 Y fastest rise negative_unate {A1 1 C1 0 C2 1 B2 1 A2 0} {A1 1 C1 0 C2 1 B2 1 A2 0} {(A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B1-Y-fast7-fall AOI222xp33_ASAP7_75t_R B1 Y fastest fall negative_unate {A1 1 C1 0 C2 1 B2 1 A2 0} {A1 1 C1 0 C2 1 B2 1 A2 0} {(A1 * !C1 * C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-C1-Y-rise AOI222xp33_ASAP7_75t_R C1 Y slowest rise negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-C1-Y-fall AOI222xp33_ASAP7_75t_R C1 Y slowest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-C1-Y-fast0-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 0 B1 0 C2 1 B2 0 A2 0} {(!A1 * !B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-C1-Y-fast0-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 0 B1 0 C2 1 B2 0 A2 0} {(!A1 * !B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-C1-Y-fast3-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 1 A2 1} {A1 0 B1 0 C2 1 B2 1 A2 1} {(!A1 * !B1 * C2 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_R-C1-Y-fast3-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 1 A2 1} {A1 0 B1 0 C2 1 B2 1 A2 1} {(!A1 * !B1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast1-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 0 A2 1} {A1 0 B1 0 C2 1 B2 0 A2 1} {(!A1 * !B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast1-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 1} {A1 0 B1 0 C2 1 B2 0 A2 1} {(!A1 * !B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast2-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 1 A2 0} {A1 0 B1 0 C2 1 B2 1 A2 0} {(!A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast2-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 1 A2 0} {A1 0 B1 0 C2 1 B2 1 A2 0} {(!A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast4-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 0 B1 1 C2 1 B2 0 A2 0} {A1 0 B1 1 C2 1 B2 0 A2 0} {(!A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast4-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 0 B1 1 C2 1 B2 0 A2 0} {A1 0 B1 1 C2 1 B2 0 A2 0} {(!A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast5-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 0 B1 1 C2 1 B2 0 A2 1} {A1 0 B1 1 C2 1 B2 0 A2 1} {(!A1 * B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast5-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 0 B1 1 C2 1 B2 0 A2 1} {A1 0 B1 1 C2 1 B2 0 A2 1} {(!A1 * B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast6-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 1 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 0 C2 1 B2 0 A2 0} {(A1 * !B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast6-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 1 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 0 C2 1 B2 0 A2 0} {(A1 * !B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast7-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 1 B1 0 C2 1 B2 1 A2 0} {A1 1 B1 0 C2 1 B2 1 A2 0} {(A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast7-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 1 B1 0 C2 1 B2 1 A2 0} {A1 1 B1 0 C2 1 B2 1 A2 0} {(A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast8-rise AOI222xp33_ASAP7_75t_R C1 Y fastest rise negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {(A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C1-Y-fast8-fall AOI222xp33_ASAP7_75t_R C1 Y fastest fall negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {(A1 * B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-C2-Y-rise AOI222xp33_ASAP7_75t_R C2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-C2-Y-fall AOI222xp33_ASAP7_75t_R C2 Y slowest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-C2-Y-fast0-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 0 B1 0 C1 1 B2 0 A2 0} {(!A1 * !B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-C2-Y-fast0-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 0 B1 0 C1 1 B2 0 A2 0} {(!A1 * !B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-C2-Y-fast3-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 1 A2 1} {A1 0 B1 0 C1 1 B2 1 A2 1} {(!A1 * !B1 * C1 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_R-C2-Y-fast3-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 1 A2 1} {A1 0 B1 0 C1 1 B2 1 A2 1} {(!A1 * !B1 * C1 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast1-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 0 A2 1} {A1 0 B1 0 C1 1 B2 0 A2 1} {(!A1 * !B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast1-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 1} {A1 0 B1 0 C1 1 B2 0 A2 1} {(!A1 * !B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast2-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 1 A2 0} {A1 0 B1 0 C1 1 B2 1 A2 0} {(!A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast2-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 1 A2 0} {A1 0 B1 0 C1 1 B2 1 A2 0} {(!A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast4-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 B2 0 A2 0} {A1 0 B1 1 C1 1 B2 0 A2 0} {(!A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast4-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 B2 0 A2 0} {A1 0 B1 1 C1 1 B2 0 A2 0} {(!A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast5-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 B2 0 A2 1} {A1 0 B1 1 C1 1 B2 0 A2 1} {(!A1 * B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast5-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 B2 0 A2 1} {A1 0 B1 1 C1 1 B2 0 A2 1} {(!A1 * B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast6-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 0 C1 1 B2 0 A2 0} {(A1 * !B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast6-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 0 C1 1 B2 0 A2 0} {(A1 * !B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast7-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 B2 1 A2 0} {A1 1 B1 0 C1 1 B2 1 A2 0} {(A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast7-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 B2 1 A2 0} {A1 1 B1 0 C1 1 B2 1 A2 0} {(A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast8-rise AOI222xp33_ASAP7_75t_R C2 Y fastest rise negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {(A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-C2-Y-fast8-fall AOI222xp33_ASAP7_75t_R C2 Y fastest fall negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {(A1 * B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-B2-Y-rise AOI222xp33_ASAP7_75t_R B2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-B2-Y-fall AOI222xp33_ASAP7_75t_R B2 Y slowest fall negative_unate {A1 0 B1 1 C1 1 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_R-B2-Y-fast0-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 0 B1 1 C1 0 C2 0 A2 0} {(!A1 * B1 * !C1 * !C2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-B2-Y-fast0-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 0 B1 1 C1 0 C2 0 A2 0} {(!A1 * B1 * !C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast1-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 0 A2 1} {A1 0 B1 1 C1 0 C2 0 A2 1} {(!A1 * B1 * !C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast1-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 1} {A1 0 B1 1 C1 0 C2 0 A2 1} {(!A1 * B1 * !C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast2-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 1 A2 0} {A1 0 B1 1 C1 0 C2 1 A2 0} {(!A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast2-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 1 A2 0} {A1 0 B1 1 C1 0 C2 1 A2 0} {(!A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast3-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 1 A2 1} {A1 0 B1 1 C1 0 C2 1 A2 1} {(!A1 * B1 * !C1 * C2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast3-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 1 A2 1} {A1 0 B1 1 C1 0 C2 1 A2 1} {(!A1 * B1 * !C1 * C2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast4-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 C2 0 A2 0} {A1 0 B1 1 C1 1 C2 0 A2 0} {(!A1 * B1 * C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast4-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 C2 0 A2 0} {A1 0 B1 1 C1 1 C2 0 A2 0} {(!A1 * B1 * C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast5-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 C2 0 A2 1} {A1 0 B1 1 C1 1 C2 0 A2 1} {(!A1 * B1 * C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast5-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 C2 0 A2 1} {A1 0 B1 1 C1 1 C2 0 A2 1} {(!A1 * B1 * C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast6-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 0 C2 0 A2 0} {(A1 * B1 * !C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast6-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 0 C2 0 A2 0} {(A1 * B1 * !C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast7-rise AOI222xp33_ASAP7_75t_R B2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 1 A2 0} {A1 1 B1 1 C1 0 C2 1 A2 0} {(A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_R-B2-Y-fast7-fall AOI222xp33_ASAP7_75t_R B2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 1 A2 0} {A1 1 B1 1 C1 0 C2 1 A2 0} {(A1 * B1 * !C1 * C2 * !A2)}
 state AOI222xp33_ASAP7_75t_R-A2-Y-rise AOI222xp33_ASAP7_75t_R A2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {}
 state AOI222xp33_ASAP7_75t_R-A2-Y-fall AOI222xp33_ASAP7_75t_R A2 Y slowest fall negative_unate {A1 1 B1 1 C1 1 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {}
 state AOI222xp33_ASAP7_75t_R-A2-Y-fast0-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 0 C1 0 C2 0 B2 0} {(A1 * !B1 * !C1 * !C2 * !B2)}
 state AOI222xp33_ASAP7_75t_R-A2-Y-fast0-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 0 C1 0 C2 0 B2 0} {(A1 * !B1 * !C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast1-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 0 B2 1} {A1 1 B1 0 C1 0 C2 0 B2 1} {(A1 * !B1 * !C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast1-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 1} {A1 1 B1 0 C1 0 C2 0 B2 1} {(A1 * !B1 * !C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast2-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 1 B2 0} {A1 1 B1 0 C1 0 C2 1 B2 0} {(A1 * !B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast2-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 1 B2 0} {A1 1 B1 0 C1 0 C2 1 B2 0} {(A1 * !B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast3-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 1 B2 1} {A1 1 B1 0 C1 0 C2 1 B2 1} {(A1 * !B1 * !C1 * C2 * B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast3-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 1 B2 1} {A1 1 B1 0 C1 0 C2 1 B2 1} {(A1 * !B1 * !C1 * C2 * B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast4-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 C2 0 B2 0} {A1 1 B1 0 C1 1 C2 0 B2 0} {(A1 * !B1 * C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast4-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 C2 0 B2 0} {A1 1 B1 0 C1 1 C2 0 B2 0} {(A1 * !B1 * C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast5-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 C2 0 B2 1} {A1 1 B1 0 C1 1 C2 0 B2 1} {(A1 * !B1 * C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast5-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 C2 0 B2 1} {A1 1 B1 0 C1 1 C2 0 B2 1} {(A1 * !B1 * C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast6-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 0 C2 0 B2 0} {(A1 * B1 * !C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast6-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 0 C2 0 B2 0} {(A1 * B1 * !C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast7-rise AOI222xp33_ASAP7_75t_R A2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 1 B2 0} {A1 1 B1 1 C1 0 C2 1 B2 0} {(A1 * B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_R-A2-Y-fast7-fall AOI222xp33_ASAP7_75t_R A2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 1 B2 0} {A1 1 B1 1 C1 0 C2 1 B2 0} {(A1 * B1 * !C1 * C2 * !B2)}
 state XOR2xp5_ASAP7_75t_R-A-Y-positive-rise XOR2xp5_ASAP7_75t_R A Y slowest rise positive_unate {B 0} {B 0} (!B)
 state XOR2xp5_ASAP7_75t_R-A-Y-positive-fall XOR2xp5_ASAP7_75t_R A Y slowest fall positive_unate {B 0} {B 0} (!B)
 state XOR2xp5_ASAP7_75t_R-A-Y-negative-rise XOR2xp5_ASAP7_75t_R A Y slowest rise negative_unate {B 1} {B 1} (B)
@@ -122,36 +206,112 @@ state AOI222xp33_ASAP7_75t_L-A1-Y-fast0-rise AOI222xp33_ASAP7_75t_L A1 Y fastest
 state AOI222xp33_ASAP7_75t_L-A1-Y-fast0-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 0 C1 0 C2 0 B2 0 A2 1} {B1 0 C1 0 C2 0 B2 0 A2 1} {(!B1 * !C1 * !C2 * !B2 * A2)}
 state AOI222xp33_ASAP7_75t_L-A1-Y-fast3-rise AOI222xp33_ASAP7_75t_L A1 Y fastest rise negative_unate {B1 0 C1 0 C2 1 B2 1 A2 1} {B1 0 C1 0 C2 1 B2 1 A2 1} {(!B1 * !C1 * C2 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_L-A1-Y-fast3-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 0 C1 0 C2 1 B2 1 A2 1} {B1 0 C1 0 C2 1 B2 1 A2 1} {(!B1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast1-rise AOI222xp33_ASAP7_75t_L A1 Y fastest rise negative_unate {B1 0 C1 0 C2 0 B2 1 A2 1} {B1 0 C1 0 C2 0 B2 1 A2 1} {(!B1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast1-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 0 C1 0 C2 0 B2 1 A2 1} {B1 0 C1 0 C2 0 B2 1 A2 1} {(!B1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast2-rise AOI222xp33_ASAP7_75t_L A1 Y fastest rise negative_unate {B1 0 C1 0 C2 1 B2 0 A2 1} {B1 0 C1 0 C2 1 B2 0 A2 1} {(!B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast2-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 0 C1 0 C2 1 B2 0 A2 1} {B1 0 C1 0 C2 1 B2 0 A2 1} {(!B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast4-rise AOI222xp33_ASAP7_75t_L A1 Y fastest rise negative_unate {B1 0 C1 1 C2 0 B2 0 A2 1} {B1 0 C1 1 C2 0 B2 0 A2 1} {(!B1 * C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast4-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 0 C1 1 C2 0 B2 0 A2 1} {B1 0 C1 1 C2 0 B2 0 A2 1} {(!B1 * C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast5-rise AOI222xp33_ASAP7_75t_L A1 Y fastest rise negative_unate {B1 0 C1 1 C2 0 B2 1 A2 1} {B1 0 C1 1 C2 0 B2 1 A2 1} {(!B1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast5-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 0 C1 1 C2 0 B2 1 A2 1} {B1 0 C1 1 C2 0 B2 1 A2 1} {(!B1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast6-rise AOI222xp33_ASAP7_75t_L A1 Y fastest rise negative_unate {B1 1 C1 0 C2 0 B2 0 A2 1} {B1 1 C1 0 C2 0 B2 0 A2 1} {(B1 * !C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast6-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 1 C1 0 C2 0 B2 0 A2 1} {B1 1 C1 0 C2 0 B2 0 A2 1} {(B1 * !C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast7-rise AOI222xp33_ASAP7_75t_L A1 Y fastest rise negative_unate {B1 1 C1 0 C2 1 B2 0 A2 1} {B1 1 C1 0 C2 1 B2 0 A2 1} {(B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-A1-Y-fast7-fall AOI222xp33_ASAP7_75t_L A1 Y fastest fall negative_unate {B1 1 C1 0 C2 1 B2 0 A2 1} {B1 1 C1 0 C2 1 B2 0 A2 1} {(B1 * !C1 * C2 * !B2 * A2)}
 state AOI222xp33_ASAP7_75t_L-B1-Y-rise AOI222xp33_ASAP7_75t_L B1 Y slowest rise negative_unate {A1 1 C1 1 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-B1-Y-fall AOI222xp33_ASAP7_75t_L B1 Y slowest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-B1-Y-fast0-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 0 C1 0 C2 0 B2 1 A2 0} {(!A1 * !C1 * !C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-B1-Y-fast0-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 0 C1 0 C2 0 B2 1 A2 0} {(!A1 * !C1 * !C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-B1-Y-fast3-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 0 C1 0 C2 1 B2 1 A2 1} {A1 0 C1 0 C2 1 B2 1 A2 1} {(!A1 * !C1 * C2 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_L-B1-Y-fast3-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 0 C1 0 C2 1 B2 1 A2 1} {A1 0 C1 0 C2 1 B2 1 A2 1} {(!A1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast1-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 0 C1 0 C2 0 B2 1 A2 1} {A1 0 C1 0 C2 0 B2 1 A2 1} {(!A1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast1-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 1} {A1 0 C1 0 C2 0 B2 1 A2 1} {(!A1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast2-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 0 C1 0 C2 1 B2 1 A2 0} {A1 0 C1 0 C2 1 B2 1 A2 0} {(!A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast2-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 0 C1 0 C2 1 B2 1 A2 0} {A1 0 C1 0 C2 1 B2 1 A2 0} {(!A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast4-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 0 C1 1 C2 0 B2 1 A2 0} {A1 0 C1 1 C2 0 B2 1 A2 0} {(!A1 * C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast4-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 0 C1 1 C2 0 B2 1 A2 0} {A1 0 C1 1 C2 0 B2 1 A2 0} {(!A1 * C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast5-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 0 C1 1 C2 0 B2 1 A2 1} {A1 0 C1 1 C2 0 B2 1 A2 1} {(!A1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast5-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 0 C1 1 C2 0 B2 1 A2 1} {A1 0 C1 1 C2 0 B2 1 A2 1} {(!A1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast6-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 1 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 0 C2 0 B2 1 A2 0} {(A1 * !C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast6-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 1 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 0 C2 0 B2 1 A2 0} {(A1 * !C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast7-rise AOI222xp33_ASAP7_75t_L B1 Y fastest rise negative_unate {A1 1 C1 0 C2 1 B2 1 A2 0} {A1 1 C1 0 C2 1 B2 1 A2 0} {(A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B1-Y-fast7-fall AOI222xp33_ASAP7_75t_L B1 Y fastest fall negative_unate {A1 1 C1 0 C2 1 B2 1 A2 0} {A1 1 C1 0 C2 1 B2 1 A2 0} {(A1 * !C1 * C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-C1-Y-rise AOI222xp33_ASAP7_75t_L C1 Y slowest rise negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-C1-Y-fall AOI222xp33_ASAP7_75t_L C1 Y slowest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-C1-Y-fast0-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 0 B1 0 C2 1 B2 0 A2 0} {(!A1 * !B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-C1-Y-fast0-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 0 B1 0 C2 1 B2 0 A2 0} {(!A1 * !B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-C1-Y-fast3-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 1 A2 1} {A1 0 B1 0 C2 1 B2 1 A2 1} {(!A1 * !B1 * C2 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_L-C1-Y-fast3-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 1 A2 1} {A1 0 B1 0 C2 1 B2 1 A2 1} {(!A1 * !B1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast1-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 0 A2 1} {A1 0 B1 0 C2 1 B2 0 A2 1} {(!A1 * !B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast1-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 1} {A1 0 B1 0 C2 1 B2 0 A2 1} {(!A1 * !B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast2-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 1 A2 0} {A1 0 B1 0 C2 1 B2 1 A2 0} {(!A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast2-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 1 A2 0} {A1 0 B1 0 C2 1 B2 1 A2 0} {(!A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast4-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 0 B1 1 C2 1 B2 0 A2 0} {A1 0 B1 1 C2 1 B2 0 A2 0} {(!A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast4-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 0 B1 1 C2 1 B2 0 A2 0} {A1 0 B1 1 C2 1 B2 0 A2 0} {(!A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast5-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 0 B1 1 C2 1 B2 0 A2 1} {A1 0 B1 1 C2 1 B2 0 A2 1} {(!A1 * B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast5-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 0 B1 1 C2 1 B2 0 A2 1} {A1 0 B1 1 C2 1 B2 0 A2 1} {(!A1 * B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast6-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 1 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 0 C2 1 B2 0 A2 0} {(A1 * !B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast6-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 1 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 0 C2 1 B2 0 A2 0} {(A1 * !B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast7-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 1 B1 0 C2 1 B2 1 A2 0} {A1 1 B1 0 C2 1 B2 1 A2 0} {(A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast7-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 1 B1 0 C2 1 B2 1 A2 0} {A1 1 B1 0 C2 1 B2 1 A2 0} {(A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast8-rise AOI222xp33_ASAP7_75t_L C1 Y fastest rise negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {(A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C1-Y-fast8-fall AOI222xp33_ASAP7_75t_L C1 Y fastest fall negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {(A1 * B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-C2-Y-rise AOI222xp33_ASAP7_75t_L C2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-C2-Y-fall AOI222xp33_ASAP7_75t_L C2 Y slowest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-C2-Y-fast0-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 0 B1 0 C1 1 B2 0 A2 0} {(!A1 * !B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-C2-Y-fast0-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 0 B1 0 C1 1 B2 0 A2 0} {(!A1 * !B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-C2-Y-fast3-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 1 A2 1} {A1 0 B1 0 C1 1 B2 1 A2 1} {(!A1 * !B1 * C1 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_L-C2-Y-fast3-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 1 A2 1} {A1 0 B1 0 C1 1 B2 1 A2 1} {(!A1 * !B1 * C1 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast1-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 0 A2 1} {A1 0 B1 0 C1 1 B2 0 A2 1} {(!A1 * !B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast1-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 1} {A1 0 B1 0 C1 1 B2 0 A2 1} {(!A1 * !B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast2-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 1 A2 0} {A1 0 B1 0 C1 1 B2 1 A2 0} {(!A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast2-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 1 A2 0} {A1 0 B1 0 C1 1 B2 1 A2 0} {(!A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast4-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 B2 0 A2 0} {A1 0 B1 1 C1 1 B2 0 A2 0} {(!A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast4-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 B2 0 A2 0} {A1 0 B1 1 C1 1 B2 0 A2 0} {(!A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast5-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 B2 0 A2 1} {A1 0 B1 1 C1 1 B2 0 A2 1} {(!A1 * B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast5-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 B2 0 A2 1} {A1 0 B1 1 C1 1 B2 0 A2 1} {(!A1 * B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast6-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 0 C1 1 B2 0 A2 0} {(A1 * !B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast6-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 0 C1 1 B2 0 A2 0} {(A1 * !B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast7-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 B2 1 A2 0} {A1 1 B1 0 C1 1 B2 1 A2 0} {(A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast7-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 B2 1 A2 0} {A1 1 B1 0 C1 1 B2 1 A2 0} {(A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast8-rise AOI222xp33_ASAP7_75t_L C2 Y fastest rise negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {(A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-C2-Y-fast8-fall AOI222xp33_ASAP7_75t_L C2 Y fastest fall negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {(A1 * B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-B2-Y-rise AOI222xp33_ASAP7_75t_L B2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-B2-Y-fall AOI222xp33_ASAP7_75t_L B2 Y slowest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_L-B2-Y-fast0-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 0 B1 1 C1 0 C2 0 A2 0} {(!A1 * B1 * !C1 * !C2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-B2-Y-fast0-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 0 B1 1 C1 0 C2 0 A2 0} {(!A1 * B1 * !C1 * !C2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-B2-Y-fast3-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 1 A2 1} {A1 0 B1 1 C1 0 C2 1 A2 1} {(!A1 * B1 * !C1 * C2 * A2)}
 state AOI222xp33_ASAP7_75t_L-B2-Y-fast3-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 1 A2 1} {A1 0 B1 1 C1 0 C2 1 A2 1} {(!A1 * B1 * !C1 * C2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast1-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 0 A2 1} {A1 0 B1 1 C1 0 C2 0 A2 1} {(!A1 * B1 * !C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast1-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 1} {A1 0 B1 1 C1 0 C2 0 A2 1} {(!A1 * B1 * !C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast2-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 1 A2 0} {A1 0 B1 1 C1 0 C2 1 A2 0} {(!A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast2-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 1 A2 0} {A1 0 B1 1 C1 0 C2 1 A2 0} {(!A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast4-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 C2 0 A2 0} {A1 0 B1 1 C1 1 C2 0 A2 0} {(!A1 * B1 * C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast4-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 C2 0 A2 0} {A1 0 B1 1 C1 1 C2 0 A2 0} {(!A1 * B1 * C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast5-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 C2 0 A2 1} {A1 0 B1 1 C1 1 C2 0 A2 1} {(!A1 * B1 * C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast5-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 C2 0 A2 1} {A1 0 B1 1 C1 1 C2 0 A2 1} {(!A1 * B1 * C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast6-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 0 C2 0 A2 0} {(A1 * B1 * !C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast6-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 0 C2 0 A2 0} {(A1 * B1 * !C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast7-rise AOI222xp33_ASAP7_75t_L B2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 1 A2 0} {A1 1 B1 1 C1 0 C2 1 A2 0} {(A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_L-B2-Y-fast7-fall AOI222xp33_ASAP7_75t_L B2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 1 A2 0} {A1 1 B1 1 C1 0 C2 1 A2 0} {(A1 * B1 * !C1 * C2 * !A2)}
 state AOI222xp33_ASAP7_75t_L-A2-Y-rise AOI222xp33_ASAP7_75t_L A2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {}
 state AOI222xp33_ASAP7_75t_L-A2-Y-fall AOI222xp33_ASAP7_75t_L A2 Y slowest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {}
 state AOI222xp33_ASAP7_75t_L-A2-Y-fast0-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 0 C1 0 C2 0 B2 0} {(A1 * !B1 * !C1 * !C2 * !B2)}
 state AOI222xp33_ASAP7_75t_L-A2-Y-fast0-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 0 C1 0 C2 0 B2 0} {(A1 * !B1 * !C1 * !C2 * !B2)}
 state AOI222xp33_ASAP7_75t_L-A2-Y-fast3-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 1 B2 1} {A1 1 B1 0 C1 0 C2 1 B2 1} {(A1 * !B1 * !C1 * C2 * B2)}
 state AOI222xp33_ASAP7_75t_L-A2-Y-fast3-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 1 B2 1} {A1 1 B1 0 C1 0 C2 1 B2 1} {(A1 * !B1 * !C1 * C2 * B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast1-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 0 B2 1} {A1 1 B1 0 C1 0 C2 0 B2 1} {(A1 * !B1 * !C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast1-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 1} {A1 1 B1 0 C1 0 C2 0 B2 1} {(A1 * !B1 * !C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast2-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 1 B2 0} {A1 1 B1 0 C1 0 C2 1 B2 0} {(A1 * !B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast2-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 1 B2 0} {A1 1 B1 0 C1 0 C2 1 B2 0} {(A1 * !B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast4-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 C2 0 B2 0} {A1 1 B1 0 C1 1 C2 0 B2 0} {(A1 * !B1 * C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast4-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 C2 0 B2 0} {A1 1 B1 0 C1 1 C2 0 B2 0} {(A1 * !B1 * C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast5-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 C2 0 B2 1} {A1 1 B1 0 C1 1 C2 0 B2 1} {(A1 * !B1 * C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast5-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 C2 0 B2 1} {A1 1 B1 0 C1 1 C2 0 B2 1} {(A1 * !B1 * C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast6-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 0 C2 0 B2 0} {(A1 * B1 * !C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast6-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 0 C2 0 B2 0} {(A1 * B1 * !C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast7-rise AOI222xp33_ASAP7_75t_L A2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 1 B2 0} {A1 1 B1 1 C1 0 C2 1 B2 0} {(A1 * B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_L-A2-Y-fast7-fall AOI222xp33_ASAP7_75t_L A2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 1 B2 0} {A1 1 B1 1 C1 0 C2 1 B2 0} {(A1 * B1 * !C1 * C2 * !B2)}
 state XOR2xp5_ASAP7_75t_L-A-Y-positive-rise XOR2xp5_ASAP7_75t_L A Y slowest rise positive_unate {B 0} {B 0} (!B)
 state XOR2xp5_ASAP7_75t_L-A-Y-positive-fall XOR2xp5_ASAP7_75t_L A Y slowest fall positive_unate {B 0} {B 0} (!B)
 state XOR2xp5_ASAP7_75t_L-A-Y-negative-rise XOR2xp5_ASAP7_75t_L A Y slowest rise negative_unate {B 1} {B 1} (B)
@@ -226,36 +386,120 @@ state AOI222xp33_ASAP7_75t_SL-A1-Y-fast0-rise AOI222xp33_ASAP7_75t_SL A1 Y faste
 state AOI222xp33_ASAP7_75t_SL-A1-Y-fast0-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 0 C1 0 C2 0 B2 0 A2 1} {B1 0 C1 0 C2 0 B2 0 A2 1} {(!B1 * !C1 * !C2 * !B2 * A2)}
 state AOI222xp33_ASAP7_75t_SL-A1-Y-fast3-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 0 C1 0 C2 1 B2 1 A2 1} {B1 0 C1 0 C2 1 B2 1 A2 1} {(!B1 * !C1 * C2 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_SL-A1-Y-fast3-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 0 C1 0 C2 1 B2 1 A2 1} {B1 0 C1 0 C2 1 B2 1 A2 1} {(!B1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast1-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 0 C1 0 C2 0 B2 1 A2 1} {B1 0 C1 0 C2 0 B2 1 A2 1} {(!B1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast1-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 0 C1 0 C2 0 B2 1 A2 1} {B1 0 C1 0 C2 0 B2 1 A2 1} {(!B1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast2-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 0 C1 0 C2 1 B2 0 A2 1} {B1 0 C1 0 C2 1 B2 0 A2 1} {(!B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast2-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 0 C1 0 C2 1 B2 0 A2 1} {B1 0 C1 0 C2 1 B2 0 A2 1} {(!B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast4-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 0 C1 1 C2 0 B2 0 A2 1} {B1 0 C1 1 C2 0 B2 0 A2 1} {(!B1 * C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast4-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 0 C1 1 C2 0 B2 0 A2 1} {B1 0 C1 1 C2 0 B2 0 A2 1} {(!B1 * C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast5-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 0 C1 1 C2 0 B2 1 A2 1} {B1 0 C1 1 C2 0 B2 1 A2 1} {(!B1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast5-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 0 C1 1 C2 0 B2 1 A2 1} {B1 0 C1 1 C2 0 B2 1 A2 1} {(!B1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast6-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 1 C1 0 C2 0 B2 0 A2 1} {B1 1 C1 0 C2 0 B2 0 A2 1} {(B1 * !C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast6-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 1 C1 0 C2 0 B2 0 A2 1} {B1 1 C1 0 C2 0 B2 0 A2 1} {(B1 * !C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast7-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 1 C1 0 C2 1 B2 0 A2 1} {B1 1 C1 0 C2 1 B2 0 A2 1} {(B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast7-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 1 C1 0 C2 1 B2 0 A2 1} {B1 1 C1 0 C2 1 B2 0 A2 1} {(B1 * !C1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast8-rise AOI222xp33_ASAP7_75t_SL A1 Y fastest rise negative_unate {B1 1 C1 1 C2 0 B2 0 A2 1} {B1 1 C1 1 C2 0 B2 0 A2 1} {(B1 * C1 * !C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-A1-Y-fast8-fall AOI222xp33_ASAP7_75t_SL A1 Y fastest fall negative_unate {B1 1 C1 1 C2 0 B2 0 A2 1} {B1 1 C1 1 C2 0 B2 0 A2 1} {(B1 * C1 * !C2 * !B2 * A2)}
 state AOI222xp33_ASAP7_75t_SL-B1-Y-rise AOI222xp33_ASAP7_75t_SL B1 Y slowest rise negative_unate {A1 1 C1 1 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-B1-Y-fall AOI222xp33_ASAP7_75t_SL B1 Y slowest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-B1-Y-fast0-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 0 C1 0 C2 0 B2 1 A2 0} {(!A1 * !C1 * !C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-B1-Y-fast0-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 0} {A1 0 C1 0 C2 0 B2 1 A2 0} {(!A1 * !C1 * !C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-B1-Y-fast3-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 0 C1 0 C2 1 B2 1 A2 1} {A1 0 C1 0 C2 1 B2 1 A2 1} {(!A1 * !C1 * C2 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_SL-B1-Y-fast3-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 0 C1 0 C2 1 B2 1 A2 1} {A1 0 C1 0 C2 1 B2 1 A2 1} {(!A1 * !C1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast1-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 0 C1 0 C2 0 B2 1 A2 1} {A1 0 C1 0 C2 0 B2 1 A2 1} {(!A1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast1-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 0 C1 0 C2 0 B2 1 A2 1} {A1 0 C1 0 C2 0 B2 1 A2 1} {(!A1 * !C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast2-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 0 C1 0 C2 1 B2 1 A2 0} {A1 0 C1 0 C2 1 B2 1 A2 0} {(!A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast2-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 0 C1 0 C2 1 B2 1 A2 0} {A1 0 C1 0 C2 1 B2 1 A2 0} {(!A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast4-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 0 C1 1 C2 0 B2 1 A2 0} {A1 0 C1 1 C2 0 B2 1 A2 0} {(!A1 * C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast4-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 0 C1 1 C2 0 B2 1 A2 0} {A1 0 C1 1 C2 0 B2 1 A2 0} {(!A1 * C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast5-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 0 C1 1 C2 0 B2 1 A2 1} {A1 0 C1 1 C2 0 B2 1 A2 1} {(!A1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast5-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 0 C1 1 C2 0 B2 1 A2 1} {A1 0 C1 1 C2 0 B2 1 A2 1} {(!A1 * C1 * !C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast6-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 1 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 0 C2 0 B2 1 A2 0} {(A1 * !C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast6-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 1 C1 0 C2 0 B2 1 A2 0} {A1 1 C1 0 C2 0 B2 1 A2 0} {(A1 * !C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast7-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 1 C1 0 C2 1 B2 1 A2 0} {A1 1 C1 0 C2 1 B2 1 A2 0} {(A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast7-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 1 C1 0 C2 1 B2 1 A2 0} {A1 1 C1 0 C2 1 B2 1 A2 0} {(A1 * !C1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast8-rise AOI222xp33_ASAP7_75t_SL B1 Y fastest rise negative_unate {A1 1 C1 1 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {(A1 * C1 * !C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B1-Y-fast8-fall AOI222xp33_ASAP7_75t_SL B1 Y fastest fall negative_unate {A1 1 C1 1 C2 0 B2 1 A2 0} {A1 1 C1 1 C2 0 B2 1 A2 0} {(A1 * C1 * !C2 * B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-C1-Y-rise AOI222xp33_ASAP7_75t_SL C1 Y slowest rise negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-C1-Y-fall AOI222xp33_ASAP7_75t_SL C1 Y slowest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-C1-Y-fast0-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 0 B1 0 C2 1 B2 0 A2 0} {(!A1 * !B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-C1-Y-fast0-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 0} {A1 0 B1 0 C2 1 B2 0 A2 0} {(!A1 * !B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-C1-Y-fast3-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 1 A2 1} {A1 0 B1 0 C2 1 B2 1 A2 1} {(!A1 * !B1 * C2 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_SL-C1-Y-fast3-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 1 A2 1} {A1 0 B1 0 C2 1 B2 1 A2 1} {(!A1 * !B1 * C2 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast1-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 0 A2 1} {A1 0 B1 0 C2 1 B2 0 A2 1} {(!A1 * !B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast1-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 0 A2 1} {A1 0 B1 0 C2 1 B2 0 A2 1} {(!A1 * !B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast2-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 0 B1 0 C2 1 B2 1 A2 0} {A1 0 B1 0 C2 1 B2 1 A2 0} {(!A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast2-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 0 B1 0 C2 1 B2 1 A2 0} {A1 0 B1 0 C2 1 B2 1 A2 0} {(!A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast4-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 0 B1 1 C2 1 B2 0 A2 0} {A1 0 B1 1 C2 1 B2 0 A2 0} {(!A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast4-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 0 B1 1 C2 1 B2 0 A2 0} {A1 0 B1 1 C2 1 B2 0 A2 0} {(!A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast5-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 0 B1 1 C2 1 B2 0 A2 1} {A1 0 B1 1 C2 1 B2 0 A2 1} {(!A1 * B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast5-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 0 B1 1 C2 1 B2 0 A2 1} {A1 0 B1 1 C2 1 B2 0 A2 1} {(!A1 * B1 * C2 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast6-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 1 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 0 C2 1 B2 0 A2 0} {(A1 * !B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast6-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 1 B1 0 C2 1 B2 0 A2 0} {A1 1 B1 0 C2 1 B2 0 A2 0} {(A1 * !B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast7-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 1 B1 0 C2 1 B2 1 A2 0} {A1 1 B1 0 C2 1 B2 1 A2 0} {(A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast7-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 1 B1 0 C2 1 B2 1 A2 0} {A1 1 B1 0 C2 1 B2 1 A2 0} {(A1 * !B1 * C2 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast8-rise AOI222xp33_ASAP7_75t_SL C1 Y fastest rise negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {(A1 * B1 * C2 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C1-Y-fast8-fall AOI222xp33_ASAP7_75t_SL C1 Y fastest fall negative_unate {A1 1 B1 1 C2 1 B2 0 A2 0} {A1 1 B1 1 C2 1 B2 0 A2 0} {(A1 * B1 * C2 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-C2-Y-rise AOI222xp33_ASAP7_75t_SL C2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-C2-Y-fall AOI222xp33_ASAP7_75t_SL C2 Y slowest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-C2-Y-fast0-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 0 B1 0 C1 1 B2 0 A2 0} {(!A1 * !B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-C2-Y-fast0-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 0} {A1 0 B1 0 C1 1 B2 0 A2 0} {(!A1 * !B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-C2-Y-fast3-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 1 A2 1} {A1 0 B1 0 C1 1 B2 1 A2 1} {(!A1 * !B1 * C1 * B2 * A2)}
 state AOI222xp33_ASAP7_75t_SL-C2-Y-fast3-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 1 A2 1} {A1 0 B1 0 C1 1 B2 1 A2 1} {(!A1 * !B1 * C1 * B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast1-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 0 A2 1} {A1 0 B1 0 C1 1 B2 0 A2 1} {(!A1 * !B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast1-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 0 A2 1} {A1 0 B1 0 C1 1 B2 0 A2 1} {(!A1 * !B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast2-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 0 B1 0 C1 1 B2 1 A2 0} {A1 0 B1 0 C1 1 B2 1 A2 0} {(!A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast2-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 0 B1 0 C1 1 B2 1 A2 0} {A1 0 B1 0 C1 1 B2 1 A2 0} {(!A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast4-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 B2 0 A2 0} {A1 0 B1 1 C1 1 B2 0 A2 0} {(!A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast4-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 B2 0 A2 0} {A1 0 B1 1 C1 1 B2 0 A2 0} {(!A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast5-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 B2 0 A2 1} {A1 0 B1 1 C1 1 B2 0 A2 1} {(!A1 * B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast5-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 B2 0 A2 1} {A1 0 B1 1 C1 1 B2 0 A2 1} {(!A1 * B1 * C1 * !B2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast6-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 0 C1 1 B2 0 A2 0} {(A1 * !B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast6-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 B2 0 A2 0} {A1 1 B1 0 C1 1 B2 0 A2 0} {(A1 * !B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast7-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 B2 1 A2 0} {A1 1 B1 0 C1 1 B2 1 A2 0} {(A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast7-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 B2 1 A2 0} {A1 1 B1 0 C1 1 B2 1 A2 0} {(A1 * !B1 * C1 * B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast8-rise AOI222xp33_ASAP7_75t_SL C2 Y fastest rise negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {(A1 * B1 * C1 * !B2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-C2-Y-fast8-fall AOI222xp33_ASAP7_75t_SL C2 Y fastest fall negative_unate {A1 1 B1 1 C1 1 B2 0 A2 0} {A1 1 B1 1 C1 1 B2 0 A2 0} {(A1 * B1 * C1 * !B2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-B2-Y-rise AOI222xp33_ASAP7_75t_SL B2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-B2-Y-fall AOI222xp33_ASAP7_75t_SL B2 Y slowest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {}
 state AOI222xp33_ASAP7_75t_SL-B2-Y-fast0-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 0 B1 1 C1 0 C2 0 A2 0} {(!A1 * B1 * !C1 * !C2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-B2-Y-fast0-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 0} {A1 0 B1 1 C1 0 C2 0 A2 0} {(!A1 * B1 * !C1 * !C2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-B2-Y-fast3-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 1 A2 1} {A1 0 B1 1 C1 0 C2 1 A2 1} {(!A1 * B1 * !C1 * C2 * A2)}
 state AOI222xp33_ASAP7_75t_SL-B2-Y-fast3-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 1 A2 1} {A1 0 B1 1 C1 0 C2 1 A2 1} {(!A1 * B1 * !C1 * C2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast1-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 0 A2 1} {A1 0 B1 1 C1 0 C2 0 A2 1} {(!A1 * B1 * !C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast1-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 0 A2 1} {A1 0 B1 1 C1 0 C2 0 A2 1} {(!A1 * B1 * !C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast2-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 0 B1 1 C1 0 C2 1 A2 0} {A1 0 B1 1 C1 0 C2 1 A2 0} {(!A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast2-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 0 B1 1 C1 0 C2 1 A2 0} {A1 0 B1 1 C1 0 C2 1 A2 0} {(!A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast4-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 C2 0 A2 0} {A1 0 B1 1 C1 1 C2 0 A2 0} {(!A1 * B1 * C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast4-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 C2 0 A2 0} {A1 0 B1 1 C1 1 C2 0 A2 0} {(!A1 * B1 * C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast5-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 0 B1 1 C1 1 C2 0 A2 1} {A1 0 B1 1 C1 1 C2 0 A2 1} {(!A1 * B1 * C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast5-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 0 B1 1 C1 1 C2 0 A2 1} {A1 0 B1 1 C1 1 C2 0 A2 1} {(!A1 * B1 * C1 * !C2 * A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast6-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 0 C2 0 A2 0} {(A1 * B1 * !C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast6-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 0 A2 0} {A1 1 B1 1 C1 0 C2 0 A2 0} {(A1 * B1 * !C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast7-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 1 A2 0} {A1 1 B1 1 C1 0 C2 1 A2 0} {(A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast7-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 1 A2 0} {A1 1 B1 1 C1 0 C2 1 A2 0} {(A1 * B1 * !C1 * C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast8-rise AOI222xp33_ASAP7_75t_SL B2 Y fastest rise negative_unate {A1 1 B1 1 C1 1 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {(A1 * B1 * C1 * !C2 * !A2)}
+state AOI222xp33_ASAP7_75t_SL-B2-Y-fast8-fall AOI222xp33_ASAP7_75t_SL B2 Y fastest fall negative_unate {A1 1 B1 1 C1 1 C2 0 A2 0} {A1 1 B1 1 C1 1 C2 0 A2 0} {(A1 * B1 * C1 * !C2 * !A2)}
 state AOI222xp33_ASAP7_75t_SL-A2-Y-rise AOI222xp33_ASAP7_75t_SL A2 Y slowest rise negative_unate {A1 1 B1 1 C1 1 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {}
 state AOI222xp33_ASAP7_75t_SL-A2-Y-fall AOI222xp33_ASAP7_75t_SL A2 Y slowest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {}
 state AOI222xp33_ASAP7_75t_SL-A2-Y-fast0-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 0 C1 0 C2 0 B2 0} {(A1 * !B1 * !C1 * !C2 * !B2)}
 state AOI222xp33_ASAP7_75t_SL-A2-Y-fast0-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 0} {A1 1 B1 0 C1 0 C2 0 B2 0} {(A1 * !B1 * !C1 * !C2 * !B2)}
 state AOI222xp33_ASAP7_75t_SL-A2-Y-fast3-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 1 B2 1} {A1 1 B1 0 C1 0 C2 1 B2 1} {(A1 * !B1 * !C1 * C2 * B2)}
 state AOI222xp33_ASAP7_75t_SL-A2-Y-fast3-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 1 B2 1} {A1 1 B1 0 C1 0 C2 1 B2 1} {(A1 * !B1 * !C1 * C2 * B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast1-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 0 B2 1} {A1 1 B1 0 C1 0 C2 0 B2 1} {(A1 * !B1 * !C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast1-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 0 B2 1} {A1 1 B1 0 C1 0 C2 0 B2 1} {(A1 * !B1 * !C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast2-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 0 C1 0 C2 1 B2 0} {A1 1 B1 0 C1 0 C2 1 B2 0} {(A1 * !B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast2-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 0 C1 0 C2 1 B2 0} {A1 1 B1 0 C1 0 C2 1 B2 0} {(A1 * !B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast4-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 C2 0 B2 0} {A1 1 B1 0 C1 1 C2 0 B2 0} {(A1 * !B1 * C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast4-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 C2 0 B2 0} {A1 1 B1 0 C1 1 C2 0 B2 0} {(A1 * !B1 * C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast5-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 0 C1 1 C2 0 B2 1} {A1 1 B1 0 C1 1 C2 0 B2 1} {(A1 * !B1 * C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast5-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 0 C1 1 C2 0 B2 1} {A1 1 B1 0 C1 1 C2 0 B2 1} {(A1 * !B1 * C1 * !C2 * B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast6-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 0 C2 0 B2 0} {(A1 * B1 * !C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast6-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 0 B2 0} {A1 1 B1 1 C1 0 C2 0 B2 0} {(A1 * B1 * !C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast7-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 1 C1 0 C2 1 B2 0} {A1 1 B1 1 C1 0 C2 1 B2 0} {(A1 * B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast7-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 1 C1 0 C2 1 B2 0} {A1 1 B1 1 C1 0 C2 1 B2 0} {(A1 * B1 * !C1 * C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast8-rise AOI222xp33_ASAP7_75t_SL A2 Y fastest rise negative_unate {A1 1 B1 1 C1 1 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {(A1 * B1 * C1 * !C2 * !B2)}
+state AOI222xp33_ASAP7_75t_SL-A2-Y-fast8-fall AOI222xp33_ASAP7_75t_SL A2 Y fastest fall negative_unate {A1 1 B1 1 C1 1 C2 0 B2 0} {A1 1 B1 1 C1 1 C2 0 B2 0} {(A1 * B1 * C1 * !C2 * !B2)}
 state XOR2xp5_ASAP7_75t_SL-A-Y-positive-rise XOR2xp5_ASAP7_75t_SL A Y slowest rise positive_unate {B 0} {B 0} (!B)
 state XOR2xp5_ASAP7_75t_SL-A-Y-positive-fall XOR2xp5_ASAP7_75t_SL A Y slowest fall positive_unate {B 0} {B 0} (!B)
 state XOR2xp5_ASAP7_75t_SL-A-Y-negative-rise XOR2xp5_ASAP7_75t_SL A Y slowest rise negative_unate {B 1} {B 1} (B)

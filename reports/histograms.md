@@ -5,14 +5,14 @@ The figures are those of signoff 1.6c in build/signoff/asap7, whose verdict was 
 
 | Source | Corner | Flavour | Entries | Median (%) | Median abs (%) | P90 abs (%) | Largest abs (%) |
 |---|---|---|---|---|---|---|---|
-| kit | tt_0p70v_25c | R | 10402 | 3.382 | 3.940 | 11.591 | 65.423 |
-| kit | tt_0p70v_25c | L | 10444 | 2.487 | 3.005 | 14.584 | 525.813 |
-| kit | tt_0p70v_25c | SL | 11116 | 1.422 | 2.487 | 16.174 | 2425.941 |
-| ngspice | tt_0p50v_25c | R | 408 | -0.175 | 0.344 | 2.235 | 24.587 |
-| ngspice | tt_0p50v_25c | L | 416 | -0.196 | 0.423 | 2.223 | 49.882 |
-| ngspice | tt_0p50v_25c | SL | 424 | -0.170 | 0.352 | 1.825 | 69.539 |
-| ngspice | tt_0p70v_25c | R | 424 | -0.155 | 0.373 | 2.196 | 38.116 |
-| ngspice | tt_0p70v_25c | L | 416 | -0.188 | 0.357 | 1.920 | 46.725 |
-| ngspice | tt_0p70v_25c | SL | 432 | -0.102 | 0.297 | 1.815 | 41.669 |
+| kit | tt_0p70v_25c | R | 16870 | 3.462 | 3.618 | 7.564 | 63.548 |
+| kit | tt_0p70v_25c | L | 17794 | 2.654 | 2.815 | 7.960 | 525.813 |
+| kit | tt_0p70v_25c | SL | 18606 | 1.868 | 2.280 | 7.890 | 2425.941 |
+| ngspice | tt_0p50v_25c | R | 696 | -0.182 | 0.314 | 2.153 | 27.557 |
+| ngspice | tt_0p50v_25c | L | 680 | -0.210 | 0.406 | 2.296 | 42.164 |
+| ngspice | tt_0p50v_25c | SL | 720 | -0.195 | 0.359 | 1.821 | 59.449 |
+| ngspice | tt_0p70v_25c | R | 688 | -0.177 | 0.330 | 2.142 | 37.761 |
+| ngspice | tt_0p70v_25c | L | 712 | -0.208 | 0.336 | 1.748 | 46.725 |
+| ngspice | tt_0p70v_25c | SL | 720 | -0.092 | 0.247 | 1.686 | 323.259 |
 
 Corners with no reference file from signoff: tt_0p50v_25c.

@@ -13,7 +13,7 @@ stress stress1 -slew 20 -load 2.88 -senses {u5 positive_unate}
 stress stress3 -slew 20 -load 2.88 -senses {u5 positive_unate}
 stress stress5 -slew 20 -load 2.88 -senses {u4 positive_unate}
 
-# FAx1 CON open or into one CI
+# FAx1 CON loads
 stress stress4 -slew 20 -load 2.88 -senses {u4 positive_unate}
 stress stress6 -slew 20 -load 2.88 -senses {u4 positive_unate}
 

@@ -59,7 +59,7 @@ test cell-5 {each sense of a non-unate arc is a group with its condition and its
     }
 } -result {{negative_unate (B) (B) {11.0 12.0 13.0}} {positive_unate (!B) (~B) {1.0 2.0 3.0}}}
 
-# a sense of two states, each with a state group
+# two-state sense
 proc sum_groups {keys} {
     set arc [dict create related A output S sense positive_unate when "(!B * CI) + (B * !CI)" states [list \
         [dict create side {B 0 CI 1} sense positive_unate] [dict create side {B 1 CI 0} sense positive_unate]]]

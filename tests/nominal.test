@@ -125,7 +125,7 @@ test nominal-states-3 {every state of an arc edge is a run, each with the input 
     dict map {name item} [state_edges [list $xor $carry]] {lindex $item 2}
 } -result {XOR-A-Y-positive-rise-s0 {rise rise} XOR-A-Y-positive-fall-s0 {fall fall} XOR-A-Y-negative-rise-s0 {rise fall} XOR-A-Y-negative-fall-s0 {fall rise} CARRY-A-Y-rise-s0 {rise fall} CARRY-A-Y-fall-s0 {fall rise} CARRY-A-Y-rise-s1 {rise fall} CARRY-A-Y-fall-s1 {fall rise}}
 
-# a full adder whose SN groups carry CON at CI's capacitance
+# adder with carried CON
 proc adder {cell} {
     dict create cell $cell \
         pins {A {direction input} B {direction input} CI {direction input}
@@ -346,7 +346,7 @@ test nominal-choose-11 {a transition far below the written groups' adds its stat
         [dict keys [dict get $choice leads]]
 } -result {{CARRY-A-Y-rise CARRY-A-Y-fall CARRY-A-Y-fast0-rise CARRY-A-Y-fast0-fall} {0.00 0.00 0.00 0.00} {}}
 
-# five states of one arc, alike at every corner
+# five states, one arc
 # s4 at 95.1 ps runs 4.9 ps (5.2%) and s3 at 96 ps 4.0 ps (4.2%) ahead of 100 ps
 proc choice_of {delays} {
     set states [lmap side {{B 0 C 0 D 0} {B 1 C 0 D 0} {B 0 C 1 D 0} {B 1 C 1 D 0} {B 0 C 0 D 1}} {

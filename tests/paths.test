@@ -224,7 +224,7 @@ test paths-levels-2 {a net that no port reaches fails} -body {
     lindex [split $message :] 0
 } -result paths-42
 
-# FAx1 stages outside SN's tables
+# FAx1 stages off the tables
 set carryLib {library (carry_test) {
   cell (FAx1_T) {
     pin (A) { direction : input ; capacitance : 0.6 ; rise_capacitance_range (0.5, 0.5); fall_capacitance_range (0.5, 0.5); }

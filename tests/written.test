@@ -50,7 +50,7 @@ proc reference_runs {context info arc edge points} {
     }
 }
 
-# FAx1_R, group (A * B), with CON loaded as in every SN group
+# FAx1_R, group (A * B)
 set cell FAx1_ASAP7_75t_R
 set info [applysigma::nominal::cell_info $cell $corner $build]
 set points {{2560 0.32} {136 0.44}}

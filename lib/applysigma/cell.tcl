@@ -59,7 +59,7 @@ proc applysigma::cell::cell {info states tables caps slews} {
     return [liberty::group cell [list $name] $children]
 }
 
-# mean of charge to 50% and whole swing
+# range at the mean
 proc applysigma::cell::Range {attribute cell pin half whole} {
     if {![liberty::decimal $half] || ![liberty::decimal $whole]} {
         fail cell-8 "$attribute of $cell $pin is ($half, $whole), not two numbers"
@@ -128,7 +128,7 @@ proc applysigma::cell::timings {name arc states tables} {
     return $groups
 }
 
-# every state of the arc's sense with a group of its own
+# sense fully grouped
 proc applysigma::cell::Covered {name arc states} {
     set index 0
     foreach state [dict get $arc states] {

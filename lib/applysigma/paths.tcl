@@ -3,9 +3,9 @@ namespace eval applysigma::paths {
 
     # limit of the requirements on a whole path
     variable limit_pct 10.0
-    # FAx1 CON class, twice the limit
+    # FAx1 CON class
     variable carried_limit_pct 20.0
-    # CON load share off the table's
+    # CON load tolerance
     variable carried_share 0.05
     # window past the ramp
     variable window_factor 3.0
@@ -247,7 +247,7 @@ proc applysigma::paths::sides {design stages records senses type edge {tables {}
                 fail paths-23 "$instance: the chain names [dict get $senses $instance], the arc is $sense"
             }
         }
-        set outEdge [expr {$sense eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
+        set outEdge [Out_edge $sense $edge]
         set candidates [lmap record $arc {
             if {[lindex $record 6] ne $sense || [lindex $record 5] ne $outEdge} continue
             set record
@@ -321,19 +321,15 @@ proc applysigma::paths::held {design stages records infos senses case edge} {
         if {[dict exists $senses $instance] && [dict get $senses $instance] ne $sense} {
             fail paths-51 "$instance: the chain names [dict get $senses $instance], the held state gives $sense"
         }
-        set outEdge [expr {$sense eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
-        set record {}
-        foreach candidate $records {
-            lassign $candidate key recordCell related recordOutput group recordEdge recordSense delayState
-            if {$recordCell ne $cell || $related ne $pin || $recordOutput ne $output
-                    || $recordSense ne $sense || $recordEdge ne $outEdge} continue
-            if {$group eq "fastest" && [Same_state $delayState $state]} {
-                set record $candidate
-                break
-            }
-            if {$group eq "slowest" && $record eq ""} {
-                set record $candidate
-            }
+        set outEdge [Out_edge $sense $edge]
+        set record [State_record $records $cell $pin $output $sense $outEdge $state]
+        if {$record eq ""} {
+            set record [lindex [lmap candidate $records {
+                lassign $candidate - recordCell related recordOutput group recordEdge recordSense
+                if {$recordCell ne $cell || $related ne $pin || $recordOutput ne $output || $group ne "slowest"
+                        || $recordSense ne $sense || $recordEdge ne $outEdge} continue
+                set candidate
+            }] 0]
         }
         if {$record eq ""} {
             fail paths-52 "$instance: $cell $pin to $output $sense $outEdge has no default group"
@@ -347,6 +343,22 @@ proc applysigma::paths::held {design stages records infos senses case edge} {
 
 proc applysigma::paths::Same_state {a b} {
     expr {[lsort -stride 2 $a] eq [lsort -stride 2 $b]}
+}
+
+# state group of one state, or none
+proc applysigma::paths::State_record {records cell related output sense edge state} {
+    foreach record $records {
+        lassign $record - recordCell recordRelated recordOutput group recordEdge recordSense delayState
+        if {$recordCell eq $cell && $recordRelated eq $related && $recordOutput eq $output && $group eq "fastest"
+                && $recordEdge eq $edge && $recordSense eq $sense && [Same_state $delayState $state]} {
+            return $record
+        }
+    }
+    return {}
+}
+
+proc applysigma::paths::Out_edge {sense edge} {
+    expr {$sense eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}
 }
 
 # side values of the cells off the path
@@ -423,16 +435,11 @@ proc applysigma::paths::group_tables {library records} {
         set pin [liberty::find $node pin $output]
         set match [Groups $pin $related $sense $when]
 
-        # a sense without a sense group: its slowest state's own group
+        # else the slowest state's group
         if {![llength $match] && $group eq "slowest" && $when ne ""} {
-            foreach other $records {
-                lassign $other - otherCell otherRelated otherOutput otherGroup otherEdge otherSense otherState - otherWhen
-                if {$otherCell eq $cell && $otherRelated eq $related && $otherOutput eq $output
-                        && $otherGroup eq "fastest" && $otherEdge eq $edge && $otherSense eq $sense
-                        && [Same_state $otherState $delayState]} {
-                    set match [Groups $pin $related $sense $otherWhen]
-                    break
-                }
+            set own [State_record $records $cell $related $output $sense $edge $delayState]
+            if {$own ne ""} {
+                set match [Groups $pin $related $sense [lindex $own 9]]
             }
         }
         if {[llength $match] != 1} {
@@ -446,7 +453,7 @@ proc applysigma::paths::group_tables {library records} {
     return $result
 }
 
-# timing groups of one related pin, sense and when
+# groups by pin, sense, when
 proc applysigma::paths::Groups {pin related sense when} {
     set match {}
     foreach timing [liberty::groups $pin timing] {
@@ -657,7 +664,7 @@ proc applysigma::paths::misses {timed simulated {limit ""}} {
     expr {abs([error_pct $timed $simulated]) > $limit}
 }
 
-# FAx1 stages with CON loaded unlike SN's tables
+# FAx1 stages off the tables
 proc applysigma::paths::carried_stages {library design stages load} {
     variable carried_share
     set found {}
@@ -678,7 +685,7 @@ proc applysigma::paths::carried_stages {library design stages load} {
     return $found
 }
 
-# written capacitance of the inputs on a net, with the end load on out
+# written load of a net
 proc applysigma::paths::Net_load {library design net load} {
     set total [expr {$net eq "out" ? $load : 0.0}]
     dict for {instance data} [dict get $design instances] {

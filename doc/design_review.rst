@@ -401,10 +401,11 @@ signoff/pending.
      - The bench drives the delay state, the one the path delay is judged by, and OpenSTA's stage
        slew then comes from the default group's transition state.
      - ``make paths``, whose report gives each stage's slew from OpenSTA beside the transistor run.
-   * - W14. Side inputs held at a state without a group leave min analysis on the default group.
-     - low
-     - Not changed. The README states the limit.
-     - README.md.
+   * - W14. A held side state without a group leaves min analysis on the default group, which the
+       README called safe.
+     - medium
+     - A state more than the bound ahead at a grid corner gets a group (X14).
+     - README.md, ``make lib``.
    * - W15. The state of the transition sigma is open where the transition has a state of its own.
      - low
      - Not changed in step 4a.

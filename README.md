@@ -92,7 +92,7 @@ Every output of a cell bench has a `.nodeset` at its logic level before the edge
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
-Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling, 10 ps and 0.3 fF on SN takes 57.6 ps with CON unloaded, 67.1 ps at 0.3 fF and 92.0 ps at 1.13 fF. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen on runs with CON unloaded.
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen on runs with CON unloaded. Every SN group, the state groups too, holds CON loaded, so min analysis times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path, with CON open, under Timed paths). CI to SN positive_unate of FAx1_L at 0.50 V and of FAx1_R at 0.70 V has no state group, because its other state runs at most the bound ahead of the default group's with CON unloaded, so min analysis there also takes the slowest state.
 
 Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
 
@@ -101,7 +101,7 @@ Every sensitising state of an arc is simulated at the four corners of the grid (
 | default | none, or the sense's states for a non-unate arc | the state least behind the slowest over the four corners | the state least behind the slowest transition, simulated on the same grid where it differs from the delay's |
 | state | `when` and `sdf_cond` naming one state, in the kit's spelling (`(B * !CI)` and `(B & ~CI)`) | that state | that state |
 
-A state group is written for the fastest state where its delay on either edge runs ahead of the default group's by more than the bound at a corner, the bound being taken at the faster delay, which is the run that the slower table would be judged by. A state whose transition runs ahead of the least transition of the groups by more than the bound also gets a group, because OpenSTA takes the least slew over the groups in min analysis. Every other state whose delay or transition on either edge runs ahead of the default group's by more than the bound at a corner gets a group too, because side inputs held at it (tie cells, or `set_case_analysis`) would leave both analyses on the default group. A state without a group of its own is therefore within the bound of the default group at the grid's four corners. A state group holds both edges at its own state, because OpenSTA drops the default group for both edges once a `when` holds under constants, and a group of one edge would leave the other edge without an arc. AOI222xp33_R at 0.50 V, A1 falling, 40 ps and 5.76 fF takes 197.0 ps in the slowest state and 132.8 ps with A2 high and every other side input low. Over the cells and corners AOI222xp33 gets a state group for 50 to 54 of its 54 states and FAx1 for 14 to 17 of its 18, and XOR2xp5, whose senses have one state each, and the cells of one state get none. In liberty/CORNER/states.tcl these groups are marked `fastest`, and their keys end in `fastN` with N the state's number.
+A state group is written for the fastest state where its delay on either edge runs ahead of the default group's by more than the bound at a corner, the bound being taken at the faster delay, which is the run that the slower table would be judged by. A state whose transition runs ahead of the least transition of the groups by more than the bound also gets a group, because OpenSTA takes the least slew over the groups in min analysis. Every other state whose delay or transition on either edge runs ahead of the default group's by more than the bound at a corner gets a group too, because side inputs held at a state without a group of its own (tie cells, or `set_case_analysis`) leave both analyses on the default group. Such a state runs at most the bound ahead of the default group at the grid's four corners, so min analysis with it held is at most the bound slow there; between the corners this is not checked. Behind, the gap check below holds it only against the groups' greatest, and in the runs that wrote liberty/CORNER every such state also stays within the bound behind the default group. A state group holds both edges at its own state, because OpenSTA drops the default group for both edges once a `when` holds under constants, and a group of one edge would leave the other edge without an arc. AOI222xp33_R at 0.50 V, A1 falling, 40 ps and 5.76 fF takes 197.0 ps in the slowest state and 132.8 ps with A2 high and every other side input low. Over the cells and corners AOI222xp33 gets a state group for 50 to 54 of its 54 states and FAx1 for 14 to 17 of its 18, and XOR2xp5, whose senses have one state each, and the cells of one state get none. In liberty/CORNER/states.tcl these groups are marked `fastest`, and their keys end in `fastN` with N the state's number.
 
 The groups of an arc are judged together, as OpenSTA takes the greatest of them in max analysis and the least in min analysis. For each edge the gap is the farthest that any state runs past the groups' greatest delay, least delay, greatest transition or least transition at a corner, over the bound, and a gap above 1 leaves the cell out and lists it. Input capacitance is measured at the first sensitising state of each pin's first arc, because the grid needs the capacitances before the states are chosen.
 
@@ -140,7 +140,7 @@ After a table is built, the interval centres along each axis and the centres of 
 
 designs/chains.tcl names six chains of six or seven cells on the path (designs/chain1.v to chain6.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. Twelve stress chains beside them measure what one NLDM table a group describes least well: stress1, stress3 and stress5 drive INVx8 inputs from weak cells, stress4 leaves an FAx1's CON open, stress6 runs a switching CON into one CI at a light SN load, held1 and held2 hold their side inputs at fixed levels (`-case`), held2's AOI222xp33 at a state between its fastest and its slowest, sum1 to sum3 time one bit of a ripple sum in each flavour (FAx1 CI to SN, SN into one NAND2xp33 input, CON into the next FAx1's CI), carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs. held1, held2, the sums, carry4 and fan8 end at a real INVx8 input, and the others at 2.88 fF. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
 
-A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. In the run of reports/paths.md the class holds chain6 and stress4, whose FAx1 leaves CON open, and stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF. Their paths came out from -19.0% (sum1 at 0.70 V, whose FAx1 stage is 25.4% fast) to +12.8% (stress4 at 0.70 V, min path), and every other path within 8.6%. With CON open, min analysis times SN slow, because every SN group holds CON loaded.
+A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. In the run of reports/paths.md the class holds chain6 and stress4, whose FAx1 leaves CON open, and stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF. Their paths came out from -19.0% (sum1 at 0.70 V, whose FAx1 stage is 25.4% fast) to +12.8% (stress4 at 0.70 V, min path), and every other path within 8.6%.
 
 | Path | Side inputs of each stage |
 |---|---|

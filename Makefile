@@ -5,7 +5,7 @@ CORNERS := tt_0p70v_25c tt_0p50v_25c
 # CI sample, as signoff/asap7.toml's [[rebuilt]] entries name it
 SAMPLE := INVx8_ASAP7_75t_R INVx8_ASAP7_75t_SL NAND2xp33_ASAP7_75t_R NAND3xp33_ASAP7_75t_SL
 # transients of the sample over both corners, and of the timed paths and receiver bench
-BUDGET := pincap 28 grid 0 sides 112 tables 12000 paths 156
+BUDGET := pincap 28 grid 0 sides 112 tables 12000 paths 340
 JOBS ?= 2
 
 # abc hangs where TMPDIR is long
@@ -66,9 +66,13 @@ budget: deps
 	$(APPLYSIGMA) budget -budget "$(BUDGET)" $(foreach corner,$(CORNERS),build/runs/sample/$(corner)/stats.tcl) \
 	    build/paths/stats.tcl
 
+# the written library leaves out the cells that signoff/pending names at the corner;
+# the characterised one holds every committed cell file, for make paths
 merge: deps
 	for corner in $(CORNERS); do \
-	    $(APPLYSIGMA) join -dir liberty/$$corner -out build/lib/$$corner/applysigma_asap7_$$corner.lib; \
+	    $(APPLYSIGMA) join -dir liberty/$$corner -pending signoff/pending -corner $$corner \
+	        -out build/lib/$$corner/applysigma_asap7_$$corner.lib; \
+	    $(APPLYSIGMA) join -dir liberty/$$corner -out build/lib/characterised/$$corner/applysigma_asap7_$$corner.lib; \
 	done
 
 map: merge

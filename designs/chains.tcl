@@ -6,6 +6,7 @@ chain chain3 -slew 20 -load 2.88 -senses {u5 positive_unate}
 chain chain4 -slew 20 -load 2.88 -senses {u4 positive_unate}
 chain chain5 -slew 20 -load 2.88 -senses {u4 negative_unate}
 chain chain6 -slew 20 -load 2.88 -senses {u1 positive_unate u2 negative_unate}
+chain chain7 -slew 20 -load 0 -senses {u4 positive_unate}
 
 # stress chains
 # weak cells into INVx8 inputs
@@ -30,3 +31,31 @@ stress fan8 -slew 20 -load 0
 
 # receiver bench, timed by ngspice alone: the driver into the real input and into lumped capacitors
 receiver receiver -slew 20 -load 2.88 -driver u1 -receiver u2
+
+# two stages: a weak cell into an INVx8 input, that INVx8 into four INVx8 inputs (or one)
+stress weak_nand2_R -slew 20 -load 0
+stress weak_nand3_R -slew 20 -load 0
+stress weak_xor2_R -slew 20 -load 0 -senses {u1 positive_unate}
+stress weak_aoi222_R -slew 20 -load 0
+stress weak1_nand2_R -slew 20 -load 0
+stress weak_nand2_L -slew 20 -load 0
+stress weak_nand3_L -slew 20 -load 0
+stress weak_xor2_L -slew 20 -load 0 -senses {u1 positive_unate}
+stress weak_aoi222_L -slew 20 -load 0
+stress weak1_nand2_L -slew 20 -load 0
+stress weak_nand2_SL -slew 20 -load 0
+stress weak_nand3_SL -slew 20 -load 0
+stress weak_xor2_SL -slew 20 -load 0 -senses {u1 positive_unate}
+stress weak_aoi222_SL -slew 20 -load 0
+stress weak1_nand2_SL -slew 20 -load 0
+
+# ripple-sum bit whose CON drives the CI of two FAx1
+stress fork_R -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}
+stress fork_L -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}
+stress fork_SL -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}
+
+# weak R cells into INVx8_L and INVx8_SL inputs, as a design maps them where INVx8_R is left out
+stress cross_nand2_RL -slew 20 -load 0
+stress cross_nand2_RSL -slew 20 -load 0
+stress cross_aoi222_RL -slew 20 -load 0
+stress cross_aoi222_RSL -slew 20 -load 0

@@ -10,7 +10,7 @@ review of the Liberty core, G1 to G8 from that of the grid, stage-file and templ
 from that of the side-state search, the committed grid and the cache, V1 to V5 from the review of
 the third revision, W1 to W16 from the review of step 4a (fastest-state groups, transitions at their
 own state and cells in several files), X1 to X3 from the causes measured for step 4b (timed paths), X4
-to X9 from the review of step 4b as built, X10 to X12 from its first runs, X13 from a written transition that missed a run of its own state, and X14 from timed paths with side inputs held. The review of the X14 fix entered X4, X5, X12 and V2. Each row gives the fix as it stands, and a part that is not built names its row of
+to X9 from the review of step 4b as built, X10 to X12 from its first runs, X13 from a written transition that missed a run of its own state, X14 from timed paths with side inputs held, and Y1 to Y7 from short paths into INVx8, CON into two CI inputs and the review of leaving their cells out. The review of the X14 fix entered X4, X5, X12 and V2. Each row gives the fix as it stands, and a part that is not built names its row of
 signoff/pending.
 
 .. list-table::
@@ -517,6 +517,49 @@ signoff/pending.
      - high
      - State groups past the bound, CON loaded in every SN group, mean range (X4, X5).
      - ``make paths``.
+   * - Y1. A weak cell into an INVx8 input whose output drives four INVx8 inputs: NAND2xp33_R into
+       INVx8_R at 0.50 V +12.8%, its first stage 82.8 ps against 72.1 ps. The mean range holds the
+       charge that such a driver sees by its 50% point nowhere near, and no range value holds both
+       these chains and fan8 within 10%.
+     - high
+     - INVx8_R is left out at 0.50 V (asap7:liberty:INVx8_ASAP7_75t_R/tt_0p50v_25c/present). The
+       weak chains in L and SL and into INVx8_L and INVx8_SL hold, up to +9.9%.
+     - ``make paths`` weak, weak1 and cross chains.
+   * - Y2. FAx1 CON into two CI inputs: fork_SL -27.2% at 0.70 V, its FAx1 stage 21.6 ps against
+       38.1 ps, because SN's tables hold CON at 0.36 fF against 2.6 fF.
+     - high
+     - FAx1 is left out where a fork passes 20%: L and SL at 0.70 V, R and SL at 0.50 V
+       (asap7:liberty:FAx1_*/*/present).
+     - ``make paths`` fork chains.
+   * - Y3. A chain that holds a left-out cell gates nothing, so a written cell may lose its only gated
+       path. At 0.50 V BUFx4_R, BUFx4_SL, NAND3xp33_R and XOR2xp5_R stood on no gated path.
+     - high
+     - chain7 holds them without INVx8_R or FAx1, and ``make paths`` fails when a written cell stands
+       on no stage of a gated path.
+     - tests/paths.test ``paths-left-3``, ``make paths``.
+   * - Y4. With INVx8_R left out a design maps weak R cells onto INVx8_L and INVx8_SL, which no chain
+       measured.
+     - medium
+     - The cross chains time NAND2xp33_R and AOI222xp33_R into both, within +8.4% at 0.50 V.
+     - ``make paths`` cross chains.
+   * - Y5. A weight for INVx8_R alone (0.25 at 0.50 V) holds every path of the probe but the forks, and the shared
+       sweep leaves a window between w = 0.4125 and 0.4147 by linear interpolation.
+     - medium
+     - Not taken. No measurement gives INVx8_R its own weight, and a window narrower than the four
+       digits of a written capacitance is no margin.
+     - None.
+   * - Y6. A receiver model that follows the receiver's load (CCS ``receiver_capacitance``) was not
+       tried before leaving a cell out.
+     - medium
+     - Not built. OpenSTA 3.1.0 times a lumped load from one pin capacitance, and OpenSTA's ccs_ceff
+       source takes the receiver's capacitance as constant.
+     - None.
+   * - Y7. A left-out row could stand after its cell stops missing, and a split cell's part files could
+       bring it back into the written library.
+     - medium
+     - ``make paths`` fails on a left-out cell with no path past its limit, and ``join`` drops a left-out
+       cell's parts with it.
+     - tests/paths.test ``paths-left-2``, tests/edit.test ``edit-join-leave-3``.
 
 tests/review.test fails when a row cites a pending row that signoff/pending does not hold, or a test id
 that no test file defines.

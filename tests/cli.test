@@ -90,7 +90,7 @@ test cli-usage-1 {characterise's help names -build and its default} -body {
 
 test cli-usage-2 {a missing required option prints the subcommand's own usage line} -body {
     lindex [run join -dir [temporaryDirectory]] 2
-} -result "applysigma: cli-7: join needs -dir and -out\nusage: applysigma join -dir DIR -out FILE\n"
+} -result "applysigma: cli-7: join needs -dir and -out\nusage: applysigma join -dir DIR -out FILE ?options?\n"
 
 # errors
 test cli-error-1 {a failed command prints its message once and no stack} -body {
@@ -167,6 +167,13 @@ test cli-options-5 {options may follow the files, and -- ends the options} -setu
     dict unset commands probe
     rename command_probe {}
 } -result {{out c.lib arguments {a.lib b.lib}} {out c.lib arguments -a.lib}}
+
+test cli-join-2 {join with -pending and no -corner, or -corner and no -pending, is a usage error} -body {
+    set dir [makeDirectory cli-join-pending]
+    set out [file join [temporaryDirectory] cli.lib]
+    list [cli join -dir $dir -out $out -pending [file join $::root signoff pending]] \
+        [cli join -dir $dir -out $out -corner tt_0p50v_25c]
+} -match glob -result {{1 {applysigma: cli-20: join takes -pending and -corner together*}} {1 {applysigma: cli-20: *}}}
 
 test cli-join-1 {join without -out or without -dir is a usage error} -body {
     list [cli join -dir [makeDirectory cli-join]] [cli join -out [file join [temporaryDirectory] cli.lib]]

@@ -210,6 +210,55 @@ test edit-join-1 {a header and a cell file join into one library} -body {
         [applysigma::liberty::attr $library time_unit]
 } -result {INVx1_ASAP7_75t_R 1ps}
 
+test edit-join-leave-1 {a cell to leave out is not joined, and the others are} -body {
+    set dir [corner_dir leave]
+    makeFile [string map {INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R} [case_text join_cell.lib]] INVx2_ASAP7_75t_R.lib $dir
+    set out [join_cells $dir [file join [makeDirectory join-out] leave.lib] {INVx1_ASAP7_75t_R}]
+    set library [applysigma::liberty::library [applysigma::liberty::parse_file $out]]
+    lmap cell [applysigma::liberty::groups $library cell] {applysigma::liberty::args $cell}
+} -result {INVx2_ASAP7_75t_R}
+
+test edit-join-leave-3 {a split cell to leave out takes its parts with it} -body {
+    set dir [dual_split leave]
+    makeFile [case_text join_cell.lib] INVx1_ASAP7_75t_R.lib $dir
+    set out [join_cells $dir [file join [makeDirectory join-out] leave-split.lib] {DUAL}]
+    set library [applysigma::liberty::library [applysigma::liberty::parse_file $out]]
+    lmap cell [applysigma::liberty::groups $library cell] {applysigma::liberty::args $cell}
+} -result {INVx1_ASAP7_75t_R}
+
+test edit-join-leave-2 {a cell to leave out that the folder does not hold fails} -body {
+    join_cells [corner_dir leave-none] [file join [makeDirectory join-out] x.lib] {NAND2xp33_ASAP7_75t_R}
+} -returnCodes error -match glob -result {edit-47: NAND2xp33_ASAP7_75t_R is to be left out, but */join-leave-none holds no file of it}
+
+test edit-left-1 {the present rows of one corner, past comments, blanks and other keys} -body {
+    set path [makeFile [join {
+        "# cells left out"
+        ""
+        "asap7:liberty:INVx8_ASAP7_75t_R/tt_0p50v_25c/present   timed paths +12.8%"
+        "asap7:liberty:FAx1_ASAP7_75t_SL/tt_0p70v_25c/present   timed paths -27.2%"
+        "asap7:liberty:FAx1_ASAP7_75t_R/tt_0p50v_25c/present    timed paths -20.6%"
+        "applysigma:sigma      not built yet"
+        "asap7:liberty:INVx8_ASAP7_75t_R/tt_0p50v_25c/area   another item"
+    } \n] pending-left]
+    list [applysigma::edit::left_out $path tt_0p50v_25c] [applysigma::edit::left_out $path tt_0p70v_25c] \
+        [applysigma::edit::left_out $path nocorner]
+} -result {{FAx1_ASAP7_75t_R INVx8_ASAP7_75t_R} FAx1_ASAP7_75t_SL {}}
+
+test edit-left-2 {a present row without its reason, or with a cell and no corner, fails with its line} -body {
+    lmap row {
+        "asap7:liberty:INVx8_ASAP7_75t_R/tt_0p50v_25c/present"
+        "asap7:liberty:INVx8_ASAP7_75t_R/present   no corner"
+    } {
+        set path [makeFile "# left out\n$row" pending-garbled]
+        catch {applysigma::edit::left_out $path tt_0p50v_25c} message
+        regexp -inline {edit-\d+: \S+:\d+} $message
+    }
+} -match glob -result {{{edit-46: */pending-garbled:2}} {{edit-46: */pending-garbled:2}}}
+
+test edit-left-3 {a missing list fails} -body {
+    applysigma::edit::left_out [file join [temporaryDirectory] no-such-pending] tt_0p50v_25c
+} -returnCodes error -match glob -result {applysigma-6: cannot read *no-such-pending*}
+
 test edit-join-2 {a header without time_unit fails and names the header} -body {
     join_cells [corner_dir no-time {{time_unit : "1ps" ;} {}}] [file join [makeDirectory join-out] x.lib]
 } -returnCodes error -match glob -result {edit-2: */join-no-time/header.lib has no time_unit}

@@ -28,7 +28,7 @@ test paths-compare-3 {a garbled or non-positive path delay fails} -body {
 test paths-chains-1 {the committed chains file reads, with its stress chains and the receiver bench} -body {
     set chains [read_chains [file join $::root designs chains.tcl]]
     lmap kind {chain stress receiver} {llength [lsearch -all -index 1 $chains $kind]}
-} -result {6 12 1}
+} -result {7 34 1}
 
 test paths-chains-2 {an unknown option, a missing load, garbled text or no chain fails} -body {
     set result {}
@@ -330,9 +330,10 @@ test paths-reader-2 {a net that starts 10% of the supply off its level fails, in
 } -result {1 paths-45 1 paths-45 0 30.0}
 
 # report
-proc report_case {chain error {limit 10.0}} {
+proc report_case {chain error {limit 10.0} {left {}}} {
     set stage [dict create instance u1 cell INV_T pin A output Y out_edge fall state {}]
-    dict create corner tt_0p50v_25c chain $chain type max edge rise kind chain limit $limit carried {} missed 0 \
+    dict create corner tt_0p50v_25c chain $chain type max edge rise kind chain limit $limit carried {} left_out $left \
+        missed [expr {abs($error) > $limit}] \
         error $error plain 100.0 simulated 100.0 simulated_stages {{10.0 20.0}} \
         timed [dict create arrival [expr {100.0 + $error}] stages [list [dict create delay 10.0 slew 20.0]]] \
         chosen [dict create stages [list $stage]]
@@ -361,6 +362,49 @@ test paths-report-2 {a report without a path fails} -body {
     lindex [split $message :] 0
 } -result paths-41
 
+test paths-report-4 {a left-out chain is marked and listed by its cell, and the nearest path is a written one} -body {
+    set a [report_case c1 4.0]
+    set b [report_case c2 12.0 10.0 {NAND_T}]
+    set c [report_case c3 -11.0 10.0 {NAND_T}]
+    lmap order [list [list $a $b $c] [list $c $b $a]] {
+        set text [applysigma::paths::report $order {} test]
+        regexp -line {^(c\d), max path} $text -> worst
+        list $worst [regexp -line {^\| tt_0p50v_25c \| c2 \| .* \| \+12\.0 \(miss, left out\) \| 10 \|} $text] \
+            [regexp -inline -line {^\| tt_0p50v_25c \| NAND_T \| .*$} $text]
+    }
+} -result {{c1 1 {{| tt_0p50v_25c | NAND_T | c2 | max | rise | +12.0 | 10 |}}} {c1 1 {{| tt_0p50v_25c | NAND_T | c2 | max | rise | +12.0 | 10 |}}}}
+
+test paths-report-5 {a report whose every chain holds a left-out cell fails} -body {
+    catch {applysigma::paths::report [list [report_case c1 12.0 10.0 {NAND_T}]] {} test} message
+    lindex [split $message :] 0
+} -result paths-41
+
+# left-out cells
+test paths-left-1 {the cells of a design that the written library lacks, each once} -body {
+    set design [dict create instances [dict create u1 {cell INV_T} u2 {cell NAND_T} u3 {cell NAND_T} r1 {cell INV_T}]]
+    list [applysigma::paths::left_out $design {INV_T NAND_T}] [applysigma::paths::left_out $design {INV_T}] \
+        [applysigma::paths::left_out $design {}]
+} -result {{} NAND_T {INV_T NAND_T}}
+
+test paths-left-2 {a left-out cell stands only on a missed path through it at its own corner} -body {
+    set missed [dict create corner tt_0p50v_25c left_out {NAND_T} missed 1]
+    set held [dict replace $missed missed 0]
+    set elsewhere [dict replace $missed corner tt_0p70v_25c]
+    set other [dict replace $missed left_out {XOR_T}]
+    lmap cases [list [list $missed] [list $held] [list $elsewhere] [list $other] [list $held $missed]] {
+        applysigma::paths::unbacked tt_0p50v_25c {INV_T NAND_T} {INV_T} $cases
+    }
+} -result {{} {{NAND_T at tt_0p50v_25c}} {{NAND_T at tt_0p50v_25c}} {{NAND_T at tt_0p50v_25c}} {}}
+
+test paths-left-3 {a written cell stands on a gated path only at its own corner and only where nothing is left out} -body {
+    set gated [dict create corner tt_0p50v_25c left_out {} cells {INV_T NAND_T}]
+    set ungated [dict replace $gated left_out {XOR_T} cells {INV_T XOR_T}]
+    set elsewhere [dict replace $gated corner tt_0p70v_25c cells {INV_T}]
+    lmap cases [list [list $gated] [list $ungated] [list $elsewhere] [list $ungated $gated]] {
+        applysigma::paths::untimed tt_0p50v_25c {INV_T NAND_T} $cases
+    }
+} -result {{} {{INV_T at tt_0p50v_25c} {NAND_T at tt_0p50v_25c}} {{INV_T at tt_0p50v_25c} {NAND_T at tt_0p50v_25c}} {}}
+
 # one stage that the report prints, simulated alone with the chain's input
 # slew and a lumped load of its fan-out's written capacitance
 test paths-stage-1 {chain1 u2 at 0.50 V, max path, input rising: OpenSTA's stage delay within the arc bound of a lone run} -body {
@@ -369,7 +413,7 @@ test paths-stage-1 {chain1 u2 at 0.50 V, max path, input rising: OpenSTA's stage
     applysigma::edit::join_cells [file join $::root liberty $corner] $joined
     set build [makeDirectory paths-stage]
     set run [applysigma::paths::prepare [dict create corner $corner \
-        limits [file join $::root signoff asap7.limits.toml] liberty $joined \
+        limits [file join $::root signoff asap7.limits.toml] liberty $joined characterised $joined \
         states [file join $::root liberty $corner states.tcl] chains [file join $::root designs chains.tcl] \
         build $build jobs 1]]
     foreach item [dict get $run chains] {

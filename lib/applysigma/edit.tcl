@@ -1,5 +1,5 @@
 namespace eval applysigma::edit {
-    namespace export join_cells subset merge scale split read_library write_library \
+    namespace export join_cells left_out subset merge scale split read_library write_library \
         check_library templates check_cell
 
     # a decimal as liberty::decimal takes it.  An exponent of at most two
@@ -348,7 +348,27 @@ proc applysigma::edit::Ordinal {nodes path} {
 
 # join of a corner
 
-proc applysigma::edit::join_cells {dir out} {
+# cells that signoff/pending leaves out at a corner, from its rows KEY:liberty:CELL/CORNER/present
+proc applysigma::edit::left_out {pending corner} {
+    set cells {}
+    set number 0
+    foreach line [::split [read_text $pending] \n] {
+        incr number
+        set row [string trim $line]
+        if {$row eq "" || [string index $row 0] eq "#"} continue
+        set key [lindex [regexp -inline {^\S+} $row] 0]
+        if {![string match *:liberty:*/present $key]} continue
+        if {![regexp {^[^:/\s]+:liberty:([^:/\s]+)/([^:/\s]+)/present\s+\S} $row -> cell at]} {
+            fail edit-46 "$pending:$number: '$row' is not KEY:liberty:CELL/CORNER/present and its reason"
+        }
+        if {$at eq $corner} {
+            lappend cells $cell
+        }
+    }
+    return [lsort -unique $cells]
+}
+
+proc applysigma::edit::join_cells {dir out {leave {}}} {
     set header [file join $dir header.lib]
     set top [read_library $header]
     set library [liberty::library $top]
@@ -377,6 +397,13 @@ proc applysigma::edit::join_cells {dir out} {
             dict lappend parts $cell $path
             dict unset files $name
         }
+    }
+    foreach cell $leave {
+        if {![dict exists $files $cell]} {
+            fail edit-47 "$cell is to be left out, but $dir holds no file of it"
+        }
+        dict unset files $cell
+        dict unset parts $cell
     }
     if {![dict size $files]} {
         fail edit-3 "no cell file next to $header"

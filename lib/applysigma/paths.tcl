@@ -706,7 +706,7 @@ proc applysigma::paths::Net_load {library design net load} {
 
 # designs, cells and states of a corner
 proc applysigma::paths::prepare {options} {
-    foreach key {corner limits liberty states chains build} {
+    foreach key {corner limits liberty characterised states chains build} {
         if {![dict exists $options $key] || [dict get $options $key] eq ""} {
             fail paths-34 "paths needs the option $key"
         }
@@ -746,10 +746,27 @@ proc applysigma::paths::prepare {options} {
         thresholds [deck::thresholds $fields] \
         waveform [dict create rise [deck::waveform $fields rise] fall [deck::waveform $fields fall]]]
     set records [arcs::read_states [dict get $options states] [nominal::functions [dict values $infos]]]
-    set library [liberty::parse_file [dict get $options liberty]]
+    set library [liberty::parse_file [dict get $options characterised]]
+    set written [Cell_names [liberty::parse_file [dict get $options liberty]]]
     return [dict create corner $corner context $context chains $chains designs $designs \
-        infos $infos directions $directions records $records library $library \
-        tables [group_tables $library $records] liberty [dict get $options liberty]]
+        infos $infos directions $directions records $records library $library written $written \
+        tables [group_tables $library $records] liberty [dict get $options liberty] \
+        characterised [dict get $options characterised]]
+}
+
+proc applysigma::paths::Cell_names {tree} {
+    lsort [lmap cell [liberty::groups [liberty::library $tree] cell] {
+        liberty::unquote [lindex [liberty::args $cell] 0]
+    }]
+}
+
+# cells of a design that the written library leaves out
+proc applysigma::paths::left_out {design written} {
+    lsort -unique [lmap data [dict values [dict get $design instances]] {
+        set cell [dict get $data cell]
+        if {$cell in $written} continue
+        set cell
+    }]
 }
 
 # every chain, type and edge
@@ -771,6 +788,8 @@ proc applysigma::paths::run {run} {
         set stages [walk $design [dict get $run directions] in out]
         set carried [carried_stages [dict get $run library] $design $stages [dict get $chain load]]
         set limit [expr {[llength $carried] ? $carried_limit_pct : $limit_pct}]
+        set left [left_out $design [dict get $run written]]
+        set liberty [dict get $run [expr {[llength $left] ? "characterised" : "liberty"}]]
         foreach type {max min} {
             foreach edge {rise fall} {
                 set id $name-$type-$edge
@@ -789,7 +808,7 @@ proc applysigma::paths::run {run} {
                         dict set case $port 0
                     }
                 }
-                set settings [dict create liberty [dict get $run liberty] netlist [dict get $chain netlist] \
+                set settings [dict create liberty $liberty netlist [dict get $chain netlist] \
                     top $name from in to out edge $edge delay $type slew [dict get $chain slew] \
                     load [dict get $chain load] case $case dead keep]
                 set timed [timing::run $settings [file join $build sta $id]]
@@ -808,7 +827,8 @@ proc applysigma::paths::run {run} {
                     reader [list ::applysigma::paths::reader [llength $stages] \
                         [dict get $context thresholds slew_derate_from_library] $vdd $expected]]
                 lappend cases [dict create id $id chain $name type $type edge $edge corner $corner \
-                    kind [dict get $chain kind] limit $limit carried $carried \
+                    kind [dict get $chain kind] limit $limit carried $carried left_out $left \
+                    cells [lsort -unique [lmap stage $stages {dict get $stage cell}]] \
                     chosen $chosen timed $timed plain [dict get $plain arrival]]
             }
         }
@@ -933,19 +953,24 @@ proc applysigma::paths::main {options} {
     set build [file normalize [dict get $options build]]
     pool::reset
     set cases {}
+    set unbacked {}
+    set untimed {}
     set benches {}
     foreach corner $corners {
         set liberty [file join [dict get $options lib] $corner applysigma_asap7_$corner.lib]
+        set characterised [file join [dict get $options characterised] $corner applysigma_asap7_$corner.lib]
         set states [file join [dict get $options states] $corner states.tcl]
-        foreach path [list $liberty $states] {
+        foreach path [list $liberty $characterised $states] {
             if {![file readable $path]} {
                 fail paths-39 "$corner: no file $path"
             }
         }
         set settings [dict create corner $corner limits [dict get $options limits] liberty $liberty \
-            states $states chains [dict get $options chains] build $build jobs [dict get $options jobs]]
+            characterised $characterised states $states chains [dict get $options chains] build $build jobs [dict get $options jobs]]
         set run [prepare $settings]
         lappend cases {*}[run $run]
+        lappend unbacked {*}[unbacked $corner [Cell_names [dict get $run library]] [dict get $run written] $cases]
+        lappend untimed {*}[untimed $corner [dict get $run written] $cases]
         foreach bench [dict get $run chains] {
             if {[dict get $bench kind] eq "receiver"} {
                 lappend benches [dict merge [receiver $run $bench] [dict create corner $corner]]
@@ -956,16 +981,51 @@ proc applysigma::paths::main {options} {
     write_atomic [dict get $options report] [report $cases $benches [dict get $options command]]
 
     set missed [lmap case $cases {
-        if {![dict get $case missed]} continue
+        if {![dict get $case missed] || [llength [dict get $case left_out]]} continue
         format "%s %s (%+.1f%%, limit %g%%)" [dict get $case corner] [dict get $case id] [dict get $case error] \
             [dict get $case limit]
     }]
     puts [join [pool::stats] \n]
     puts "paths: [llength $cases] paths, [llength $missed] past their limit, report in [dict get $options report]"
+    if {[llength $untimed]} {
+        fail paths-55 "written cells on no gated path: [join $untimed {, }]"
+    }
+    if {[llength $unbacked]} {
+        fail paths-54 "left out of the written library, with no timed path past its limit: [join $unbacked {, }]"
+    }
     if {[llength $missed]} {
         fail paths-40 "[llength $missed] of [llength $cases] paths past their limit against the transistor run: [join $missed {, }]"
     }
     return $cases
+}
+
+# left-out cells of a corner under which no path misses
+proc applysigma::paths::unbacked {corner characterised written cases} {
+    lmap cell $characterised {
+        if {$cell in $written} continue
+        set backed 0
+        foreach case $cases {
+            if {[dict get $case corner] eq $corner && $cell in [dict get $case left_out] && [dict get $case missed]} {
+                set backed 1
+            }
+        }
+        if {$backed} continue
+        string cat $cell " at " $corner
+    }
+}
+
+# written cells of a corner on no stage of a gated path
+proc applysigma::paths::untimed {corner written cases} {
+    set timed {}
+    foreach case $cases {
+        if {[dict get $case corner] eq $corner && ![llength [dict get $case left_out]]} {
+            lappend timed {*}[dict get $case cells]
+        }
+    }
+    lmap cell $written {
+        if {$cell in $timed} continue
+        string cat $cell " at " $corner
+    }
 }
 
 # reports/paths.md
@@ -973,7 +1033,6 @@ proc applysigma::paths::report {cases benches command} {
     variable limit_pct
     variable carried_limit_pct
     variable carried_share
-    variable stage_mark_pct
     set commit [expr {[catch {exec git -C $::applysigma::root rev-parse --short HEAD 2>@1} hash] ? "none" : $hash}]
     set header [list "| Corner | Chain | Path | Input edge | OpenSTA ps | ngspice ps | Error % | Limit % | OpenSTA, dead arcs kept ps | Error % |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
@@ -987,14 +1046,25 @@ proc applysigma::paths::report {cases benches command} {
         The error is (OpenSTA - ngspice) / ngspice. The limit is $limit_pct% on the whole path, and $carried_limit_pct% where an FAx1 on the path\
         has a CON load more than [format %g [expr {100.0 * $carried_share}]]% away from the one that SN's tables hold (the class below).\
         The last two columns time the same path in OpenSTA without disabling the dead arcs, as OpenSTA 3.1.0 times it\
-        under set_case_analysis alone." "" {*}$header]
+        under set_case_analysis alone. A chain that holds a cell left out of the written library at its corner\
+        (a row KEY:liberty:CELL/CORNER/present of signoff/pending) is timed on the library of every committed cell file,\
+        is marked left out and is not held to its limit." "" {*}$header]
     set worst {}
     set stress {}
     set classed [dict create]
+    set left [dict create]
     foreach case $cases {
+        set marks {}
+        if {[dict get $case missed]} {
+            lappend marks miss
+        }
+        if {[llength [dict get $case left_out]]} {
+            lappend marks "left out"
+        }
         set row [format "| %s | %s | %s | %s | %.1f | %.1f | %+.1f%s | %g | %.1f | %+.1f |" [dict get $case corner] \
             [dict get $case chain] [dict get $case type] [dict get $case edge] [dict get $case timed arrival] \
-            [dict get $case simulated] [dict get $case error] [expr {[dict get $case missed] ? " (miss)" : ""}] \
+            [dict get $case simulated] [dict get $case error] \
+            [expr {[llength $marks] ? " ([join $marks {, }])" : ""}] \
             [dict get $case limit] [dict get $case plain] [error_pct [dict get $case plain] [dict get $case simulated]]]
         if {[dict get $case kind] ne "chain"} {
             lappend stress $row
@@ -1002,6 +1072,13 @@ proc applysigma::paths::report {cases benches command} {
             lappend lines $row
         }
         set share [expr {abs([dict get $case error]) / [dict get $case limit]}]
+        foreach cell [dict get $case left_out] {
+            set key [list [dict get $case corner] $cell]
+            if {![dict exists $left $key] || $share > [lindex [dict get $left $key] 0]} {
+                dict set left $key [list $share $case]
+            }
+        }
+        if {[llength [dict get $case left_out]]} continue
         if {$worst eq "" || $share > [lindex $worst 0]} {
             set worst [list $share $case]
         }
@@ -1010,24 +1087,14 @@ proc applysigma::paths::report {cases benches command} {
         }
     }
     if {$worst eq ""} {
-        fail paths-41 "no chain was timed"
+        fail paths-41 "no chain of the written library was timed"
     }
     set worst [lindex $worst 1]
 
     lappend lines "" "## Stages of the path nearest its limit" "" \
         "[dict get $worst chain], [dict get $worst type] path, input [dict get $worst edge], at [dict get $worst corner]\
         ([format %+.1f [dict get $worst error]]% against [format %g [dict get $worst limit]]%)." "" \
-        "| Stage | Cell | Arc | State | OpenSTA delay ps | ngspice delay ps | Error % | OpenSTA slew ps | ngspice transition ps |" \
-        "|---|---|---|---|---|---|---|---|---|"
-    foreach stage [dict get $worst chosen stages] timed [dict get $worst timed stages] \
-            simulated [dict get $worst simulated_stages] {
-        lassign $simulated delay transition
-        set off [expr {100.0 * ([dict get $timed delay] - $delay) / $delay}]
-        lappend lines [format "| %s | %s | %s to %s %s | %s | %.1f | %.1f | %+.1f%s | %.1f | %.1f |" [dict get $stage instance] \
-            [dict get $stage cell] [dict get $stage pin] [dict get $stage output] [dict get $stage out_edge] \
-            [State [dict get $stage state]] [dict get $timed delay] $delay $off \
-            [expr {abs($off) > $stage_mark_pct ? " (past $stage_mark_pct%)" : ""}] [dict get $timed slew] $transition]
-    }
+        {*}[Stage_rows $worst]
 
     if {[llength $stress]} {
         lappend lines "" "## Stress chains" "" \
@@ -1035,8 +1102,26 @@ proc applysigma::paths::report {cases benches command} {
             stress4 leaves FAx1's CON open, and stress6 runs a switching CON into one CI at a light SN load.\
             held1 and held2 hold their side inputs at fixed levels, held2's AOI222xp33 at a state between its fastest\
             and its slowest. sum1 to sum3 time one bit of a ripple sum, FAx1 CI to SN with CON into the next CI,\
-            carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs." "" \
+            carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs.\
+            The weak chains run a weak cell into one INVx8 input whose INVx8 drives four INVx8 inputs (weak1: one),\
+            and fork is a ripple-sum bit whose CON drives the CI of two FAx1." "" \
             {*}$header {*}$stress
+    }
+
+    if {[dict size $left]} {
+        lappend lines "" "## Cells left out of the written library" "" \
+            "Each cell below stands on signoff/pending at its corner, with the path through it furthest off its limit." "" \
+            "| Corner | Cell | Chain | Path | Input edge | Error % | Limit % |" "|---|---|---|---|---|---|---|"
+        foreach key [lsort [dict keys $left]] {
+            set case [lindex [dict get $left $key] 1]
+            lappend lines [format "| %s | %s | %s | %s | %s | %+.1f | %g |" {*}$key [dict get $case chain] \
+                [dict get $case type] [dict get $case edge] [dict get $case error] [dict get $case limit]]
+        }
+        foreach key [lsort [dict keys $left]] {
+            set case [lindex [dict get $left $key] 1]
+            lappend lines "" "[lindex $key 1] at [lindex $key 0]: stages of [dict get $case chain],\
+                [dict get $case type] path, input [dict get $case edge]." "" {*}[Stage_rows $case]
+        }
     }
 
     if {[dict size $classed]} {
@@ -1079,6 +1164,23 @@ proc applysigma::paths::report {cases benches command} {
         }
     }
     return [join $lines \n]\n
+}
+
+# stage table of one path
+proc applysigma::paths::Stage_rows {case} {
+    variable stage_mark_pct
+    set rows [list "| Stage | Cell | Arc | State | OpenSTA delay ps | ngspice delay ps | Error % | OpenSTA slew ps | ngspice transition ps |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach stage [dict get $case chosen stages] timed [dict get $case timed stages] \
+            simulated [dict get $case simulated_stages] {
+        lassign $simulated delay transition
+        set off [expr {100.0 * ([dict get $timed delay] - $delay) / $delay}]
+        lappend rows [format "| %s | %s | %s to %s %s | %s | %.1f | %.1f | %+.1f%s | %.1f | %.1f |" [dict get $stage instance] \
+            [dict get $stage cell] [dict get $stage pin] [dict get $stage output] [dict get $stage out_edge] \
+            [State [dict get $stage state]] [dict get $timed delay] $delay $off \
+            [expr {abs($off) > $stage_mark_pct ? " (past $stage_mark_pct%)" : ""}] [dict get $timed slew] $transition]
+    }
+    return $rows
 }
 
 proc applysigma::paths::State {state} {

@@ -13,7 +13,7 @@ make test     # the tcltest suite
 
 The last line of `make test` is `N passed, N failed`, after the count of skipped tests, and the command exits non-zero when any test fails or a test file stops with an error. A bare `make` only lists the targets, because `make lib` rewrites the committed files under liberty/.
 
-The project needs `signoff`, the sign-off command of the machine, to judge the written libraries. Its last line decides, and only `SIGNOFF PASS` is signed off. `make check` joins the committed cell files, maps designs/cmp4.v onto each library and runs `signoff run signoff/asap7.toml`.
+The project needs `signoff`, the sign-off command of the machine, to judge the written libraries. Its last line decides, and only `SIGNOFF PASS` is signed off. `make check` joins the committed cell files into the written libraries, maps designs/cmp4.v onto each and runs `signoff run signoff/asap7.toml`.
 
 ## Command line
 
@@ -49,9 +49,9 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 | `make lib` | characterises the cells of spec/cells.tcl at every corner of signoff/asap7.limits.toml into liberty/CORNER/, searches each corner's grid and writes it to liberty/CORNER/grid.tcl, with run folders and stage files in build/CORNER/ |
 | `make sample` | characterises the CI sample afresh on the committed grid into build/liberty/CORNER/, with run folders in build/runs/sample/, and fails where a state it chooses is not the one in liberty/CORNER/states.tcl |
 | `make budget` | prints the ngspice decks, transients and CPU-seconds of the sample a stage group, and of `make paths`, against `BUDGET` in the Makefile, and fails when a count is over it or a stage group has no budget |
-| `make merge` | joins liberty/CORNER/header.lib and the cell files, a split cell's parts included, into build/lib/CORNER/applysigma_asap7_CORNER.lib |
+| `make merge` | joins liberty/CORNER/header.lib and the cell files, a split cell's parts included, into the written library build/lib/CORNER/applysigma_asap7_CORNER.lib, less the cells that signoff/pending leaves out at that corner, and every cell file into build/lib/characterised/CORNER/ |
 | `make map` | maps designs/cmp4.v with `abc -liberty` onto each joined library; any Yosys or ABC error fails |
-| `make paths` | times the chains of designs/chains.tcl in OpenSTA and simulates them whole in ngspice on the joined libraries, runs the receiver bench, writes build/paths/paths.md (`PATHS_REPORT=reports/paths.md` for the committed report) and fails when a chain's path is more than 10% off |
+| `make paths` | times the chains of designs/chains.tcl in OpenSTA and simulates them whole in ngspice on the joined libraries, runs the receiver bench, writes build/paths/paths.md (`PATHS_REPORT=reports/paths.md` for the committed report) and fails when a path of the written library is past its limit (rules under Timed paths) |
 | `make check` | merge, map and `signoff run signoff/asap7.toml` |
 | `make histograms` | per-flavour error histograms from signoff's last run, into build/histograms/ |
 | `make test` | tests/all.tcl, after `make peer` |
@@ -63,7 +63,7 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 
 The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, and `-states` a committed states file that every state chosen again must match, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
-Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners, and that of `make paths` 156 transients. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
+Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners, and that of `make paths` 340 transients. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
 
 ### Simulation cache
 
@@ -71,7 +71,7 @@ Every ngspice job goes through the cache in build/cache/ (`-cache DIR`, or `-cac
 
 ## Use in OpenROAD-flow-scripts
 
-The file to use is build/lib/tt_0p50v_25c/applysigma_asap7_tt_0p50v_25c.lib for the reduced-supply corner (made by `make merge`), or the tt_0p70v_25c one beside it. Its cells carry the kit's own names (INVx8_ASAP7_75t_R and so on), so the library replaces those cells of the kit rather than adding new ones. It must therefore be given in place of the kit's library list, for example `TC_NLDM_LIB_FILES=.../applysigma_asap7_tt_0p50v_25c.lib` with `CORNER=TC`, and not through `ADDITIONAL_LIBS`, where every such cell would be defined twice. Only the written cells are in it, so a design must map onto them alone until more cells are written.
+The file to use is build/lib/tt_0p50v_25c/applysigma_asap7_tt_0p50v_25c.lib for the reduced-supply corner (made by `make merge`), or the tt_0p70v_25c one beside it. Its cells carry the kit's own names (INVx8_ASAP7_75t_R and so on), so the library replaces those cells of the kit rather than adding new ones. It must therefore be given in place of the kit's library list, for example `TC_NLDM_LIB_FILES=.../applysigma_asap7_tt_0p50v_25c.lib` with `CORNER=TC`, and not through `ADDITIONAL_LIBS`, where every such cell would be defined twice. Only the written cells are in it, so a design must map onto them alone until more cells are written. A cell that signoff/pending leaves out at a corner is missing from that corner's file (INVx8_R at 0.50 V, and FAx1 in L and SL at 0.70 V and in R and SL at 0.50 V), and is never to be taken from the characterised copy in build/lib/characterised/.
 
 ## Method
 
@@ -92,7 +92,7 @@ Every output of a cell bench has a `.nodeset` at its logic level before the edge
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
-Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen on runs with CON unloaded. Every SN group, the state groups too, holds CON loaded, so min analysis times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path, with CON open, under Timed paths). CI to SN positive_unate of FAx1_L at 0.50 V and of FAx1_R at 0.70 V has no state group, because its other state runs at most the bound ahead of the default group's with CON unloaded, so min analysis there also takes the slowest state.
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose arc benches load CON with the same capacitor as SN at every point, and a CON that drives two CI inputs leaves FAx1 out at the corners where its paths pass the class bound (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen on runs with CON unloaded. Every SN group, the state groups too, holds CON loaded, so min analysis times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path, with CON open, under Timed paths). CI to SN positive_unate of FAx1_L at 0.50 V and of FAx1_R at 0.70 V has no state group, because its other state runs at most the bound ahead of the default group's with CON unloaded, so min analysis there also takes the slowest state.
 
 Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
 
@@ -105,7 +105,9 @@ A state group is written for the fastest state where its delay on either edge ru
 
 The groups of an arc are judged together, as OpenSTA takes the greatest of them in max analysis and the least in min analysis. For each edge the gap is the farthest that any state runs past the groups' greatest delay, least delay, greatest transition or least transition at a corner, over the bound, and a gap above 1 leaves the cell out and lists it. Input capacitance is measured at the first sensitising state of each pin's first arc, because the grid needs the capacitances before the states are chosen.
 
-`capacitance`, `rise_capacitance` and `fall_capacitance` hold the charge over the whole swing over the supply, the kit's definition. Each input pin also carries `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA 3.1.0 takes as the receiver's load, the first value in min analysis and the second in max analysis. Both hold the mean of the charge drawn up to the input's 50% point over half the supply and the charge over the whole swing. NLDM gives a driver's table one capacitance for its load, and no single value serves a receiver that draws its charge unevenly over the swing: an INVx8 input draws most of its charge late, less of it the faster the edge and the more its own output is loaded (INVx8_R at 0.50 V: 2.879 to 2.945 fF up to the 50% point against 4.147 to 4.148 fF over the whole swing, measured at a 40 ps edge with the kit's first load on its output). On the 144 paths of the run of reports/paths.md, timed again in OpenSTA against the same transistor runs, a range from the charge to 50% to the whole swing (the rule before) left 17 paths past their limit, from -16.2% to +13.3% on the paths held to 10%, the charge to 50% at both ends left 14 and the whole swing at both ends 20, and the mean none. The rule was chosen on these paths, so they are not unseen points for it. A stage into a large receiver stays off by itself: the mean times AOI222xp33_R into INVx8_R up to 13.3% slow with a transition up to 17.6% short, and NAND2xp33_SL into an INVx8_SL input whose own output is open 15.6% fast (sum1 at 0.70 V).
+`capacitance`, `rise_capacitance` and `fall_capacitance` hold the charge over the whole swing over the supply, the kit's definition. Each input pin also carries `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA 3.1.0 takes as the receiver's load, the first value in min analysis and the second in max analysis. Both hold the mean of the charge drawn up to the input's 50% point over half the supply and the charge over the whole swing. NLDM gives a driver's table one capacitance for its load, and no single value serves a receiver that draws its charge unevenly over the swing: an INVx8 input draws most of its charge late, less of it the faster the edge and the more its own output is loaded (INVx8_R at 0.50 V: 2.879 to 2.945 fF up to the 50% point against 4.147 to 4.148 fF over the whole swing, measured at a 40 ps edge with the kit's first load on its output). On the 144 paths of the run of `make paths` at commit 9a48711 (2026-12-21 20:56 UTC), timed again in OpenSTA against the same transistor runs, a range from the charge to 50% to the whole swing (the rule before) left 17 paths past their limit, from -16.2% to +13.3% on the paths held to 10%, the charge to 50% at both ends left 14 and the whole swing at both ends 20, and the mean none. The rule was chosen on these paths, so they are not unseen points for it. A stage into a large receiver stays off by itself: the mean times AOI222xp33_R into INVx8_R up to 13.3% slow with a transition up to 17.6% short, and NAND2xp33_SL into an INVx8_SL input whose own output is open 15.6% fast (sum1 at 0.70 V).
+
+No one value serves every receiver, because an INVx8 input draws its Miller charge while its own output swings. With four INVx8 inputs on that output most of it comes after a weak driver's 50% point, and with the output open more than the whole-swing figure comes before it. A probe re-timed in OpenSTA the 288 paths of one `make paths` run on 2026-12-21 (the chains of reports/paths.md less chain7 and the cross chains) with every range at Q50 + w (Q100 - Q50), Q50 being the charge to 50% and Q100 the whole swing, against the same transistor runs. No w held both fan8 and the weak chains within 10%: w = 0.40 gave fan8 -10.2% and the weak chains up to +9.5%, w = 0.45 gave -9.4% and +11.2%, and the mean (w = 0.5) -8.7% and +12.8%. Separate weights for rise and fall did no better, and at the whole-swing charge fan8's stage of INVx8_R into one INVx8_SL whose output is open was still 15% fast at 0.50 V. The probe is not committed. The weak chains miss only where the receiver is INVx8_R at 0.50 V, while NAND2xp33_R and AOI222xp33_R into INVx8_L and INVx8_SL come within +8.4% (the cross chains of reports/paths.md). INVx8_R is therefore left out at 0.50 V (under Timed paths), the range stays at the mean, and the cells are not characterised again. OpenSTA 3.1.0 reads one capacitance a pin, edge and analysis into delay calculation, so a receiver model that follows the receiver's own load is not open to it.
 
 The receiver bench of `make paths` drives AOI222xp33_R (B2, slowest state) into a real INVx8_R input and into capacitors of INVx8_R's written capacitance and of its range value, with these figures from the run of reports/paths.md:
 
@@ -138,9 +140,21 @@ After a table is built, the interval centres along each axis and the centres of 
 
 ## Timed paths
 
-designs/chains.tcl names six chains of six or seven cells on the path (designs/chain1.v to chain6.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. Twelve stress chains beside them measure what one NLDM table a group describes least well: stress1, stress3 and stress5 drive INVx8 inputs from weak cells, stress4 leaves an FAx1's CON open, stress6 runs a switching CON into one CI at a light SN load, held1 and held2 hold their side inputs at fixed levels (`-case`), held2's AOI222xp33 at a state between its fastest and its slowest, sum1 to sum3 time one bit of a ripple sum in each flavour (FAx1 CI to SN, SN into one NAND2xp33 input, CON into the next FAx1's CI), carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs. held1, held2, the sums, carry4 and fan8 end at a real INVx8 input, and the others at 2.88 fF. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
+designs/chains.tcl names seven chains of four to seven cells on the path (designs/chain1.v to chain7.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. chain7 holds BUFx4_R, BUFx4_SL, NAND3xp33_R and XOR2xp5_R on its path with neither INVx8_R nor FAx1, so that these cells stand on a gated path at 0.50 V as well. Thirty-four stress chains beside them measure what one NLDM table a group describes least well: stress1, stress3 and stress5 drive INVx8 inputs from weak cells, stress4 leaves an FAx1's CON open, stress6 runs a switching CON into one CI at a light SN load, held1 and held2 hold their side inputs at fixed levels (`-case`), held2's AOI222xp33 at a state between its fastest and its slowest, sum1 to sum3 time one bit of a ripple sum in each flavour (FAx1 CI to SN, SN into one NAND2xp33 input, CON into the next FAx1's CI), carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs. The weak chains are two stages, a weak cell (NAND2xp33, NAND3xp33, XOR2xp5 or AOI222xp33) into one INVx8 input whose INVx8 drives four INVx8 inputs, in R, L and SL (weak1: NAND2xp33, one INVx8 input), and the cross chains run NAND2xp33_R and AOI222xp33_R the same way into INVx8_L and INVx8_SL. fork_R, fork_L and fork_SL are a ripple-sum bit whose CON drives the CI of two FAx1. held1, held2, the sums, carry4, fan8, chain7, the weak, cross and fork chains end at real INVx8 inputs, and the others at 2.88 fF. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
 
-A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. In the run of reports/paths.md the class holds chain6 and stress4, whose FAx1 leaves CON open, and stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF. Their paths came out from -19.0% (sum1 at 0.70 V, whose FAx1 stage is 25.4% fast) to +12.8% (stress4 at 0.70 V, min path), and every other path within 8.6%.
+A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. The class holds chain6 and stress4, whose FAx1 leaves CON open, stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF, and the fork chains, whose CON drives two.
+
+A cell whose timed paths miss their limit at a corner is left out of the written library there, as the requirements put it for a model that misses, and stands on signoff/pending as `asap7:liberty:CELL/CORNER/present` with its measured error. `make merge` leaves it out of build/lib/CORNER/ and joins every committed cell file into build/lib/characterised/CORNER/ as well. A chain whose cells are all written is timed on the written library and held to its limit. A chain that holds a left-out cell, on its path or as a receiver, is timed on the characterised library, reported with its error and marked left out, and holds nothing. `make paths` also fails when a left-out cell has no path past its limit at its corner, so that a row stands only while the cell misses, and when a written cell stands on no stage of a gated path. In the run of reports/paths.md these cells are left out:
+
+| Corner | Cell | Worst path | Error | Limit |
+|---|---|---|---|---|
+| tt_0p50v_25c | INVx8_ASAP7_75t_R | weak_nand2_R, input rising | +12.8% | 10% |
+| tt_0p50v_25c | FAx1_ASAP7_75t_R | fork_R, input falling | -20.6% | 20% |
+| tt_0p50v_25c | FAx1_ASAP7_75t_SL | fork_SL, input falling | -25.0% | 20% |
+| tt_0p70v_25c | FAx1_ASAP7_75t_L | fork_L, input falling | -23.8% | 20% |
+| tt_0p70v_25c | FAx1_ASAP7_75t_SL | fork_SL, input falling | -27.2% | 20% |
+
+The fork's FAx1 stage runs 43% to 46% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries 2.3 to 2.6 fF, and no table that signoff accepts can hold more (see Method). FAx1_R at 0.70 V (fork_R -18.3%) and FAx1_L at 0.50 V (fork_L -19.2%) stay within the class and are written. In the same run the gated paths came out from -8.6% (fan8 at 0.70 V) to +9.9% (weak_nand2_L at 0.50 V, whose NAND2xp33_L stage is 13.2% slow), and those of the FAx1 class from -19.2% (fork_L at 0.50 V) to +1.1%.
 
 | Path | Side inputs of each stage |
 |---|---|
@@ -151,10 +165,10 @@ A chain may therefore need other side values for its rising and its falling inpu
 
 OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose pin is held constant by `set_case_analysis` and of `when` groups that the constants make false, and delay calculation honours only `set_disable_timing`. sta/paths.tcl therefore disables every such timing edge on its instance, leaving the library as it is, and checks with `report_dcalc` that each stage's input slew is the slew of its live groups. On designs/dead_arc.v at 0.50 V the NAND2xp33 after an XOR2xp5 with a constant B sees 15.98 ps with the handling and 32.80 ps without it (tests/timing.test). Groups whose `when` holds all stay live, and OpenSTA takes the greatest of them in max analysis and the least in min analysis.
 
-reports/paths.md gives every path of the run that made it, the stages of the path nearest its limit, the FAx1 stages of the class and the receiver bench. `make paths` adds 144 path and 12 receiver transients over both corners (one each) and 144 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
+reports/paths.md gives every path of the run that made it, the stages of the gated path nearest its limit, each left-out cell with the stages of its worst path, the FAx1 stages of the class and the receiver bench. `make paths` adds 328 path and 12 receiver transients over both corners (one each) and 328 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
 
 ## Sign-off and open items
 
-signoff/asap7.toml includes the locked signoff/asap7.limits.toml (a copy of the specification's lock, never edited here) and names all 21 cells of the library (seven functions in R, L and SL). Its `[[rebuilt]]` entries compare the CI sample and each corner's header.lib with the committed files, one entry a file, because signoff's `[[rebuilt]]` fails when the committed and the built glob hold different sets of files. The sample is INVx8 in R and SL, NAND2xp33 in R and NAND3xp33 in SL, at both corners, as `SAMPLE` in the Makefile names it. signoff/pending lists every figure not met and every part of the requirements not built yet.
+signoff/asap7.toml includes the locked signoff/asap7.limits.toml (a copy of the specification's lock, never edited here) and names all 21 cells of the library (seven functions in R, L and SL). Its `[[rebuilt]]` entries compare the CI sample and each corner's header.lib with the committed files, one entry a file, because signoff's `[[rebuilt]]` fails when the committed and the built glob hold different sets of files. The sample is INVx8 in R and SL, NAND2xp33 in R and NAND3xp33 in SL, at both corners, as `SAMPLE` in the Makefile names it. signoff/pending lists every figure not met and every part of the requirements not built yet. Its rows for left-out cells (under Timed paths) make signoff's liberty check open rather than failed, so signoff ends in `SIGNOFF OPEN` while they stand.
 
-`.ci/run` installs what it uses, runs the tests, characterises the sample afresh on the committed grid, maps the design, runs the timed paths on the merged committed libraries, prints the ngspice counts of the sample and the paths against the budget and fails over it, runs signoff whole on the merged libraries of every committed cell, prints the worst errors and the histograms' summary, and prints signoff/pending. A timed path past its limit fails the run after these prints.
+`.ci/run` installs what it uses, runs the tests, characterises the sample afresh on the committed grid, maps the design, runs the timed paths on the merged committed libraries, prints the ngspice counts of the sample and the paths against the budget and fails over it, runs signoff whole on the written libraries, prints the worst errors and the histograms' summary, and prints signoff/pending. A timed path past its limit fails the run after these prints.

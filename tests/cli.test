@@ -175,6 +175,20 @@ test cli-join-2 {join with -pending and no -corner, or -corner and no -pending, 
         [cli join -dir $dir -out $out -corner tt_0p50v_25c]
 } -match glob -result {{1 {applysigma: cli-20: join takes -pending and -corner together*}} {1 {applysigma: cli-20: *}}}
 
+test cli-join-3 {join with -pending leaves out the cells of its corner's present rows, and only those} -body {
+    set dir [makeDirectory cli-join-leave]
+    set cell [applysigma::read_text [file join $::testdir cases join_cell.lib]]
+    makeFile [applysigma::read_text [file join $::testdir cases join_header.lib]] header.lib $dir
+    makeFile $cell INVx1_ASAP7_75t_R.lib $dir
+    makeFile [string map {INVx1 INVx2} $cell] INVx2_ASAP7_75t_R.lib $dir
+    set pending [makeFile "asap7:liberty:INVx2_ASAP7_75t_R/tt_0p50v_25c/present   a reason" cli-pending]
+    lmap corner {tt_0p50v_25c tt_0p70v_25c} {
+        set out [makeFile {} cli-leave-$corner.lib]
+        cli join -dir $dir -out $out -pending $pending -corner $corner
+        regexp -all -inline {cell \(INVx[12]_ASAP7_75t_R\)} [applysigma::read_text $out]
+    }
+} -result {{{cell (INVx1_ASAP7_75t_R)}} {{cell (INVx1_ASAP7_75t_R)} {cell (INVx2_ASAP7_75t_R)}}}
+
 test cli-join-1 {join without -out or without -dir is a usage error} -body {
     list [cli join -dir [makeDirectory cli-join]] [cli join -out [file join [temporaryDirectory] cli.lib]]
 } -match glob -result {{1 {applysigma: cli-7: join needs -dir and -out*usage:*}} {1 {applysigma: cli-7: *}}}

@@ -987,14 +987,21 @@ proc applysigma::paths::main {options} {
     }]
     puts [join [pool::stats] \n]
     puts "paths: [llength $cases] paths, [llength $missed] past their limit, report in [dict get $options report]"
-    if {[llength $untimed]} {
-        fail paths-55 "written cells on no gated path: [join $untimed {, }]"
+    set problems {}
+    if {[llength $missed]} {
+        lappend problems paths-40 "[llength $missed] of [llength $cases] paths past their limit against the transistor run:\
+            [join $missed {, }]"
     }
     if {[llength $unbacked]} {
-        fail paths-54 "left out of the written library, with no timed path past its limit: [join $unbacked {, }]"
+        lappend problems paths-54 "left out of the written library, with no timed path past its limit: [join $unbacked {, }]"
     }
-    if {[llength $missed]} {
-        fail paths-40 "[llength $missed] of [llength $cases] paths past their limit against the transistor run: [join $missed {, }]"
+    if {[llength $untimed]} {
+        lappend problems paths-55 "written cells on no gated path: [join $untimed {, }]"
+    }
+    if {[llength $problems]} {
+        fail [lindex $problems 0] [join [list [lindex $problems 1] {*}[lmap {id message} [lrange $problems 2 end] {
+            string cat $id ": " $message
+        }]] \n]
     }
     return $cases
 }

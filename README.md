@@ -144,6 +144,15 @@ designs/chains.tcl names seven chains of four to seven cells on the path (design
 
 A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. The class holds chain6 and stress4, whose FAx1 leaves CON open, stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF, and the fork chains, whose CON drives two.
 
+| Path | Side inputs of each stage |
+|---|---|
+| max | the delay state of the default group of the edge that the stage sees, from liberty/CORNER/states.tcl |
+| min | the state of the state group of that edge whose written delay table has the least sum over its four corners, or the default group's state where the arc has none |
+
+A chain may therefore need other side values for its rising and its falling input, and two stages that need one port at both levels fail by name. A non-unate stage takes the sense that designs/chains.tcl names. A chain with `-case` holds its side inputs at those levels on both path types, and each stage takes the group whose `when` names its state, or else the default group of the sense that the state gives. Cells off the path hold their other inputs at the state their input capacitance was measured in, because with those inputs low a stack node of theirs floated and the chain's operating point failed. Every net is given a `.nodeset` at its logic level before the edge. Where Newton iteration, gmin stepping and source stepping still find no operating point (stress3's min path with its input falling at 0.50 V), ngspice settles the chain by a transient of 1 us in 100 ps steps (`optran` in decks/path.sp), whose default 100 ns steps failed on the step size. The bench includes the kit's netlists as the cell benches do, drives the input with the library's driver waveform at the chain's slew, and measures each stage at its output's last crossing.
+
+OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose pin is held constant by `set_case_analysis` and of `when` groups that the constants make false, and delay calculation honours only `set_disable_timing`. sta/paths.tcl therefore disables every such timing edge on its instance, leaving the library as it is, and checks with `report_dcalc` that each stage's input slew is the slew of its live groups. On designs/dead_arc.v at 0.50 V the NAND2xp33 after an XOR2xp5 with a constant B sees 15.98 ps with the handling and 32.80 ps without it (tests/timing.test). Groups whose `when` holds all stay live, and OpenSTA takes the greatest of them in max analysis and the least in min analysis.
+
 A cell whose timed paths miss their limit at a corner is left out of the written library there, as the requirements put it for a model that misses, and stands on signoff/pending as `asap7:liberty:CELL/CORNER/present` with its measured error. `make merge` leaves it out of build/lib/CORNER/ and joins every committed cell file into build/lib/characterised/CORNER/ as well. A chain whose cells are all written is timed on the written library and held to its limit. A chain that holds a left-out cell, on its path or as a receiver, is timed on the characterised library, reported with its error and marked left out, and holds nothing. `make paths` also fails when a left-out cell has no path past its limit at its corner, so that a row stands only while the cell misses, and when a written cell stands on no stage of a gated path. In the run of reports/paths.md these cells are left out:
 
 | Corner | Cell | Worst path | Error | Limit |
@@ -155,15 +164,6 @@ A cell whose timed paths miss their limit at a corner is left out of the written
 | tt_0p70v_25c | FAx1_ASAP7_75t_SL | fork_SL, input falling | -27.2% | 20% |
 
 On the worst path of each left-out FAx1 its stage runs 38.8% to 45.7% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries 2.3 to 2.6 fF, and no table that signoff accepts can hold more (see Method). FAx1_R at 0.70 V (fork_R -18.3%) and FAx1_L at 0.50 V (fork_L -19.2%) stay within the class and are written. In the same run the gated paths came out from -8.6% (fan8 at 0.70 V) to +9.9% (weak_nand2_L at 0.50 V, whose NAND2xp33_L stage is 13.2% slow), and those of the FAx1 class from -19.2% (fork_L at 0.50 V) to +1.1%.
-
-| Path | Side inputs of each stage |
-|---|---|
-| max | the delay state of the default group of the edge that the stage sees, from liberty/CORNER/states.tcl |
-| min | the state of the state group of that edge whose written delay table has the least sum over its four corners, or the default group's state where the arc has none |
-
-A chain may therefore need other side values for its rising and its falling input, and two stages that need one port at both levels fail by name. A non-unate stage takes the sense that designs/chains.tcl names. A chain with `-case` holds its side inputs at those levels on both path types, and each stage takes the group whose `when` names its state, or else the default group of the sense that the state gives. Cells off the path hold their other inputs at the state their input capacitance was measured in, because with those inputs low a stack node of theirs floated and the chain's operating point failed. Every net is given a `.nodeset` at its logic level before the edge. Where Newton iteration, gmin stepping and source stepping still find no operating point (stress3's min path with its input falling at 0.50 V), ngspice settles the chain by a transient of 1 us in 100 ps steps (`optran` in decks/path.sp), whose default 100 ns steps failed on the step size. The bench includes the kit's netlists as the cell benches do, drives the input with the library's driver waveform at the chain's slew, and measures each stage at its output's last crossing.
-
-OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose pin is held constant by `set_case_analysis` and of `when` groups that the constants make false, and delay calculation honours only `set_disable_timing`. sta/paths.tcl therefore disables every such timing edge on its instance, leaving the library as it is, and checks with `report_dcalc` that each stage's input slew is the slew of its live groups. On designs/dead_arc.v at 0.50 V the NAND2xp33 after an XOR2xp5 with a constant B sees 15.98 ps with the handling and 32.80 ps without it (tests/timing.test). Groups whose `when` holds all stay live, and OpenSTA takes the greatest of them in max analysis and the least in min analysis.
 
 reports/paths.md gives every path of the run that made it, the stages of the gated path nearest its limit, each left-out cell with the stages of its worst path, the FAx1 stages of the class and the receiver bench. `make paths` adds 328 path and 12 receiver transients over both corners (one each) and 328 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
 

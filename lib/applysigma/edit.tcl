@@ -348,7 +348,7 @@ proc applysigma::edit::Ordinal {nodes path} {
 
 # join of a corner
 
-# cells that signoff/pending leaves out at a corner, from its rows KEY:liberty:CELL/CORNER/present
+# cells a pending list leaves out at a corner
 proc applysigma::edit::left_out {pending corner} {
     set cells {}
     set number 0

@@ -760,7 +760,7 @@ proc applysigma::paths::Cell_names {tree} {
     }]
 }
 
-# cells of a design that the written library leaves out
+# left-out cells of a design
 proc applysigma::paths::left_out {design written} {
     lsort -unique [lmap data [dict values [dict get $design instances]] {
         set cell [dict get $data cell]
@@ -1006,7 +1006,7 @@ proc applysigma::paths::main {options} {
     return $cases
 }
 
-# left-out cells of a corner under which no path misses
+# left-out cells with no miss
 proc applysigma::paths::unbacked {corner characterised written cases} {
     lmap cell $characterised {
         if {$cell in $written} continue
@@ -1021,7 +1021,7 @@ proc applysigma::paths::unbacked {corner characterised written cases} {
     }
 }
 
-# written cells of a corner on no stage of a gated path
+# written cells on no gated stage
 proc applysigma::paths::untimed {corner written cases} {
     set timed {}
     foreach case $cases {
@@ -1173,7 +1173,7 @@ proc applysigma::paths::report {cases benches command} {
     return [join $lines \n]\n
 }
 
-# stage table of one path
+# stage table
 proc applysigma::paths::Stage_rows {case} {
     variable stage_mark_pct
     set rows [list "| Stage | Cell | Arc | State | OpenSTA delay ps | ngspice delay ps | Error % | OpenSTA slew ps | ngspice transition ps |" \

@@ -66,8 +66,7 @@ budget: deps
 	$(APPLYSIGMA) budget -budget "$(BUDGET)" $(foreach corner,$(CORNERS),build/runs/sample/$(corner)/stats.tcl) \
 	    build/paths/stats.tcl
 
-# the written library leaves out the cells that signoff/pending names at the corner;
-# the characterised one holds every committed cell file, for make paths
+# written library less the cells pending leaves out, and every cell file for make paths
 merge: deps
 	for corner in $(CORNERS); do \
 	    $(APPLYSIGMA) join -dir liberty/$$corner -pending signoff/pending -corner $$corner \

@@ -551,8 +551,8 @@ signoff/pending.
    * - Y6. A receiver model that follows the receiver's load (CCS ``receiver_capacitance``) was not
        tried before leaving a cell out.
      - medium
-     - Not built. OpenSTA 3.1.0 times a lumped load from one pin capacitance, and OpenSTA's ccs_ceff
-       source takes the receiver's capacitance as constant.
+     - Not tried. The dmp_ceff and ccs_ceff sources of OpenSTA on GitHub take a receiver's load as one
+       constant capacitance. The 3.1.0 build's source and the prima calculator were not read.
      - None.
    * - Y7. A left-out row could stand after its cell stops missing, and a split cell's part files could
        bring it back into the written library.

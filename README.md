@@ -92,7 +92,7 @@ Every output of a cell bench has a `.nodeset` at its logic level before the edge
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
-Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose arc benches load CON with the same capacitor as SN at every point, and a CON that drives two CI inputs leaves FAx1 out at the corners where its paths pass the class bound (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen on runs with CON unloaded. Every SN group, the state groups too, holds CON loaded, so min analysis times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.8% at 0.70 V in reports/paths.md). CI to SN positive_unate of FAx1_L at 0.50 V and of FAx1_R at 0.70 V has no state group, because its other state runs at most the bound ahead of the default group's with CON unloaded, so min analysis there also takes the slowest state.
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose FAx1 arc benches load CON with SN's own load or leave it open (552 benches read in build/signoff of one `make check`), and a CON that drives two CI inputs leaves FAx1 out at the corners where its paths pass the class bound (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen on runs with CON unloaded. Every SN group, the state groups too, holds CON loaded, so min analysis times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.8% at 0.70 V in reports/paths.md). CI to SN positive_unate of FAx1_L at 0.50 V and of FAx1_R at 0.70 V has no state group, because its other state runs at most the bound ahead of the default group's with CON unloaded, so min analysis there also takes the slowest state.
 
 Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
 
@@ -107,7 +107,7 @@ The groups of an arc are judged together, as OpenSTA takes the greatest of them 
 
 `capacitance`, `rise_capacitance` and `fall_capacitance` hold the charge over the whole swing over the supply, the kit's definition. Each input pin also carries `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA 3.1.0 takes as the receiver's load, the first value in min analysis and the second in max analysis. Both hold the mean of the charge drawn up to the input's 50% point over half the supply and the charge over the whole swing. NLDM gives a driver's table one capacitance for its load, and no single value serves a receiver that draws its charge unevenly over the swing: an INVx8 input draws most of its charge late, less of it the faster the edge and the more its own output is loaded (INVx8_R at 0.50 V: 2.879 to 2.945 fF up to the 50% point against 4.147 to 4.148 fF over the whole swing, measured at a 40 ps edge with the kit's first load on its output). On the 144 paths of the run of `make paths` at commit 9a48711 (2026-12-21 20:56 UTC), timed again in OpenSTA against the same transistor runs, a range from the charge to 50% to the whole swing (the rule before) left 17 paths past their limit, from -16.2% to +13.3% on the paths held to 10%, the charge to 50% at both ends left 14 and the whole swing at both ends 20, and the mean none. The rule was chosen on these paths, so they are not unseen points for it. A stage into a large receiver stays off by itself: the mean times AOI222xp33_R into INVx8_R up to 13.3% slow with a transition up to 17.6% short, and NAND2xp33_SL into an INVx8_SL input whose own output is open 15.6% fast (sum1 at 0.70 V).
 
-No one value serves every receiver, because an INVx8 input draws its Miller charge while its own output swings. With four INVx8 inputs on that output most of it comes after a weak driver's 50% point, and with the output open more than the whole-swing figure comes before it. A probe re-timed in OpenSTA the 288 paths of one `make paths` run on 2026-12-21 (the chains of reports/paths.md less chain7 and the cross chains) with every range at Q50 + w (Q100 - Q50), Q50 being the charge to 50% and Q100 the whole swing, against the same transistor runs. No w held both fan8 and the weak chains within 10%: w = 0.40 gave fan8 -10.2% and the weak chains up to +9.5%, w = 0.45 gave -9.4% and +11.2%, and the mean (w = 0.5) -8.7% and +12.8%. Separate weights for rise and fall did no better, and at the whole-swing charge fan8's stage of INVx8_R into one INVx8_SL whose output is open was still 15% fast at 0.50 V. The probe is not committed. The weak chains miss only where the receiver is INVx8_R at 0.50 V, while NAND2xp33_R and AOI222xp33_R into INVx8_L and INVx8_SL come within +8.4% (the cross chains of reports/paths.md). INVx8_R is therefore left out at 0.50 V (under Timed paths), the range stays at the mean, and the cells are not characterised again. OpenSTA 3.1.0 reads one capacitance a pin, edge and analysis into delay calculation, so a receiver model that follows the receiver's own load is not open to it.
+No one value serves every receiver, because an INVx8 input draws its Miller charge while its own output swings. With four INVx8 inputs on that output most of it comes after a weak driver's 50% point, and with the output open more than the whole-swing figure comes before it. A probe re-timed in OpenSTA the 288 paths of one `make paths` run on 2026-12-21 (the chains of reports/paths.md less chain7 and the cross chains) with every range at Q50 + w (Q100 - Q50), Q50 being the charge to 50% and Q100 the whole swing, against the same transistor runs. No w held both fan8 and the weak chains within 10%: w = 0.40 gave fan8 -10.2% and the weak chains up to +9.5%, w = 0.45 gave -9.4% and +11.2%, and the mean (w = 0.5) -8.7% and +12.8%. Separate weights for rise and fall did no better, and at the whole-swing charge fan8's stage of INVx8_R into one INVx8_SL whose output is open was still 15% fast at 0.50 V. The probe is not committed. The weak chains miss only where the receiver is INVx8_R at 0.50 V, while NAND2xp33_R and AOI222xp33_R into INVx8_L and INVx8_SL come within +8.4% (the cross chains of reports/paths.md). INVx8_R is therefore left out at 0.50 V (under Timed paths), the range stays at the mean, and the cells are not characterised again. A receiver model that follows the receiver's own load (CCS `receiver_capacitance`) was not tried, because the dmp_ceff and ccs_ceff delay calculators of OpenSTA's public source take a receiver's load as one constant capacitance. That source was read on GitHub, not from the 3.1.0 build, and the prima calculator was not read.
 
 The receiver bench of `make paths` drives AOI222xp33_R (B2, slowest state) into a real INVx8_R input and into capacitors of INVx8_R's written capacitance and of its range value, with these figures from the run of reports/paths.md:
 

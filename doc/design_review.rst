@@ -410,12 +410,11 @@ signoff/pending.
      - low
      - Not changed in step 4a.
      - Not built: ``applysigma:sigma``.
-   * - W16. The states of SN are chosen on runs with CON unloaded, and every SN group is written with
-       CON loaded, so the trigger compares other loads than the tables hold.
-     - low
-     - Not changed. A loaded CON slows every state of SN, and the groups are judged together by signoff
-       at the loads it runs.
-     - ``make lib`` at both corners, with no FAx1 cell left out.
+   * - W16. SN's states were chosen with CON unloaded: FAx1_L's CI to SN positive_unate at 0.50 V had no
+       state group; min analysis was 1.12 bounds slow.
+     - high
+     - States and gaps use CON loaded as in the tables.
+     - tests/written.test ``written-min-1``, ``written-min-2``.
    * - X1. OpenSTA 3.1.0 merges into an output's slew the slews of arcs from pins held constant by
        ``set_case_analysis`` and of ``when`` groups that the constants make false. An XOR2xp5 output
        carried 58.1 ps from its constant B input's arc against 33.6 ps from its live arc.

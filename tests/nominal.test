@@ -122,7 +122,7 @@ test nominal-states-5 {a transition of its own state is a second run of the same
 } -result {CARRY-A-Y-rise {{B 1 C 0} {B 0 C 1}} CARRY-A-Y-fall {{B 0 C 1} {}}}
 
 test nominal-states-3 {every state of an arc edge is a run, each with the input edge of its sense} -body {
-    dict map {name item} [state_edges [list $xor $carry]] {lindex $item 2}
+    dict map {name item} [state_edges [list $xor $carry] {}] {lindex $item 2}
 } -result {XOR-A-Y-positive-rise-s0 {rise rise} XOR-A-Y-positive-fall-s0 {fall fall} XOR-A-Y-negative-rise-s0 {rise fall} XOR-A-Y-negative-fall-s0 {fall rise} CARRY-A-Y-rise-s0 {rise fall} CARRY-A-Y-fall-s0 {fall rise} CARRY-A-Y-rise-s1 {rise fall} CARRY-A-Y-fall-s1 {fall rise}}
 
 # adder with carried CON
@@ -189,6 +189,15 @@ test nominal-carry-4 {a cell of another function with the same pins carries noth
     set caps {HAxp5_TEST-CI-rise {1.1 0.9} HAxp5_TEST-CI-fall {1.1 0.9}}
     carries [arc_edges [list [adder HAxp5_TEST]] [adder_states HAxp5_TEST] $caps]
 } -result {HAxp5_TEST-A-SN-rise {- -} HAxp5_TEST-A-SN-fall {- {}} HAxp5_TEST-A-SN-fast1-rise {- {}} HAxp5_TEST-A-SN-fast1-fall {- {}} HAxp5_TEST-A-CON-rise {- {}} HAxp5_TEST-A-CON-fall {- {}}}
+
+test nominal-carry-6 {every SN state run of FAx1 carries CON at the tables' ceiling, CON state runs carry nothing, and a CI without capacitance fails} -body {
+    set caps {FAx1_TEST-CI-rise {1.0512 0.9} FAx1_TEST-CI-fall {1.12934 0.9}}
+    set edges [state_edges [list [adder FAx1_TEST]] $caps]
+    list [dict map {name item} $edges {
+        set run [lindex $item 1]
+        expr {[dict exists $run carry] ? [dict get $run carry] : "-"}
+    }] [catch {state_edges [list [adder FAx1_TEST]] {FAx1_TEST-CI-rise {1.1 0.9}}} message] $message
+} -result {{FAx1_TEST-A-SN-rise-s0 {CON 1.129} FAx1_TEST-A-SN-fall-s0 {CON 1.129} FAx1_TEST-A-SN-rise-s1 {CON 1.129} FAx1_TEST-A-SN-fall-s1 {CON 1.129} FAx1_TEST-A-CON-rise-s0 - FAx1_TEST-A-CON-fall-s0 -} 1 {nominal-31: FAx1_TEST: SN carries CON at one CI input, and CI has no fall capacitance}}
 
 # arc bench context at 0.50 V
 proc bench_context {} {

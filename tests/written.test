@@ -1,14 +1,21 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Reference runs at gmin 1e-14; 1e-13 gives the same 195.2 ps at the grid point.
-set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] tt_0p70v_25c]
 set cells [applysigma::kit::spec_cells [file join $::root spec cells.tcl]]
 set build [makeDirectory written-build]
 set fields [applysigma::kit::header $cells tt]
-set context [dict create corner $corner fields $fields build $build jobs 2 cache {} \
-    thresholds [applysigma::deck::thresholds $fields] \
-    waveform [dict create rise [applysigma::deck::waveform $fields rise] \
-        fall [applysigma::deck::waveform $fields fall]]]
+
+# run context of a corner
+proc corner_context {name} {
+    global fields build
+    set corner [applysigma::kit::corner [file join $::root signoff asap7.limits.toml] $name]
+    dict create corner $corner fields $fields build $build jobs 2 cache {} \
+        thresholds [applysigma::deck::thresholds $fields] \
+        waveform [dict create rise [applysigma::deck::waveform $fields rise] \
+            fall [applysigma::deck::waveform $fields fall]]
+}
+set context [corner_context tt_0p70v_25c]
+set corner [dict get $context corner]
 set limits [applysigma::kit::limits [file join $::root signoff asap7.limits.toml]]
 set bound [dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]]
 
@@ -68,6 +75,58 @@ foreach point $points run $runs id {1 2} where {{at the grid point 2560 ps and 0
         set simulated [lindex $run 1]
         set over [applysigma::grid::ratio $bound $simulated $written]
         expr {$over <= 1.0 ? "within" : [format "%.2f ps written against %.2f ps, %.2f of the bound" $written $simulated $over]}
+    } -result within
+}
+
+# every written table of one arc and sense over a cell's files, {WHEN INDEX_1 INDEX_2 ROWS} each
+proc sense_tables {dir cell related output sense type} {
+    set result {}
+    foreach path [lsort [glob -directory $dir $cell.lib $cell.*.lib]] {
+        foreach top [applysigma::liberty::parse_file $path] {
+            if {[applysigma::liberty::kind $top] ne "group" || [applysigma::liberty::type $top] ne "cell"} continue
+            set pin [applysigma::liberty::find $top pin $output]
+            if {$pin eq ""} continue
+            foreach timing [applysigma::liberty::groups $pin timing] {
+                if {[applysigma::liberty::unquote [applysigma::liberty::attr $timing related_pin]] ne $related} continue
+                if {[applysigma::liberty::attr $timing timing_sense] ne $sense} continue
+                set table [applysigma::liberty::table [lindex [applysigma::liberty::groups $timing $type] 0]]
+                lappend result [list [applysigma::liberty::unquote [applysigma::liberty::attr_or $timing when ""]] \
+                    [dict get $table index_1] [dict get $table index_2] [dict get $table values]]
+            }
+        }
+    }
+    if {![llength $result]} {
+        error "no $sense group of $cell $related to $output in $dir"
+    }
+    return $result
+}
+
+# FAx1_L at 0.50 V, CI rising to SN rising: min analysis takes the least of the
+# arc's groups, which must lie within the arc bound of the faster state, with
+# CON at the tables' load, the smaller of SN's load and one CI input
+set context50 [corner_context tt_0p50v_25c]
+set cell FAx1_ASAP7_75t_L
+set dir [file join $::root liberty tt_0p50v_25c]
+set info [applysigma::nominal::cell_info $cell [dict get $context50 corner] $build]
+set ci [applysigma::liberty::attr [applysigma::liberty::find [lindex [applysigma::liberty::parse_file \
+    [file join $dir $cell.lib]] end] pin CI] capacitance]
+set points {{1.7 0.3} {4.01 0.426}}
+set ramp [dict get $context50 waveform rise]
+set windows [lmap point $points {list {*}$point [expr {[applysigma::deck::ramp_end_ps $ramp [lindex $point 0]] + 2000.0}]}]
+set stateRuns [lmap side {{A 1 B 0} {A 0 B 1}} {
+    reference_runs $context50 $info [dict create related CI output SN side $side carry [list CON $ci]] {rise rise} $windows
+}]
+set groups [sense_tables $dir $cell CI SN positive_unate cell_rise]
+
+foreach point $points k {0 1} id {1 2} where {{at the grid point 1.7 ps and 0.3 fF} {off the grid at 4.01 ps and 0.426 fF}} {
+    test written-min-$id "FAx1_L at 0.50 V, CI to SN positive_unate, min analysis's cell_rise $where within the arc bound of the faster state" -body {
+        set faster [tcl::mathfunc::min {*}[lmap runs $stateRuns {lindex $runs $k 0}]]
+        set least [tcl::mathfunc::min {*}[lmap group $groups {
+            lassign $group when slews loads rows
+            applysigma::grid::bilinear $slews $loads $rows {*}$point
+        }]]
+        set over [applysigma::grid::ratio $bound $faster $least]
+        expr {$over <= 1.0 ? "within" : [format "%.2f ps written against %.2f ps, %.2f of the bound" $least $faster $over]}
     } -result within
 }
 

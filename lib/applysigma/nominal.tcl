@@ -6,9 +6,10 @@ namespace eval applysigma::nominal {
     variable probe_ps 20000.0
     # pin-capacitance window past the ramp
     variable pincap_after_ps 2020.0
-    # Outputs whose groups load another output of the cell: FAx1's SN
-    # carries CON at the smaller of the point's own load and one CI input of
-    # the same cell, CON's load in a ripple-carry chain (case V1).
+    # Outputs whose runs load another output of the cell, in the state runs
+    # as in the tables: FAx1's SN carries CON at the smaller of the point's
+    # own load and one CI input of the same cell, CON's load in a
+    # ripple-carry chain (case V1).
     variable carried {FAx1 {SN {CON CI}}}
 }
 
@@ -49,18 +50,22 @@ proc applysigma::nominal::arc_name {cell arc outEdge} {
         [dict get $arc when] $outEdge
 }
 
-# state runs of every arc edge
-proc applysigma::nominal::state_edges {infos} {
+# state runs of every arc edge, another output loaded as in the tables
+proc applysigma::nominal::state_edges {infos caps} {
     set result [dict create]
     foreach info $infos {
+        set carry [Carried [dict get $info cell] $caps]
         foreach arc [dict get $info arcs] {
             set index 0
+            set output [dict get $arc output]
             foreach state [dict get $arc states] {
+                set run [dict create related [dict get $arc related] output $output side [dict get $state side]]
+                if {[dict exists $carry $output]} {
+                    dict set run carry [dict get $carry $output]
+                }
                 foreach outEdge {rise fall} {
                     set name [arc_name [dict get $info cell] $arc $outEdge]-s$index
-                    dict set result $name [list $info \
-                        [dict create related [dict get $arc related] output [dict get $arc output] \
-                            side [dict get $state side]] \
+                    dict set result $name [list $info $run \
                         [list $outEdge [input_edge [dict get $state sense] $outEdge]]]
                 }
                 incr index
@@ -236,7 +241,7 @@ proc applysigma::nominal::grid {context infos caps} {
 
     # every state, as the slowest is chosen on this grid
     set slews [kit_slews $infos]
-    set edges [state_edges $infos]
+    set edges [state_edges $infos $caps]
     for {set round 0} {1} {incr round} {
         set high [probe $context $edges $slews $loads end probe-last-$round]
         set largest [grid::greatest [lmap {name values} $high {lindex $values 1}]]
@@ -265,11 +270,11 @@ proc applysigma::nominal::grid {context infos caps} {
 }
 
 # four grid corners of every state, last slew and last load last
-proc applysigma::nominal::sides {context infos grid} {
+proc applysigma::nominal::sides {context infos grid caps} {
     variable probe_ps
     set slews [dict get $grid slews]
     set work {}
-    dict for {name item} [state_edges $infos] {
+    dict for {name item} [state_edges $infos $caps] {
         lassign $item info arc edge
         set loads [dict get $grid loads [dict get $info cell] [dict get $arc output]]
         set points {}
@@ -547,7 +552,7 @@ proc applysigma::nominal::characterise {options} {
     pool::reset
     set caps [stage_capacitances $run]
     set grid [stage_grid $run $caps]
-    set choice [stage_states $run $grid]
+    set choice [stage_states $run $grid $caps]
     set tables [stage_tables $run $grid $choice $caps]
     set report [write_cells $run $grid $choice $tables $caps]
 
@@ -663,10 +668,10 @@ proc applysigma::nominal::stage_grid {run caps} {
 }
 
 # slowest and fastest states
-proc applysigma::nominal::stage_states {run grid} {
+proc applysigma::nominal::stage_states {run grid caps} {
     set build [dict get $run build]
     set sidesFile [file join $build sides.tcl]
-    records::write_sides $sidesFile [sides [dict get $run context] [dict get $run chosen] $grid]
+    records::write_sides $sidesFile [sides [dict get $run context] [dict get $run chosen] $grid $caps]
     set choice [choose [dict get $run chosen] [records::read_sides $sidesFile] [dict get $run bound]]
     set statesFile [file join $build states.tcl]
     arcs::write_states $statesFile [dict get $choice records]

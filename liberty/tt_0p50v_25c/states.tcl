@@ -151,7 +151,7 @@ state FAx1_ASAP7_75t_R-CI-CON-fast1-fall FAx1_ASAP7_75t_R CI CON fastest fall ne
 state FAx1_ASAP7_75t_R-CI-CON-fast0-rise FAx1_ASAP7_75t_R CI CON fastest rise negative_unate {A 0 B 1} {A 0 B 1} {(!A * B)}
 state FAx1_ASAP7_75t_R-CI-CON-fast0-fall FAx1_ASAP7_75t_R CI CON fastest fall negative_unate {A 0 B 1} {A 0 B 1} {(!A * B)}
 state FAx1_ASAP7_75t_R-A-SN-positive-rise FAx1_ASAP7_75t_R A SN slowest rise positive_unate {B 0 CI 1} {B 1 CI 0} {(!B * CI) + (B * !CI)}
-state FAx1_ASAP7_75t_R-A-SN-positive-fall FAx1_ASAP7_75t_R A SN slowest fall positive_unate {B 1 CI 0} {B 1 CI 0} {(!B * CI) + (B * !CI)}
+state FAx1_ASAP7_75t_R-A-SN-positive-fall FAx1_ASAP7_75t_R A SN slowest fall positive_unate {B 1 CI 0} {B 0 CI 1} {(!B * CI) + (B * !CI)}
 state FAx1_ASAP7_75t_R-A-SN-positive-fast1-rise FAx1_ASAP7_75t_R A SN fastest rise positive_unate {B 1 CI 0} {B 1 CI 0} {(B * !CI)}
 state FAx1_ASAP7_75t_R-A-SN-positive-fast1-fall FAx1_ASAP7_75t_R A SN fastest fall positive_unate {B 1 CI 0} {B 1 CI 0} {(B * !CI)}
 state FAx1_ASAP7_75t_R-A-SN-positive-fast0-rise FAx1_ASAP7_75t_R A SN fastest rise positive_unate {B 0 CI 1} {B 0 CI 1} {(!B * CI)}
@@ -360,6 +360,8 @@ state FAx1_ASAP7_75t_L-B-SN-negative-fast0-rise FAx1_ASAP7_75t_L B SN fastest ri
 state FAx1_ASAP7_75t_L-B-SN-negative-fast0-fall FAx1_ASAP7_75t_L B SN fastest fall negative_unate {A 0 CI 0} {A 0 CI 0} {(!A * !CI)}
 state FAx1_ASAP7_75t_L-CI-SN-positive-rise FAx1_ASAP7_75t_L CI SN slowest rise positive_unate {A 1 B 0} {A 1 B 0} {(!A * B) + (A * !B)}
 state FAx1_ASAP7_75t_L-CI-SN-positive-fall FAx1_ASAP7_75t_L CI SN slowest fall positive_unate {A 0 B 1} {A 1 B 0} {(!A * B) + (A * !B)}
+state FAx1_ASAP7_75t_L-CI-SN-positive-fast0-rise FAx1_ASAP7_75t_L CI SN fastest rise positive_unate {A 0 B 1} {A 0 B 1} {(!A * B)}
+state FAx1_ASAP7_75t_L-CI-SN-positive-fast0-fall FAx1_ASAP7_75t_L CI SN fastest fall positive_unate {A 0 B 1} {A 0 B 1} {(!A * B)}
 state FAx1_ASAP7_75t_L-CI-SN-negative-rise FAx1_ASAP7_75t_L CI SN slowest rise negative_unate {A 0 B 0} {A 0 B 0} {(!A * !B) + (A * B)}
 state FAx1_ASAP7_75t_L-CI-SN-negative-fall FAx1_ASAP7_75t_L CI SN slowest fall negative_unate {A 1 B 1} {A 1 B 1} {(!A * !B) + (A * B)}
 state FAx1_ASAP7_75t_L-CI-SN-negative-fast1-rise FAx1_ASAP7_75t_L CI SN fastest rise negative_unate {A 1 B 1} {A 1 B 1} {(A * B)}

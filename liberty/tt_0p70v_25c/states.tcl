@@ -151,7 +151,7 @@ state FAx1_ASAP7_75t_R-CI-CON-fast0-fall FAx1_ASAP7_75t_R CI CON fastest fall ne
 state FAx1_ASAP7_75t_R-CI-CON-fast1-rise FAx1_ASAP7_75t_R CI CON fastest rise negative_unate {A 1 B 0} {A 1 B 0} {(A * !B)}
 state FAx1_ASAP7_75t_R-CI-CON-fast1-fall FAx1_ASAP7_75t_R CI CON fastest fall negative_unate {A 1 B 0} {A 1 B 0} {(A * !B)}
 state FAx1_ASAP7_75t_R-A-SN-positive-rise FAx1_ASAP7_75t_R A SN slowest rise positive_unate {B 0 CI 1} {B 1 CI 0} {(!B * CI) + (B * !CI)}
-state FAx1_ASAP7_75t_R-A-SN-positive-fall FAx1_ASAP7_75t_R A SN slowest fall positive_unate {B 1 CI 0} {B 1 CI 0} {(!B * CI) + (B * !CI)}
+state FAx1_ASAP7_75t_R-A-SN-positive-fall FAx1_ASAP7_75t_R A SN slowest fall positive_unate {B 1 CI 0} {B 0 CI 1} {(!B * CI) + (B * !CI)}
 state FAx1_ASAP7_75t_R-A-SN-positive-fast1-rise FAx1_ASAP7_75t_R A SN fastest rise positive_unate {B 1 CI 0} {B 1 CI 0} {(B * !CI)}
 state FAx1_ASAP7_75t_R-A-SN-positive-fast1-fall FAx1_ASAP7_75t_R A SN fastest fall positive_unate {B 1 CI 0} {B 1 CI 0} {(B * !CI)}
 state FAx1_ASAP7_75t_R-A-SN-positive-fast0-rise FAx1_ASAP7_75t_R A SN fastest rise positive_unate {B 0 CI 1} {B 0 CI 1} {(!B * CI)}

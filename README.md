@@ -92,9 +92,9 @@ Every output of a cell bench has a `.nodeset` at its logic level before the edge
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
-Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose FAx1 arc benches mostly load CON as SN (of the 370 load points in the 13 FAx1 decks of one `make check`, CON carried SN's load at 298, 0.3 or 0.32 fF at 30 and nothing at 30, and at the other 12 the two outputs' loads otherwise differed), and a CON that drives two CI inputs leaves FAx1 out at the corners where its paths pass the class bound (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen on runs with CON unloaded. Every SN group, the state groups too, holds CON loaded, so min analysis times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.8% at 0.70 V in reports/paths.md). CI to SN positive_unate of FAx1_L at 0.50 V and of FAx1_R at 0.70 V has no state group, because its other state runs at most the bound ahead of the default group's with CON unloaded, so min analysis there also takes the slowest state.
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose FAx1 arc benches mostly load CON as SN (of the 370 load points in the 13 FAx1 decks of one `make check`, CON carried SN's load at 298, 0.3 or 0.32 fF at 30 and nothing at 30, and at the other 12 the two outputs' loads otherwise differed), and a CON that drives two CI inputs leaves FAx1 out at the corners where its paths pass the class bound (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen, and the gaps of its groups checked, on runs with CON loaded as in its tables, and every SN group, the state groups too, holds CON loaded. Min analysis therefore times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.8% at 0.70 V in reports/paths.md). tests/written.test runs both states of FAx1_L's CI to SN positive_unate at 0.50 V at a grid point and off it, and holds the least of the arc's written groups within the bound of the faster state.
 
-Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
+Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), with the loads of the tables, and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
 
 | Group | `when` | Delay | Transition |
 |---|---|---|---|

@@ -1,23 +1,25 @@
 # Nominal tables of the first cells
 
-Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. The command of `make lib` for each corner (`bin/applysigma characterise -corner CORNER -out liberty -build build -jobs 4`) ran with both corners side by side through every stage: pin capacitance, grid search, side states, and tables with their refinement. The cache held no entry of the current benches at its start, because the benches' digest had changed since the run before, so every job ran except those of one key within the run. The cell writer was then changed (a sense whose every state has a state group gets no sense group), and the same command ran again for each corner from the cache, with no ngspice job, to write the committed files. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. The committed cell files, headers, grid files and states files under liberty/ are the ones these runs wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (4324 of 4324) passed.
+Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. The command of `make lib` for each corner (`bin/applysigma characterise -corner CORNER -out liberty -build build -jobs 4`) ran with both corners side by side through every stage: pin capacitance, grid search, side states, and tables with their refinement. The cache held no entry of the current benches at its start, because the benches' digest had changed since the run before, so every job ran except those of one key within the run. The cell writer was then changed (a sense whose every state has a state group gets no sense group), and the same command ran again for each corner from the cache, with no ngspice job, to write the committed files. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. The committed files under liberty/ are the ones these runs wrote, except FAx1_ASAP7_75t_L.CI.lib at 0.50 V and the states files, which the FAx1 run below wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (4324 of 4324) passed.
 
-Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. Every one was written at both corners, and none was left out. AOI222xp33 and FAx1 are written in several files at both corners, and every other cell in one.
+On 2026-12-22, with SN's side states run with CON loaded as in its tables, FAx1 in R, L and SL was characterised again at both corners, side by side, from an empty cache: `bin/applysigma characterise -corner CORNER -cells "FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL" -out liberty -grid liberty/CORNER/grid.tcl -build build -jobs 4`. It changed FAx1_ASAP7_75t_L.CI.lib at 0.50 V, which gained the state group `(!A * B)` of CI to SN positive_unate, and the states files, and wrote every other FAx1 file and both header.lib files byte for byte as they were. The pin capacitances, grid search and side states of all 21 cells were then run at both corners with the same sources by a script that calls the characteriser's stages (kept outside the project). The indices came out as committed, with the largest output transition at 3327.269 ps at 0.50 V and 1667.185 ps at 0.70 V (grid.tcl holds 3327.4 and 1667.181 from the search with CON unloaded), and every other cell chose the states it has. The figures of states, leads and gaps below come from that script's side states. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `bin/applysigma paths -jobs 4 -report reports/paths.md`: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (39 of 39), reference and arcs (3703 of 3703) passed and liberty open on the five rows of signoff/pending.
+
+Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. The characteriser wrote every one at both corners. `make merge` leaves five of them out of the written library at one corner each, as signoff/pending lists them (under Timed paths in the README). AOI222xp33 and FAx1 are written in several files at both corners, and every other cell in one.
 
 ## Errors against signoff's ngspice runs
 
-From signoff's report.json, read by `bin/applysigma report`. The worst error is taken over the items whose ngspice figure is a single value. Where signoff gives a span of values over the side states and loads it simulated (FAx1's SN and CON with a load on the other output among them), the table is compared with the nearer end of the span. Every item passed.
+From signoff's report.json of the run of 2026-12-22, read by `bin/applysigma report`. signoff judges the written library, so the five cells left out at a corner are not in these figures. Their files are as the 2026-12-21 run wrote them, and in that run's signoff every item of theirs passed. The worst error is taken over the items whose ngspice figure is a single value. Where signoff gives a span of values over the side states and loads it simulated (FAx1's SN and CON with a load on the other output among them), the table is compared with the nearer end of the span. Every item passed.
 
 | Corner | Flavour | On grid | Between points |
 |---|---|---|---|
 | tt_0p70v_25c | R | 3.86% (2.98 ps), FAx1 delay B-SN@(!A&CI) fall | 7.50% (1.63 ps), FAx1 slew A-CON@(!B&CI) fall, inside the 2 ps floor |
-| tt_0p70v_25c | L | 3.46% (1.31 ps), FAx1 delay B-SN@(!A&CI) rise | 3.06% (2.26 ps), FAx1 delay A-SN@(!B&CI) rise |
-| tt_0p70v_25c | SL | 2.70% (0.92 ps), FAx1 delay CI-SN@(A&!B) rise | 27.38% (0.43 ps), AOI222xp33 delay C1-Y@(A1&B1&C2&!B2&!A2) rise, inside the 2 ps floor (-1.989 ps against -1.562 ps) |
-| tt_0p50v_25c | R | 4.63% (1.93 ps), FAx1 slew CI-CON@(!A&B) fall | 4.31% (6.77 ps), FAx1 slew CI-CON@(!A&B) fall |
+| tt_0p70v_25c | L | 3.15% (0.72 ps), NAND2xp33 delay A-Y fall | 2.55% (4.13 ps), AOI222xp33 delay C1-Y@(!A1&!B1&C2&!B2&!A2) rise |
+| tt_0p70v_25c | SL | 2.39% (0.67 ps), XOR2xp5 delay A-Y@(B) fall | 27.38% (0.43 ps), AOI222xp33 delay C1-Y@(A1&B1&C2&!B2&!A2) rise, inside the 2 ps floor (-1.989 ps against -1.562 ps) |
+| tt_0p50v_25c | R | 1.26% (15.37 ps), NAND2xp33 slew B-Y rise | 2.93% (25.39 ps), AOI222xp33 delay C1-Y@(!A1&!B1&C2&B2&A2) rise |
 | tt_0p50v_25c | L | 4.87% (1.44 ps), FAx1 slew A-CON@(!B&CI) fall | 3.92% (2.16 ps), FAx1 slew A-CON@(!B&CI) rise |
-| tt_0p50v_25c | SL | 4.98% (2.40 ps), FAx1 slew B-CON@(A&!CI) fall | 5.50% (0.55 ps), INVx8 delay A-Y rise, inside the 2 ps floor |
+| tt_0p50v_25c | SL | 2.75% (2.25 ps), INVx8 delay A-Y fall | 5.50% (0.55 ps), INVx8 delay A-Y rise, inside the 2 ps floor |
 
-The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 2.92% over 53,270 entries, against a bound of 25%, with FAx1_ASAP7_75t_R furthest at 4.54%. signoff compares the state groups with the kit's tables too. The reduced-supply corner has no kit tables. reports/histograms.md gives the error histograms of each flavour.
+The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 2.85% over 45,570 entries, against a bound of 25%, with FAx1_ASAP7_75t_R furthest at 4.54%. signoff compares the state groups with the kit's tables too. The reduced-supply corner has no kit tables. reports/histograms.md gives the error histograms of each flavour.
 
 ## Grid and states
 
@@ -26,9 +28,9 @@ The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_
 | tt_0p70v_25c | 1.4, then 5 to 2560 (11 points) | 0.3285 fF | AOI222xp33_ASAP7_75t_SL.A2.lib, 46,923 bytes |
 | tt_0p50v_25c | 1.7, then 5 to 5120 (12 points) | 0.3017 fF | AOI222xp33_ASAP7_75t_SL.A2.lib, 48,743 bytes |
 
-The grid search ran again and gave the same indices as the run before. Every state that liberty/CORNER/states.tcl held before was chosen again, and 244 group edges at each corner were added, the state groups of AOI222xp33's states between its fastest and its slowest. Against the files before, the tables of BUFx4, INVx8, NAND2xp33, NAND3xp33 and XOR2xp5 are identical and only their capacitance ranges changed, AOI222xp33 keeps every group it had and gains the new ones, and FAx1's state groups of SN changed with CON loaded. Refinement added points to 61 of 562 group edges at 0.70 V and to 60 of 556 at 0.50 V (tables larger than the grid's own indices). The largest between-point miss that characterisation found was 1.00 of the bound (FAx1_ASAP7_75t_SL CI to SN rising, positive sense, at 0.70 V, 2.02 ps at 2240 ps and 1.26 fF, in its default group and in the state group of the same state).
+The grid search ran again and gave the same indices as the run before. Every state that liberty/CORNER/states.tcl held before was chosen again, and 244 group edges at each corner were added, the state groups of AOI222xp33's states between its fastest and its slowest. Against the files before, the tables of BUFx4, INVx8, NAND2xp33, NAND3xp33 and XOR2xp5 are identical and only their capacitance ranges changed, AOI222xp33 keeps every group it had and gains the new ones, and FAx1's state groups of SN changed with CON loaded. Refinement added points to 61 of 562 group edges at 0.70 V and to 61 of 558 at 0.50 V (tables larger than the grid's own indices). The largest between-point miss that characterisation found was 1.00 of the bound (FAx1_ASAP7_75t_SL CI to SN rising, positive sense, at 0.70 V, 2.02 ps at 2240 ps and 1.26 fF, in its default group and in the state group of the same state).
 
-A state group was written for 203 states at 0.70 V and 200 at 0.50 V, on AOI222xp33 and FAx1 alone. The arcs of the other cells have one sensitising state each, or one a sense (XOR2xp5). The lead is the farthest that the fastest state's delay ran ahead of the default group's at one of the grid's four corners, over the bound at the faster delay:
+A state group was written for 203 states at 0.70 V and 201 at 0.50 V, on AOI222xp33 and FAx1 alone. The arcs of the other cells have one sensitising state each, or one a sense (XOR2xp5). The lead is the farthest that the fastest state's delay ran ahead of the default group's at one of the grid's four corners, over the bound at the faster delay:
 
 | Corner | Cell | Groups | Largest lead |
 |---|---|---|---|
@@ -39,17 +41,17 @@ A state group was written for 203 states at 0.70 V and 200 at 0.50 V, on AOI222x
 | tt_0p70v_25c | AOI222xp33_ASAP7_75t_SL | 54 | A1 to Y rise, 120.3 against 23.99 ps at the last slew and first load (48.14 of the bound) |
 | tt_0p70v_25c | FAx1_ASAP7_75t_SL | 16 | CI to SN-negative rise, 324.7 against -26.9 ps at the last slew and first load (175.81 of the bound) |
 | tt_0p50v_25c | AOI222xp33_ASAP7_75t_R | 50 | A2 to Y rise, 649.2 against 420.5 ps at the first slew and last load (10.88 of the bound) |
-| tt_0p50v_25c | FAx1_ASAP7_75t_R | 17 | CI to SN-negative rise, 1282 against 840.2 ps at the first slew and last load (10.51 of the bound) |
+| tt_0p50v_25c | FAx1_ASAP7_75t_R | 17 | CI to SN-negative rise, 1282 against 839.5 ps at the first slew and last load (10.54 of the bound) |
 | tt_0p50v_25c | AOI222xp33_ASAP7_75t_L | 50 | A1 to Y rise, 191.8 against 118.3 ps at the last slew and first load (12.42 of the bound) |
-| tt_0p50v_25c | FAx1_ASAP7_75t_L | 14 | CI to SN-negative fall, 205.8 against 56.12 ps at the last slew and first load (53.32 of the bound) |
+| tt_0p50v_25c | FAx1_ASAP7_75t_L | 15 | CI to SN-negative fall, 205.8 against 56.12 ps at the last slew and first load (53.32 of the bound) |
 | tt_0p50v_25c | AOI222xp33_ASAP7_75t_SL | 54 | B1 to Y rise, 111.9 against 34.52 ps at the last slew and first load (38.70 of the bound) |
-| tt_0p50v_25c | FAx1_ASAP7_75t_SL | 15 | CI to SN-negative rise, 436.4 against 48.44 ps at the last slew and first load (160.18 of the bound) |
+| tt_0p50v_25c | FAx1_ASAP7_75t_SL | 15 | CI to SN-negative rise, 436.4 against 48.44 ps at the last slew and first load (160.17 of the bound) |
 
 Of FAx1's 18 senses of SN at each corner, 16 have a state group for both of their states and are written without a sense group.
 
-The default group's transition was taken at a state other than its delay's on 34 group edges at 0.70 V and 30 at 0.50 V, all of AOI222xp33's falling outputs and of FAx1. tests/states.test runs every state at the two off-grid points where the transition at the delay's state had been found low (AOI222xp33_SL A2 to Y falling at 0.70 V, 10.69 ps and 0.513 fF, and AOI222xp33_L B1 to Y falling at 0.50 V, 289.3 ps and 0.333 fF), and against these files both are within the bound.
+The default group's transition was taken at a state other than its delay's on 35 group edges at 0.70 V and 31 at 0.50 V, all of AOI222xp33's falling outputs and of FAx1. tests/states.test runs every state at the two off-grid points where the transition at the delay's state had been found low (AOI222xp33_SL A2 to Y falling at 0.70 V, 10.69 ps and 0.513 fF, and AOI222xp33_L B1 to Y falling at 0.50 V, 289.3 ps and 0.333 fF), and against these files both are within the bound.
 
-Judged together as OpenSTA takes them, the groups of an arc left every state within the bound at the four corners. The largest gaps were 0.25 (delay, slow side), 0.99 (delay, fast side), 0.81 and 0.99 (transition) at 0.70 V, and 0.16, 1.00, 0.73 and 0.95 at 0.50 V.
+Judged together as OpenSTA takes them, the groups of an arc left every state within the bound at the four corners. The largest gaps were 0.25 (delay, slow side), 0.99 (delay, fast side), 0.65 and 0.94 (transition) at 0.70 V, and 0.16, 0.95, 0.54 and 0.89 at 0.50 V.
 
 ## Cost
 

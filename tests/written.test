@@ -78,7 +78,7 @@ foreach point $points run $runs id {1 2} where {{at the grid point 2560 ps and 0
     } -result within
 }
 
-# every written table of one arc and sense over a cell's files, {WHEN INDEX_1 INDEX_2 ROWS} each
+# written tables of one sense
 proc sense_tables {dir cell related output sense type} {
     set result {}
     foreach path [lsort [glob -directory $dir $cell.lib $cell.*.lib]] {
@@ -101,9 +101,7 @@ proc sense_tables {dir cell related output sense type} {
     return $result
 }
 
-# FAx1_L at 0.50 V, CI rising to SN rising: min analysis takes the least of the
-# arc's groups, which must lie within the arc bound of the faster state, with
-# CON at the tables' load, the smaller of SN's load and one CI input
+# FAx1_L at 0.50 V, CI to SN positive_unate, both states, CON as in the tables
 set context50 [corner_context tt_0p50v_25c]
 set cell FAx1_ASAP7_75t_L
 set dir [file join $::root liberty tt_0p50v_25c]

@@ -50,7 +50,7 @@ proc applysigma::nominal::arc_name {cell arc outEdge} {
         [dict get $arc when] $outEdge
 }
 
-# state runs of every arc edge, another output loaded as in the tables
+# state runs of every arc edge
 proc applysigma::nominal::state_edges {infos caps} {
     set result [dict create]
     foreach info $infos {

@@ -19,27 +19,31 @@ set corner [dict get $context corner]
 set limits [applysigma::kit::limits [file join $::root signoff asap7.limits.toml]]
 set bound [dict create pct [dict get $limits arc_error_pct] ps [dict get $limits arc_error_ps]]
 
-# one written table
-proc written_table {path cell related output when type} {
-    # the cell group
-    set node {}
-    foreach top [applysigma::liberty::parse_file $path] {
-        if {[applysigma::liberty::kind $top] eq "group" && [applysigma::liberty::type $top] eq "cell"} {
-            set node $top
+# written tables of one arc over a cell's files, {SENSE WHEN INDEX_1 INDEX_2 ROWS} each
+proc arc_tables {dir cell related output type} {
+    set result {}
+    foreach path [lsort [glob -directory $dir $cell.lib $cell.*.lib]] {
+        foreach top [applysigma::liberty::parse_file $path] {
+            if {[applysigma::liberty::kind $top] ne "group" || [applysigma::liberty::type $top] ne "cell"} continue
+            foreach timing [applysigma::liberty::groups [applysigma::liberty::find $top pin $output] timing] {
+                if {[applysigma::liberty::unquote [applysigma::liberty::attr $timing related_pin]] ne $related} continue
+                set table [applysigma::liberty::table [lindex [applysigma::liberty::groups $timing $type] 0]]
+                lappend result [list [applysigma::liberty::attr $timing timing_sense] \
+                    [applysigma::liberty::unquote [applysigma::liberty::attr_or $timing when ""]] \
+                    [dict get $table index_1] [dict get $table index_2] [dict get $table values]]
+            }
         }
     }
-    set pin [applysigma::liberty::find $node pin $output]
-    set match {}
-    foreach timing [applysigma::liberty::groups $pin timing] {
-        if {[applysigma::liberty::unquote [applysigma::liberty::attr $timing related_pin]] ne $related} continue
-        if {[applysigma::liberty::unquote [applysigma::liberty::attr_or $timing when ""]] ne $when} continue
-        lappend match $timing
-    }
+    return $result
+}
+
+# {INDEX_1 INDEX_2 ROWS} of the one group with a `when`
+proc written_table {dir cell related output when type} {
+    set match [lsearch -all -inline -exact -index 1 [arc_tables $dir $cell $related $output $type] $when]
     if {[llength $match] != 1} {
-        error "[llength $match] timing groups of $cell $related to $output when '$when' in $path"
+        error "[llength $match] timing groups of $cell $related to $output when '$when' in $dir"
     }
-    set table [applysigma::liberty::table [lindex [applysigma::liberty::groups [lindex $match 0] $type] 0]]
-    return [list [dict get $table index_1] [dict get $table index_2] [dict get $table values]]
+    lrange [lindex $match 0] 2 end
 }
 
 # {delay transition} a point
@@ -66,7 +70,7 @@ set ci [applysigma::liberty::attr [applysigma::liberty::find [lindex [applysigma
     [file join $::root liberty tt_0p70v_25c $cell.lib]] end] pin CI] capacitance]
 set runs [reference_runs $context $info [dict create related CI output SN side {A 1 B 1} carry [list CON $ci]] {rise fall} \
     [lmap point $points {list {*}$point [expr {[applysigma::deck::ramp_end_ps $ramp [lindex $point 0]] + 2000.0}]}]]
-lassign [written_table [file join $::root liberty tt_0p70v_25c $cell.CI.lib] $cell CI SN "(A * B)" rise_transition] \
+lassign [written_table [file join $::root liberty tt_0p70v_25c] $cell CI SN "(A * B)" rise_transition] \
     slews loads rows
 
 foreach point $points run $runs id {1 2} where {{at the grid point 2560 ps and 0.32 fF} {off the grid at 136 ps and 0.44 fF}} {
@@ -76,29 +80,6 @@ foreach point $points run $runs id {1 2} where {{at the grid point 2560 ps and 0
         set over [applysigma::grid::ratio $bound $simulated $written]
         expr {$over <= 1.0 ? "within" : [format "%.2f ps written against %.2f ps, %.2f of the bound" $written $simulated $over]}
     } -result within
-}
-
-# written tables of one sense
-proc sense_tables {dir cell related output sense type} {
-    set result {}
-    foreach path [lsort [glob -directory $dir $cell.lib $cell.*.lib]] {
-        foreach top [applysigma::liberty::parse_file $path] {
-            if {[applysigma::liberty::kind $top] ne "group" || [applysigma::liberty::type $top] ne "cell"} continue
-            set pin [applysigma::liberty::find $top pin $output]
-            if {$pin eq ""} continue
-            foreach timing [applysigma::liberty::groups $pin timing] {
-                if {[applysigma::liberty::unquote [applysigma::liberty::attr $timing related_pin]] ne $related} continue
-                if {[applysigma::liberty::attr $timing timing_sense] ne $sense} continue
-                set table [applysigma::liberty::table [lindex [applysigma::liberty::groups $timing $type] 0]]
-                lappend result [list [applysigma::liberty::unquote [applysigma::liberty::attr_or $timing when ""]] \
-                    [dict get $table index_1] [dict get $table index_2] [dict get $table values]]
-            }
-        }
-    }
-    if {![llength $result]} {
-        error "no $sense group of $cell $related to $output in $dir"
-    }
-    return $result
 }
 
 # FAx1_L at 0.50 V, CI to SN positive_unate, both states, CON as in the tables
@@ -114,13 +95,16 @@ set windows [lmap point $points {list {*}$point [expr {[applysigma::deck::ramp_e
 set stateRuns [lmap side {{A 1 B 0} {A 0 B 1}} {
     reference_runs $context50 $info [dict create related CI output SN side $side carry [list CON $ci]] {rise rise} $windows
 }]
-set groups [sense_tables $dir $cell CI SN positive_unate cell_rise]
+set groups [lsearch -all -inline -exact -index 0 [arc_tables $dir $cell CI SN cell_rise] positive_unate]
+if {![llength $groups]} {
+    error "no positive_unate group of $cell CI to SN in $dir"
+}
 
 foreach point $points k {0 1} id {1 2} where {{at the grid point 1.7 ps and 0.3 fF} {off the grid at 4.01 ps and 0.426 fF}} {
     test written-min-$id "FAx1_L at 0.50 V, CI to SN positive_unate, min analysis's cell_rise $where within the arc bound of the faster state" -body {
         set faster [tcl::mathfunc::min {*}[lmap runs $stateRuns {lindex $runs $k 0}]]
         set least [tcl::mathfunc::min {*}[lmap group $groups {
-            lassign $group when slews loads rows
+            lassign $group sense when slews loads rows
             applysigma::grid::bilinear $slews $loads $rows {*}$point
         }]]
         set over [applysigma::grid::ratio $bound $faster $least]

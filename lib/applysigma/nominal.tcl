@@ -59,10 +59,7 @@ proc applysigma::nominal::state_edges {infos caps} {
             set index 0
             set output [dict get $arc output]
             foreach state [dict get $arc states] {
-                set run [dict create related [dict get $arc related] output $output side [dict get $state side]]
-                if {[dict exists $carry $output]} {
-                    dict set run carry [dict get $carry $output]
-                }
+                set run [Bench [dict get $arc related] $output [dict get $state side] $carry]
                 foreach outEdge {rise fall} {
                     set name [arc_name [dict get $info cell] $arc $outEdge]-s$index
                     dict set result $name [list $info $run \
@@ -127,12 +124,7 @@ proc applysigma::nominal::arc_edges {infos states {caps {}}} {
             set runs {}
             set output [dict get $state output]
             foreach quantity {delay transition} {
-                set run [dict create related [dict get $state related] output $output \
-                    side [dict get $state $quantity]]
-                if {[dict exists $carry $output]} {
-                    dict set run carry [dict get $carry $output]
-                }
-                lappend runs $run
+                lappend runs [Bench [dict get $state related] $output [dict get $state $quantity] $carry]
             }
             lassign $runs delay transition
             if {[dict get $state transition] eq [dict get $state delay]} {
@@ -142,6 +134,15 @@ proc applysigma::nominal::arc_edges {infos states {caps {}}} {
         }
     }
     return $result
+}
+
+# one bench run, its output's carry from Carried
+proc applysigma::nominal::Bench {related output side carry} {
+    set run [dict create related $related output $output side $side]
+    if {[dict exists $carry $output]} {
+        dict set run carry [dict get $carry $output]
+    }
+    return $run
 }
 
 # {OUTPUT {OTHER CEILING}} of a cell, the ceiling that input's capacitance

@@ -2,7 +2,7 @@
 
 Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. The command of `make lib` for each corner (`bin/applysigma characterise -corner CORNER -out liberty -build build -jobs 4`) ran with both corners side by side through every stage: pin capacitance, grid search, side states, and tables with their refinement. The cache held no entry of the current benches at its start, because the benches' digest had changed since the run before, so every job ran except those of one key within the run. The cell writer was then changed (a sense whose every state has a state group gets no sense group), and the same command ran again for each corner from the cache, with no ngspice job, to write the committed files. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. The committed files under liberty/ are the ones these runs wrote, except FAx1_ASAP7_75t_L.CI.lib at 0.50 V and the states files, which the FAx1 run below wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (4324 of 4324) passed.
 
-On 2026-12-22, with SN's side states run with CON loaded as in its tables, FAx1 in R, L and SL was characterised again at both corners, side by side, from an empty cache: `bin/applysigma characterise -corner CORNER -cells "FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL" -out liberty -grid liberty/CORNER/grid.tcl -build build -jobs 4`. It changed FAx1_ASAP7_75t_L.CI.lib at 0.50 V, which gained the state group `(!A * B)` of CI to SN positive_unate, and the states files, and wrote every other FAx1 file and both header.lib files byte for byte as they were. The pin capacitances, grid search and side states of all 21 cells were then run at both corners with the same sources by a script that calls the characteriser's stages (kept outside the project). The indices came out as committed, with the largest output transition at 3327.269 ps at 0.50 V and 1667.185 ps at 0.70 V (grid.tcl holds 3327.4 and 1667.181 from the search with CON unloaded), and every other cell chose the states it has. The figures of states, leads and gaps below come from that script's side states. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `bin/applysigma paths -jobs 4 -report reports/paths.md`: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (39 of 39), reference and arcs (3703 of 3703) passed and liberty open on the five rows of signoff/pending.
+On 2026-12-22, with SN's side states run with CON loaded as in its tables, FAx1 in R, L and SL was characterised again at both corners, side by side, from an empty cache: `bin/applysigma characterise -corner CORNER -cells "FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL" -out liberty -grid liberty/CORNER/grid.tcl -build build -jobs 4`. It changed FAx1_ASAP7_75t_L.CI.lib at 0.50 V, which gained the state group `(!A * B)` of CI to SN positive_unate, and the states files, and wrote every other FAx1 file and both header.lib files byte for byte as they were. The pin capacitances, grid search and side states of all 21 cells were then run at both corners with the same sources by a script that calls the characteriser's stages (kept outside the project). The indices came out as committed, with the largest output transition at 3327.269 ps at 0.50 V and 1667.185 ps at 0.70 V (grid.tcl holds 3327.4 and 1667.181 from the search with CON unloaded), and every other cell chose the states it has. The figures of states, leads and gaps below come from that script's side states. Then `make map` and `bin/applysigma paths -jobs 4 -report reports/paths.md`, and after `make sample`, `signoff run signoff/asap7.toml` and `make histograms`: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (39 of 39), reference and arcs (3703 of 3703) passed and liberty open on the five rows of signoff/pending.
 
 Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. The characteriser wrote every one at both corners. `make merge` leaves five of them out of the written library at one corner each, as signoff/pending lists them (under Timed paths in the README). AOI222xp33 and FAx1 are written in several files at both corners, and every other cell in one.
 

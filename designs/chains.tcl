@@ -7,6 +7,7 @@ chain chain4 -slew 20 -load 2.88 -senses {u4 positive_unate}
 chain chain5 -slew 20 -load 2.88 -senses {u4 negative_unate}
 chain chain6 -slew 20 -load 2.88 -senses {u1 positive_unate u2 negative_unate}
 chain chain7 -slew 20 -load 0 -senses {u4 positive_unate}
+chain chain8 -slew 20 -load 2.88
 
 # stress chains
 # weak cells into INVx8 inputs
@@ -53,6 +54,14 @@ stress weak1_nand2_SL -slew 20 -load 0
 stress fork_R -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}
 stress fork_L -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}
 stress fork_SL -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}
+
+# ripple-sum bit whose CON drives the CI of three FAx1, or one INVx8 input
+stress fork3_R -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0 r3_a 1 r3_b 0}
+stress fork3_L -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0 r3_a 1 r3_b 0}
+stress fork3_SL -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0 r3_a 1 r3_b 0}
+stress sum_inv8_R -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1}
+stress sum_inv8_L -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1}
+stress sum_inv8_SL -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1}
 
 # weak R cells into INVx8_L and INVx8_SL inputs, as a design maps them where INVx8_R is left out
 stress cross_nand2_RL -slew 20 -load 0

@@ -10,7 +10,7 @@ review of the Liberty core, G1 to G8 from that of the grid, stage-file and templ
 from that of the side-state search, the committed grid and the cache, V1 to V5 from the review of
 the third revision, W1 to W16 from the review of step 4a (fastest-state groups, transitions at their
 own state and cells in several files), X1 to X3 from the causes measured for step 4b (timed paths), X4
-to X9 from the review of step 4b as built, X10 to X12 from its first runs, X13 from a written transition that missed a run of its own state, X14 from timed paths with side inputs held, and Y1 to Y7 from short paths into INVx8, CON into two CI inputs and the review of leaving their cells out. The review of the X14 fix entered X4, X5, X12 and V2. Each row gives the fix as it stands, and a part that is not built names its row of
+to X9 from the review of step 4b as built, X10 to X12 from its first runs, X13 from a written transition that missed a run of its own state, X14 from timed paths with side inputs held, and Y1 to Y7 from short paths into INVx8, FAx1's CON load and the review of leaving their cells out. The review of the X14 fix entered X4, X5, X12 and V2. Each row gives the fix as it stands, and a part that is not built names its row of
 signoff/pending.
 
 .. list-table::
@@ -524,17 +524,16 @@ signoff/pending.
      - INVx8_R is left out at 0.50 V (asap7:liberty:INVx8_ASAP7_75t_R/tt_0p50v_25c/present). The
        weak chains in L and SL and into INVx8_L and INVx8_SL hold, up to +9.9%.
      - ``make paths`` weak, weak1 and cross chains.
-   * - Y2. FAx1 CON into two CI inputs: fork_SL -27.2% at 0.70 V, its FAx1 stage 21.6 ps against
-       38.1 ps, because SN's tables hold CON at 0.36 fF against 2.6 fF.
+   * - Y2. SN's error grows with CON's load: FAx1_L at 0.50 V, -19.2% with CON into two CI, -34.1%
+       into one INVx8.
      - high
-     - FAx1 is left out where a fork passes 20%: L and SL at 0.70 V, R and SL at 0.50 V
-       (asap7:liberty:FAx1_*/*/present).
-     - ``make paths`` fork chains.
+     - FAx1 left out at both corners in R, L and SL (asap7:liberty:FAx1_*/*/present).
+     - ``make paths`` fork, fork3, sum_inv8 chains.
    * - Y3. A chain that holds a left-out cell gates nothing, so a written cell may lose its only gated
        path. At 0.50 V BUFx4_R, BUFx4_SL, NAND3xp33_R and XOR2xp5_R stood on no gated path.
      - high
-     - chain7 holds them without INVx8_R or FAx1, and ``make paths`` fails when a written cell stands
-       on no stage of a gated path.
+     - chain7 holds them, and chain8 BUFx4_L, without INVx8_R or FAx1, and ``make paths`` fails when
+       a written cell stands on no stage of a gated path.
      - tests/paths.test ``paths-left-3``, ``make paths``.
    * - Y4. With INVx8_R left out a design maps weak R cells onto INVx8_L and INVx8_SL, which no chain
        measured.

@@ -28,7 +28,7 @@ test paths-compare-3 {a garbled or non-positive path delay fails} -body {
 test paths-chains-1 {the committed chains file reads, with its stress chains and the receiver bench} -body {
     set chains [read_chains [file join $::root designs chains.tcl]]
     lmap kind {chain stress receiver} {llength [lsearch -all -index 1 $chains $kind]}
-} -result {7 34 1}
+} -result {8 40 1}
 
 test paths-chains-2 {an unknown option, a missing load, garbled text or no chain fails} -body {
     set result {}
@@ -395,6 +395,25 @@ test paths-left-2 {a left-out cell stands only on a missed path through it at it
         applysigma::paths::unbacked tt_0p50v_25c {INV_T NAND_T} {INV_T} $cases
     }
 } -result {{} {{NAND_T at tt_0p50v_25c}} {{NAND_T at tt_0p50v_25c}} {{NAND_T at tt_0p50v_25c}} {}}
+
+test paths-left-4 {a left-out cell is backed by a missed path where it is the only left-out cell, or by any where it never is} -body {
+    set alone [dict create corner tt_0p50v_25c left_out {NAND_T} missed 0]
+    set shared [dict create corner tt_0p50v_25c left_out {NAND_T XOR_T} missed 1]
+    lmap cases [list [list $alone $shared] [list $shared $alone] [list $shared] [list $alone [dict replace $alone missed 1]]] {
+        applysigma::paths::unbacked tt_0p50v_25c {NAND_T XOR_T} {} $cases
+    }
+} -result {{{NAND_T at tt_0p50v_25c}} {{NAND_T at tt_0p50v_25c}} {} {{XOR_T at tt_0p50v_25c}}}
+
+test paths-left-5 {each left-out cell's worst path by error over limit, taken where it is the only left-out cell, in either order} -body {
+    set a [dict create id a corner tt_0p50v_25c left_out {NAND_T} error -12.0 limit 10]
+    set b [dict create id b corner tt_0p50v_25c left_out {NAND_T} error 21.0 limit 20]
+    set c [dict create id c corner tt_0p50v_25c left_out {NAND_T XOR_T} error -36.0 limit 20]
+    set d [dict create id d corner tt_0p50v_25c left_out {XOR_T NAND_T} error -30.0 limit 20]
+    lmap cases [list [list $a $b $c $d] [list $d $c $b $a]] {
+        set left [applysigma::paths::worst_left $cases]
+        lmap key [lsort [dict keys $left]] {list {*}$key [dict get $left $key id]}
+    }
+} -result {{{tt_0p50v_25c NAND_T a} {tt_0p50v_25c XOR_T c}} {{tt_0p50v_25c NAND_T a} {tt_0p50v_25c XOR_T c}}}
 
 test paths-left-3 {a written cell stands on a gated path only at its own corner and only where nothing is left out} -body {
     set gated [dict create corner tt_0p50v_25c left_out {} cells {INV_T NAND_T}]

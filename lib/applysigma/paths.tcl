@@ -1011,14 +1011,50 @@ proc applysigma::paths::unbacked {corner characterised written cases} {
     lmap cell $characterised {
         if {$cell in $written} continue
         set backed 0
-        foreach case $cases {
-            if {[dict get $case corner] eq $corner && $cell in [dict get $case left_out] && [dict get $case missed]} {
+        foreach case [Blamed $cases $corner $cell] {
+            if {[dict get $case missed]} {
                 set backed 1
             }
         }
         if {$backed} continue
         string cat $cell " at " $corner
     }
+}
+
+# the paths that speak for a left-out cell: those where it is the only left-out cell, else all through it
+proc applysigma::paths::Blamed {cases corner cell} {
+    set through {}
+    set alone {}
+    foreach case $cases {
+        if {[dict get $case corner] ne $corner || $cell ni [dict get $case left_out]} continue
+        lappend through $case
+        if {[llength [dict get $case left_out]] == 1} {
+            lappend alone $case
+        }
+    }
+    expr {[llength $alone] ? $alone : $through}
+}
+
+# each left-out cell's path furthest off its limit, keyed by corner and cell
+proc applysigma::paths::worst_left {cases} {
+    set keys {}
+    foreach case $cases {
+        foreach cell [dict get $case left_out] {
+            lappend keys [list [dict get $case corner] $cell]
+        }
+    }
+    set left [dict create]
+    foreach key [lsort -unique $keys] {
+        set worst {}
+        foreach case [Blamed $cases {*}$key] {
+            set share [expr {abs([dict get $case error]) / [dict get $case limit]}]
+            if {$worst eq "" || $share > [lindex $worst 0]} {
+                set worst [list $share $case]
+            }
+        }
+        dict set left $key [lindex $worst 1]
+    }
+    return $left
 }
 
 # written cells on no gated stage
@@ -1059,7 +1095,7 @@ proc applysigma::paths::report {cases benches command} {
     set worst {}
     set stress {}
     set classed [dict create]
-    set left [dict create]
+    set left [worst_left $cases]
     foreach case $cases {
         set marks {}
         if {[dict get $case missed]} {
@@ -1078,14 +1114,8 @@ proc applysigma::paths::report {cases benches command} {
         } else {
             lappend lines $row
         }
-        set share [expr {abs([dict get $case error]) / [dict get $case limit]}]
-        foreach cell [dict get $case left_out] {
-            set key [list [dict get $case corner] $cell]
-            if {![dict exists $left $key] || $share > [lindex [dict get $left $key] 0]} {
-                dict set left $key [list $share $case]
-            }
-        }
         if {[llength [dict get $case left_out]]} continue
+        set share [expr {abs([dict get $case error]) / [dict get $case limit]}]
         if {$worst eq "" || $share > [lindex $worst 0]} {
             set worst [list $share $case]
         }
@@ -1111,21 +1141,23 @@ proc applysigma::paths::report {cases benches command} {
             and its slowest. sum1 to sum3 time one bit of a ripple sum, FAx1 CI to SN with CON into the next CI,\
             carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs.\
             The weak chains run a weak cell into one INVx8 input whose INVx8 drives four INVx8 inputs (weak1: one),\
-            and fork is a ripple-sum bit whose CON drives the CI of two FAx1." "" \
+            and fork is a ripple-sum bit whose CON drives the CI of two FAx1, fork3 the CI of three\
+            and sum_inv8 one INVx8 input whose output is open." "" \
             {*}$header {*}$stress
     }
 
     if {[dict size $left]} {
         lappend lines "" "## Cells left out of the written library" "" \
-            "Each cell below stands on signoff/pending at its corner, with the path through it furthest off its limit." "" \
+            "Each cell below stands on signoff/pending at its corner, with the path through it furthest off its limit,\
+            taken over the paths where it is the only left-out cell wherever there is one." "" \
             "| Corner | Cell | Chain | Path | Input edge | Error % | Limit % |" "|---|---|---|---|---|---|---|"
         foreach key [lsort [dict keys $left]] {
-            set case [lindex [dict get $left $key] 1]
+            set case [dict get $left $key]
             lappend lines [format "| %s | %s | %s | %s | %s | %+.1f | %g |" {*}$key [dict get $case chain] \
                 [dict get $case type] [dict get $case edge] [dict get $case error] [dict get $case limit]]
         }
         foreach key [lsort [dict keys $left]] {
-            set case [lindex [dict get $left $key] 1]
+            set case [dict get $left $key]
             lappend lines "" "[lindex $key 1] at [lindex $key 0]: stages of [dict get $case chain],\
                 [dict get $case type] path, input [dict get $case edge]." "" {*}[Stage_rows $case]
         }

@@ -63,7 +63,7 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 
 The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, and `-states` a committed states file that every state chosen again must match, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
-Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners, and that of `make paths` 340 transients. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
+Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners, and that of `make paths` 396 transients. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
 
 ### Simulation cache
 
@@ -71,7 +71,7 @@ Every ngspice job goes through the cache in build/cache/ (`-cache DIR`, or `-cac
 
 ## Use in OpenROAD-flow-scripts
 
-The file to use is build/lib/tt_0p50v_25c/applysigma_asap7_tt_0p50v_25c.lib for the reduced-supply corner (made by `make merge`), or the tt_0p70v_25c one beside it. Its cells carry the kit's own names (INVx8_ASAP7_75t_R and so on), so the library replaces those cells of the kit rather than adding new ones. It must therefore be given in place of the kit's library list, for example `TC_NLDM_LIB_FILES=.../applysigma_asap7_tt_0p50v_25c.lib` with `CORNER=TC`, and not through `ADDITIONAL_LIBS`, where every such cell would be defined twice. Only the written cells are in it, so a design must map onto them alone until more cells are written. A cell that signoff/pending leaves out at a corner is missing from that corner's file (INVx8_R at 0.50 V, and FAx1 in L and SL at 0.70 V and in R and SL at 0.50 V), and is never to be taken from the characterised copy in build/lib/characterised/.
+The file to use is build/lib/tt_0p50v_25c/applysigma_asap7_tt_0p50v_25c.lib for the reduced-supply corner (made by `make merge`), or the tt_0p70v_25c one beside it. Its cells carry the kit's own names (INVx8_ASAP7_75t_R and so on), so the library replaces those cells of the kit rather than adding new ones. It must therefore be given in place of the kit's library list, for example `TC_NLDM_LIB_FILES=.../applysigma_asap7_tt_0p50v_25c.lib` with `CORNER=TC`, and not through `ADDITIONAL_LIBS`, where every such cell would be defined twice. Only the written cells are in it, so a design must map onto them alone until more cells are written. A cell that signoff/pending leaves out at a corner is missing from that corner's file (INVx8_R at 0.50 V, and FAx1 in R, L and SL at both corners), and is never to be taken from the characterised copy in build/lib/characterised/. A design that needs a full adder is therefore mapped without FAx1.
 
 ## Method
 
@@ -92,7 +92,7 @@ Every output of a cell bench has a `.nodeset` at its logic level before the edge
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
-Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose FAx1 arc benches mostly load CON as SN (of the 370 load points in the 13 FAx1 decks of one `make check`, CON carried SN's load at 298, 0.3 or 0.32 fF at 30 and nothing at 30, and at the other 12 the two outputs' loads otherwise differed), and a CON that drives two CI inputs leaves FAx1 out at the corners where its paths pass the class bound (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen, and the gaps of its groups checked, on runs with CON loaded as in its tables, and every SN group, the state groups too, holds CON loaded. Min analysis therefore times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.8% at 0.70 V in reports/paths.md). tests/written.test runs both states of FAx1_L's CI to SN positive_unate at 0.50 V at a grid point and off it, and holds the least of the arc's written groups within the bound of the faster state.
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose FAx1 arc benches mostly load CON as SN (of the 370 load points in the 13 FAx1 decks of one `make check`, CON carried SN's load at 298, 0.3 or 0.32 fF at 30 and nothing at 30, and at the other 12 the two outputs' loads otherwise differed), and as SN's error grows with CON's load, with no bound on an ordinary load, FAx1 is left out of the written library at both corners (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses, although OpenSTA 3.1.0 still builds that arc: a probe (not committed) that timed sum_inv8_R and fork3_R at 0.70 V on the kit's RVT TT library, which holds such CON to SN groups, with the warning suppressed, took SN through CON, and the stage grew with CON's load. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen, and the gaps of its groups checked, on runs with CON loaded as in its tables, and every SN group, the state groups too, holds CON loaded. Min analysis therefore times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.8% at 0.70 V in reports/paths.md). tests/written.test runs both states of FAx1_L's CI to SN positive_unate at 0.50 V at a grid point and off it, and holds the least of the arc's written groups within the bound of the faster state.
 
 Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), with the loads of the tables, and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
 
@@ -140,9 +140,9 @@ After a table is built, the interval centres along each axis and the centres of 
 
 ## Timed paths
 
-designs/chains.tcl names seven chains of four to seven cells on the path (designs/chain1.v to chain7.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. chain7 holds BUFx4_R, BUFx4_SL, NAND3xp33_R and XOR2xp5_R on its path with neither INVx8_R nor FAx1, so that these cells stand on a gated path at 0.50 V as well. Thirty-four stress chains beside them measure what one NLDM table a group describes least well: stress1, stress3 and stress5 drive INVx8 inputs from weak cells, stress4 leaves an FAx1's CON open, stress6 runs a switching CON into one CI at a light SN load, held1 and held2 hold their side inputs at fixed levels (`-case`), held2's AOI222xp33 at a state between its fastest and its slowest, sum1 to sum3 time one bit of a ripple sum in each flavour (FAx1 CI to SN, SN into one NAND2xp33 input, CON into the next FAx1's CI), carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs. The weak chains are two stages, a weak cell (NAND2xp33, NAND3xp33, XOR2xp5 or AOI222xp33) into one INVx8 input whose INVx8 drives four INVx8 inputs, in R, L and SL (weak1: NAND2xp33, one INVx8 input), and the cross chains run NAND2xp33_R and AOI222xp33_R the same way into INVx8_L and INVx8_SL. fork_R, fork_L and fork_SL are a ripple-sum bit whose CON drives the CI of two FAx1. held1, held2, the sums, carry4, fan8, chain7, the weak, cross and fork chains end at real INVx8 inputs, and the others at 2.88 fF. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
+designs/chains.tcl names eight chains of four to seven cells on the path (designs/chain1.v to chain8.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. chain7 holds BUFx4_R, BUFx4_SL, NAND3xp33_R and XOR2xp5_R on its path with neither INVx8_R nor FAx1, and chain8 BUFx4_L, NAND2xp33_SL and INVx8_L, so that these cells stand on a gated path at 0.50 V as well. Forty stress chains beside them measure what one NLDM table a group describes least well: stress1, stress3 and stress5 drive INVx8 inputs from weak cells, stress4 leaves an FAx1's CON open, stress6 runs a switching CON into one CI at a light SN load, held1 and held2 hold their side inputs at fixed levels (`-case`), held2's AOI222xp33 at a state between its fastest and its slowest, sum1 to sum3 time one bit of a ripple sum in each flavour (FAx1 CI to SN, SN into one NAND2xp33 input, CON into the next FAx1's CI), carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs. The weak chains are two stages, a weak cell (NAND2xp33, NAND3xp33, XOR2xp5 or AOI222xp33) into one INVx8 input whose INVx8 drives four INVx8 inputs, in R, L and SL (weak1: NAND2xp33, one INVx8 input), and the cross chains run NAND2xp33_R and AOI222xp33_R the same way into INVx8_L and INVx8_SL. fork_R, fork_L and fork_SL are a ripple-sum bit whose CON drives the CI of two FAx1, fork3_R, fork3_L and fork3_SL the same bit with CON into three CI, and sum_inv8_R, sum_inv8_L and sum_inv8_SL with CON into one INVx8 input whose output is open. held1, held2, the sums, carry4, fan8, chain7, the weak, cross, fork, fork3 and sum_inv8 chains end at real INVx8 inputs, and the others at 2.88 fF. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
 
-A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. The class holds chain6 and stress4, whose FAx1 leaves CON open, stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF, and the fork chains, whose CON drives two.
+A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. The class holds chain6 and stress4, whose FAx1 leaves CON open, stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF, the fork and fork3 chains, whose CON drives two and three, and the sum_inv8 chains, whose CON drives 4.1 to 4.9 fF. Every FAx1 is left out, so no path of the class is gated, and the class's limit decides only that their paths miss.
 
 | Path | Side inputs of each stage |
 |---|---|
@@ -153,19 +153,21 @@ A chain may therefore need other side values for its rising and its falling inpu
 
 OpenSTA 3.1.0 merges into an output's slew the slews of arcs whose pin is held constant by `set_case_analysis` and of `when` groups that the constants make false, and delay calculation honours only `set_disable_timing`. sta/paths.tcl therefore disables every such timing edge on its instance, leaving the library as it is, and checks with `report_dcalc` that each stage's input slew is the slew of its live groups. On designs/dead_arc.v at 0.50 V the NAND2xp33 after an XOR2xp5 with a constant B sees 15.98 ps with the handling and 32.80 ps without it (tests/timing.test). Groups whose `when` holds all stay live, and OpenSTA takes the greatest of them in max analysis and the least in min analysis.
 
-A cell whose timed paths miss their limit at a corner is left out of the written library there, as the requirements put it for a model that misses, and stands on signoff/pending as `asap7:liberty:CELL/CORNER/present` with its measured error. `make merge` leaves it out of build/lib/CORNER/ and joins every committed cell file into build/lib/characterised/CORNER/ as well. A chain whose cells are all written is timed on the written library and held to its limit. A chain that holds a left-out cell, on its path or as a receiver, is timed on the characterised library, reported with its error and marked left out, and holds nothing. `make paths` also fails when a left-out cell has no path past its limit at its corner, so that a row stands only while the cell misses, and when a written cell stands on no stage of a gated path. In the run of reports/paths.md these cells are left out:
+A cell whose timed paths miss their limit at a corner is left out of the written library there, as the requirements put it for a model that misses, and stands on signoff/pending as `asap7:liberty:CELL/CORNER/present` with its measured error. `make merge` leaves it out of build/lib/CORNER/ and joins every committed cell file into build/lib/characterised/CORNER/ as well. A chain whose cells are all written is timed on the written library and held to its limit. A chain that holds a left-out cell, on its path or as a receiver, is timed on the characterised library, reported with its error and marked left out, and holds nothing. `make paths` also fails when a left-out cell has no path past its limit at its corner, counting only the paths where it is the only left-out cell wherever there is one, so that a row stands only while the cell misses, and when a written cell stands on no stage of a gated path. In the run of reports/paths.md these cells are left out:
 
 | Corner | Cell | Worst path | Error | Limit |
 |---|---|---|---|---|
 | tt_0p50v_25c | INVx8_ASAP7_75t_R | weak_nand2_R, input rising | +12.8% | 10% |
-| tt_0p50v_25c | FAx1_ASAP7_75t_R | fork_R, input falling | -20.6% | 20% |
-| tt_0p50v_25c | FAx1_ASAP7_75t_SL | fork_SL, input falling | -25.0% | 20% |
-| tt_0p70v_25c | FAx1_ASAP7_75t_L | fork_L, input falling | -23.8% | 20% |
-| tt_0p70v_25c | FAx1_ASAP7_75t_SL | fork_SL, input falling | -27.2% | 20% |
+| tt_0p50v_25c | FAx1_ASAP7_75t_R | sum_inv8_R, input falling | -36.1% | 20% |
+| tt_0p50v_25c | FAx1_ASAP7_75t_L | sum_inv8_L, input falling | -34.1% | 20% |
+| tt_0p50v_25c | FAx1_ASAP7_75t_SL | sum_inv8_SL, input falling | -37.3% | 20% |
+| tt_0p70v_25c | FAx1_ASAP7_75t_R | sum_inv8_R, input falling | -32.7% | 20% |
+| tt_0p70v_25c | FAx1_ASAP7_75t_L | sum_inv8_L, input falling | -36.0% | 20% |
+| tt_0p70v_25c | FAx1_ASAP7_75t_SL | sum_inv8_SL, input falling | -38.0% | 20% |
 
-On the worst path of each left-out FAx1 its stage runs 38.8% to 45.7% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries 2.3 to 2.6 fF, and no table that signoff accepts can hold more (see Method). FAx1_R at 0.70 V (fork_R -18.3%) and FAx1_L at 0.50 V (fork_L -19.2%) stay within the class and are written. In the same run the gated paths came out from -8.6% (fan8 at 0.70 V) to +9.9% (weak_nand2_L at 0.50 V, whose NAND2xp33_L stage is 13.2% slow), and those of the FAx1 class from -19.2% (fork_L at 0.50 V) to +1.1%.
+On these paths the FAx1 stage runs 57.0% to 62.3% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries one INVx8 input, and no table that signoff accepts can follow CON's load (see Method). The error grows with that load in every flavour at both corners, from CON into two CI inputs (-18.3% to -27.2%) to three (-27.0% to -33.7%) and one INVx8 input, so FAx1 is left out wherever it is characterised, not where one load happens to miss. Where INVx8_R is also left out (R at 0.50 V) the worst path is taken over the paths through both. In the same run the gated paths came out from -8.6% (fan8 at 0.70 V) to +9.9% (weak_nand2_L at 0.50 V, whose NAND2xp33_L stage is 13.2% slow).
 
-reports/paths.md gives every path of the run that made it, the stages of the gated path nearest its limit, each left-out cell with the stages of its worst path, the FAx1 stages of the class and the receiver bench. `make paths` adds 328 path and 12 receiver transients over both corners (one each) and 328 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
+reports/paths.md gives every path of the run that made it, the stages of the gated path nearest its limit, each left-out cell with the stages of its worst path, the FAx1 stages of the class on gated paths (none while every FAx1 is left out) and the receiver bench. `make paths` adds 384 path and 12 receiver transients over both corners (one each) and 384 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
 
 ## Sign-off and open items
 

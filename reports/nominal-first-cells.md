@@ -2,24 +2,24 @@
 
 Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. The command of `make lib` for each corner (`bin/applysigma characterise -corner CORNER -out liberty -build build -jobs 4`) ran with both corners side by side through every stage: pin capacitance, grid search, side states, and tables with their refinement. The cache held no entry of the current benches at its start, because the benches' digest had changed since the run before, so every job ran except those of one key within the run. The cell writer was then changed (a sense whose every state has a state group gets no sense group), and the same command ran again for each corner from the cache, with no ngspice job, to write the committed files. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. The committed files under liberty/ are the ones these runs wrote, except FAx1_ASAP7_75t_L.CI.lib at 0.50 V and the states files, which the FAx1 run below wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (4324 of 4324) passed.
 
-On 2026-12-22, with SN's side states run with CON loaded as in its tables, FAx1 in R, L and SL was characterised again at both corners, side by side, from an empty cache: `bin/applysigma characterise -corner CORNER -cells "FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL" -out liberty -grid liberty/CORNER/grid.tcl -build build -jobs 4`. It changed FAx1_ASAP7_75t_L.CI.lib at 0.50 V, which gained the state group `(!A * B)` of CI to SN positive_unate, and the states files, and wrote every other FAx1 file and both header.lib files byte for byte as they were. The pin capacitances, grid search and side states of all 21 cells were then run at both corners with the same sources by a script that calls the characteriser's stages (kept outside the project). The indices came out as committed, with the largest output transition at 3327.269 ps at 0.50 V and 1667.185 ps at 0.70 V (grid.tcl holds 3327.4 and 1667.181 from the search with CON unloaded), and every other cell chose the states it has. The figures of states, leads and gaps below come from that script's side states. Then `make map` and `bin/applysigma paths -jobs 4 -report reports/paths.md`, and after `make sample`, `signoff run signoff/asap7.toml` and `make histograms`: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (39 of 39), reference and arcs (3703 of 3703) passed and liberty open on the five rows of signoff/pending.
+On 2026-12-22, with SN's side states run with CON loaded as in its tables, FAx1 in R, L and SL was characterised again at both corners, side by side, from an empty cache: `bin/applysigma characterise -corner CORNER -cells "FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL" -out liberty -grid liberty/CORNER/grid.tcl -build build -jobs 4`. It changed FAx1_ASAP7_75t_L.CI.lib at 0.50 V, which gained the state group `(!A * B)` of CI to SN positive_unate, and the states files, and wrote every other FAx1 file and both header.lib files byte for byte as they were. The pin capacitances, grid search and side states of all 21 cells were then run at both corners with the same sources by a script that calls the characteriser's stages (kept outside the project). The indices came out as committed, with the largest output transition at 3327.269 ps at 0.50 V and 1667.185 ps at 0.70 V (grid.tcl holds 3327.4 and 1667.181 from the search with CON unloaded), and every other cell chose the states it has. The figures of states, leads and gaps below come from that script's side states. Then `make map` and `bin/applysigma paths -jobs 4 -report reports/paths.md`, and after `make sample`, `signoff run signoff/asap7.toml` and `make histograms`: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (39 of 39), reference and arcs (3703 of 3703) passed and liberty open on the five rows of signoff/pending. Later on 2026-12-22, once FAx1 was left out at both corners in every flavour (under Timed paths in the README), `make paths PATHS_REPORT=reports/paths.md`, `make sample`, `make check` and `make histograms` ran again on the same cell files: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (35 of 35), reference and arcs (3393 of 3393) passed and liberty open on the seven rows of signoff/pending. The errors below and reports/histograms.md come from that last run.
 
-Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. The characteriser wrote every one at both corners. `make merge` leaves five of them out of the written library at one corner each, as signoff/pending lists them (under Timed paths in the README). AOI222xp33 and FAx1 are written in several files at both corners, and every other cell in one.
+Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. The characteriser wrote every one at both corners. `make merge` leaves INVx8_R out of the written library at 0.50 V and FAx1 in R, L and SL out at both corners, as signoff/pending lists them (under Timed paths in the README). AOI222xp33 and FAx1 are written in several files at both corners, and every other cell in one.
 
 ## Errors against signoff's ngspice runs
 
-From signoff's report.json of the run of 2026-12-22, read by `bin/applysigma report`. signoff judges the written library, so the five cells left out at a corner are not in these figures. Their files are as the 2026-12-21 run wrote them, and in that run's signoff every item of theirs passed. The worst error is taken over the items whose ngspice figure is a single value. Where signoff gives a span of values over the side states and loads it simulated (FAx1's SN and CON with a load on the other output among them), the table is compared with the nearer end of the span. Every item passed.
+From signoff's report.json of the last run of 2026-12-22, read by `bin/applysigma report`. signoff judges the written library, so the cells left out are not in these figures. Every item of their files passed in the last signoff run that judged them: that of 2026-12-21 for INVx8_R at 0.50 V, FAx1_L and FAx1_SL at 0.70 V and FAx1_R and FAx1_SL at 0.50 V, whose files have not changed since, and the first of 2026-12-22 for FAx1_R at 0.70 V and FAx1_L at 0.50 V. The worst error is taken over the items whose ngspice figure is a single value. Where signoff gives a span of values over the side states and loads it simulated (in this run AOI222xp33's items alone), the table is compared with the nearer end of the span. Every item passed.
 
 | Corner | Flavour | On grid | Between points |
 |---|---|---|---|
-| tt_0p70v_25c | R | 3.86% (2.98 ps), FAx1 delay B-SN@(!A&CI) fall | 7.50% (1.63 ps), FAx1 slew A-CON@(!B&CI) fall, inside the 2 ps floor |
+| tt_0p70v_25c | R | 0.87% (0.38 ps), NAND3xp33 slew A-Y rise | 2.67% (9.66 ps), XOR2xp5 slew A-Y@(B) fall |
 | tt_0p70v_25c | L | 3.15% (0.72 ps), NAND2xp33 delay A-Y fall | 2.55% (4.13 ps), AOI222xp33 delay C1-Y@(!A1&!B1&C2&!B2&!A2) rise |
 | tt_0p70v_25c | SL | 2.39% (0.67 ps), XOR2xp5 delay A-Y@(B) fall | 27.38% (0.43 ps), AOI222xp33 delay C1-Y@(A1&B1&C2&!B2&!A2) rise, inside the 2 ps floor (-1.989 ps against -1.562 ps) |
 | tt_0p50v_25c | R | 1.26% (15.37 ps), NAND2xp33 slew B-Y rise | 2.93% (25.39 ps), AOI222xp33 delay C1-Y@(!A1&!B1&C2&B2&A2) rise |
-| tt_0p50v_25c | L | 4.87% (1.44 ps), FAx1 slew A-CON@(!B&CI) fall | 3.92% (2.16 ps), FAx1 slew A-CON@(!B&CI) rise |
+| tt_0p50v_25c | L | 1.81% (1.40 ps), NAND3xp33 delay A-Y fall | 3.32% (7.09 ps), NAND2xp33 delay B-Y fall |
 | tt_0p50v_25c | SL | 2.75% (2.25 ps), INVx8 delay A-Y fall | 5.50% (0.55 ps), INVx8 delay A-Y rise, inside the 2 ps floor |
 
-The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 2.85% over 45,570 entries, against a bound of 25%, with FAx1_ASAP7_75t_R furthest at 4.54%. signoff compares the state groups with the kit's tables too. The reduced-supply corner has no kit tables. reports/histograms.md gives the error histograms of each flavour.
+The median error against the kit's tables at tt_0p70v_25c (`kit_median_error_tt_0p70v_25c_plain_pct`) was 2.71% over 41,846 entries, against a bound of 25%, with BUFx4_ASAP7_75t_R furthest at 3.97%. signoff compares the state groups with the kit's tables too. The reduced-supply corner has no kit tables. reports/histograms.md gives the error histograms of each flavour.
 
 ## Grid and states
 

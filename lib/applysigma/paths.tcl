@@ -1021,7 +1021,7 @@ proc applysigma::paths::unbacked {corner characterised written cases} {
     }
 }
 
-# the paths that speak for a left-out cell: those where it is the only left-out cell, else all through it
+# paths that speak for a left-out cell
 proc applysigma::paths::Blamed {cases corner cell} {
     set through {}
     set alone {}
@@ -1035,7 +1035,7 @@ proc applysigma::paths::Blamed {cases corner cell} {
     expr {[llength $alone] ? $alone : $through}
 }
 
-# each left-out cell's path furthest off its limit, keyed by corner and cell
+# worst path of each left-out cell
 proc applysigma::paths::worst_left {cases} {
     set keys {}
     foreach case $cases {

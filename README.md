@@ -165,7 +165,7 @@ A cell whose timed paths miss their limit at a corner is left out of the written
 | tt_0p70v_25c | FAx1_ASAP7_75t_L | sum_inv8_L, input falling | -36.0% | 20% |
 | tt_0p70v_25c | FAx1_ASAP7_75t_SL | sum_inv8_SL, input falling | -38.0% | 20% |
 
-On these paths the FAx1 stage runs 57.0% to 62.3% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries one INVx8 input, and no table that signoff accepts can follow CON's load (see Method). The error grows with that load in every flavour at both corners, from CON into two CI inputs (-18.3% to -27.2%) to three (-27.0% to -33.7%) and one INVx8 input, so FAx1 is left out wherever it is characterised, not where one load happens to miss. Where INVx8_R is also left out (R at 0.50 V) the worst path is taken over the paths through both. In the same run the gated paths came out from -8.6% (fan8 at 0.70 V) to +9.9% (weak_nand2_L at 0.50 V, whose NAND2xp33_L stage is 13.2% slow).
+On these paths the FAx1 stage runs 57.0% to 62.3% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries one INVx8 input, and no table that signoff accepts can follow CON's load (see Method). The error grows with that load in every flavour at both corners, from CON into two CI inputs (-18.3% to -27.2%) to three (-27.0% to -33.7%) and one INVx8 input, so FAx1 is left out wherever it is characterised, not where one load happens to miss. At 0.50 V no path holds FAx1_R as its only left-out cell (each also holds INVx8_R or another FAx1), so its worst path is taken over every path through it. In the same run the gated paths came out from -8.6% (fan8 at 0.70 V) to +9.9% (weak_nand2_L at 0.50 V, whose NAND2xp33_L stage is 13.2% slow).
 
 reports/paths.md gives every path of the run that made it, the stages of the gated path nearest its limit, each left-out cell with the stages of its worst path, the FAx1 stages of the class on gated paths (none while every FAx1 is left out) and the receiver bench. `make paths` adds 384 path and 12 receiver transients over both corners (one each) and 384 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
 

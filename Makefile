@@ -5,7 +5,7 @@ CORNERS := tt_0p70v_25c tt_0p50v_25c
 # CI sample, as signoff/asap7.toml's [[rebuilt]] entries name it
 SAMPLE := INVx8_ASAP7_75t_R INVx8_ASAP7_75t_SL NAND2xp33_ASAP7_75t_R NAND3xp33_ASAP7_75t_SL
 # transients of the sample over both corners, and of the timed paths and receiver bench
-BUDGET := pincap 28 grid 0 sides 112 tables 12000 paths 396
+BUDGET := pincap 28 grid 0 sides 112 tables 12000 paths 492
 JOBS ?= 2
 
 # abc hangs where TMPDIR is long

@@ -50,6 +50,20 @@ stress weak_xor2_SL -slew 20 -load 0 -senses {u1 positive_unate}
 stress weak_aoi222_SL -slew 20 -load 0
 stress weak1_nand2_SL -slew 20 -load 0
 
+# the same two stages with five and six INVx8 inputs on the INVx8, side inputs held
+stress weak5_nand2_R -slew 20 -load 0 -case {s1_b 1}
+stress weak5_aoi222_R -slew 20 -load 0 -case {s1_a1 0 s1_a2 0 s1_b1 1 s1_c1 0 s1_c2 0}
+stress weak6_nand2_R -slew 20 -load 0 -case {s1_b 1}
+stress weak6_aoi222_R -slew 20 -load 0 -case {s1_a1 0 s1_a2 0 s1_b1 1 s1_c1 0 s1_c2 0}
+stress weak5_nand2_L -slew 20 -load 0 -case {s1_b 1}
+stress weak5_aoi222_L -slew 20 -load 0 -case {s1_a1 0 s1_a2 0 s1_b1 1 s1_c1 0 s1_c2 0}
+stress weak6_nand2_L -slew 20 -load 0 -case {s1_b 1}
+stress weak6_aoi222_L -slew 20 -load 0 -case {s1_a1 0 s1_a2 0 s1_b1 1 s1_c1 0 s1_c2 0}
+stress weak5_nand2_SL -slew 20 -load 0 -case {s1_b 1}
+stress weak5_aoi222_SL -slew 20 -load 0 -case {s1_a1 0 s1_a2 0 s1_b1 1 s1_c1 0 s1_c2 0}
+stress weak6_nand2_SL -slew 20 -load 0 -case {s1_b 1}
+stress weak6_aoi222_SL -slew 20 -load 0 -case {s1_a1 0 s1_a2 0 s1_b1 1 s1_c1 0 s1_c2 0}
+
 # ripple-sum bit whose CON drives the CI of two FAx1
 stress fork_R -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}
 stress fork_L -slew 20 -load 0 -case {s1_a 1 s1_b 0 s2_b 1 r1_a 1 r1_b 0 r2_a 1 r2_b 0}

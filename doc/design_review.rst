@@ -307,8 +307,8 @@ signoff/pending.
    * - V3. Charge over the whole swing leaves max paths of six chains 2.6 to 11.0% slow and slows min
        paths, the unsafe side for hold.
      - high
-     - ``rise_capacitance_range`` and ``fall_capacitance_range`` hold the mean of charge to 50% and the
-       whole swing at both ends (X4).
+     - ``rise_capacitance_range`` holds the mean of charge to 50% and the whole swing at both ends, and
+       ``fall_capacitance_range`` 0.4 of the way from the first to the second (X4, Y1).
      - tests/deck.test ``deck-pincap-5`` (a second simulation), tests/cell.test ``cell-8``, every path
        of ``make paths``.
    * - V4. Sigma of the old CI sample takes about 66,000 transients, and a card check at every sigma
@@ -444,10 +444,11 @@ signoff/pending.
        the range, weak cells into several INVx8 inputs came out up to 11.8% slow on max paths at 0.50 V
        (stress3).
      - high
-     - Every path of every chain is held to its limit. Both ends of the range hold the mean of charge to
-       50% and the whole swing, because on the 144 paths of reports/paths.md the old range left 17 past
-       their limit and the mean none. The mean still times NAND2xp33_SL into an INVx8_SL input with its
-       output open 15.6% fast, and AOI222xp33_R into INVx8_R up to 13.3% slow.
+     - Every path of every chain is held to its limit. Both ends of the rising range hold the mean of
+       charge to 50% and the whole swing, because on the 144 paths of reports/paths.md at 9a48711 the
+       old range left 17 past their limit and the mean none, and the falling range 0.4 of the way (Y1).
+       The mean still times NAND2xp33_SL into an INVx8_SL input with its output open 15.6% fast, and
+       AOI222xp33_R into INVx8_R up to 13.3% slow.
      - ``make paths`` (reports/paths.md), the receiver bench, README.md.
    * - X5. The carried CON load times FAx1's SN wrong wherever CON's load differs from the table's. FAx1_R
        at 0.50 V, A falling, 10 ps and 0.3 fF on SN: 58.7 ps with CON open and 68.3 ps with CON at 0.3 fF,
@@ -458,8 +459,8 @@ signoff/pending.
      - Every SN group holds CON at the smaller of SN's load and one CI. OpenSTA 3.1.0 times a 3-D table
        on ``related_out_total_output_net_capacitance`` as if CON were open and warns on a group related
        to CON, so a path whose FAx1 CON load is more than 5% off the table's is held to 20%, as the
-       requirements allow a class. Such a stage alone came out 25.4% fast (sum1 at 0.70 V), and a CON open
-       times min analysis slow (stress4 +12.8%).
+       requirements allow a class. Such a stage alone came out 25.6% fast (sum1 at 0.70 V), and a CON open
+       times min analysis slow (stress4 +12.0%).
      - ``make paths`` (chain6, stress4, stress6, sum1 to sum3), tests/paths.test ``paths-carried-1`` to
        ``paths-carried-3``, README.md.
    * - X6. Where the default group takes its transition at another state than its delay, the bench
@@ -497,7 +498,7 @@ signoff/pending.
    * - X11. Found in the first runs. At 9 of 216 pin edges the charge to the 50% point is larger than
        over the whole swing (XOR2xp5 B rising, FAx1 A and CI rising, up to 8.6% at 0.70 V).
      - low
-     - The range holds the mean of the two at both ends, so their order does not matter.
+     - The range holds a weighted sum of the two at both ends, so their order does not matter.
      - tests/cell.test ``cell-9``.
    * - X12. Found in the first runs. At FAx1's fastest state a sense group and a full-state group both
        hold, and a first script disabled the one that allows more states.
@@ -516,15 +517,13 @@ signoff/pending.
      - high
      - State groups past the bound, CON loaded in every SN group, mean range (X4, X5).
      - ``make paths``.
-   * - Y1. A weak cell into an INVx8 input whose output drives four INVx8 inputs: NAND2xp33_R into
-       INVx8_R at 0.50 V +12.8%, its first stage 82.8 ps against 72.1 ps. The mean range holds the
-       charge that such a driver sees by its 50% point nowhere near, and no range value holds both
-       these chains and fan8 within 10%.
+   * - Y1. A weak cell into an INVx8 driving five or six INVx8: +10.7% on INVx8_R at 0.70 V and
+       INVx8_L at 0.50 V.
      - high
-     - INVx8_R is left out at 0.50 V (asap7:liberty:INVx8_ASAP7_75t_R/tt_0p50v_25c/present). The
-       weak chains in L and SL and into INVx8_L and INVx8_SL hold, up to +9.9%.
-     - ``make paths`` weak, weak1 and cross chains.
-   * - Y2. SN's error grows with CON's load: FAx1_L at 0.50 V, -19.2% with CON into two CI, -34.1%
+     - Falling range at w = 0.4: within +9.0%. INVx8_R stays out at 0.50 V, +12.1%
+       (asap7:liberty:INVx8_ASAP7_75t_R/tt_0p50v_25c/present).
+     - ``make paths`` weak5, weak6 chains.
+   * - Y2. SN's error grows with CON's load: FAx1_L at 0.50 V, -19.4% with CON into two CI, -34.2%
        into one INVx8.
      - high
      - FAx1 left out at both corners in R, L and SL (asap7:liberty:FAx1_*/*/present).
@@ -538,7 +537,7 @@ signoff/pending.
    * - Y4. With INVx8_R left out a design maps weak R cells onto INVx8_L and INVx8_SL, which no chain
        measured.
      - medium
-     - The cross chains time NAND2xp33_R and AOI222xp33_R into both, within +8.4% at 0.50 V.
+     - The cross chains time NAND2xp33_R and AOI222xp33_R into both, within +6.7% at 0.50 V.
      - ``make paths`` cross chains.
    * - Y5. A weight for INVx8_R alone (0.25 at 0.50 V) holds every path of the probe but the forks, and the shared
        sweep leaves a window between w = 0.4125 and 0.4147 by linear interpolation.

@@ -127,15 +127,15 @@ proc ranges {caps} {
     }
 }
 
-# (0.31234 + 0.2) / 2 = 0.25617, (0.33 + 0.25) / 2 = 0.29
-test cell-8 {both ends of the range hold the mean of the charge to 50% and the whole swing, with a half below the whole} -body {
+# rise: (0.31234 + 0.2) / 2 = 0.25617; fall: 0.25 + 0.4 * (0.33 - 0.25) = 0.282
+test cell-8 {both ends of the range hold the rise's mean and the fall's 0.4 of the way from the charge to 50% to the whole swing, with a half below the whole} -body {
     ranges {INV_TEST-A-rise {0.31234 0.2} INV_TEST-A-fall {0.33 0.25}}
-} -result {{0.2562 0.2562} {0.29 0.29}}
+} -result {{0.2562 0.2562} {0.282 0.282}}
 
-# (0.31 + 0.33678) / 2 = 0.32339, (0.33 + 0.331) / 2 = 0.3305
-test cell-9 {a half above the whole gives the same mean} -body {
+# rise: (0.31 + 0.33678) / 2 = 0.32339; fall: 0.331 + 0.4 * (0.33 - 0.331) = 0.3306
+test cell-9 {a half above the whole is weighted the same way} -body {
     ranges {INV_TEST-A-rise {0.31 0.33678} INV_TEST-A-fall {0.33 0.331}}
-} -result {{0.3234 0.3234} {0.3305 0.3305}}
+} -result {{0.3234 0.3234} {0.3306 0.3306}}
 
 test cell-10 {a garbled or missing charge to 50% fails} -body {
     lmap given {{INV_TEST-A-rise {0.31 nan} INV_TEST-A-fall {0.33 0.25}}

@@ -28,7 +28,7 @@ test paths-compare-3 {a garbled or non-positive path delay fails} -body {
 test paths-chains-1 {the committed chains file reads, with its stress chains and the receiver bench} -body {
     set chains [read_chains [file join $::root designs chains.tcl]]
     lmap kind {chain stress receiver} {llength [lsearch -all -index 1 $chains $kind]}
-} -result {8 40 1}
+} -result {8 52 1}
 
 test paths-chains-2 {an unknown option, a missing load, garbled text or no chain fails} -body {
     set result {}

@@ -1,5 +1,8 @@
 namespace eval applysigma::cell {
     namespace export table cell timings timing files header shapes template generated
+
+    # where each range sits from the charge to 50% (0) to the whole swing's (1), by the input's edge
+    variable range_weight {rise 0.5 fall 0.4}
 }
 
 proc applysigma::cell::Row {values format} {
@@ -40,8 +43,7 @@ proc applysigma::cell::cell {info states tables caps slews} {
             }
             lassign [dict get $caps $name-$pin-rise] rise riseHalf
             lassign [dict get $caps $name-$pin-fall] fall fallHalf
-            set ranges [list [Range rise_capacitance_range $name $pin $riseHalf $rise] \
-                [Range fall_capacitance_range $name $pin $fallHalf $fall]]
+            set ranges [list [Range rise $name $pin $riseHalf $rise] [Range fall $name $pin $fallHalf $fall]]
             lappend body [liberty::simple capacitance [format %.4g [grid::greatest [list $rise $fall]]] 0] \
                 [liberty::simple rise_capacitance [format %.4g $rise] 0] \
                 [liberty::simple fall_capacitance [format %.4g $fall] 0] \
@@ -59,13 +61,16 @@ proc applysigma::cell::cell {info states tables caps slews} {
     return [liberty::group cell [list $name] $children]
 }
 
-# range at the mean
-proc applysigma::cell::Range {attribute cell pin half whole} {
+# range between the charge to 50% and the whole swing's, at the edge's weight
+proc applysigma::cell::Range {edge cell pin half whole} {
+    variable range_weight
+    set attribute ${edge}_capacitance_range
     if {![liberty::decimal $half] || ![liberty::decimal $whole]} {
         fail cell-8 "$attribute of $cell $pin is ($half, $whole), not two numbers"
     }
-    set mean [format %.4g [expr {($half + $whole) / 2.0}]]
-    liberty::complex $attribute [list $mean $mean] {0 0}
+    set weight [dict get $range_weight $edge]
+    set value [format %.4g [expr {(1.0 - $weight) * $half + $weight * $whole}]]
+    liberty::complex $attribute [list $value $value] {0 0}
 }
 
 # arcs in join order

@@ -1140,9 +1140,9 @@ proc applysigma::paths::report {cases benches command} {
             held1 and held2 hold their side inputs at fixed levels, held2's AOI222xp33 at a state between its fastest\
             and its slowest. sum1 to sum3 time one bit of a ripple sum, FAx1 CI to SN with CON into the next CI,\
             carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs.\
-            The weak chains run a weak cell into one INVx8 input whose INVx8 drives four INVx8 inputs (weak1: one),\
-            and fork is a ripple-sum bit whose CON drives the CI of two FAx1, fork3 the CI of three\
-            and sum_inv8 one INVx8 input whose output is open." "" \
+            The weak chains run a weak cell into one INVx8 input whose INVx8 drives four INVx8 inputs (weak1: one,\
+            weak5 and weak6: five and six, with the side inputs held), and fork is a ripple-sum bit whose CON\
+            drives the CI of two FAx1, fork3 the CI of three and sum_inv8 one INVx8 input whose output is open." "" \
             {*}$header {*}$stress
     }
 

@@ -1,0 +1,16 @@
+// AOI222xp33 into an INVx8 input, that INVx8 into five INVx8 inputs: two stages, the INVx8 inputs at the end
+module weak5_aoi222_SL (in, s1_a1, s1_a2, s1_b1, s1_c1, s1_c2, out);
+  input in, s1_a1, s1_a2, s1_b1, s1_c1, s1_c2;
+  output out;
+  wire n1;
+  wire o1, o2, o3, o4, o5;
+
+  AOI222xp33_ASAP7_75t_SL u1 (.A1(s1_a1), .A2(s1_a2), .B1(s1_b1), .B2(in), .C1(s1_c1), .C2(s1_c2), .Y(n1));
+  INVx8_ASAP7_75t_SL u2 (.A(n1), .Y(out));
+
+  INVx8_ASAP7_75t_SL r1 (.A(out), .Y(o1));
+  INVx8_ASAP7_75t_SL r2 (.A(out), .Y(o2));
+  INVx8_ASAP7_75t_SL r3 (.A(out), .Y(o3));
+  INVx8_ASAP7_75t_SL r4 (.A(out), .Y(o4));
+  INVx8_ASAP7_75t_SL r5 (.A(out), .Y(o5));
+endmodule

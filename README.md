@@ -59,11 +59,11 @@ The peer is liberty-parser 0.0.29 from PyPI, used only in tests. `make peer` (pa
 | `make dcalc` | report_dcalc and write_liberty on the shipped RVT TT SIMPLE and INVBUF files and on their round-tripped copies |
 | `make bench-parse` | parse times and peak memory of applysigma, the peer and OpenSTA, report in reports/bench-parse.md |
 
-`JOBS=N` sets the number of ngspice runs at once (default 2). A full `make lib`, with the two corners run side by side and four jobs each on an 8-core machine, last took 2 h 27 min and 33,550 ngspice CPU-seconds at 0.70 V and 2 h 36 min and 35,092 at 0.50 V, with 109 and 101 cache hits. reports/nominal-first-cells.md names the run that made the committed files and its cost. It was not timed on two cores.
+`JOBS=N` sets the number of ngspice runs at once (default 2). A full `make lib`, with the two corners run side by side and four jobs each on an 8-core machine, last took 1 h 6 min and 15,301 ngspice CPU-seconds at 0.70 V and 1 h 9 min and 15,818 at 0.50 V, with 158 and 152 cache hits, on 2026-12-22 from a cache that held the sample's runs. reports/nominal-first-cells.md names the run that made the committed files and its cost. It was not timed on two cores.
 
 The characterisation subcommands are `characterise` for one corner, `budget` for the counts of its runs, and `report` and `histograms` for signoff's last run. `-jobs` takes a positive integer. Without `-build` the run folders go to build/runs/OUT, where OUT is the `-out` folder below the project with `_` for `/`, so two runs with different output folders never share a run folder. `-grid` reads a committed grid file instead of searching the grid, and `-states` a committed states file that every state chosen again must match, as `make sample` does. `join` stops, naming the file, on a header without `time_unit`, on a cell file that does not hold exactly the cell of its name, and on a table whose template the header does not define.
 
-Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners, and that of `make paths` 396 transients. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
+Each stage prints its progress and its ngspice decks, transients, CPU-seconds and cache hits with the corner's name first, and characterise writes the same counts to RUNS/CORNER/stats.tcl for `make budget`. The budget of the sample is 28 pin-capacitance transients, 112 side-state transients, no grid probe and 12,000 table transients over both corners, and that of `make paths` 492 transients. The sample took 28, 112, none and 11,170 (4,410 and 684 in two passes at 0.70 V, 4,830 and 1,246 at 0.50 V) and 1,090 ngspice CPU-seconds, run with `-cache none`, and wrote files identical to the committed ones.
 
 ### Simulation cache
 
@@ -92,7 +92,7 @@ Every output of a cell bench has a `.nodeset` at its logic level before the edge
 
 The input edge is the library's normalized driver waveform scaled to each slew. Delays use the 50% thresholds and transitions the 10% and 90% points, each taken at the output's last crossing. At a fast input edge the coupling from the input lifts XOR2xp5's output past 10% of the supply before the output's own edge (0.049 V of 0.50 V at a 1.7 ps input slew and 0.3 fF), and the first crossing then gave a 51.6 ps transition where the edge itself takes 29.3 ps, a step that no refinement of the slew index could follow.
 
-Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose FAx1 arc benches mostly load CON as SN (of the 370 load points in the 13 FAx1 decks of one `make check`, CON carried SN's load at 298, 0.3 or 0.32 fF at 30 and nothing at 30, and at the other 12 the two outputs' loads otherwise differed), and as SN's error grows with CON's load, with no bound on an ordinary load, FAx1 is left out of the written library at both corners (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses, although OpenSTA 3.1.0 still builds that arc: a probe (not committed) that timed sum_inv8_R and fork3_R at 0.70 V on the kit's RVT TT library, which holds such CON to SN groups, with the warning suppressed, took SN through CON, and the stage grew with CON's load. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen, and the gaps of its groups checked, on runs with CON loaded as in its tables, and every SN group, the state groups too, holds CON loaded. Min analysis therefore times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.8% at 0.70 V in reports/paths.md). tests/written.test runs both states of FAx1_L's CI to SN positive_unate at 0.50 V at a grid point and off it, and holds the least of the arc's written groups within the bound of the faster state.
+Every arc and its side states come from the Liberty function of the output. A side state sensitises an arc where the output differs with the related pin low and high, and its sense follows from which way. A unate arc (all its states of one sense) is one timing group with no `when`. A non-unate arc (XOR2xp5 A and B to Y, FAx1 A, B and CI to SN) is one timing group a sense, each with a `when` that holds in exactly that sense's states, such as `(!B * CI) + (B * !CI)` for FAx1 A to SN positive_unate, because the two senses of one arc differ by far more than the bound. Where every state of a sense has a state group of its own (below), the sense group is not written, because its `when` would hold beside the state's and OpenSTA would take the slower of the two in max analysis. FAx1's output-to-output arc (CON to SN) of the kit is not written, because OpenSTA warns on a timing group whose related pin is an output, and the functions of both outputs are written in their inputs alone. Each arc is simulated with a load on its own output, and SN, which is driven from the carry node, also carries a load on CON in every group. That load is the smaller of the point's own load and one CI input of the same cell (its `capacitance`, 1.129 fF for FAx1_R at 0.50 V), which is what CON drives in a ripple-carry chain. A fixed CI load would sit far above the runs of signoff, which loads the other output with the point's own load, with 0.3 fF or with nothing: FAx1_R at 0.50 V, A falling with B high and CI low, 10 ps and 0.3 fF on SN is written as 68.3 ps with CON at 0.3 fF (liberty/tt_0p50v_25c), and SN runs faster with CON unloaded and far slower with CON at one CI input. The table is right where CON drives one CI input and SN's own load is at least that, and no NLDM table that OpenSTA 3.1.0 reads can follow CON's load elsewhere. A heavier CON load in the tables would fail signoff, whose FAx1 arc benches mostly load CON as SN (of the 370 load points in the 13 FAx1 decks of one `make check`, CON carried SN's load at 298, 0.3 or 0.32 fF at 30 and nothing at 30, and at the other 12 the two outputs' loads otherwise differed), and as SN's error grows with CON's load, with no bound on an ordinary load, FAx1 is left out of the written library at both corners (under Timed paths). It reads a timing group with `related_output_pin` and a third index, `related_out_total_output_net_capacitance`, but times it as if the other output were open: on a test library whose delay grows by 1000 ps over 100 fF on the other output it gave 10 ps at 0, 50 and 100 fF. A group related to the CON output gets Warning 1212, which signoff's liberty check refuses, although OpenSTA 3.1.0 still builds that arc: a probe (not committed) that timed sum_inv8_R and fork3_R at 0.70 V on the kit's RVT TT library, which holds such CON to SN groups, with the warning suppressed, took SN through CON, and the stage grew with CON's load. Timed paths through an FAx1 whose CON is loaded otherwise are therefore a class of their own (see Timed paths). The states of SN are chosen, and the gaps of its groups checked, on runs with CON loaded as in its tables, and every SN group, the state groups too, holds CON loaded. Min analysis therefore times SN with CON loaded on every arc, and where CON carries less than the table's load it is slow and no lower bound (stress4's min path with CON open, +12.0% at 0.70 V in reports/paths.md). tests/written.test runs both states of FAx1_L's CI to SN positive_unate at 0.50 V at a grid point and off it, and holds the least of the arc's written groups within the bound of the faster state.
 
 Every sensitising state of an arc is simulated at the four corners of the grid (first and last slew with first and last load), with the loads of the tables, and the states are chosen from these runs. Distances are counted in units of the arc bound at each corner (5% of the reference delay or 2 ps, whichever is larger), so that negative delays at long slews and light loads count like any other.
 
@@ -105,17 +105,17 @@ A state group is written for the fastest state where its delay on either edge ru
 
 The groups of an arc are judged together, as OpenSTA takes the greatest of them in max analysis and the least in min analysis. For each edge the gap is the farthest that any state runs past the groups' greatest delay, least delay, greatest transition or least transition at a corner, over the bound, and a gap above 1 leaves the cell out and lists it. Input capacitance is measured at the first sensitising state of each pin's first arc, because the grid needs the capacitances before the states are chosen.
 
-`capacitance`, `rise_capacitance` and `fall_capacitance` hold the charge over the whole swing over the supply, the kit's definition. Each input pin also carries `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA 3.1.0 takes as the receiver's load, the first value in min analysis and the second in max analysis. Both hold the mean of the charge drawn up to the input's 50% point over half the supply and the charge over the whole swing. NLDM gives a driver's table one capacitance for its load, and no single value serves a receiver that draws its charge unevenly over the swing: an INVx8 input draws most of its charge late, less of it the faster the edge and the more its own output is loaded (INVx8_R at 0.50 V: 2.879 to 2.945 fF up to the 50% point against 4.147 to 4.148 fF over the whole swing, measured at a 40 ps edge with the kit's first load on its output). On the 144 paths of the run of `make paths` at commit 9a48711 (2026-12-21 20:56 UTC), timed again in OpenSTA against the same transistor runs, a range from the charge to 50% to the whole swing (the rule before) left 17 paths past their limit, from -16.2% to +13.3% on the paths held to 10%, the charge to 50% at both ends left 14 and the whole swing at both ends 20, and the mean none. The rule was chosen on these paths, so they are not unseen points for it. A stage into a large receiver stays off by itself: the mean times AOI222xp33_R into INVx8_R up to 13.3% slow with a transition up to 17.6% short, and NAND2xp33_SL into an INVx8_SL input whose own output is open 15.6% fast (sum1 at 0.70 V).
+`capacitance`, `rise_capacitance` and `fall_capacitance` hold the charge over the whole swing over the supply, the kit's definition. Each input pin also carries `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA 3.1.0 takes as the receiver's load, the first value in min analysis and the second in max analysis. Both ends hold Q50 + w (Q100 - Q50), Q50 being the charge drawn up to the input's 50% point over half the supply and Q100 the charge over the whole swing, with w = 0.5, the mean of the two, for a rising input and w = 0.4 for a falling one. NLDM gives a driver's table one capacitance for its load, and no single value serves a receiver that draws its charge unevenly over the swing: an INVx8 input draws most of its charge late, less of it the faster the edge and the more its own output is loaded (INVx8_R at 0.50 V: 2.879 to 2.945 fF up to the 50% point against 4.147 to 4.148 fF over the whole swing, measured at a 40 ps edge with the kit's first load on its output). On the 144 paths of the run of `make paths` at commit 9a48711 (2026-12-21 20:56 UTC), timed again in OpenSTA against the same transistor runs, a range from the charge to 50% to the whole swing (the rule before) left 17 paths past their limit, from -16.2% to +13.3% on the paths held to 10%, the charge to 50% at both ends left 14 and the whole swing at both ends 20, and the mean none. The mean was chosen on these paths, so they are not unseen points for it. A stage into a large receiver stays off by itself: in the run of reports/paths.md the range times AOI222xp33_R into INVx8_R up to 11.7% slow with a transition up to 20.1% short (the receiver bench below), and NAND2xp33_SL into an INVx8_SL input whose own output is open 15.7% fast (sum1 at 0.70 V, its input falling).
 
-No one value serves every receiver, because an INVx8 input draws its Miller charge while its own output swings. With four INVx8 inputs on that output most of it comes after a weak driver's 50% point, and with the output open more than the whole-swing figure comes before it. A probe re-timed in OpenSTA the 288 paths of one `make paths` run on 2026-12-21 (the chains of reports/paths.md less chain7 and the cross chains) with every range at Q50 + w (Q100 - Q50), Q50 being the charge to 50% and Q100 the whole swing, against the same transistor runs. No w held both fan8 and the weak chains within 10%: w = 0.40 gave fan8 -10.2% and the weak chains up to +9.5%, w = 0.45 gave -9.4% and +11.2%, and the mean (w = 0.5) -8.7% and +12.8%. Separate weights for rise and fall did no better, and at the whole-swing charge fan8's stage of INVx8_R into one INVx8_SL whose output is open was still 15% fast at 0.50 V. The probe is not committed. The weak chains miss only where the receiver is INVx8_R at 0.50 V, while NAND2xp33_R and AOI222xp33_R into INVx8_L and INVx8_SL come within +8.4% (the cross chains of reports/paths.md). INVx8_R is therefore left out at 0.50 V (under Timed paths), the range stays at the mean, and the cells are not characterised again. A receiver model that follows the receiver's own load (CCS `receiver_capacitance`) was not tried, because the dmp_ceff and ccs_ceff delay calculators of OpenSTA's public source take a receiver's load as one constant capacitance. That source was read on GitHub, not from the 3.1.0 build, and the prima calculator was not read.
+No one value serves every receiver, because an INVx8 input draws its Miller charge while its own output swings. With four or more INVx8 inputs on that output most of it comes after a weak driver's 50% point, and with the output open more than the whole-swing figure comes before it. A probe, not committed, re-timed in OpenSTA the 288 paths of one `make paths` run on 2026-12-21 (the chains of reports/paths.md then, less chain7 and the cross chains) with every range at one w on both edges, against the same transistor runs. No w held both fan8 and the weak chains within 10%: w = 0.40 gave fan8 -10.2% and the weak chains up to +9.5%, w = 0.45 gave -9.4% and +11.2%, and the mean -8.7% and +12.8%. fan8's nearest path has its INVx8 inputs rising, and the weak NAND2xp33 chains' their INVx8 input falling. With the mean on both edges, `make paths` on 2026-12-22, on the sources of commit 1796290 with the weak5 and weak6 chains added, left NAND2xp33_R into an INVx8_R whose output drives five or six INVx8 inputs at +10.1% and +10.7% at 0.70 V, and NAND2xp33_L into INVx8_L at +10.2% and +10.7% at 0.50 V (the weak5 and weak6 chains). The falling weight was then set to 0.4, one of the probe's values, before any chain was timed with it, and not changed after. In the run of reports/paths.md the weak5 and weak6 chains of written cells come to at most +9.0% (weak6_aoi222_R at 0.70 V), and fan8 to -8.8% at 0.70 V, its nearest. A second probe, not committed, timed on the written library of that run NAND2xp33 and AOI222xp33 (held as in the weak5 and weak6 chains) into an INVx8 whose output is open or drives one BUFx4 input or 2, 3, 8, 10 or 12 INVx8 inputs, in R and L at both corners (224 paths), against fresh transistor runs: from -3.1% to +9.2% in R and -5.0% to +7.4% in L at 0.70 V, and from -2.6% to +8.9% in L at 0.50 V. INVx8_R at 0.50 V still misses with its input rising (+12.1% on weak6_aoi222_R, and up to +11.9% with 8 to 12 INVx8 inputs in that probe), where fan8 bounds the rising weight, and stays left out (under Timed paths). A receiver model that follows the receiver's own load (CCS `receiver_capacitance`) was not tried, because the dmp_ceff and ccs_ceff delay calculators of OpenSTA's public source take a receiver's load as one constant capacitance. That source was read on GitHub, not from the 3.1.0 build, and the prima calculator was not read.
 
 The receiver bench of `make paths` drives AOI222xp33_R (B2, slowest state) into a real INVx8_R input and into capacitors of INVx8_R's written capacitance and of its range value, with these figures from the run of reports/paths.md:
 
 | Corner | Output edge | Real input | Written capacitance | Range |
 |---|---|---|---|---|
-| tt_0p50v_25c | fall | 82.7 ps, 182.5 ps transition | 105.7 ps (+27.8%), 172.9 ps (-5.2%) | 93.7 ps (+13.3%), 150.3 ps (-17.6%) |
+| tt_0p50v_25c | fall | 82.7 ps, 182.5 ps transition | 105.7 ps (+27.8%), 172.9 ps (-5.2%) | 91.3 ps (+10.4%), 145.8 ps (-20.1%) |
 | tt_0p50v_25c | rise | 118.2 ps, 261.3 ps transition | 148.4 ps (+25.5%), 251.3 ps (-3.9%) | 132.1 ps (+11.7%), 219.8 ps (-15.9%) |
-| tt_0p70v_25c | fall | 46.4 ps, 101.0 ps transition | 56.3 ps (+21.2%), 98.1 ps (-2.8%) | 50.9 ps (+9.7%), 87.1 ps (-13.8%) |
+| tt_0p70v_25c | fall | 46.4 ps, 101.0 ps transition | 56.3 ps (+21.2%), 98.1 ps (-2.8%) | 49.9 ps (+7.4%), 84.9 ps (-16.0%) |
 | tt_0p70v_25c | rise | 61.4 ps, 136.6 ps transition | 73.7 ps (+20.0%), 134.3 ps (-1.7%) | 66.5 ps (+8.3%), 118.9 ps (-12.9%) |
 
 liberty/CORNER/states.tcl holds the chosen states of every group edge of the written cells, one line each with its key, cell, pins, group (`slowest` or `fastest`), edge, sense, the state of its delay and of its transition, and its condition. It is written by `make lib`, names its generator in its first line, and is committed. It is read as data and never sourced, and every state in it must sensitise its arc in its sense by the cell's function, or reading it fails and names the line. `make sample` reads it back with `-states`, and the timed-path benches drive these states.
@@ -140,7 +140,7 @@ After a table is built, the interval centres along each axis and the centres of 
 
 ## Timed paths
 
-designs/chains.tcl names eight chains of four to seven cells on the path (designs/chain1.v to chain8.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. chain7 holds BUFx4_R, BUFx4_SL, NAND3xp33_R and XOR2xp5_R on its path with neither INVx8_R nor FAx1, and chain8 BUFx4_L, NAND2xp33_SL and INVx8_L, so that these cells stand on a gated path at 0.50 V as well. Forty stress chains beside them measure what one NLDM table a group describes least well: stress1, stress3 and stress5 drive INVx8 inputs from weak cells, stress4 leaves an FAx1's CON open, stress6 runs a switching CON into one CI at a light SN load, held1 and held2 hold their side inputs at fixed levels (`-case`), held2's AOI222xp33 at a state between its fastest and its slowest, sum1 to sum3 time one bit of a ripple sum in each flavour (FAx1 CI to SN, SN into one NAND2xp33 input, CON into the next FAx1's CI), carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs. The weak chains are two stages, a weak cell (NAND2xp33, NAND3xp33, XOR2xp5 or AOI222xp33) into one INVx8 input whose INVx8 drives four INVx8 inputs, in R, L and SL (weak1: NAND2xp33, one INVx8 input), and the cross chains run NAND2xp33_R and AOI222xp33_R the same way into INVx8_L and INVx8_SL. fork_R, fork_L and fork_SL are a ripple-sum bit whose CON drives the CI of two FAx1, fork3_R, fork3_L and fork3_SL the same bit with CON into three CI, and sum_inv8_R, sum_inv8_L and sum_inv8_SL with CON into one INVx8 input whose output is open. held1, held2, the sums, carry4, fan8, chain7, the weak, cross, fork, fork3 and sum_inv8 chains end at real INVx8 inputs, and the others at 2.88 fF. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
+designs/chains.tcl names eight chains of four to seven cells on the path (designs/chain1.v to chain8.v) whose side inputs are ports. Together they pass through every written function and flavour, with fan-outs of one to four, weak cells into INVx8 inputs, and FAx1 CON into the CI of the next FAx1. chain7 holds BUFx4_R, BUFx4_SL, NAND3xp33_R and XOR2xp5_R on its path with neither INVx8_R nor FAx1, and chain8 BUFx4_L, NAND2xp33_SL and INVx8_L, so that these cells stand on a gated path at 0.50 V as well. Fifty-two stress chains beside them measure what one NLDM table a group describes least well: stress1, stress3 and stress5 drive INVx8 inputs from weak cells, stress4 leaves an FAx1's CON open, stress6 runs a switching CON into one CI at a light SN load, held1 and held2 hold their side inputs at fixed levels (`-case`), held2's AOI222xp33 at a state between its fastest and its slowest, sum1 to sum3 time one bit of a ripple sum in each flavour (FAx1 CI to SN, SN into one NAND2xp33 input, CON into the next FAx1's CI), carry4 a ripple carry of four bits ending at CON, and fan8 a BUFx4 into eight INVx8 inputs. The weak chains are two stages, a weak cell (NAND2xp33, NAND3xp33, XOR2xp5 or AOI222xp33) into one INVx8 input whose INVx8 drives four INVx8 inputs, in R, L and SL (weak1: NAND2xp33, one INVx8 input; weak5 and weak6: NAND2xp33 with B high and AOI222xp33 at B2 with B1 high and A1, A2, C1, C2 low, held by `-case`, into an INVx8 that drives five and six INVx8 inputs), and the cross chains run NAND2xp33_R and AOI222xp33_R the same way into INVx8_L and INVx8_SL. fork_R, fork_L and fork_SL are a ripple-sum bit whose CON drives the CI of two FAx1, fork3_R, fork3_L and fork3_SL the same bit with CON into three CI, and sum_inv8_R, sum_inv8_L and sum_inv8_SL with CON into one INVx8 input whose output is open. held1, held2, the sums, carry4, fan8, chain7, the weak, cross, fork, fork3 and sum_inv8 chains end at real INVx8 inputs, and the others at 2.88 fF. Each chain is timed at both corners, for max and min paths and both input edges, with a 20 ps input transition, once in OpenSTA (sta/paths.tcl, `report_checks` and `report_dcalc`) and once as a whole transistor-level circuit in ngspice (decks/path.sp). The two must agree within 10% on the whole path, and a miss fails `make paths` and CI.
 
 A path with an FAx1 whose CON net carries a load (the written `capacitance` of its inputs, none where CON is open) more than 5% away from the one that SN's tables hold, the smaller of SN's own load and one CI input, must agree within 20%, twice the limit, as the requirements allow for a class with a measured reason. The reason is given under Method: no table that OpenSTA reads follows CON's load. The class holds chain6 and stress4, whose FAx1 leaves CON open, stress6 and the three sums, whose CON drives one CI at an SN load of 0.31 to 0.36 fF, the fork and fork3 chains, whose CON drives two and three, and the sum_inv8 chains, whose CON drives 4.1 to 4.9 fF. Every FAx1 is left out, so no path of the class is gated, and the class's limit decides only that their paths miss.
 
@@ -157,17 +157,17 @@ A cell whose timed paths miss their limit at a corner is left out of the written
 
 | Corner | Cell | Worst path | Error | Limit |
 |---|---|---|---|---|
-| tt_0p50v_25c | INVx8_ASAP7_75t_R | weak_nand2_R, input rising | +12.8% | 10% |
-| tt_0p50v_25c | FAx1_ASAP7_75t_R | sum_inv8_R, input falling | -36.1% | 20% |
-| tt_0p50v_25c | FAx1_ASAP7_75t_L | sum_inv8_L, input falling | -34.1% | 20% |
+| tt_0p50v_25c | INVx8_ASAP7_75t_R | weak6_aoi222_R, input falling | +12.1% | 10% |
+| tt_0p50v_25c | FAx1_ASAP7_75t_R | sum_inv8_R, input falling | -36.2% | 20% |
+| tt_0p50v_25c | FAx1_ASAP7_75t_L | sum_inv8_L, input falling | -34.2% | 20% |
 | tt_0p50v_25c | FAx1_ASAP7_75t_SL | sum_inv8_SL, input falling | -37.3% | 20% |
 | tt_0p70v_25c | FAx1_ASAP7_75t_R | sum_inv8_R, input falling | -32.7% | 20% |
 | tt_0p70v_25c | FAx1_ASAP7_75t_L | sum_inv8_L, input falling | -36.0% | 20% |
-| tt_0p70v_25c | FAx1_ASAP7_75t_SL | sum_inv8_SL, input falling | -38.0% | 20% |
+| tt_0p70v_25c | FAx1_ASAP7_75t_SL | sum_inv8_SL, input falling | -38.1% | 20% |
 
-On these paths the FAx1 stage runs 57.0% to 62.3% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries one INVx8 input, and no table that signoff accepts can follow CON's load (see Method). The error grows with that load in every flavour at both corners, from CON into two CI inputs (-18.3% to -27.2%) to three (-27.0% to -33.7%) and one INVx8 input, so FAx1 is left out wherever it is characterised, not where one load happens to miss. At 0.50 V no path holds FAx1_R as its only left-out cell (each also holds INVx8_R or another FAx1), so its worst path is taken over every path through it. In the same run the gated paths came out from -8.6% (fan8 at 0.70 V) to +9.9% (weak_nand2_L at 0.50 V, whose NAND2xp33_L stage is 13.2% slow).
+On these paths the FAx1 stage runs 57.1% to 62.5% fast, because SN's tables hold CON at 0.31 to 0.36 fF where it carries one INVx8 input, and no table that signoff accepts can follow CON's load (see Method). The error grows with that load in every flavour at both corners, from CON into two CI inputs (-19.4% to -27.3%) to three (-28.0% to -33.8%) and one INVx8 input, so FAx1 is left out wherever it is characterised, not where one load happens to miss. At 0.50 V no path holds FAx1_R as its only left-out cell (each also holds INVx8_R or another FAx1), so its worst path is taken over every path through it. In the same run the gated paths came out from -8.8% (fan8 at 0.70 V) to +9.0% (weak6_aoi222_R at 0.70 V, whose AOI222xp33_R stage is 10.9% slow).
 
-reports/paths.md gives every path of the run that made it, the stages of the gated path nearest its limit, each left-out cell with the stages of its worst path, the FAx1 stages of the class on gated paths (none while every FAx1 is left out) and the receiver bench. `make paths` adds 384 path and 12 receiver transients over both corners (one each) and 384 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
+reports/paths.md gives every path of the run that made it, the stages of the gated path nearest its limit, each left-out cell with the stages of its worst path, the FAx1 stages of the class on gated paths (none while every FAx1 is left out) and the receiver bench. `make paths` adds 480 path and 12 receiver transients over both corners (one each) and 480 OpenSTA runs a corner, half of them without the dead-arc handling for the report.
 
 ## Sign-off and open items
 

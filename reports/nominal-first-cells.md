@@ -1,14 +1,16 @@
 # Nominal tables of the first cells
 
-Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. The command of `make lib` for each corner (`bin/applysigma characterise -corner CORNER -out liberty -build build -jobs 4`) ran with both corners side by side through every stage: pin capacitance, grid search, side states, and tables with their refinement. The cache held no entry of the current benches at its start, because the benches' digest had changed since the run before, so every job ran except those of one key within the run. The cell writer was then changed (a sense whose every state has a state group gets no sense group), and the same command ran again for each corner from the cache, with no ngspice job, to write the committed files. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. The committed files under liberty/ are the ones these runs wrote, except FAx1_ASAP7_75t_L.CI.lib at 0.50 V and the states files, which the FAx1 run below wrote. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (4324 of 4324) passed.
+Run: on the 8-core development machine on 2026-12-21, from the sources of the commit that adds this report. The command of `make lib` for each corner (`bin/applysigma characterise -corner CORNER -out liberty -build build -jobs 4`) ran with both corners side by side through every stage: pin capacitance, grid search, side states, and tables with their refinement. The cache held no entry of the current benches at its start, because the benches' digest had changed since the run before, so every job ran except those of one key within the run. The cell writer was then changed (a sense whose every state has a state group gets no sense group), and the same command ran again for each corner from the cache, with no ngspice job, to write the files committed then. Then `make sample`, `make map`, `signoff run signoff/asap7.toml`, `make histograms` and `make paths PATHS_REPORT=reports/paths.md`. signoff 1.6c ended in `SIGNOFF PASS asap7`: lock, rebuilt (10 of 10), liberty (134 of 134), logic (48 of 48), reference and arcs (4324 of 4324) passed.
 
-On 2026-12-22, with SN's side states run with CON loaded as in its tables, FAx1 in R, L and SL was characterised again at both corners, side by side, from an empty cache: `bin/applysigma characterise -corner CORNER -cells "FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL" -out liberty -grid liberty/CORNER/grid.tcl -build build -jobs 4`. It changed FAx1_ASAP7_75t_L.CI.lib at 0.50 V, which gained the state group `(!A * B)` of CI to SN positive_unate, and the states files, and wrote every other FAx1 file and both header.lib files byte for byte as they were. The pin capacitances, grid search and side states of all 21 cells were then run at both corners with the same sources by a script that calls the characteriser's stages (kept outside the project). The indices came out as committed, with the largest output transition at 3327.269 ps at 0.50 V and 1667.185 ps at 0.70 V (grid.tcl holds 3327.4 and 1667.181 from the search with CON unloaded), and every other cell chose the states it has. The figures of states, leads and gaps below come from that script's side states. Then `make map` and `bin/applysigma paths -jobs 4 -report reports/paths.md`, and after `make sample`, `signoff run signoff/asap7.toml` and `make histograms`: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (39 of 39), reference and arcs (3703 of 3703) passed and liberty open on the five rows of signoff/pending. Later on 2026-12-22, once FAx1 was left out at both corners in every flavour (under Timed paths in the README), `make paths PATHS_REPORT=reports/paths.md`, `make sample`, `make check` and `make histograms` ran again on the same cell files: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (35 of 35), reference and arcs (3393 of 3393) passed and liberty open on the seven rows of signoff/pending. The errors below and reports/histograms.md come from that last run.
+On 2026-12-22, with SN's side states run with CON loaded as in its tables, FAx1 in R, L and SL was characterised again at both corners, side by side, from an empty cache: `bin/applysigma characterise -corner CORNER -cells "FAx1_ASAP7_75t_R FAx1_ASAP7_75t_L FAx1_ASAP7_75t_SL" -out liberty -grid liberty/CORNER/grid.tcl -build build -jobs 4`. It changed FAx1_ASAP7_75t_L.CI.lib at 0.50 V, which gained the state group `(!A * B)` of CI to SN positive_unate, and the states files, and wrote every other FAx1 file and both header.lib files byte for byte as they were. The pin capacitances, grid search and side states of all 21 cells were then run at both corners with the same sources by a script that calls the characteriser's stages (kept outside the project). The indices came out as committed, with the largest output transition at 3327.269 ps at 0.50 V and 1667.185 ps at 0.70 V (as liberty/CORNER/grid.tcl has held them since the run of `make lib` below), and every other cell chose the states it has. The figures of states, leads and gaps below come from that script's side states. Then `make map` and `bin/applysigma paths -jobs 4 -report reports/paths.md`, and after `make sample`, `signoff run signoff/asap7.toml` and `make histograms`: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (39 of 39), reference and arcs (3703 of 3703) passed and liberty open on the five rows of signoff/pending. Later on 2026-12-22, once FAx1 was left out at both corners in every flavour (under Timed paths in the README), `make paths PATHS_REPORT=reports/paths.md`, `make sample`, `make check` and `make histograms` ran again on the same cell files: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (35 of 35), reference and arcs (3393 of 3393) passed and liberty open on the seven rows of signoff/pending.
+
+Later on 2026-12-22, with the falling capacitance range moved to 0.4 of the way from the charge to 50% to the whole swing (README, Method), the command of `make lib` ran again for each corner, side by side with four jobs each, from a cache that held only the CI sample's runs. It took 1 h 6 min and 15,301 ngspice CPU-seconds at 0.70 V and 1 h 9 min and 15,818 at 0.50 V. Against the files before, only the `fall_capacitance_range` of every input pin changed, and the largest output transition that each grid.tcl records; every table, group, states file and header.lib came out byte for byte as it was. The committed files under liberty/ are the ones this run wrote. Then `make paths PATHS_REPORT=reports/paths.md`, `make sample`, `make check` and `make histograms` ran: signoff 1.6c ended in `SIGNOFF OPEN asap7` with lock, rebuilt (10 of 10), logic (35 of 35), reference and arcs (3393 of 3393) passed and liberty open on the seven rows of signoff/pending. The errors below and reports/histograms.md come from that last run, and are the same as those of the run before it.
 
 Cells: INVx8, BUFx4, NAND2xp33, NAND3xp33, AOI222xp33, XOR2xp5 and FAx1, each in R, L and SL, at tt_0p70v_25c and tt_0p50v_25c. The characteriser wrote every one at both corners. `make merge` leaves INVx8_R out of the written library at 0.50 V and FAx1 in R, L and SL out at both corners, as signoff/pending lists them (under Timed paths in the README). AOI222xp33 and FAx1 are written in several files at both corners, and every other cell in one.
 
 ## Errors against signoff's ngspice runs
 
-From signoff's report.json of the last run of 2026-12-22, read by `bin/applysigma report`. signoff judges the written library, so the cells left out are not in these figures. Every item of their files passed in the last signoff run that judged them: that of 2026-12-21 for INVx8_R at 0.50 V, FAx1_L and FAx1_SL at 0.70 V and FAx1_R and FAx1_SL at 0.50 V, whose files have not changed since, and the first of 2026-12-22 for FAx1_R at 0.70 V and FAx1_L at 0.50 V. The worst error is taken over the items whose ngspice figure is a single value. Where signoff gives a span of values over the side states and loads it simulated (in this run AOI222xp33's items alone), the table is compared with the nearer end of the span. Every item passed.
+From signoff's report.json of the last run of 2026-12-22, read by `bin/applysigma report`. signoff judges the written library, so the cells left out are not in these figures. Every item of their files passed in the last signoff run that judged them: that of 2026-12-21 for INVx8_R at 0.50 V, FAx1_L and FAx1_SL at 0.70 V and FAx1_R and FAx1_SL at 0.50 V, and the first of 2026-12-22 for FAx1_R at 0.70 V and FAx1_L at 0.50 V. Their tables have not changed since; their falling capacitance ranges have, and no signoff run has judged them since. The worst error is taken over the items whose ngspice figure is a single value. Where signoff gives a span of values over the side states and loads it simulated (in this run AOI222xp33's items alone), the table is compared with the nearer end of the span. Every item passed.
 
 | Corner | Flavour | On grid | Between points |
 |---|---|---|---|

@@ -447,8 +447,8 @@ signoff/pending.
      - Every path of every chain is held to its limit. Both ends of the rising range hold the mean of
        charge to 50% and the whole swing, because on the 144 paths of reports/paths.md at 9a48711 the
        old range left 17 past their limit and the mean none, and the falling range 0.4 of the way (Y1).
-       The mean still times NAND2xp33_SL into an INVx8_SL input with its output open 15.6% fast, and
-       AOI222xp33_R into INVx8_R up to 13.3% slow.
+       The ranges still time NAND2xp33_SL into an INVx8_SL input with its output open 15.7% fast, and
+       AOI222xp33_R into INVx8_R up to 11.7% slow (reports/paths.md).
      - ``make paths`` (reports/paths.md), the receiver bench, README.md.
    * - X5. The carried CON load times FAx1's SN wrong wherever CON's load differs from the table's. FAx1_R
        at 0.50 V, A falling, 10 ps and 0.3 fF on SN: 58.7 ps with CON open and 68.3 ps with CON at 0.3 fF,

@@ -107,7 +107,7 @@ The groups of an arc are judged together, as OpenSTA takes the greatest of them 
 
 `capacitance`, `rise_capacitance` and `fall_capacitance` hold the charge over the whole swing over the supply, the kit's definition. Each input pin also carries `rise_capacitance_range` and `fall_capacitance_range`, which OpenSTA 3.1.0 takes as the receiver's load, the first value in min analysis and the second in max analysis. Both ends hold Q50 + w (Q100 - Q50), Q50 being the charge drawn up to the input's 50% point over half the supply and Q100 the charge over the whole swing, with w = 0.5, the mean of the two, for a rising input and w = 0.4 for a falling one. NLDM gives a driver's table one capacitance for its load, and no single value serves a receiver that draws its charge unevenly over the swing: an INVx8 input draws most of its charge late, less of it the faster the edge and the more its own output is loaded (INVx8_R at 0.50 V: 2.879 to 2.945 fF up to the 50% point against 4.147 to 4.148 fF over the whole swing, measured at a 40 ps edge with the kit's first load on its output). On the 144 paths of the run of `make paths` at commit 9a48711 (2026-12-21 20:56 UTC), timed again in OpenSTA against the same transistor runs, a range from the charge to 50% to the whole swing (the rule before) left 17 paths past their limit, from -16.2% to +13.3% on the paths held to 10%, the charge to 50% at both ends left 14 and the whole swing at both ends 20, and the mean none. The mean was chosen on these paths, so they are not unseen points for it. A stage into a large receiver stays off by itself: in the run of reports/paths.md the range times AOI222xp33_R into INVx8_R up to 11.7% slow with a transition up to 20.1% short (the receiver bench below), and NAND2xp33_SL into an INVx8_SL input whose own output is open 15.7% fast (sum1 at 0.70 V, its input falling).
 
-No one value serves every receiver, because an INVx8 input draws its Miller charge while its own output swings. With four or more INVx8 inputs on that output most of it comes after a weak driver's 50% point, and with the output open more than the whole-swing figure comes before it. A probe, not committed, re-timed in OpenSTA the 288 paths of one `make paths` run on 2026-12-21 (the chains of reports/paths.md then, less chain7 and the cross chains) with every range at one w on both edges, against the same transistor runs. No w held both fan8 and the weak chains within 10%: w = 0.40 gave fan8 -10.2% and the weak chains up to +9.5%, w = 0.45 gave -9.4% and +11.2%, and the mean -8.7% and +12.8%. fan8's nearest path has its INVx8 inputs rising, and the nearest paths of the weak NAND2xp33 chains have their INVx8 input falling. With the mean on both edges, `make paths` on 2026-12-22, on the sources of commit 1796290 with the weak5 and weak6 chains added, left NAND2xp33_R into an INVx8_R whose output drives five or six INVx8 inputs at +10.1% and +10.7% at 0.70 V, and NAND2xp33_L into INVx8_L at +10.2% and +10.7% at 0.50 V (the weak5 and weak6 chains). The falling weight was then set to 0.4, one of the probe's values, before any chain was timed with it, and not changed after. In the run of reports/paths.md the weak5 and weak6 chains of written cells come to at most +9.0% (weak6_aoi222_R at 0.70 V), and fan8 to -8.8% at 0.70 V, its nearest. A second probe, not committed, timed on the written library of that run NAND2xp33 and AOI222xp33 (held as in the weak5 and weak6 chains) into an INVx8 whose output is open or drives one BUFx4 input or 2, 3, 8, 10 or 12 INVx8 inputs, in R and L at both corners (224 paths), against fresh transistor runs: from -3.1% to +9.2% in R and -5.0% to +7.4% in L at 0.70 V, and from -2.6% to +8.9% in L at 0.50 V. INVx8_R at 0.50 V still misses with its input rising (+12.1% on weak6_aoi222_R, and up to +11.9% with 8 to 12 INVx8 inputs in that probe), where fan8 bounds the rising weight, and stays left out (under Timed paths). A receiver model that follows the receiver's own load (CCS `receiver_capacitance`) was not tried, because the dmp_ceff and ccs_ceff delay calculators of OpenSTA's public source take a receiver's load as one constant capacitance. That source was read on GitHub, not from the 3.1.0 build, and the prima calculator was not read.
+No one value serves every receiver, because an INVx8 input draws its Miller charge while its own output swings. With four or more INVx8 inputs on that output most of it comes after a weak driver's 50% point, and with the output open more than the whole-swing figure comes before it. A probe, not committed, re-timed in OpenSTA the 288 paths of one `make paths` run on 2026-12-21 (the chains of reports/paths.md then, less chain7 and the cross chains) with every range at one w on both edges, against the same transistor runs. No w held both fan8 and the weak chains within 10%: w = 0.40 gave fan8 -10.2% and the weak chains up to +9.5%, w = 0.45 gave -9.4% and +11.2%, and the mean -8.7% and +12.8%. fan8's nearest path has its INVx8 inputs rising, and the nearest paths of the weak NAND2xp33 chains have their INVx8 input falling. With the mean on both edges, `make paths` on 2026-12-22, on the sources of commit 1796290 with the weak5 and weak6 chains added, left NAND2xp33_R into an INVx8_R whose output drives five or six INVx8 inputs at +10.1% and +10.7% at 0.70 V, and NAND2xp33_L into INVx8_L at +10.2% and +10.7% and AOI222xp33_L into six at +10.1% at 0.50 V (the weak5 and weak6 chains). The falling weight was then set to 0.4, one of the probe's values, before any chain was timed with it, and not changed after. In the run of reports/paths.md the weak5 and weak6 chains of written cells come to at most +9.0% (weak6_aoi222_R at 0.70 V), and fan8 to -8.8% at 0.70 V, its nearest. A second probe, not committed, timed on the written library of that run NAND2xp33 and AOI222xp33 (held as in the weak5 and weak6 chains) into an INVx8 whose output is open or drives one BUFx4 input or 2, 3, 8, 10 or 12 INVx8 inputs, in R and L at both corners (224 paths), against fresh transistor runs: from -3.1% to +9.2% in R and -5.0% to +7.4% in L at 0.70 V, and from -2.6% to +8.9% in L at 0.50 V. INVx8_R at 0.50 V still misses with its input rising (+12.1% on weak6_aoi222_R, and up to +11.9% with 8 to 12 INVx8 inputs in that probe), where fan8 bounds the rising weight, and stays left out (under Timed paths). A receiver model that follows the receiver's own load (CCS `receiver_capacitance`) was not tried, because the dmp_ceff and ccs_ceff delay calculators of OpenSTA's public source take a receiver's load as one constant capacitance. That source was read on GitHub, not from the 3.1.0 build, and the prima calculator was not read.
 
 The receiver bench of `make paths` drives AOI222xp33_R (B2, slowest state) into a real INVx8_R input and into capacitors of INVx8_R's written capacitance and of its range value, with these figures from the run of reports/paths.md:
 
